@@ -27,7 +27,7 @@ Rrefn vrefn_src vrefn 100
 Xrefs vcm vrefp vrefn refs
 Xbias avdd 0 ib_ota1 ibias ib_dac bias
 XMload_ota1 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMload_dac ib_dac ib_dac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+XMload_dac ib_dac ib_dac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 Xota avdd dvdd 0 ibias vcm vcm vcm vrefp vrefn csp_bot csp_top csn_bot csn_top cdp_bot cdp_top cdn_bot cdn_top
 + sump sumn oap oan s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 0 ota2
 Vinjp obp oap dc 0 ac {vinj}
@@ -126,7 +126,7 @@ Xl2co avdd dvdd loop2 vinj=0 iinj=1 sn=1 gk={gks2}
 Xrefs vcm vrefp vrefn refs
 Xolbias avdd 0 olib_ota1 ibol olib_dac bias
 XMolload_ota1 olib_ota1 olib_ota1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMolload_dac olib_dac olib_dac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64
+XMolload_dac olib_dac olib_dac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=8 nf=8 ad=1.16 as=1.45 pd=10.32 ps=12.9
 Xol avdd dvdd 0 ibol vcm vcm vcm vrefp vrefn olcsp_bot olcsp_top olcsn_bot olcsn_top olcdp_bot olcdp_top olcdn_bot olcdn_top
 + olsump olsumn oloutp oloutn 0 dvdd 0 dvdd dvdd 0 dvdd 0 dvdd 0 0 dvdd 0 ota2
 Vacp olacp 0 dc 0 ac 0.5

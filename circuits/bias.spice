@@ -7,7 +7,7 @@ XM3 ngate pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.
 
 * core nmos pair, ratio four
 XM1 ngate ngate vss vss sky130_fd_pr__nfet_01v8 L=4 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM2a pgate ngate degen vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+XM2a pgate ngate degen vss sky130_fd_pr__nfet_01v8 L=4 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * degeneration, about 16 kOhm for 5 uA a branch at tt
 XR1 degen rmid vss sky130_fd_pr__res_high_po_0p69 L=16
@@ -15,7 +15,7 @@ XR2 rmid vss vss sky130_fd_pr__res_high_po_0p69 L=16
 
 * outputs
 * the pmos drains sit near the nmos diode voltage of the loads, as m3's does, so the ratio holds over supply
-XMo1a ib_ota1 pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMo1a ib_ota1 pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMo2 ib_ota2 pgate avdd avdd sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W=2.2 rather than 2 makes up for the narrow-width shift against m1's W=5
 XMo3 ib_dac ngate vss vss sky130_fd_pr__nfet_01v8 L=4 W=2.2 nf=1 ad=0.64 as=0.64 pd=4.98 ps=4.98

@@ -15,25 +15,25 @@ XMB5 vbpc vbpc avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd
 XMB6 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 L=2 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
 * tail, 20 uA, four mirror units
-XMT_0 tail ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+XMT_0 tail ibias vss vss sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * input pair, lvt for tail headroom at 0.9 V, gm/Id about 20
 XMIP foldp sump tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMIN foldn sumn tail vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * folded loads, 20 uA each, four units of the vbp diode, W=12 for Vsd about 0.22 V at tt so that outputs reach avdd - 0.4 V
-XMLP_0 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
-XMLN_0 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=4 ad=13.92 as=13.92 pd=98.32 ps=98.32
+XMLP_0 foldp vbp avdd avdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMLN_0 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * pmos cascodes, 10 uA, two units of the bias replica, wide for a small saturation voltage
-XMCP_0 outp vbpc foldp avdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-XMCN_0 outn vbpc foldn avdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+XMCP_0 outp vbpc foldp avdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMCN_0 outn vbpc foldn avdd sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
 * cascoded sinks, 10 uA each, two mirror units, gates from the cmfb
-XMKP_0 outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMKN_0 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMSP_0 sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-XMSN_0 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XMKP_0 outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMKN_0 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMSP_0 sinkp cmfb vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMSN_0 sinkn cmfb vss vss sky130_fd_pr__nfet_01v8 L=2 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * cmfb sense capacitors, 50 fF units
 XCCP0 outp cmfb sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1

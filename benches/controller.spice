@@ -1,24 +1,33 @@
+.model bench_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_cosim"]
+
+* A bridge with a band between in_low and in_high passes an unknown state, which Verilog
+* counts as a second edge, so both thresholds sit at mid-supply.
+.model logic_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
+
 .subckt controller dvdd vss clk reset cal_start ovr_en ovr_code5 ovr_code4 ovr_code3
 + ovr_code2 ovr_code1 ovr_code0 comp_cal cal_mode cal_strobe cal_short int_reset
 + dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 cal_done
-+ d_clk d_reset d_cal_start d_ovr_en d_ovr0 d_ovr1 d_ovr2 d_ovr3 d_ovr4 d_ovr5 d_comp_cal
-+ d_cal_mode d_cal_strobe d_cal_short d_int_reset d_dac_p0 d_dac_p1 d_dac_p2 d_dac_p3
-+ d_dac_p4 d_dac_n0 d_dac_n1 d_dac_n2 d_dac_n3 d_dac_n4 d_cal_done
++ d_clk d_cal_done d_mode d_reset d_cal_start d_read d_ramp_up d_ramp_down d_window
++ d_finished
 
 * input bridges
-* A bridge with a band between in_low and in_high passes an unknown state, which Verilog
-* counts as a second edge, so both thresholds sit at mid-supply.
-.model controller_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=100p fall_delay=100p)
 ainputs [clk reset cal_start ovr_en ovr_code0 ovr_code1 ovr_code2 ovr_code3 ovr_code4
-+ ovr_code5 comp_cal] [d_clk d_reset d_cal_start d_ovr_en d_ovr0 d_ovr1 d_ovr2 d_ovr3
-+ d_ovr4 d_ovr5 d_comp_cal] controller_in
++ ovr_code5 comp_cal] [c_clk c_reset c_cal_start c_ovr_en c_ovr0 c_ovr1 c_ovr2 c_ovr3
++ c_ovr4 c_ovr5 c_comp_cal] logic_in
+
+* controller and bench sequencer in one icarus run
+alogic [c_clk c_reset c_cal_start c_ovr_en c_ovr0 c_ovr1 c_ovr2 c_ovr3 c_ovr4 c_ovr5 c_comp_cal
++ d_clk d_cal_done d_mode] [c_cal_mode c_cal_strobe c_cal_short c_int_reset c_dac_p0 c_dac_p1
++ c_dac_p2 c_dac_p3 c_dac_p4 c_dac_n0 c_dac_n1 c_dac_n2 c_dac_n3 c_dac_n4 c_cal_done c_code0
++ c_code1 c_code2 c_code3 c_code4 c_code5 d_reset d_cal_start d_read d_ramp_up d_ramp_down
++ d_window d_finished] bench_logic
 
 * output bridges at the register outputs
 * The cal_code pins carry the same bits as the DAC lines and the sign, so the benches read
 * the code from the DAC lines and leave the cal_code bits inside the logic.
 .model controller_out dac_bridge(out_low=0 out_high={dvdd} t_rise=500p t_fall=500p)
-aoutputs [d_cal_mode d_cal_strobe d_cal_short d_int_reset d_dac_p0 d_dac_p1 d_dac_p2
-+ d_dac_p3 d_dac_p4 d_dac_n0 d_dac_n1 d_dac_n2 d_dac_n3 d_dac_n4 d_cal_done]
+aoutputs [c_cal_mode c_cal_strobe c_cal_short c_int_reset c_dac_p0 c_dac_p1 c_dac_p2
++ c_dac_p3 c_dac_p4 c_dac_n0 c_dac_n1 c_dac_n2 c_dac_n3 c_dac_n4 c_cal_done]
 + [q_cal_mode q_cal_strobe q_cal_short q_int_reset q_dac_p0 q_dac_p1 q_dac_p2 q_dac_p3
 + q_dac_p4 q_dac_n0 q_dac_n1 q_dac_n2 q_dac_n3 q_dac_n4 q_cal_done] controller_out
 

@@ -3,7 +3,6 @@ pucdsm whole modulator bench
 .include "$ROOT/circuits/integ2.spice"
 .include "$ROOT/circuits/pucdsm.spice"
 .include "$ROOT/benches/controller.spice"
-.model bench_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/bench_cosim"]
 
 .param period=390.625n
 .param input_fraction=0.5
@@ -27,10 +26,9 @@ Vinn_source vinn_source 0 pwl(0 0 1u {0.9-0.5*input_fraction})
 Rinn vinn_source vinn 1k
 
 * bench sequencer: reset until 10 us after avdd reaches 1.7 V, then calibrate and convert
-.model bench_in adc_bridge(in_low=0.9 in_high=0.9)
 .model bench_out dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 Vmode mode 0 {dvdd}
-asequencer_in [clk cal_done mode] [d_clk d_cal_done d_mode] bench_in
+asequencer_in [clk cal_done mode] [d_clk d_cal_done d_mode] logic_in
 asequencer_out [d_reset d_cal_start d_finished] [reset_source cal_start_source finished] bench_out
 Rreset reset_source reset 1k
 Rcal_start cal_start_source cal_start 1k
@@ -42,17 +40,8 @@ Cbitstream bitstream 0 50f
 Vovr ovr 0 0
 xcontroller dvdd 0 clk reset cal_start ovr ovr ovr ovr ovr ovr ovr comp_cal cal_mode
 + cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2
-+ dac_n3 dac_n4 cal_done c_clk c_reset c_cal_start c_ovr_en
-+ c_ovr0 c_ovr1 c_ovr2 c_ovr3 c_ovr4 c_ovr5 c_comp_cal c_cal_mode c_cal_strobe c_cal_short
-+ c_int_reset c_dac_p0 c_dac_p1 c_dac_p2 c_dac_p3 c_dac_p4 c_dac_n0 c_dac_n1 c_dac_n2 c_dac_n3
-+ c_dac_n4 c_cal_done controller
-
-* controller and bench sequencer in one icarus run
-alogic [c_clk c_reset c_cal_start c_ovr_en c_ovr0 c_ovr1 c_ovr2 c_ovr3 c_ovr4 c_ovr5 c_comp_cal
-+ d_clk d_cal_done d_mode] [c_cal_mode c_cal_strobe c_cal_short c_int_reset c_dac_p0 c_dac_p1
-+ c_dac_p2 c_dac_p3 c_dac_p4 c_dac_n0 c_dac_n1 c_dac_n2 c_dac_n3 c_dac_n4 c_cal_done c_code0
-+ c_code1 c_code2 c_code3 c_code4 c_code5 d_reset d_cal_start d_read d_ramp_up d_ramp_down
-+ d_window d_finished] bench_logic
++ dac_n3 dac_n4 cal_done d_clk d_cal_done d_mode d_reset d_cal_start d_read d_ramp_up
++ d_ramp_down d_window d_finished controller
 
 .control
 set num_threads=1

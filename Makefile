@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCHES := startup ota1_ac ota2_ac noise cal mod
 COSIM := build/rtl/bench_cosim
 
-.PHONY: all cosim test test-python test-rtl logic-reset ci signoff $(BENCHES) clean
+.PHONY: all cosim test test-python test-rtl logic-reset ci signoff layout layout-plot $(BENCHES) clean
 
 all: cosim
 
@@ -35,6 +35,17 @@ signoff: cosim
 
 ci:
 	bash .ci/run
+
+# the layout is always redrawn, since Magic writes the GDS in seconds
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/ota1.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl \
+		< /dev/null > build/layout/ota1.log 2>&1
+	test -s build/layout/ota1.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds doc/ota1_layout.png
 
 clean:
 	rm -rf build

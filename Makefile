@@ -2,8 +2,13 @@ CONFIG := signoff/pucdsm.toml
 CORNER ?= tt
 BENCHES := startup ota1_ac ota2_ac noise cal mod
 COSIM := build/rtl/bench_cosim
+MISMATCH_JOBS ?= 3
+OFFSET_CORNERS := tt,ss_cold,ff_cold
+OFFSET_SAMPLES := 200
+CAL_CORNERS := ss_cold
+CAL_SAMPLES := 10
 
-.PHONY: all cosim test test-python test-rtl logic-reset ci signoff layout layout-plot $(BENCHES) clean
+.PHONY: all cosim test test-python test-rtl logic-reset ci signoff layout layout-plot mismatch $(BENCHES) clean
 
 all: cosim
 
@@ -32,6 +37,22 @@ $(BENCHES): cosim
 
 signoff: cosim
 	signoff run $(CONFIG)
+
+# The summaries run even when a row misses, so that every sample is listed; the target fails after.
+mismatch: cosim
+	mkdir -p build/mismatch
+	status=0; \
+	signoff sim sweeps/mismatch.toml offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) \
+		-j $(MISMATCH_JOBS) --out build/mismatch/offset || status=1; \
+	python3 -m measure.mismatch offset build/mismatch/offset --corners $(OFFSET_CORNERS) \
+		--samples $(OFFSET_SAMPLES) > build/mismatch/offset_summary.txt || status=1; \
+	cat build/mismatch/offset_summary.txt; \
+	signoff sim sweeps/mismatch.toml cal_mismatch --corner $(CAL_CORNERS) --samples $(CAL_SAMPLES) \
+		-j $(MISMATCH_JOBS) --out build/mismatch/cal || status=1; \
+	python3 -m measure.mismatch cal build/mismatch/cal --corners $(CAL_CORNERS) \
+		--samples $(CAL_SAMPLES) > build/mismatch/cal_summary.txt || status=1; \
+	cat build/mismatch/cal_summary.txt; \
+	exit $$status
 
 ci:
 	bash .ci/run

@@ -8,7 +8,8 @@ OFFSET_SAMPLES := 200
 CAL_CORNERS := ss_cold
 CAL_SAMPLES := 10
 
-.PHONY: all cosim test test-python test-rtl logic-reset ci signoff layout layout-plot mismatch $(BENCHES) clean
+.PHONY: all cosim test test-python test-rtl logic-reset ci signoff layout layout-plot mismatch crossings full-scale ron \
+	sweep-runs FORCE $(BENCHES) clean
 
 all: cosim
 
@@ -75,3 +76,65 @@ logic-reset: build/rtl/pucdsm_ctrl_tb
 	vvp -n $< > build/rtl/logic_reset.log
 	grep '^unknown_outputs = ' build/rtl/logic_reset.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/logic_reset.log
+
+# sweeps outside CI, recorded in doc/crossings.rst and doc/design_review.rst
+
+SWEEPS := sweeps/crossings.toml
+CROSSINGS := ff_hot_low ff_passive_high ss_passive_low
+CROSSING_BENCHES := startup ota1_ac ota2_ac noise cal
+FULL_SCALE_CORNERS := ss_cold ss_hot
+FULL_SCALE_FRACTIONS := 0.85 -0.85
+RON_CORNERS := ss_cold $(CROSSINGS)
+SWEEP_CORES := 3
+
+# The rows bias_startup and ota1_gain_* carry their own supply and temperature, which would
+# replace the crossing's, so every crossing run sets its corner's again.
+conditions_ff_hot_low := --at vdd=1.7 --at temp=85
+conditions_ff_passive_high := --at vdd=1.9 --at temp=-20
+conditions_ss_passive_low := --at vdd=1.7 --at temp=85
+# one cal run, without the planted-offset rows' runs at -6 mV and +6 mV
+conditions_cal := --at planted_mv=0
+
+figures_startup := startup_us
+figures_ota1_ac := gain_code0_db gain_full_db gain_cost_db pm_deg cmfb_pm_deg
+figures_ota2_ac := gain_code0_db pm_deg cmfb_pm_deg
+figures_noise := snr_estimate_db
+figures_cal := offset_before_mv offset_after_mv cal_clocks cal_code
+figures_mod := ones_density ones_density_ideal ones_density_difference swing_margin_mv kick_mv kick_recovery_ns code_moves
+figures_ron := ron_input_sampling_kohm ron_summing_kohm ron_ci_series_kohm ron_cmfb_kohm ron_dac_bit_kohm ron_dac_bit_in_use_kohm
+
+crossing_logs := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).log))
+full_scale_logs := $(foreach corner,$(FULL_SCALE_CORNERS),$(foreach fraction,$(FULL_SCALE_FRACTIONS),build/full-scale/$(corner)/$(fraction).log))
+ron_logs := $(foreach corner,$(RON_CORNERS),build/ron/$(corner).log)
+
+# run one bench, keep going past a missed row, and fail when a figure was not printed
+define sweep_run
+	@mkdir -p $(@D)
+	signoff sim $(SWEEPS) $(1) --corner $(2) $(3) --samples 0 -j 1 --out $(basename $@) 2>&1 | tee $@ || true
+	@for figure in $(figures_$(1)); do \
+	  grep -Eq "[:,] $$figure=[-+.0-9]" $@ || { echo "$@: $(1) printed no $$figure"; exit 1; }; \
+	done
+endef
+
+crossings: cosim
+	$(MAKE) -k -j$(SWEEP_CORES) sweep-runs SWEEP_LOGS="$(crossing_logs)"
+
+full-scale: cosim
+	$(MAKE) -k -j$(SWEEP_CORES) sweep-runs SWEEP_LOGS="$(full_scale_logs)"
+
+ron:
+	$(MAKE) -k -j$(SWEEP_CORES) sweep-runs SWEEP_LOGS="$(ron_logs)"
+
+sweep-runs: $(SWEEP_LOGS)
+	@grep -h "^row \|: " $^ | grep -v "^Not a sign-off"
+
+build/crossings/%.log: FORCE
+	$(call sweep_run,$(notdir $*),$(patsubst %/,%,$(dir $*)),$(conditions_$(patsubst %/,%,$(dir $*))) $(conditions_$(notdir $*)))
+
+build/full-scale/%.log: FORCE cosim
+	$(call sweep_run,mod,$(patsubst %/,%,$(dir $*)),--at input_fraction=$(notdir $*))
+
+build/ron/%.log: FORCE
+	$(call sweep_run,ron,$*,)
+
+FORCE:

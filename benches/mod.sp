@@ -47,7 +47,7 @@ xcontroller dvdd 0 clk reset cal_start ovr ovr ovr ovr ovr ovr ovr comp_cal cal_
 set num_threads=1
 save v(clk) v(avdd) v(dvdd) i(vavdd) v(bitstream) v(cal_start) v(cal_done) v(int_reset)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(finished) v(dac_p0) v(dac_p1) v(dac_p2)
-+ v(dac_p3) v(dac_p4) v(dac_n0) v(dac_n1) v(dac_n2) v(dac_n3) v(dac_n4)
++ v(dac_p3) v(dac_p4) v(dac_n0) v(dac_n1) v(dac_n2) v(dac_n3) v(dac_n4) v(vinp_source) v(vinn_source)
 stop when v(finished) > 0.9
 tran 20n 300u uic
 let clk = v(clk)
@@ -72,9 +72,11 @@ let dac_n1 = v(dac_n1)
 let dac_n2 = v(dac_n2)
 let dac_n3 = v(dac_n3)
 let dac_n4 = v(dac_n4)
+* full scale is 1.0 V differential, so the source difference in volts is the input fraction
+let input_fraction = v(vinp_source) - v(vinn_source)
 set wr_singlescale
 set wr_vecnames
 wrdata mod_waves.txt clk avdd dvdd iavdd bitstream cal_start cal_done int_reset x1p x1n x2p x2n
-+ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4
++ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 input_fraction
 .endc
 .end

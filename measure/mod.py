@@ -11,8 +11,9 @@ SWING_LIMIT = 0.4
 SETTLED_BEFORE_EDGE = 2e-9
 DAC_BITS = 5
 OUTPUTS = ["x1p", "x1n", "x2p", "x2n"]
+STEADY_INPUT = 1e-6
 COLUMNS = ["time", "clk", "avdd", "dvdd", "iavdd", "bitstream", "cal_start", "cal_done", "int_reset"] + OUTPUTS \
-    + [f"dac_p{bit}" for bit in range(DAC_BITS)] + [f"dac_n{bit}" for bit in range(DAC_BITS)]
+    + [f"dac_p{bit}" for bit in range(DAC_BITS)] + [f"dac_n{bit}" for bit in range(DAC_BITS)] + ["input_fraction"]
 
 
 def window_edges(columns, edges, threshold):
@@ -31,6 +32,20 @@ def window_edges(columns, edges, threshold):
 def ones_density(columns, counted, period, threshold):
     samples = value_at(columns["time"], columns["bitstream"], counted[:-1] + period / 2)
     return float(np.mean(samples > threshold))
+
+
+def input_fraction(columns, counted):
+    time = columns["time"]
+    inside = (time >= counted[0]) & (time <= counted[-1])
+    fraction = columns["input_fraction"][inside]
+    if len(fraction) == 0:
+        raise MeasureError("no input samples in the counted window")
+    if np.ptp(fraction) > STEADY_INPUT:
+        raise MeasureError("the input moves during the counted window")
+    value = float(np.median(fraction))
+    if abs(value) > 1:
+        raise MeasureError(f"the input is {value:g} of full scale")
+    return value
 
 
 def mean_current(columns, start, end):
@@ -70,6 +85,42 @@ def largest_kick(columns, phase_two_starts, counted):
     return kick
 
 
+def transient_margin(columns, counted):
+    time = columns["time"]
+    inside = (time >= counted[0]) & (time <= counted[-1])
+    supply = columns["avdd"][inside]
+    margin = np.inf
+    for name in ("x1p", "x1n"):
+        trace = columns[name][inside]
+        margin = min(margin, float(np.min(np.minimum(trace - SWING_LIMIT, supply - SWING_LIMIT - trace))))
+    return margin
+
+
+def back_inside(time, values, supply, start, end):
+    later = time > start
+    grid = np.concatenate([[start], time[later]])
+    trace = value_at(time, values, grid)
+    excess = np.maximum(SWING_LIMIT - trace, trace - (value_at(time, supply, grid) - SWING_LIMIT))
+    outside = np.nonzero((excess > 0) & (grid <= end))[0]
+    if len(outside) == 0:
+        return start
+    returns = np.nonzero(excess[outside[-1]:] <= 0)[0]
+    if len(returns) == 0:
+        raise MeasureError(f"an OTA1 output never returns inside the swing after {start * 1e6:.3f} us")
+    back = outside[-1] + returns[0]
+    fraction = excess[back - 1] / (excess[back - 1] - excess[back])
+    return float(grid[back - 1] + fraction * (grid[back] - grid[back - 1]))
+
+
+def kick_recovery(columns, phase_two_starts, counted):
+    time = columns["time"]
+    recovery = 0.0
+    for start, end in zip(phase_two_starts, counted[1:]):
+        for name in ("x1p", "x1n"):
+            recovery = max(recovery, back_inside(time, columns[name], columns["avdd"], start, end) - start)
+    return recovery
+
+
 def code_moves(columns, done, edges, period, threshold):
     instants = edges[edges > done] + period / 2
     if len(instants) < 2:
@@ -87,18 +138,28 @@ def figures(columns):
     done, counted = window_edges(columns, edges, threshold)
     start = first_rise(columns, "cal_start", threshold)
     density = ones_density(columns, counted, period, threshold)
+    ideal = (1 + input_fraction(columns, counted)) / 2
     margin, phase_two_starts = swing_margin(columns, counted, period)
     moves, code = code_moves(columns, done, edges, period, threshold)
-    return {
+    result = {
         "ones_density": density,
+        "ones_density_ideal": ideal,
+        "ones_density_difference": density - ideal,
         "ones_error": abs(density - TARGET_DENSITY),
         "iavdd_ua": mean_current(columns, counted[0], counted[-1]) * 1e6,
         "swing_margin_mv": margin * 1e3,
         "kick_mv": largest_kick(columns, phase_two_starts, counted) * 1e3,
+        "x1_transient_margin_mv": transient_margin(columns, counted) * 1e3,
         "code_moves": moves,
         "cal_code": code,
         "cal_clocks": (done - start) / period,
     }
+    # an output stuck outside the swing has no recovery time, and the swing margin shows it
+    try:
+        result["kick_recovery_ns"] = kick_recovery(columns, phase_two_starts, counted) * 1e9
+    except MeasureError as error:
+        print(f"mod: no kick_recovery_ns: {error}", file=sys.stderr)
+    return result
 
 
 def main():

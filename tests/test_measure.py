@@ -91,7 +91,7 @@ def test_cal_fails_without_crossing(tmp_path):
         cal.figures(read_waves(path, cal.COLUMNS))
 
 
-def mod_columns(ones, kick=0.0, low_node=None, low_value=None):
+def mod_columns(ones, kick=0.0, low_node=None, low_value=None, fraction=0.5):
     time = np.arange(160 * 80) * STEP
     release = 12.2
     first_counted = int(np.ceil(release)) + 16
@@ -102,7 +102,7 @@ def mod_columns(ones, kick=0.0, low_node=None, low_value=None):
     columns = {"time": time, "clk": clock(time), "avdd": np.full_like(time, SUPPLY),
                "dvdd": np.full_like(time, SUPPLY), "iavdd": np.full_like(time, 300e-6),
                "bitstream": bit_now * SUPPLY, "cal_start": level(time, 2), "cal_done": level(time, 10.2),
-               "int_reset": level(time, 10.2, release)}
+               "int_reset": level(time, 10.2, release), "input_fraction": np.clip(time / 1e-6, 0, 1) * fraction}
     for name in mod.OUTPUTS:
         columns[name] = np.full_like(time, 0.9)
     if kick:
@@ -142,6 +142,85 @@ def test_mod_swing_takes_the_worst_node_in_either_order(tmp_path):
 def test_mod_phase_two_kick(tmp_path):
     path = write_waves(tmp_path / "mod_waves.txt", mod_columns(72, kick=0.2))
     assert mod.figures(read_waves(path, mod.COLUMNS))["kick_mv"] == pytest.approx(200.0, abs=1e-6)
+
+
+def test_mod_ones_density_against_the_input(tmp_path):
+    low = write_waves(tmp_path / "low.txt", mod_columns(7, fraction=-0.85))
+    high = write_waves(tmp_path / "high.txt", mod_columns(89, fraction=0.85))
+    figures = mod.figures(read_waves(low, mod.COLUMNS))
+    assert figures["ones_density_ideal"] == pytest.approx(0.075)
+    assert figures["ones_density_difference"] == pytest.approx(7 / 96 - 0.075)
+    figures = mod.figures(read_waves(high, mod.COLUMNS))
+    assert figures["ones_density_ideal"] == pytest.approx(0.925)
+    assert figures["ones_density_difference"] == pytest.approx(89 / 96 - 0.925)
+
+
+def test_mod_needs_the_input_fraction(tmp_path):
+    columns = mod_columns(72)
+    del columns["input_fraction"]
+    path = write_waves(tmp_path / "mod_waves.txt", columns)
+    with pytest.raises(MeasureError, match="no column for input_fraction"):
+        mod.figures(read_waves(path, mod.COLUMNS))
+
+
+def test_mod_rejects_a_moving_or_impossible_input(tmp_path):
+    moving = mod_columns(72)
+    moving["input_fraction"] = np.where(moving["time"] > 60 * PERIOD, 0.6, 0.5)
+    beyond = mod_columns(72, fraction=1.7)
+    for name, columns, message in (("moving", moving, "moves"), ("beyond", beyond, "of full scale")):
+        path = write_waves(tmp_path / f"{name}.txt", columns)
+        with pytest.raises(MeasureError, match=message):
+            mod.figures(read_waves(path, mod.COLUMNS))
+
+
+def dip(columns, node, clock, peak, duration, hold=0.0):
+    time = columns["time"]
+    edges = mod.crossings(time, columns["clk"], SUPPLY / 2, rising=False)
+    start = edges[edges > clock * PERIOD][0]
+    after = (time >= start) & (time < start + hold + duration)
+    shape = peak + (0.9 - peak) * np.clip(time - start - hold, 0, None) / duration
+    columns[node] = np.where(after, shape, columns[node])
+    return columns
+
+
+def test_mod_kick_recovery_from_the_start_of_phase_two(tmp_path):
+    columns = dip(mod_columns(72), "x1p", 60, 0.2, 70e-9)
+    path = write_waves(tmp_path / "mod_waves.txt", columns)
+    assert mod.figures(read_waves(path, mod.COLUMNS))["kick_recovery_ns"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_mod_kick_recovery_takes_the_later_node_in_either_order(tmp_path):
+    high_late = dip(dip(mod_columns(72), "x1p", 50, 0.2, 70e-9), "x1n", 70, 1.6, 122.5e-9)
+    low_late = dip(dip(mod_columns(72), "x1n", 50, 1.6, 70e-9), "x1p", 70, 0.2, 122.5e-9)
+    for name, columns in (("high_late", high_late), ("low_late", low_late)):
+        path = write_waves(tmp_path / f"{name}.txt", columns)
+        assert mod.figures(read_waves(path, mod.COLUMNS))["kick_recovery_ns"] == pytest.approx(35.0, abs=0.01)
+
+
+def test_mod_transient_margin_takes_the_worse_node_in_either_order(tmp_path):
+    low_worse = dip(dip(mod_columns(72), "x1p", 50, 0.2, 70e-9, 10e-9), "x1n", 70, 1.5, 70e-9, 10e-9)
+    high_worse = dip(dip(mod_columns(72), "x1n", 50, 0.3, 70e-9, 10e-9), "x1p", 70, 1.6, 70e-9, 10e-9)
+    for name, columns in (("low_worse", low_worse), ("high_worse", high_worse)):
+        path = write_waves(tmp_path / f"{name}.txt", columns)
+        assert mod.figures(read_waves(path, mod.COLUMNS))["x1_transient_margin_mv"] == pytest.approx(-200.0, abs=1e-6)
+
+
+def test_mod_kick_recovery_is_zero_inside_the_swing(tmp_path):
+    columns = dip(mod_columns(72), "x1n", 60, 0.45, 70e-9, 10e-9)
+    path = write_waves(tmp_path / "mod_waves.txt", columns)
+    figures = mod.figures(read_waves(path, mod.COLUMNS))
+    assert figures["kick_recovery_ns"] == 0.0
+    assert figures["x1_transient_margin_mv"] == pytest.approx(50.0, abs=1e-6)
+
+
+def test_mod_output_that_never_returns_has_no_recovery(tmp_path, capsys):
+    columns = mod_columns(72)
+    columns["x1p"] = np.where(columns["time"] > 80 * PERIOD, 0.3, 0.9)
+    path = write_waves(tmp_path / "mod_waves.txt", columns)
+    figures = mod.figures(read_waves(path, mod.COLUMNS))
+    assert "kick_recovery_ns" not in figures
+    assert figures["swing_margin_mv"] == pytest.approx(-100.0, abs=1e-6)
+    assert "never returns inside the swing" in capsys.readouterr().err
 
 
 def test_mod_code_moving_after_done_is_counted(tmp_path):

@@ -1,0 +1,117 @@
+Design failures
+===============
+
+Each note below records one failure found while the design was built, with its cause and fix. The last column names the run that now shows the fixed behaviour. A run of ``signoff run signoff/pucdsm.toml`` is the one that ``.ci/run`` makes, and its benches run at tt, ss_cold, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 30 38
+
+   * - Note
+     - Block
+     - Device or file changed
+     - Run that shows the fix
+   * - :doc:`bias_core_headroom`
+     - bias
+     - core mirror, now pfet_01v8_lvt
+     - ``startup`` at ss_cold and ss_hot (bias_startup row) in the CI run
+   * - :doc:`bias_dac_ratio`
+     - bias
+     - DAC bias sink, now 2.2 um wide
+     - ``cal`` at tt (dac_lsb row) in the CI run
+   * - :doc:`bias_startup_stuck`
+     - bias
+     - start-up pull-up and injector
+     - ``startup`` at every corner, and the planted fault ``tests/faults/bias_startup_dead.patch``, in the CI run
+   * - :doc:`bridge_unknown_state`
+     - benches
+     - ``benches/controller.spice``, bridge thresholds at 0.9 V
+     - ``cal`` at ss_cold and ff_cold and ``mod`` at ff_cold in the CI run
+   * - :doc:`calibration_strobe_runt`
+     - clkgen
+     - calibration strobe flip-flop, clocked by early phase 1
+     - ``cal`` at every corner (cal_time and offset_after rows) in the CI run
+   * - :doc:`cmfb_replica`
+     - ota1, ota2
+     - OTA1's CMFB reference replica, and OTA2's mirrors built of unit fingers
+     - ``ota1_ac`` and ``ota2_ac`` at every corner, which print the output common mode, in the CI run
+   * - :doc:`comparator_memory`
+     - comp
+     - two inverters on each latch node before the SR latch
+     - ``cal`` at every corner, whose last steps resolve inputs of one DAC step, in the CI run
+   * - :doc:`comparator_offset`
+     - comp
+     - input pair, now W = 8 um, L = 0.5 um, lvt
+     - the eight-seed runs of the design were not kept, and no bench of the CI run measures the comparator's offset alone
+   * - :doc:`cosim_one_icarus`
+     - benches
+     - ``benches/bench_cosim.sv``, one wrapper for the controller and the sequencer
+     - every ``cal`` and ``mod`` run
+   * - :doc:`cosim_vector_order`
+     - benches
+     - ``benches/bench_cosim.sv``, ascending port ranges
+     - every ``cal`` and ``mod`` run
+   * - :doc:`dac_step`
+     - ota1
+     - DAC diode of eight units, wider input devices
+     - ``cal`` at tt (dac_lsb row) in the CI run
+   * - :doc:`noise_bandwidth`
+     - benches
+     - ``benches/noise.sp``, bandwidth from the output noise spectrum
+     - ``noise`` at tt (snr_noise_stretch row) in the CI run
+   * - :doc:`ota1_cascode_headroom`
+     - ota1
+     - PMOS cascodes, now pfet_01v8_lvt
+     - ``ota1_ac`` at ss_cold and ss_hot (ota1_gain rows) in the CI run
+   * - :doc:`ota1_flicker`
+     - ota1
+     - NMOS sinks, now 40 um by 6 um a side, and Cc of 200 fF
+     - ``noise`` at tt, and ``ota1_ac`` (ota1_cmfb_pm row) at every corner, in the CI run
+   * - :doc:`ota1_gain`
+     - ota1
+     - PMOS cascodes, now W = 48 um, L = 1 um
+     - ``ota1_ac`` at every corner (ota1_gain and ota1_pm rows) in the CI run
+   * - :doc:`ota2_cascode_bias`
+     - ota2
+     - cascode bias diodes
+     - ``ota2_ac`` at every corner in the CI run
+   * - :doc:`ota2_swing_gain`
+     - ota2
+     - loads and cascodes, cascode bias, 100 fF on each output
+     - ``ota2_ac`` at every corner (ota2_pm row) and ``mod`` at ss_hot (swing row) in the CI run
+   * - :doc:`quantizer_strobe`
+     - clkgen
+     - one-edge non-overlap delays, strobe from the non-overlap gate
+     - ``mod`` at every corner (ones rows) in the CI run
+   * - :doc:`switch_on_resistance`
+     - ota2
+     - transmission gates, now 2 um and 4 um wide
+     - ``make ron`` at ss_cold and the crossings, recorded in ``doc/design_review.rst``
+   * - :doc:`transient_time`
+     - benches, options
+     - print step of 20 ns, ``xtrtol=7`` in ``signoff/pucdsm.toml``
+     - the CPU table of the README, from the CI run
+
+.. toctree::
+   :hidden:
+
+   bias_core_headroom
+   bias_dac_ratio
+   bias_startup_stuck
+   bridge_unknown_state
+   calibration_strobe_runt
+   cmfb_replica
+   comparator_memory
+   comparator_offset
+   cosim_one_icarus
+   cosim_vector_order
+   dac_step
+   noise_bandwidth
+   ota1_cascode_headroom
+   ota1_flicker
+   ota1_gain
+   ota2_cascode_bias
+   ota2_swing_gain
+   quantizer_strobe
+   switch_on_resistance
+   transient_time

@@ -30,7 +30,7 @@ test-rtl: build/rtl/pucdsm_ctrl_tb
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/pucdsm_ctrl_tb.log
 	grep -q '^unknown_outputs = 0$$' build/rtl/pucdsm_ctrl_tb.log
 
-test-python: cosim
+test-python: cosim layout
 	python3 -m pytest -q tests
 
 $(BENCHES): cosim

@@ -77,7 +77,7 @@ logic-reset: build/rtl/pucdsm_ctrl_tb
 	grep '^unknown_outputs = ' build/rtl/logic_reset.log
 	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/logic_reset.log
 
-# sweeps outside CI, recorded in doc/crossings.rst and doc/design_review.rst
+# sweeps outside CI, recorded in doc/sweeps.rst and doc/design_review.rst
 
 SWEEPS := sweeps/crossings.toml
 CROSSINGS := ff_hot_low ff_passive_high ss_passive_low

@@ -35,8 +35,8 @@ The plan was reviewed before design work by reading it against the specification
      - With a2 = 0.5 the second integrator left its swing near full scale at 1.7 V.
      - serious
      - Ci2 = 1.0 pF gives a2 = 0.25 and b2 = 0.1, and the largest accepted input is 0.85 of full scale.
-     - The swing row; a recorded transistor run at plus and minus 0.85 of full scale at ss_cold and ss_hot; the model's clipping.
-     - swing row present, recorded run and model to come
+     - The swing row; ``make full-scale``, a recorded transistor run at plus and minus 0.85 of full scale at ss_cold and ss_hot; the model's clipping.
+     - swing row and recorded run present (smallest swing margin 77.1 mV at ss_hot and +0.85, extracted OTA1), model to come
    * - R5
      - The window count of a correct design can differ by two between model and transistors.
      - serious
@@ -47,8 +47,8 @@ The plan was reviewed before design work by reading it against the specification
      - Regular-threshold transmission gates at mid-rail barely conduct at ss, 1.7 V and -20 C.
      - serious
      - Mid-rail switches use nfet_01v8_lvt and pfet_01v8_lvt.
-     - A recorded Ron sweep from 0.4 V to 1.4 V at ss_cold; the ones_corners row at ss_cold.
-     - ones_corners present, recorded sweep to come
+     - ``make ron``, a recorded Ron sweep from 0.4 V to 1.4 V at ss_cold and the three crossings; the ones_corners row at ss_cold.
+     - present (largest mid-rail Ron 3.74 kOhm at ss_cold)
    * - R7
      - The AC and noise benches had no operating point at full code or in the phase-2 configuration.
      - moderate
@@ -59,8 +59,8 @@ The plan was reviewed before design work by reading it against the specification
      - The step of Cs1's bottom plate at the start of phase 2 kicked OTA1's outputs past the swing limits with 0.1 pF on the output node.
      - moderate
      - The output node carries about 0.85 pF.
-     - The ``mod`` bench prints the largest phase-2 kick (kick_mv) beside the swing row.
-     - present
+     - The ``mod`` bench prints the largest phase-2 kick (kick_mv) beside the swing row, with the least distance of OTA1's outputs to the swing limits at any time point (x1_transient_margin_mv) and the time that they take to return inside (kick_recovery_ns).
+     - present (largest kick 401.2 mV at ss_cold and +0.85, with the outputs 68.0 mV inside the swing limits, extracted OTA1)
    * - R9
      - An offset read from an open-loop ramp lags by the ramp rate times the output time constant.
      - moderate
@@ -103,3 +103,33 @@ The plan was reviewed before design work by reading it against the specification
      - The final value comes from the live operating point at the same corner, and the deck prints no start-up time when the tail current never reaches 95 % of it.
      - The ``startup`` deck and the planted fault ``tests/faults/bias_startup_dead.patch``.
      - present
+
+Recorded runs
+-------------
+
+The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. In each of them OTA1 is extracted from its layout and the other blocks are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 46 20
+
+   * - Run
+     - Make target
+     - Result
+     - Status
+   * - Crossings
+     - ``crossings``
+     - Every block works at ff_hot_low, ff_passive_high and ss_passive_low, and every row that applies there is met. The lowest figure against its limit is ota1_pm, 59.23 deg at ss_passive_low.
+     - recorded, met
+   * - R4, full scale
+     - ``full-scale``
+     - At plus and minus 0.85 of full scale at ss_cold and ss_hot the ones density is within one count of (1 +- 0.85) / 2, the swing margin is at least 77.1 mV, and OTA1's outputs never leave the swing limits.
+     - recorded, met
+   * - R6, on-resistance
+     - ``ron``
+     - Every gate that passes mid-rail voltages stays under 5 kOhm at ss_cold and at the crossings. The regular-threshold DAC bit gates, which pass only voltages near avdd, reach 7.66 kOhm in use at ss_cold.
+     - recorded, met for the mid-rail gates
+   * - Mismatch
+     - ``mismatch``
+     - In 200 samples at each of tt, ss_cold and ff_cold the offset sigma is 0.92 mV and no sample is out of the DAC's range, with 5.93 mV as the smallest margin (ss_cold). CAL_RESULT
+     - CAL_STATUS

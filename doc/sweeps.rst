@@ -1,0 +1,254 @@
+Sweeps outside CI
+=================
+
+Four sweeps check the design beyond the corners that CI runs. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
+
+In every run below OTA1 is the netlist that Magic extracts from ``build/layout/ota1.gds`` with its wiring capacitance, and every other block is schematic. Each run's log names the schematic blocks in its line ``Not a sign-off. Schematic of ...``, which leaves OTA1 out. No figure comes from the model, which is not built yet.
+
+Crossings
+---------
+
+The specification's corners pair slow transistors with high resistors and capacitors at 1.7 V, and fast transistors with low passives at 1.9 V and -20 C. Its ranges also allow the three combinations below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 12 20
+
+   * - Crossing
+     - Transistors
+     - avdd, dvdd
+     - Temperature
+     - Resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+   * - ff_passive_high
+     - ff
+     - 1.9 V
+     - -20 C
+     - high
+   * - ss_passive_low
+     - ss
+     - 1.7 V
+     - 85 C
+     - low
+
+``make crossings`` runs each block's shortest bench once at each crossing, three at a time::
+
+    signoff sim sweeps/crossings.toml BENCH --corner CROSSING --at vdd=V --at temp=T --samples 0 -j 1 --out build/crossings/CROSSING/BENCH
+
+The rows bias_startup, ota1_gain_code0 and ota1_gain_full carry their own supply or temperature, which would replace the crossing's, so every run sets the crossing's supply and temperature again with ``--at``. The ``cal`` runs add ``--at planted_mv=0`` and leave out the planted-offset runs. The target fails when a run prints none of its bench's main figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 13 13 13
+
+   * - Bench and figure
+     - Row and limit
+     - ff_hot_low
+     - ff_passive_high
+     - ss_passive_low
+   * - ``startup`` startup_us
+     - bias_startup, at most 20 us
+     - 0.222
+     - 0.190
+     - 0.347
+   * - ``ota1_ac`` gain_code0_db
+     - ota1_gain_code0, at least 60 dB
+     - 66.86
+     - 67.78
+     - 68.57
+   * - ``ota1_ac`` gain_full_db
+     - ota1_gain_full, at least 60 dB
+     - 65.20
+     - 66.19
+     - 67.24
+   * - ``ota1_ac`` gain_cost_db
+     - dac_gain_cost, at most 3 dB
+     - 1.67
+     - 1.59
+     - 1.33
+   * - ``ota1_ac`` pm_deg
+     - ota1_pm, at least 55 deg
+     - 60.70
+     - 66.14
+     - 59.23
+   * - ``ota1_ac`` cmfb_pm_deg
+     - ota1_cmfb_pm, at least 50 deg
+     - 84.39
+     - 83.76
+     - 84.05
+   * - ``ota2_ac`` gain_code0_db
+     -
+     - 64.71
+     - 63.18
+     - 66.81
+   * - ``ota2_ac`` pm_deg
+     - ota2_pm, at least 55 deg
+     - 68.23
+     - 71.11
+     - 67.51
+   * - ``ota2_ac`` cmfb_pm_deg
+     - ota2_cmfb_pm, at least 50 deg
+     - 90.72
+     - 89.80
+     - 91.59
+   * - ``noise`` snr_estimate_db
+     - snr_noise_stretch, at least 86 dB at tt (stretch), an estimate from ``.noise`` and kT/C without quantization noise
+     - 89.78
+     - 92.61
+     - 89.34
+   * - ``cal`` offset_before_mv
+     -
+     - 0.107
+     - 0.065
+     - 0.074
+   * - ``cal`` offset_after_mv
+     - offset_after, at most 1.0 mV
+     - 0.371
+     - 0.382
+     - 0.371
+   * - ``cal`` cal_clocks
+     - cal_time, at most 300
+     - 19
+     - 19
+     - 19
+   * - ``cal`` cal_code
+     -
+     - +1
+     - +1
+     - +1
+   * - ``cal`` lsb_mv
+     - dac_lsb, 0.30 mV to 0.40 mV at tt only
+     - 0.479
+     - 0.317
+     - 0.445
+   * - ``cal`` range_margin_mv
+     - cal_range, at least 0 mV
+     - 14.73
+     - 9.76
+     - 13.72
+
+Every block works at the three crossings and every row that applies there is met. The lowest figure against its limit is OTA1's phase margin of 59.23 deg at ss_passive_low, where the low capacitors leave the load lightest. The run prints dac_lsb as missed at ff_hot_low and ss_passive_low, because ``signoff sim --corner`` judges a row at the corner that it is given, but the row holds the DAC step at tt alone. The step grows with temperature, since the unit current is proportional to absolute temperature, and the residual after calibration stays within one step. Without mismatch the offset before calibration is only the systematic 0.07 mV to 0.11 mV, so calibration ends at code +1 after 19 clocks in each run. No block was changed for the crossings, so no case was added as a row.
+
+Full scale
+----------
+
+``make full-scale`` runs the whole modulator (``mod``) at +0.85 and -0.85 of full scale at ss_cold and ss_hot, two at a time::
+
+    signoff sim sweeps/crossings.toml mod --corner CORNER --at input_fraction=F --samples 0 -j 1 --out build/full-scale/CORNER/F
+
+The ones density is compared with (1 + F) / 2, and one count in the 96 counted clocks is 0.0104. The swing margin is taken on the settled outputs of both integrators at the end of each phase, the transient margin on OTA1's outputs at every time point of the counted window, and the kick is the largest excursion of an OTA1 output in phase 2 beyond its values at the start and end of the phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 15 15 15 15
+
+   * - Figure
+     - Limit
+     - ss_cold, +0.85
+     - ss_cold, -0.85
+     - ss_hot, +0.85
+     - ss_hot, -0.85
+   * - ones_density
+     -
+     - 0.9167
+     - 0.0729
+     - 0.9271
+     - 0.0833
+   * - ones_density_ideal
+     -
+     - 0.925
+     - 0.075
+     - 0.925
+     - 0.075
+   * - ones_density_difference
+     -
+     - -0.0083
+     - -0.0021
+     - +0.0021
+     - +0.0083
+   * - swing_margin_mv (swing row)
+     - at least 0 mV
+     - 95.8
+     - 115.6
+     - 77.1
+     - 79.6
+   * - x1_transient_margin_mv
+     -
+     - 68.0
+     - 78.2
+     - 55.2
+     - 62.5
+   * - kick_mv
+     - plan's budget 400 mV
+     - 401.2
+     - 395.4
+     - 362.4
+     - 357.1
+   * - kick_recovery_ns
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+   * - code_moves (code_hold row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+The modulator converts at both ends of the accepted input range at both slow corners, within one count of the ideal density, and neither integrator leaves its swing. The largest kick, 401.2 mV at ss_cold and +0.85, is 1.2 mV over the plan's budget of 400 mV, which is no row of the specification. The budget protects the swing, and in that run OTA1's outputs stay at least 68.0 mV inside the swing limits at every time point, so a kick recovery time of 0 ns means that no output left the swing at all. The ones_typ and ones_corners rows are printed as missed in these runs because they compare the density with 0.75, which holds at +0.5 of full scale only. At tt and +0.5 (``signoff sim signoff/pucdsm.toml mod --corner tt --samples 0``) the lowest point of either OTA1 output over the counted window is 0.579 V, 177 mV inside the limit.
+
+Switch on-resistance
+--------------------
+
+``make ron`` runs ``benches/ron.sp`` at ss_cold and at the three crossings. The bench copies each size pair of transmission gate in the circuits, holds its gates at the rails of dvdd, and sweeps the passed voltage from 0.4 V to 1.4 V with 1 mV across the gate. The DAC bit gates are also swept over the voltages that they pass in use, the folding node from avdd - 0.25 V to avdd - 0.05 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Gate type, largest kOhm from 0.4 V to 1.4 V
+     - ss_cold
+     - ff_hot_low
+     - ff_passive_high
+     - ss_passive_low
+   * - input sampling (OTA1 input, reference, VCM top plate)
+     - 1.74
+     - 0.96
+     - 0.68
+     - 1.41
+   * - summing (top plates to the summing nodes)
+     - 0.85
+     - 0.48
+     - 0.34
+     - 0.69
+   * - ci_series (in series with Ci1)
+     - 0.67
+     - 0.38
+     - 0.27
+     - 0.55
+   * - cmfb (CMFB, reset, calibration, short, every OTA2 switch)
+     - 3.74
+     - 2.01
+     - 1.43
+     - 3.00
+   * - dac_bit, regular threshold
+     - 656.8
+     - 13.3
+     - 15.9
+     - 50.3
+   * - dac_bit in use, avdd - 0.25 V to avdd - 0.05 V
+     - 7.66
+     - 5.05
+     - 4.40
+     - 6.90
+
+Every gate that passes mid-rail voltages stays under the 5 kOhm of the settling budget at every corner run, with 3.74 kOhm at ss_cold as the largest. The DAC bit gates use regular-threshold devices and pass only the folding-node voltage near avdd, so the 5 kOhm budget of mid-rail gates does not apply to them, and from 0.4 V to 1.4 V they barely conduct at ss_cold. In use they reach 7.66 kOhm at ss_cold. They carry the DAC's DC current of at most 4 uA (sixteen units of 0.25 uA) and switch only when the code moves, so their largest drop is about 31 mV, which the cal runs' DAC step and range already include.
+
+Mismatch
+--------

@@ -131,5 +131,5 @@ The runs below check the design beyond CI's corners and are not part of ``.ci/ru
      - recorded, met for the mid-rail gates
    * - Mismatch
      - ``mismatch``
-     - In 200 samples at each of tt, ss_cold and ff_cold the offset sigma is 0.92 mV and no sample is out of the DAC's range, with 5.93 mV as the smallest margin (ss_cold). CAL_RESULT
-     - CAL_STATUS
+     - In 200 samples at each of tt, ss_cold and ff_cold the offset sigma is 0.92 mV and no sample is out of the DAC's range, with 5.93 mV as the smallest margin (ss_cold). Ten full ``cal`` runs at ss_cold leave at most 0.330 mV after calibration, in at most 67 clocks.
+     - recorded, met

@@ -252,3 +252,107 @@ Every gate that passes mid-rail voltages stays under the 5 kOhm of the settling 
 
 Mismatch
 --------
+
+``make mismatch`` runs two benches of ``sweeps/mismatch.toml`` with the kit's mismatch models and fixed seeds. The ``offset`` bench finds OTA1's input offset and its DAC range in each direction from operating points in the calibration configuration, with the outputs fed back to the calibration inputs, in 200 samples at each of tt, ss_cold and ff_cold. The ``cal_mismatch`` bench is the full ``cal`` deck, with the comparator on transistors and the controller co-simulated, in 10 samples at ss_cold. ``python3 -m measure.mismatch`` summarises both, and the target fails when a sample is absent or a figure was not printed::
+
+    signoff sim sweeps/mismatch.toml offset --corner tt,ss_cold,ff_cold --samples 200 -j 4 --out build/mismatch/offset
+    signoff sim sweeps/mismatch.toml cal_mismatch --corner ss_cold --samples 10 -j 4 --out build/mismatch/cal
+
+The range margin of a sample is the DAC range on the side that cancels its offset, less the offset's magnitude, and the DAC step is that range over the 31 steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 18 14 16 16
+
+   * - Corner
+     - Offset mean
+     - Offset sigma
+     - Largest offset (sample)
+     - DAC step mean
+     - Least DAC step (sample)
+     - Least range margin (sample)
+   * - tt
+     - -0.008 mV
+     - 0.921 mV
+     - 2.802 mV (49)
+     - 0.343 mV
+     - 0.316 mV (26)
+     - 7.901 mV (49)
+   * - ss_cold
+     - -0.008 mV
+     - 0.922 mV
+     - 2.818 mV (49)
+     - 0.279 mV
+     - 0.252 mV (122)
+     - 5.928 mV (49)
+   * - ff_cold
+     - -0.008 mV
+     - 0.923 mV
+     - 2.801 mV (49)
+     - 0.321 mV
+     - 0.296 mV (26)
+     - 7.242 mV (49)
+
+No sample of the 600 lies out of the DAC's range. The step is smallest when cold, and the least margin, 5.93 mV at ss_cold, is more than twice the largest offset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 16 14
+
+   * - Sample at ss_cold
+     - Offset before calibration
+     - Offset after calibration
+     - cal_clocks
+     - Code
+   * - 1
+     - -1.666 mV
+     - 0.103 mV
+     - 59
+     - -6
+   * - 2
+     - 1.009 mV
+     - -0.101 mV
+     - 43
+     - +4
+   * - 3
+     - -1.232 mV
+     - 0.266 mV
+     - 51
+     - -5
+   * - 4
+     - 0.955 mV
+     - 0.096 mV
+     - 35
+     - +3
+   * - 5
+     - -0.518 mV
+     - 0.073 mV
+     - 27
+     - -2
+   * - 6
+     - -1.832 mV
+     - 0.132 mV
+     - 67
+     - -7
+   * - 7
+     - -0.962 mV
+     - 0.174 mV
+     - 43
+     - -4
+   * - 8
+     - -0.006 mV
+     - 0.330 mV
+     - 19
+     - -1
+   * - 9
+     - 0.639 mV
+     - 0.070 mV
+     - 27
+     - +2
+   * - 10
+     - -0.999 mV
+     - 0.211 mV
+     - 43
+     - -4
+
+Every sample ends within 0.330 mV of zero, against the 1.0 mV of offset_after, and within 67 clocks, against the 300 of cal_time. No sample went on ``signoff/pending``.

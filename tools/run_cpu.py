@@ -51,15 +51,16 @@ def summarise(path, corners):
         for row in csv.DictReader(handle):
             parts = row["folder"].split(os.sep)
             if "spec" not in parts or len(parts) < parts.index("spec") + 3:
-                bench, corner = os.path.basename(row["folder"]), "other"
+                run, bench, corner = row["folder"], "other", "other"
             else:
-                bench, case = parts[parts.index("spec") + 1], parts[parts.index("spec") + 2]
+                spec = parts.index("spec")
+                run, bench, case = parts[spec - 1], parts[spec + 1], parts[spec + 2]
                 corner = next((name for name in corners if case == name or case.startswith(name + "_")), "other")
-            table[(bench, corner)][0] += 1
-            table[(bench, corner)][1] += float(row["cpu_s"])
+            table[(run, bench, corner)][0] += 1
+            table[(run, bench, corner)][1] += float(row["cpu_s"])
     total = 0.0
-    for (bench, corner), (count, seconds) in sorted(table.items()):
-        print(f"{bench:10} {corner:10} runs={count:3d} cpu_s={seconds:8.1f}")
+    for (run, bench, corner), (count, seconds) in sorted(table.items()):
+        print(f"{run:16} {bench:12} {corner:10} runs={count:3d} cpu_s={seconds:8.1f}")
         total += seconds
     print(f"total cpu_s={total:.1f}")
 

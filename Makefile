@@ -58,13 +58,18 @@ mismatch: cosim
 ci:
 	bash .ci/run
 
-# the layout is always redrawn, since Magic writes the GDS in seconds
+# the layout is always redrawn and extracted, since Magic takes seconds for both
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/ota1.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl \
 		< /dev/null > build/layout/ota1.log 2>&1
 	test -s build/layout/ota1.gds
+	cd build/layout && rm -f *.ext ota1_magic.spice ota1_extracted.spice && \
+		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/extract.tcl < /dev/null > extract.log 2>&1
+	test -s build/layout/ota1_magic.spice
+	python3 layout/drop_dummies.py build/layout/ota1_magic.spice build/layout/ota1_extracted.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds doc/ota1_layout.png

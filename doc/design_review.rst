@@ -107,7 +107,7 @@ The plan was reviewed before design work by reading it against the specification
 Recorded runs
 -------------
 
-The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. In each of them OTA1 is extracted from its layout and the other blocks are schematic.
+The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. In each of them OTA1 is Magic's full extraction of its layout and the other blocks are schematic.
 
 .. list-table::
    :header-rows: 1

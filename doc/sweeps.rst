@@ -3,7 +3,7 @@ Sweeps outside CI
 
 Four sweeps check the design beyond the corners that CI runs. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
 
-In every run below OTA1 is the netlist that Magic extracts from ``build/layout/ota1.gds`` with its wiring capacitance, and every other block is schematic. Each run's log names the schematic blocks in its line ``Not a sign-off. Schematic of ...``, which leaves OTA1 out. No figure comes from the model, which is not built yet.
+In every run below OTA1 is Magic's full extraction of ``build/layout/ota1.gds``, with every wiring capacitance, and every other block is schematic. The runs were made before ``signoff/pucdsm.toml`` moved to the project's extraction, which leaves out the capacitances under 0.2 fF (:doc:`failures/transient_time`), so the same targets now simulate that one. Each run's log names the schematic blocks in its line ``Not a sign-off. Schematic of ...``, which leaves OTA1 out. No figure comes from the model, which is not built yet.
 
 Crossings
 ---------

@@ -33,14 +33,14 @@ test-rtl: build/rtl/pucdsm_ctrl_tb
 test-python: cosim layout
 	python3 -m pytest -q tests
 
-$(BENCHES): cosim
+$(BENCHES): cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: cosim
-	signoff run $(CONFIG)
+signoff: cosim layout
+	status=0; for config in signoff/ota1.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
 
 # The summaries run even when a row misses, so that every sample is listed; the target fails after.
-mismatch: cosim
+mismatch: cosim layout
 	mkdir -p build/mismatch
 	status=0; \
 	signoff sim sweeps/mismatch.toml offset --corner $(OFFSET_CORNERS) --samples $(OFFSET_SAMPLES) \
@@ -121,10 +121,10 @@ define sweep_run
 	done
 endef
 
-crossings: cosim
+crossings: cosim layout
 	$(MAKE) -k -j$(SWEEP_CORES) sweep-runs SWEEP_LOGS="$(crossing_logs)"
 
-full-scale: cosim
+full-scale: cosim layout
 	$(MAKE) -k -j$(SWEEP_CORES) sweep-runs SWEEP_LOGS="$(full_scale_logs)"
 
 ron:

@@ -7,6 +7,7 @@ pucdsm calibration bench
 .param vcm_level=0.9
 .param ramp_span_mv=48
 .param ramp_clocks=16
+.param read_only=0
 
 * supplies and references
 Vavdd avdd 0 {vdd}
@@ -44,6 +45,10 @@ Bcaln vcaln_source 0 V={vcm_level}-0.5*({planted_mv}*1e-3+v(ramp))
 Rcalp vcalp_source vcalp 100
 Rcaln vcaln_source vcaln 100
 
+* offset read alone: with read_only=1 the run stops once the first read has ended at clock 44
+Vread_only read_only 0 {read_only}
+Vread_stop read_stop 0 pwl(0 0 {46*period} 0 {46*period+1n} {read_only})
+
 * device under test
 xbias avdd 0 ib_ota1 ib_ota2 ib_dac bias
 Rota2_bias ib_ota2 0 100k
@@ -72,8 +77,9 @@ xread_or cal_mode_logic read 0 0 dvdd dvdd cal_mode sky130_fd_sc_hd__or2_1
 set num_threads=1
 save v(clk) v(dvdd) v(x1p) v(x1n) v(ramp) v(window) v(ramp_up) v(ramp_down)
 + v(cal_start) v(cal_done) v(finished) v(dac_p0) v(dac_p1) v(dac_p2) v(dac_p3) v(dac_p4)
-+ v(dac_n0) v(dac_n1) v(dac_n2) v(dac_n3) v(dac_n4)
++ v(dac_n0) v(dac_n1) v(dac_n2) v(dac_n3) v(dac_n4) v(read_only) v(read_stop)
 stop when v(finished) > 0.5
+stop when v(read_stop) > 0.5
 tran 20n 400u
 let clk = v(clk)
 let dvdd = v(dvdd)
@@ -94,9 +100,10 @@ let dac_n1 = v(dac_n1)
 let dac_n2 = v(dac_n2)
 let dac_n3 = v(dac_n3)
 let dac_n4 = v(dac_n4)
+let read_only = v(read_only)
 set wr_singlescale
 set wr_vecnames
 wrdata cal_waves.txt clk dvdd outdiff ramp window ramp_up ramp_down cal_start cal_done
-+ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4
++ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 read_only
 .endc
 .end

@@ -7,7 +7,8 @@ from measure.waves import MeasureError, clock_edges, crossings, first_rise, run_
 DAC_STEPS = 31
 DAC_BITS = 5
 COLUMNS = ["time", "clk", "dvdd", "outdiff", "ramp", "window", "ramp_up", "ramp_down",
-           "cal_start", "cal_done"] + [f"dac_p{bit}" for bit in range(DAC_BITS)] + [f"dac_n{bit}" for bit in range(DAC_BITS)]
+           "cal_start", "cal_done", "read_only"] + [f"dac_p{bit}" for bit in range(DAC_BITS)] + \
+          [f"dac_n{bit}" for bit in range(DAC_BITS)]
 
 
 def intervals(time, values, threshold):
@@ -67,6 +68,11 @@ def figures(columns):
     threshold = float(np.median(columns["dvdd"])) / 2
     _, period = clock_edges(columns, threshold)
     offsets = read_offsets(columns, threshold)
+    # a run with read_only set stops after the first read and gives only the offset before
+    if float(np.median(columns["read_only"])) > 0.5:
+        if len(offsets) != 1:
+            raise MeasureError(f"{len(offsets)} offset readings where a read-only run has one")
+        return {"offset_before_mv": abs(offsets[0]) * 1e3, "offset_before_signed_mv": offsets[0] * 1e3}
     if len(offsets) != 2:
         raise MeasureError(f"{len(offsets)} offset readings where two are needed")
     before, after = offsets

@@ -10,7 +10,7 @@ CASE = ROOT / "tests" / "cases" / "planted_offset.toml"
 def figure_lines(output):
     runs = {}
     for line in output.splitlines():
-        found = re.match(r"cal \S+ .*planted_mv=([-0-9.e+]+)\S*: (.*)$", line)
+        found = re.match(r"cal \S+ .*planted_mv=([-0-9.e+]+)[^:]*: (.*)$", line)
         if found:
             figures = dict(item.split("=", 1) for item in found.group(2).split(", "))
             runs[float(found.group(1))] = figures
@@ -20,7 +20,8 @@ def figure_lines(output):
 def test_cal_deck_reads_a_planted_offset():
     case = tomllib.loads(CASE.read_text())
     command = ["signoff", "sim", "signoff/pucdsm.toml", "cal", "--corner", case["corner"], "--samples", "0",
-               "--at", f"planted_mv=0,{case['planted_mv']}", "-j", "2", "--out", "build/tests/planted_offset"]
+               "--at", f"planted_mv=0,{case['planted_mv']}", "--at", "read_only=1", "-j", "2",
+               "--out", "build/tests/planted_offset"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
     runs = figure_lines(result.stdout)
     assert set(runs) == {0.0, case["planted_mv"]}, result.stdout + result.stderr
@@ -30,7 +31,8 @@ def test_cal_deck_reads_a_planted_offset():
 
 def test_figure_lines_reads_both_points():
     output = ("cal tt planted_mv=0: offset_before_signed_mv=0.1, cal_clocks=20\n"
-              "cal tt planted_mv=3: offset_before_signed_mv=3.12, cal_clocks=36\n")
+              "cal tt planted_mv=3 read_only=1: offset_before_signed_mv=3.12\n")
     runs = figure_lines(output)
     assert runs[3.0]["offset_before_signed_mv"] == "3.12"
     assert runs[0.0]["cal_clocks"] == "20"
+    assert set(runs[3.0]) == {"offset_before_signed_mv"}

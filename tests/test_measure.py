@@ -60,9 +60,16 @@ def cal_columns(offset_before, offset_after, code, planted=0.0, lag=2e-6, gain=2
         outdiff[index] = outdiff[index - 1] + (target - outdiff[index - 1]) * STEP / lag
     columns = {"time": time, "clk": clock(time), "dvdd": np.full_like(time, SUPPLY), "outdiff": outdiff,
                "ramp": ramp, "window": window, "ramp_up": ramp_up, "ramp_down": ramp_down,
-               "cal_start": level(time, 106), "cal_done": level(time, 112.1)}
+               "cal_start": level(time, 106), "cal_done": level(time, 112.1), "read_only": np.zeros_like(time)}
     columns.update(code_bits(time, 108.1, code))
     return columns
+
+
+def read_only_columns(columns, periods):
+    kept = columns["time"] < periods * PERIOD
+    shortened = {name: values[kept] for name, values in columns.items()}
+    shortened["read_only"] = np.ones(np.count_nonzero(kept))
+    return shortened
 
 
 def test_cal_reads_offsets_through_lag(tmp_path):
@@ -75,6 +82,19 @@ def test_cal_reads_offsets_through_lag(tmp_path):
     assert figures["lsb_mv"] == pytest.approx(0.67, abs=0.01)
     assert figures["range_margin_mv"] == pytest.approx(31 * 0.67 - 3.2, abs=0.3)
     assert figures["cal_clocks"] == pytest.approx(6.1, abs=0.01)
+
+
+def test_cal_read_only_run_gives_the_offset_before(tmp_path):
+    path = write_waves(tmp_path / "cal_waves.txt", read_only_columns(cal_columns(3.2e-3, -0.15e-3, -5), 110))
+    figures = cal.figures(read_waves(path, cal.COLUMNS))
+    assert set(figures) == {"offset_before_mv", "offset_before_signed_mv"}
+    assert figures["offset_before_signed_mv"] == pytest.approx(3.2, abs=0.02)
+
+
+def test_cal_read_only_run_with_two_reads_fails(tmp_path):
+    path = write_waves(tmp_path / "cal_waves.txt", read_only_columns(cal_columns(3.2e-3, -0.15e-3, -5), 230))
+    with pytest.raises(MeasureError, match="read-only run has one"):
+        cal.figures(read_waves(path, cal.COLUMNS))
 
 
 def test_cal_offset_sign_and_planted_source(tmp_path):

@@ -69,7 +69,7 @@ layout:
 		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/extract.tcl < /dev/null > extract.log 2>&1
 	test -s build/layout/ota1_magic.spice
-	python3 layout/drop_dummies.py build/layout/ota1_magic.spice build/layout/ota1_extracted.spice
+	python3 layout/netlist.py build/layout/ota1_magic.spice build/layout/ota1_extracted.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds doc/ota1_layout.png

@@ -18,6 +18,23 @@ def drop_dummies(lines):
     return kept, transistors, dropped
 
 
+def order_capacitances(lines):
+    # Magic writes the capacitances in an order that changes from run to run, and the
+    # order moves the mod figures by round-off, so they are sorted by their nets.
+    capacitances = []
+    for line in lines:
+        # Magic ends some lines with an inline comment such as "$ **FLOATING"
+        fields = line.split("$")[0].split()
+        if fields and fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise ValueError(f"a capacitance line has {len(fields)} fields: {line.strip()}")
+            capacitances.append((*sorted(fields[1:3]), fields[3]))
+    capacitances.sort()
+    numbered = iter(f"C{index} {first} {second} {value}\n"
+                    for index, (first, second, value) in enumerate(capacitances))
+    return [next(numbered) if line.split() and line.split()[0][0] in "Cc" else line for line in lines]
+
+
 def main(source, target):
     with open(source) as handle:
         lines = handle.readlines()
@@ -28,6 +45,11 @@ def main(source, target):
     if transistors == 0:
         print(f"{source}: no transistor was read", file=sys.stderr)
         return 1
+    try:
+        kept = order_capacitances(kept)
+    except ValueError as error:
+        print(f"{source}: {error}", file=sys.stderr)
+        return 1
     with open(target, "w") as handle:
         handle.writelines(kept)
     print(f"{target}: {transistors - dropped} transistors kept, {dropped} shorted dummies dropped")
@@ -36,6 +58,6 @@ def main(source, target):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        print("usage: python3 layout/drop_dummies.py MAGIC_NETLIST NETLIST", file=sys.stderr)
+        print("usage: python3 layout/netlist.py MAGIC_NETLIST NETLIST", file=sys.stderr)
         sys.exit(2)
     sys.exit(main(sys.argv[1], sys.argv[2]))

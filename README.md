@@ -23,34 +23,74 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below is from the schematic, from the run of `signoff run signoff/pucdsm.toml` that `.ci/run` made in a fresh clone of these sources, except those marked (sim), which come from `signoff sim` runs of one bench at one corner (`make BENCH CORNER=...`). No block is drawn yet, so no figure is from an extracted layout, and none is from the model, which is not built yet. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure below comes from the run of `signoff run signoff/pucdsm.toml` that `.ci/run` made in a fresh clone of these sources with an empty HOME. In that run OTA1 is its extracted layout, in the project's extraction (`make layout`, see [Drawn OTA1](#drawn-ota1)), and the bias generator, OTA2, both comparators and the clock generator are schematic. So every OTA1 row and every mod row below is from the extracted OTA1 with the other blocks on their schematics, and the OTA2 rows are schematic. signoff's table `spec/values.csv` writes "schematic" in every row, because some block of each run is schematic. Its notes name the blocks that each bench simulated from a SPICE netlist, and OTA1 is not among them. No figure comes from the model, which is not built yet. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
 
-| row | figure | limit | tt | worst corner |
-|---|---|---|---|---|
-| ones_typ, ones_corners | mod.ones_error | 0.015 at tt, 0.025 at every corner | 0.000 | 0.000 (all four) |
-| supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.5 uA | 274.6 uA (ff_cold) |
-| swing | mod.swing_margin_mv | at least 0 mV | 228 mV | 154 mV (ss_hot) |
-| code_hold | mod.code_moves | 0 | 0 | 0 |
-| phase-2 kick (no row) | mod.kick_mv | budget 400 mV | 330 mV | 352 mV (ss_cold) |
-| offset_after | cal.offset_after_mv | at most 1.0 mV | 0.334 mV | 0.353 mV (ss_hot) |
-| offset_after_planted (own) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.170 mV | 0.284 mV (ss_hot) |
-| offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.302 mV | |
-| cal_time | cal.cal_clocks | at most 300 | 19 (155 with 6 mV planted, sim) | 187 (ss_cold, 6 mV planted, sim) |
-| dac_lsb | cal.lsb_mv | 0.30 mV to 0.40 mV at tt | 0.357 mV | |
-| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.66 mV (codes from -5 to +5) | |
-| ota1_gain_code0 | ota1_ac.gain_code0_db at -20 C and 85 C | at least 60 dB | 69.7 dB | 69.7 dB (ff_cold, -20 C) |
-| ota1_gain_full | ota1_ac.gain_full_db at -20 C and 85 C | at least 60 dB | 68.5 dB | 68.3 dB (ff_cold, -20 C) |
-| dac_gain_cost | ota1_ac.gain_cost_db | at most 3 dB | 1.19 dB | 1.43 dB (ff_cold) |
-| ota1_pm | ota1_ac.pm_deg | at least 55 deg | 65.0 deg | 64.2 deg (ff_cold) |
-| ota1_cmfb_pm | ota1_ac.cmfb_pm_deg | at least 50 deg | 83.1 deg | 82.8 deg (ss_cold) |
-| ota2_pm | ota2_ac.pm_deg | at least 55 deg | 67.9 deg | 66.6 deg (ff_cold) |
-| ota2_cmfb_pm | ota2_ac.cmfb_pm_deg | at least 50 deg | 90.1 deg | 89.9 deg (ss_cold) |
-| bias_startup | startup.startup_us at 1.7 V and -20 C | at most 20 us | 0.39 us | 0.57 us (ss_cold, ss_hot) |
-| snr_noise_stretch | noise.snr_estimate_db, an estimate from .noise and kT/C | at least 86 dB at tt, stretch | 90.8 dB | |
-| logic_reset | logic.unknown_outputs, Icarus | 0 | 0 | |
-| sndr_peak, model_agreement, logic_bench, flow rows | | | pending: the model, the logic bench and the flow are not built yet | |
+| row | figure | limit | tt | worst corner | netlist |
+|---|---|---|---|---|---|
+| ones_typ, ones_corners | mod.ones_error | 0.015 at tt, 0.025 at every corner | 0.0104 | 0.0104 (tt, ff_cold) | OTA1 extracted |
+| supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.5 uA | 275.0 uA at ff_cold, where no limit applies | OTA1 extracted |
+| swing | mod.swing_margin_mv | at least 0 mV | 239.1 mV | 150.5 mV (ss_hot) | OTA1 extracted |
+| code_hold | mod.code_moves | 0 | 0 | 0 (all four) | OTA1 extracted |
+| phase-2 kick (no row) | mod.kick_mv | plan's budget 400 mV | 293.7 mV | 317.8 mV (ss_cold) | OTA1 extracted |
+| offset_after | cal.offset_after_mv | at most 1.0 mV | 0.341 mV | 0.425 mV (ss_hot) | OTA1 extracted |
+| offset_after_planted (own) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.184 mV | 0.201 mV (ss_cold) | OTA1 extracted |
+| offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.346 mV | | OTA1 extracted |
+| cal_time | cal.cal_clocks | at most 300 | 19 (155 with 6 mV planted) | 19 (187 at ss_cold with 6 mV planted) | OTA1 extracted |
+| dac_lsb | cal.lsb_mv | 0.30 mV to 0.40 mV at tt | 0.333 mV | | OTA1 extracted |
+| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.96 mV (codes from -5 to +5) | | OTA1 extracted |
+| ota1_gain_code0 | ota1_ac.gain_code0_db at -20 C and 85 C | at least 60 dB | 69.75 dB | 69.75 dB (tt, -20 C) | OTA1 extracted |
+| ota1_gain_full | ota1_ac.gain_full_db at -20 C and 85 C | at least 60 dB | 68.45 dB | 68.45 dB (tt, -20 C) | OTA1 extracted |
+| dac_gain_cost | ota1_ac.gain_cost_db | at most 3 dB | 1.20 dB | 1.42 dB (ff_cold) | OTA1 extracted |
+| ota1_pm | ota1_ac.pm_deg | at least 55 deg | 63.17 deg | 62.52 deg (ff_cold) | OTA1 extracted |
+| ota1_cmfb_pm | ota1_ac.cmfb_pm_deg | at least 50 deg | 83.81 deg | 83.49 deg (ss_cold) | OTA1 extracted |
+| ota2_pm | ota2_ac.pm_deg | at least 55 deg | 69.02 deg | 67.55 deg (ff_cold) | schematic |
+| ota2_cmfb_pm | ota2_ac.cmfb_pm_deg | at least 50 deg | 90.11 deg | 89.91 deg (ss_cold) | schematic |
+| bias_startup | startup.startup_us at 1.7 V and -20 C | at most 20 us | 0.39 us | 0.55 us (ss_cold, ss_hot) | OTA1 extracted |
+| snr_noise_stretch | noise.snr_estimate_db, an estimate from .noise and kT/C, thermal noise alone | at least 86 dB at tt, stretch | 91.1 dB | | OTA1 extracted |
+| logic_reset | logic.unknown_outputs, Icarus | 0 | 0 | | RTL |
+| sndr_peak, model_agreement, logic_bench, flow rows | | | pending: the model, the logic bench and the flow are not built yet | | |
 
-At typical the whole modulator, with every analog block on transistors and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 19 clocks to code +1 and gives 72 ones in the 96 counted clocks at +0.5 of full scale. One `mod` run took 465 s of CPU at tt and one `cal` run 239 s (plain ngspice on one thread, unloaded machine). The whole `.ci/run` took 53 minutes on eight threads, of which the specification's benches took 45 minutes.
+The noise row is an estimate from `.noise` of the first integrator and the kT/C of its capacitors. It holds thermal noise alone, without quantization noise, which only the model will add.
+
+At typical the whole modulator, with every analog block on transistors and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 19 clocks to code +1 and gives 71 ones in the 96 counted clocks at +0.5 of full scale.
+
+## Drawn OTA1
+
+OTA1 is drawn by `layout/ota1.tcl`, a Magic script that places the kit's device generators in rows and wires them with boxes and vias. The input pair is a common-centroid array with dummies, the folded loads and sinks are interdigitated, both DACs share one unit array with their binary groups spread and dummies around it, and the CMFB and load capacitors are one cap_mim_m3_1 array. `make layout` writes `build/layout/ota1.gds` and extracts it, and `make layout-plot` draws `doc/ota1_layout.png`.
+
+![OTA1 layout](doc/ota1_layout.png)
+
+`signoff run signoff/ota1.toml` signs off the drawn core on Magic's full extraction. In the CI run it gave SIGNOFF PASS.
+
+| check | result in the CI run |
+|---|---|
+| DRC, Magic and the kit's KLayout deck | zero errors |
+| LVS, netgen | circuits match uniquely |
+| area | 104,960 um2 |
+| wiring capacitance | 4094 fF on 84 nets |
+| ota1_pm on the full extraction | 63.20 deg at tt, 62.57 deg at ff_cold (worst) |
+| layout fault `tests/faults/ota1_dac_switch_fold.patch` | caught by lvs |
+
+Every bench of `signoff/pucdsm.toml` and of the sweeps simulates the project's extraction, `build/layout/ota1_extracted.spice`. Magic makes it from the flattened layout without the capacitances under 0.2 fF, which are 2.3 % of the total, and `layout/netlist.py` drops the 60 shorted dummies and writes the capacitances in a fixed order. In the CI run signoff matched it against the schematic with netgen (circuits match uniquely) before the benches ran. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) compares it with the full extraction.
+
+## Run time
+
+The clean `.ci/run` took 23.5 minutes on eight cores and 131.0 CPU minutes (user plus system, as `time bash .ci/run` printed). The table gives the CPU seconds of the ngspice runs in it, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short. The tests are `make test`, and ota1 is `signoff/ota1.toml`.
+
+| configuration | bench | tt | ss_cold | ss_hot | ff_cold | runs at each corner |
+|---|---|---|---|---|---|---|
+| tests | `cal` with `read_only=1` | 118.6 | | | | 2 (planted 0 mV and 3 mV) |
+| tests | `offset` | 0.5 | | | | 3 (planted -6, 0 and 6 mV) |
+| ota1 | `ota1_ac` | 5.7 | 8.7 | 5.7 | 5.7 | 1 |
+| pucdsm | `startup` | 3.2 | 3.2 | 4.4 | 3.3 | 1 |
+| pucdsm | `ota1_ac` | 14.9 | 17.6 | 15.4 | 13.4 | 3 (-20 C, 85 C and the corner's own) |
+| pucdsm | `ota2_ac` | 3.0 | 3.1 | 3.1 | 3.0 | 1 |
+| pucdsm | `noise` | 1.6 | | | | 1 |
+| pucdsm | `cal` | 2859.2 | 1022.1 | 786.2 | 1297.7 | 3 (planted 0 mV and +-6 mV), and 10 mismatch samples at tt |
+| pucdsm | `mod` | 330.6 | 367.6 | 336.8 | 464.3 | 1 |
+| pucdsm | `startup` under the fault `bias_startup_dead.patch` | 4.5 | 5.5 | 3.5 | 4.5 | 1 |
+
+The ngspice runs took 7717 s of CPU in all, and the rest of the 131.0 CPU minutes went to Magic, Netgen, KLayout, Icarus and Python.
 
 ## Ports
 
@@ -69,26 +109,41 @@ At typical the whole modulator, with every analog block on transistors and the c
 
 ## Set-up
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything not met stands in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything not met stands in `signoff/pending`.
 
 Run the whole modulator on transistors at typical:
 
     make mod
 
-Pass the tests (the controller test in Icarus, the measurement tests, and the planted-offset case of the calibration deck):
+Pass the tests (the controller test in Icarus, the measurement and netlist tests, and the planted-offset cases of the calibration and offset decks):
 
     make test
 
-`make BENCH CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off, and `make ci` runs what CI runs.
+| target | what it does |
+|---|---|
+| `make layout` | draws OTA1 with Magic into `build/layout/ota1.gds` and writes the project's extraction |
+| `make layout-plot` | draws `doc/ota1_layout.png` from the GDS with KLayout |
+| `make BENCH CORNER=ss_cold` | runs one bench (`startup`, `ota1_ac`, `ota2_ac`, `noise`, `cal`, `mod`) at one corner |
+| `make signoff` | runs `signoff run` on `signoff/ota1.toml` and `signoff/pucdsm.toml` |
+| `make ci` | runs what CI runs |
+| `make crossings` | runs each block's shortest bench at the three crossings of the ranges |
+| `make full-scale` | runs `mod` at +0.85 and -0.85 of full scale at ss_cold and ss_hot |
+| `make ron` | sweeps the on-resistance of every transmission-gate type at ss_cold and the crossings |
+| `make mismatch` | runs 200 offset samples at tt, ss_cold and ff_cold and 10 `cal` samples at ss_cold |
+
+The last four are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) records their figures with their runs.
 
 ## Contents
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `bias`, `ota1`, `ota2`, `comp`, `clkgen` (the leaf cells), and `integ1`, `integ2`, `pucdsm` (the levels above) |
+| `layout/` | the Magic scripts that draw and extract OTA1, the netlist step after the extraction, and the plot script |
 | `rtl/` | the controller `pucdsm_ctrl.sv` |
 | `benches/` | the ngspice decks, the controller's transistor-level output buffers, and the bench sequencer that runs with the controller under d_cosim |
-| `measure/` | the figure extractors that read the waves of the `cal` and `mod` decks |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the controller test, the measurement tests, the test cases and the planted faults |
-| `doc/` | the review findings and the notes on design failures |
+| `measure/` | the figure extractors that read the waves of the `cal` and `mod` decks, and the summary of the mismatch sweep |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | the configurations of the sweeps outside CI |
+| `tests/` | the controller test, the measurement and netlist tests, the test cases and the planted faults |
+| `tools/` | the sampler of ngspice CPU time per run |
+| `doc/` | the review findings ([design_review.rst](doc/design_review.rst)), the sweeps ([sweeps.rst](doc/sweeps.rst)), the notes on design failures with their index ([failures/index.rst](doc/failures/index.rst)), and the layout plot |

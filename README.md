@@ -71,7 +71,7 @@ OTA1 is drawn by `layout/ota1.tcl`, a Magic script that places the kit's device 
 | ota1_pm on the full extraction | 63.20 deg at tt, 62.57 deg at ff_cold (worst) |
 | layout fault `tests/faults/ota1_dac_switch_fold.patch` | caught by lvs |
 
-Every bench of `signoff/pucdsm.toml` and of the sweeps simulates the project's extraction, `build/layout/ota1_extracted.spice`. Magic makes it from the flattened layout without the capacitances under 0.2 fF, which are 2.3 % of the total, and `layout/netlist.py` drops the 60 shorted dummies and writes the capacitances in a fixed order. In the CI run signoff matched it against the schematic with netgen (circuits match uniquely) before the benches ran. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) compares it with the full extraction.
+Every bench of `signoff/pucdsm.toml` and of the configurations that include it simulates the project's extraction, `build/layout/ota1_extracted.spice`, although the sweeps recorded in `doc/sweeps.rst` were run on Magic's full one. Magic makes it from the flattened layout without the capacitances under 0.2 fF, which are 2.3 % of the total, and `layout/netlist.py` drops the 60 shorted dummies and writes the capacitances in a fixed order. In the CI run signoff matched it against the schematic with netgen (circuits match uniquely) before the benches ran. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) compares it with the full extraction.
 
 ## Run time
 

@@ -7,6 +7,8 @@ A third change was undone later. OTA1's units that share all four nets had been 
 
 With Magic's full extraction of OTA1 in every run, a clean ``.ci/run`` took 35.1 minutes on eight cores and 178.6 CPU minutes, over both budgets. That netlist has 295 transistors, of which 60 are shorted dummies, and 1772 capacitances with 4094 fF in all among only 84 nets, so OTA1's part of the matrix is nearly full. The cal and mod runs of ``signoff/pucdsm.toml`` now simulate the project's extraction (``make layout``), which Magic makes from the flattened layout without the capacitances under 0.2 fF, and from which ``layout/netlist.py`` drops the transistors whose four terminals are on one net and sorts the capacitances by their nets. Magic writes the capacitances in an order that changes from run to run, which moved the swing margin of one mod run at tt from 239.1 mV to 210.6 mV by round-off, so the sorted order keeps the runs repeatable. It holds 692 capacitances with 3999 fF, 97.7 % of the full total, and 235 transistors. ``signoff/ota1.toml`` still signs off OTA1 on Magic's full extraction.
 
+The planted-offset test reads only the offset before calibration, so it now sets ``read_only=1``, which stops the cal deck after its first read. Its two runs took 119 s of CPU in the last CI run against 408 s in the run before. With both changes the clean ``.ci/run`` took 23.5 minutes on eight cores and 131.0 CPU minutes, and the README gives its CPU time per bench and corner.
+
 The same decks at tt (``signoff sim signoff/pucdsm.toml BENCH --corner tt --samples 0 -j 1``, one or two runs on the machine at a time) compare as follows.
 
 .. list-table::

@@ -21,18 +21,19 @@ def drop_dummies(lines):
 def order_capacitances(lines):
     # Magic writes the capacitances in an order that changes from run to run, and the
     # order moves the mod figures by round-off, so they are sorted by their nets.
-    capacitances = []
-    for line in lines:
+    places, capacitances = [], []
+    for place, line in enumerate(lines):
         # Magic ends some lines with an inline comment such as "$ **FLOATING"
         fields = line.split("$")[0].split()
         if fields and fields[0][0] in "Cc":
             if len(fields) != 4:
                 raise ValueError(f"a capacitance line has {len(fields)} fields: {line.strip()}")
+            places.append(place)
             capacitances.append((*sorted(fields[1:3]), fields[3]))
-    capacitances.sort()
-    numbered = iter(f"C{index} {first} {second} {value}\n"
-                    for index, (first, second, value) in enumerate(capacitances))
-    return [next(numbered) if line.split() and line.split()[0][0] in "Cc" else line for line in lines]
+    ordered = list(lines)
+    for index, (place, (first, second, value)) in enumerate(zip(places, sorted(capacitances))):
+        ordered[place] = f"C{index} {first} {second} {value}\n"
+    return ordered
 
 
 def main(source, target):

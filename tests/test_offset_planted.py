@@ -1,22 +1,17 @@
 import pathlib
-import re
 import subprocess
 import tomllib
 
 import pytest
+from sim_output import figure_lines
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "offset_planted.toml"
 
 
-def figure_lines(output):
-    runs = {}
-    for line in output.splitlines():
-        found = re.match(r"offset \S+ .*planted_mv=([-0-9.e+]+)\S*: (.*)$", line)
-        if found:
-            figures = dict(item.split("=", 1) for item in found.group(2).split(", "))
-            runs[float(found.group(1))] = {name: float(value) for name, value in figures.items()}
-    return runs
+def offset_figures(output):
+    return {point: {name: float(value) for name, value in figures.items()}
+            for point, figures in figure_lines(output, "offset").items()}
 
 
 def test_offset_deck_reads_a_planted_offset_in_each_sign():
@@ -25,7 +20,7 @@ def test_offset_deck_reads_a_planted_offset_in_each_sign():
     command = ["signoff", "sim", "sweeps/mismatch.toml", "offset", "--corner", case["corner"], "--samples", "0",
                "--at", f"planted_mv={-planted},0,{planted}", "-j", "1", "--out", "build/tests/offset_planted"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    runs = figure_lines(result.stdout)
+    runs = offset_figures(result.stdout)
     assert set(runs) == {-planted, 0.0, planted}, result.stdout + result.stderr
     for sign in (1, -1):
         figures = runs[sign * planted]
@@ -39,6 +34,6 @@ def test_offset_deck_reads_a_planted_offset_in_each_sign():
 def test_figure_lines_reads_every_point():
     output = ("offset tt planted_mv=-6.0: offset_mv=-5.9983, range_p_mv=10.634\n"
               "offset tt planted_mv=6.0: offset_mv=5.9983, range_margin_mv=4.6365\n")
-    runs = figure_lines(output)
+    runs = offset_figures(output)
     assert runs[-6.0]["offset_mv"] == pytest.approx(-5.9983)
     assert runs[6.0]["range_margin_mv"] == pytest.approx(4.6365)

@@ -1,6 +1,6 @@
 CONFIG := signoff/pucdsm.toml
 CORNER ?= tt
-BENCHES := startup ota1_ac ota2_ac noise cal mod
+BENCHES := startup ota1_ac ota2_ac noise cal mod model
 COSIM := build/rtl/bench_cosim
 MISMATCH_JOBS ?= 3
 OFFSET_CORNERS := tt,ss_cold,ff_cold

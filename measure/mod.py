@@ -1,8 +1,11 @@
+import os
 import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, clock_edges, crossings, first_rise, run_bench, value_at
+from measure import model
+from measure.blocks import header_of_run
+from measure.waves import MeasureError, clock_edges, crossings, first_rise, print_figures, read_waves, value_at
 
 SETTLING_CLOCKS = 16
 COUNTED_CLOCKS = 96
@@ -162,8 +165,42 @@ def figures(columns):
     return result
 
 
+# The capacitor ratios come from the unit counts, and the absolute value of the noise deck's
+# replica of Cs1 enters only the noise, which is off here.
+DESIGN_REPLICA = 1.5e-12
+
+
+def agreement(folder, density, code, fraction):
+    # The model runs from the same int_reset release without noise, with the DC terms of OTA1 and
+    # OTA2 simulated at this run's corner on this run's netlists.
+    here = os.path.join(folder, "agreement")
+    os.makedirs(here, exist_ok=True)
+    header = os.path.join(here, "header.spice")
+    with open(header, "w") as handle:
+        handle.write("\n".join(header_of_run(os.path.join(folder, "run.sp"))) + "\n")
+    parameters = model.dc_terms(here, header, os.path.join(folder, "cells.spice"))
+    parameters.update(model.capacitors(DESIGN_REPLICA))
+    parameters["TEMPERATURE"] = float(model.environment("SIGNOFF_TEMP"))
+    executable = model.compile_model(here, parameters, noise=False)
+    result = model.run_model(executable, here, [f"+override_code={code}", f"+dc_input={fraction}",
+                                                f"+counted_from={SETTLING_CLOCKS}", f"+counted={COUNTED_CLOCKS}"])
+    if "ones" not in result:
+        raise MeasureError("the model printed no ones count")
+    model_density = result["ones"] / COUNTED_CLOCKS
+    return {"ones_density_model": model_density, "ones_agreement": abs(model_density - density)}
+
+
 def main():
-    return run_bench("mod", COLUMNS, figures)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = figures(read_waves(os.path.join(folder, "mod_waves.txt"), COLUMNS))
+        print_figures(result)
+        print_figures(agreement(folder, result["ones_density"], result["cal_code"],
+                                result["ones_density_ideal"] * 2 - 1))
+    except MeasureError as error:
+        print(f"mod measurement failed: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,0 +1,101 @@
+`timescale 1ns / 1ps
+
+module model_bench;
+
+    localparam real PERIOD = 390.625;
+    localparam real PI = 3.141592653589793;
+
+    logic       clk = 1'b0;
+    logic       reset = 1'b1;
+    logic       cal_start = 1'b0;
+    logic       ovr_en = 1'b0;
+    logic [5:0] ovr_code = 6'd0;
+    logic       comp_cal, cal_mode, cal_strobe, cal_short, int_reset, cal_done, bitstream;
+    logic [4:0] dac_p, dac_n;
+    logic [5:0] cal_code;
+    real        vin = 0.0;
+
+    real    amplitude_dbfs, amplitude, frequency, dc_input;
+    integer tone_bin, points, settling, counted_from, counted, code, file, ones, clocks;
+    string  path;
+    bit     override, sine;
+
+    pucdsm_model analog (
+        .clk, .vin, .cal_mode, .cal_strobe, .cal_short, .int_reset, .dac_p, .dac_n,
+        .bitstream, .comp_cal
+    );
+
+    pucdsm_ctrl controller (
+        .clk, .reset, .cal_start, .ovr_en, .ovr_code, .comp_cal, .cal_mode, .cal_strobe,
+        .cal_short, .int_reset, .dac_p, .dac_n, .cal_done, .cal_code
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // input, a whole number of cycles in the record
+    always @(negedge clk) begin
+        if (sine) vin = amplitude * $sin(2.0 * PI * frequency * $realtime * 1e-9);
+        else vin = dc_input;
+    end
+
+    initial begin
+        sine = $value$plusargs("amplitude_dbfs=%f", amplitude_dbfs);
+        if (!$value$plusargs("dc_input=%f", dc_input)) dc_input = 0.0;
+        if (!$value$plusargs("tone_bin=%d", tone_bin)) tone_bin = 61;
+        if (!$value$plusargs("points=%d", points)) points = 65536;
+        if (!$value$plusargs("settling=%d", settling)) settling = 1024;
+        if (!$value$plusargs("bitstream=%s", path)) path = "bitstream.txt";
+        override = $value$plusargs("override_code=%d", code);
+        if (!$value$plusargs("counted_from=%d", counted_from)) counted_from = 16;
+        if (!$value$plusargs("counted=%d", counted)) counted = 96;
+        amplitude = 10.0 ** (amplitude_dbfs / 20.0);
+        frequency = tone_bin * 1e9 / (PERIOD * points);
+
+        // reset, then either the override or a calibration from cal_start
+        ovr_en = override;
+        ovr_code = override ? {code < 0, 5'(code < 0 ? -code : code)} : 6'd0;
+        repeat (8) @(posedge clk);
+        #10 reset = 1'b0;
+        if (!override) begin
+            repeat (4) @(posedge clk);
+            #10 cal_start = 1'b1;
+            clocks = 0;
+            while (!cal_done && clocks < 400) begin
+                @(posedge clk);
+                clocks = clocks + 1;
+            end
+            if (!cal_done) begin
+                $display("model: no cal_done in 400 clocks");
+                $fatal(1);
+            end
+            $display("cal_clocks = %0d", clocks);
+        end
+        $display("cal_code = %0d", cal_code[5] ? -int'(cal_code[4:0]) : int'(cal_code[4:0]));
+
+        // count from the int_reset release, as the transistor bench does
+        wait (!int_reset);
+        @(posedge clk);
+        if (!sine) begin
+            repeat (counted_from) @(posedge clk);
+            ones = 0;
+            repeat (counted) begin
+                #(PERIOD / 2) ones = ones + bitstream;
+                @(posedge clk);
+            end
+            $display("ones = %0d", ones);
+            $finish;
+        end
+
+        // settle, then write one bit a clock, half a clock after its rising edge
+        repeat (settling) @(posedge clk);
+        file = $fopen(path, "w");
+        repeat (points) begin
+            #(PERIOD / 2) $fwrite(file, "%0d\n", bitstream);
+            @(posedge clk);
+        end
+        $fclose(file);
+        $display("points = %0d", points);
+        $finish;
+    end
+
+endmodule

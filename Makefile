@@ -8,7 +8,7 @@ OFFSET_SAMPLES := 200
 CAL_CORNERS := ss_cold
 CAL_SAMPLES := 10
 
-.PHONY: all cosim test test-python test-rtl logic-reset ci signoff layout layout-plot mismatch crossings full-scale ron \
+.PHONY: all cosim test test-python test-rtl logic ci signoff layout layout-plot mismatch crossings full-scale ron \
 	sweep-runs FORCE $(BENCHES) clean
 
 all: cosim
@@ -19,16 +19,16 @@ build/rtl/bench_cosim: benches/bench_cosim.sv benches/bench_sequencer.sv rtl/puc
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-build/rtl/pucdsm_ctrl_tb: tests/rtl/pucdsm_ctrl_tb.sv rtl/pucdsm_ctrl.sv
+build/rtl/pucdsm_logic_tb: tests/rtl/pucdsm_logic_tb.sv model/pucdsm_model.sv rtl/pucdsm_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
 test: test-rtl test-python
 
-test-rtl: build/rtl/pucdsm_ctrl_tb
-	vvp -n $< | tee build/rtl/pucdsm_ctrl_tb.log
-	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/pucdsm_ctrl_tb.log
-	grep -q '^unknown_outputs = 0$$' build/rtl/pucdsm_ctrl_tb.log
+test-rtl: build/rtl/pucdsm_logic_tb
+	vvp -n $< | tee build/rtl/pucdsm_logic_tb.log
+	grep -q '^failures = 0$$' build/rtl/pucdsm_logic_tb.log
+	grep -q '^unknown_outputs = 0$$' build/rtl/pucdsm_logic_tb.log
 
 test-python: cosim layout
 	python3 -m pytest -q tests
@@ -77,10 +77,10 @@ layout-plot: layout
 clean:
 	rm -rf build
 
-logic-reset: build/rtl/pucdsm_ctrl_tb
-	vvp -n $< > build/rtl/logic_reset.log
-	grep '^unknown_outputs = ' build/rtl/logic_reset.log
-	grep -q '^[0-9]* passed, 0 failed$$' build/rtl/logic_reset.log
+# The figures are printed whatever they are, and the rows judge them. A run without them fails.
+logic: build/rtl/pucdsm_logic_tb
+	vvp -n $< > build/rtl/logic.log
+	grep -E '^(failures|unknown_outputs) = [0-9]+$$' build/rtl/logic.log
 
 # sweeps outside CI, recorded in doc/sweeps.rst and doc/design_review.rst
 

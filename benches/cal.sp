@@ -8,6 +8,8 @@ pucdsm calibration bench
 .param ramp_span_mv=48
 .param ramp_clocks=16
 .param read_only=0
+.param ovr_en=0
+.param ovr_code=0
 
 * supplies and references
 Vavdd avdd 0 {vdd}
@@ -65,10 +67,18 @@ Cbitstream bitstream 0 50f
 Cload_p x1p 0 20f
 Cload_n x1n 0 20f
 
+* override pins, static, with the code's sign on ovr_code5
+Vovr_en ovr_en 0 {dvdd*ovr_en}
+Vovr_code5 ovr_code5 0 {dvdd*(1-sgn(ovr_code+0.5))/2}
+Vovr_code4 ovr_code4 0 {dvdd*(floor(abs(ovr_code)/16)-2*floor(abs(ovr_code)/32))}
+Vovr_code3 ovr_code3 0 {dvdd*(floor(abs(ovr_code)/8)-2*floor(abs(ovr_code)/16))}
+Vovr_code2 ovr_code2 0 {dvdd*(floor(abs(ovr_code)/4)-2*floor(abs(ovr_code)/8))}
+Vovr_code1 ovr_code1 0 {dvdd*(floor(abs(ovr_code)/2)-2*floor(abs(ovr_code)/4))}
+Vovr_code0 ovr_code0 0 {dvdd*(abs(ovr_code)-2*floor(abs(ovr_code)/2))}
+
 * controller, with the read request ored into cal_mode
-Vovr ovr 0 0
-xcontroller dvdd 0 clk reset cal_start ovr ovr ovr ovr ovr ovr ovr comp_cal cal_mode_logic
-+ cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2
+xcontroller dvdd 0 clk reset cal_start ovr_en ovr_code5 ovr_code4 ovr_code3 ovr_code2 ovr_code1
++ ovr_code0 comp_cal cal_mode_logic cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2
 + dac_n3 dac_n4 cal_done d_clk d_cal_done d_mode d_reset d_cal_start d_read d_ramp_up
 + d_ramp_down d_window d_finished controller
 xread_or cal_mode_logic read 0 0 dvdd dvdd cal_mode sky130_fd_sc_hd__or2_1

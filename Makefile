@@ -8,7 +8,7 @@ OFFSET_SAMPLES := 200
 CAL_CORNERS := ss_cold
 CAL_SAMPLES := 10
 
-.PHONY: all cosim test test-python test-rtl logic ci signoff layout layout-plot mismatch crossings full-scale ron \
+.PHONY: all cosim test test-python test-rtl logic flow ci signoff layout layout-plot mismatch crossings full-scale ron \
 	sweep-runs FORCE $(BENCHES) clean
 
 all: cosim
@@ -57,6 +57,9 @@ mismatch: cosim layout
 
 ci:
 	bash .ci/run
+
+flow:
+	python3 flow/run.py
 
 # the layout is always redrawn and extracted, since Magic takes seconds for both
 layout:

@@ -283,6 +283,14 @@ foreach k 1 2 3 4
       let tloop = -yco*gact/(yoo*ycc - yco*yco)
       let tdb = db(tloop)
       let tph = 180/pi*cph(tloop)
+      if $k = 1
+        if $mode = 0
+          * the phase-2 loop gain for the datasheet's plot
+          set wr_singlescale
+          set wr_vecnames
+          wrdata ota1_loop_phase2.txt tdb tph
+        end
+      end
       let ugf = -1e30
       meas ac ugf when tdb=0 > /dev/null
       let phu = -1e30

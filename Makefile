@@ -8,7 +8,7 @@ OFFSET_SAMPLES := 200
 CAL_CORNERS := ss_cold
 CAL_SAMPLES := 10
 
-.PHONY: all cosim test test-python test-rtl logic flow ci signoff layout layout-plot mismatch crossings full-scale ron \
+.PHONY: all cosim test test-python test-rtl logic flow ci signoff layout layout-plot mismatch crossings full-scale ron stored-code plots \
 	sweep-runs FORCE $(BENCHES) clean
 
 all: cosim
@@ -132,6 +132,16 @@ full-scale: cosim layout
 
 ron:
 	$(MAKE) -k -j$(SWEEP_CORES) sweep-runs SWEEP_LOGS="$(ron_logs)"
+
+# design review R10: calibrate two mismatch samples at 27 C, then load each code at -20 C and 85 C
+stored-code: cosim layout
+	python3 -m measure.stored_code build/stored-code -j $(SWEEP_CORES) > build/stored-code.txt; \
+		status=$$?; cat build/stored-code.txt; exit $$status
+
+# the datasheet's plots from a whole signoff run of signoff/pucdsm.toml
+RUN ?= build/signoff/pucdsm
+plots:
+	python3 tools/plots.py $(RUN) doc/plots
 
 sweep-runs: $(SWEEP_LOGS)
 	@grep -h "^row \|: " $^ | grep -v "^Not a sign-off"

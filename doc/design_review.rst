@@ -17,7 +17,7 @@ The plan was reviewed before design work by reading it against the specification
      - The comparator was strobed, read and the code stepped on one CLK edge, so the controller read the latch's previous state. With +5 mV of offset and a stale negative sign, code 1 was held with 5.35 mV left.
      - serious
      - ``clkgen`` retimes ``cal_strobe`` on the falling edge, the decision is registered one clock after the strobe, and the sign comes from the first strobe in ``cal_mode``.
-     - Controller test cases with the latch output opposite to the first decision and an answer 3 ns after the strobe; the ``cal`` deck with ``clkgen`` and ``comp`` on transistors.
+     - Logic bench cases with the model's latch left opposite to the first decision in every calibration and answers from 0 ns to 380 ns after the strobe; the ``cal`` deck with ``clkgen`` and ``comp`` on transistors.
      - present
    * - R2
      - OTA1 settles slowly in open loop (time constant A0 C / gm of several microseconds), so a toggle was seen two or three codes late and the residual reached 1.13 mV at 85 C.
@@ -29,20 +29,20 @@ The plan was reviewed before design work by reading it against the specification
      - A second ``cal_start`` after ``cal_done`` cleared the code during conversion.
      - serious
      - ``cal_start`` is accepted only while ``cal_mode``, ``cal_done`` and ``ovr_en`` are low, and only reset re-arms it.
-     - Controller test cases with ``cal_start`` during calibration, after ``cal_done`` and with the override; the code_hold row.
+     - Logic bench cases with ``cal_start`` at every clock of a calibration, after ``cal_done`` and with the override, and the planted fault ``tests/faults/ctrl_sign_every_decision.patch``; the code_hold row.
      - present
    * - R4
      - With a2 = 0.5 the second integrator left its swing near full scale at 1.7 V.
      - serious
      - Ci2 = 1.0 pF gives a2 = 0.25 and b2 = 0.1, and the largest accepted input is 0.85 of full scale.
-     - The swing row; ``make full-scale``, a recorded transistor run at plus and minus 0.85 of full scale at ss_cold and ss_hot; the model's clipping.
-     - swing row and recorded run present (smallest swing margin 77.1 mV at ss_hot and +0.85, extracted OTA1), model to come
+     - The swing row; ``make full-scale``, a recorded transistor run at plus and minus 0.85 of full scale at ss_cold and ss_hot; the model's clipping at the output levels that ``benches/large_signal.sp`` measures, over its amplitude sweep up to -1 dBFS.
+     - present
    * - R5
      - The window count of a correct design can differ by two between model and transistors.
      - serious
-     - Both runs start from the same ``int_reset`` release, the model runs without noise and takes the DC terms of the transistor blocks at that corner.
-     - The model_agreement row.
-     - to come with the model
+     - Both runs start from the same ``int_reset`` release, and the model runs without noise. It takes OTA1's and OTA2's offsets, gains and loop bandwidths from their AC decks run on the same netlists at that corner, OTA1's offset at the transistors' calibrated code from the DAC step of the same deck, and the capacitor ratios from the unit counts. The quantizer's offset and the switches' charge injection are not among its terms.
+     - The model_agreement row, from ``mod`` at every corner.
+     - present
    * - R6
      - Regular-threshold transmission gates at mid-rail barely conduct at ss, 1.7 V and -20 C.
      - serious
@@ -71,8 +71,8 @@ The plan was reviewed before design work by reading it against the specification
      - A code stored at one temperature leaves more than one step at another, because the step is proportional to absolute temperature.
      - moderate
      - The PTAT step is kept and the datasheet states the residual of a stored code across temperature.
-     - A recorded run that calibrates at 27 C and loads the code through the override at -20 C and 85 C.
-     - to come
+     - ``make stored-code``, a recorded run that calibrates two mismatch samples at 27 C and loads each code through the override at -20 C and 85 C.
+     - present
    * - R11
      - With a full-range offset the ``mod`` bench spends most of its run calibrating.
      - moderate

@@ -45,7 +45,7 @@ xcontroller dvdd 0 clk reset cal_start ovr ovr ovr ovr ovr ovr ovr comp_cal cal_
 
 .control
 set num_threads=1
-save v(clk) v(avdd) v(dvdd) i(vavdd) v(bitstream) v(cal_start) v(cal_done) v(int_reset)
+save v(clk) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(bitstream) v(cal_start) v(cal_done) v(int_reset)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(finished) v(dac_p0) v(dac_p1) v(dac_p2)
 + v(dac_p3) v(dac_p4) v(dac_n0) v(dac_n1) v(dac_n2) v(dac_n3) v(dac_n4) v(vinp_source) v(vinn_source)
 stop when v(finished) > 0.9
@@ -54,6 +54,7 @@ let clk = v(clk)
 let avdd = v(avdd)
 let dvdd = v(dvdd)
 let iavdd = -i(vavdd)
+let idvdd = -i(vdvdd)
 let bitstream = v(bitstream)
 let cal_start = v(cal_start)
 let cal_done = v(cal_done)
@@ -76,7 +77,7 @@ let dac_n4 = v(dac_n4)
 let input_fraction = v(vinp_source) - v(vinn_source)
 set wr_singlescale
 set wr_vecnames
-wrdata mod_waves.txt clk avdd dvdd iavdd bitstream cal_start cal_done int_reset x1p x1n x2p x2n
+wrdata mod_waves.txt clk avdd dvdd iavdd idvdd bitstream cal_start cal_done int_reset x1p x1n x2p x2n
 + dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 input_fraction
 .endc
 .end

@@ -15,7 +15,7 @@ SETTLED_BEFORE_EDGE = 2e-9
 DAC_BITS = 5
 OUTPUTS = ["x1p", "x1n", "x2p", "x2n"]
 STEADY_INPUT = 1e-6
-COLUMNS = ["time", "clk", "avdd", "dvdd", "iavdd", "bitstream", "cal_start", "cal_done", "int_reset"] + OUTPUTS \
+COLUMNS = ["time", "clk", "avdd", "dvdd", "iavdd", "idvdd", "bitstream", "cal_start", "cal_done", "int_reset"] + OUTPUTS \
     + [f"dac_p{bit}" for bit in range(DAC_BITS)] + [f"dac_n{bit}" for bit in range(DAC_BITS)] + ["input_fraction"]
 
 
@@ -51,11 +51,11 @@ def input_fraction(columns, counted):
     return value
 
 
-def mean_current(columns, start, end):
+def mean_current(columns, start, end, supply="iavdd"):
     time = columns["time"]
     inside = (time >= start) & (time <= end)
     grid = np.concatenate([[start], time[inside], [end]])
-    current = value_at(time, columns["iavdd"], grid)
+    current = value_at(time, columns[supply], grid)
     return float(np.trapezoid(current, grid) / (end - start))
 
 
@@ -150,6 +150,7 @@ def figures(columns):
         "ones_density_difference": density - ideal,
         "ones_error": abs(density - TARGET_DENSITY),
         "iavdd_ua": mean_current(columns, counted[0], counted[-1]) * 1e6,
+        "idvdd_ua": mean_current(columns, counted[0], counted[-1], "idvdd") * 1e6,
         "swing_margin_mv": margin * 1e3,
         "kick_mv": largest_kick(columns, phase_two_starts, counted) * 1e3,
         "x1_transient_margin_mv": transient_margin(columns, counted) * 1e3,

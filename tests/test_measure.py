@@ -121,6 +121,7 @@ def mod_columns(ones, kick=0.0, low_node=None, low_value=None, fraction=0.5):
     bit_now = bits[np.floor((time - 5e-9) / PERIOD).astype(int).clip(0)]
     columns = {"time": time, "clk": clock(time), "avdd": np.full_like(time, SUPPLY),
                "dvdd": np.full_like(time, SUPPLY), "iavdd": np.full_like(time, 300e-6),
+               "idvdd": np.full_like(time, 40e-6),
                "bitstream": bit_now * SUPPLY, "cal_start": level(time, 2), "cal_done": level(time, 10.2),
                "int_reset": level(time, 10.2, release), "input_fraction": np.clip(time / 1e-6, 0, 1) * fraction}
     for name in mod.OUTPUTS:
@@ -140,6 +141,7 @@ def test_mod_ones_density_and_current(tmp_path):
     assert figures["ones_density"] == pytest.approx(0.75)
     assert figures["ones_error"] == pytest.approx(0.0)
     assert figures["iavdd_ua"] == pytest.approx(300.0, rel=1e-6)
+    assert figures["idvdd_ua"] == pytest.approx(40.0, rel=1e-6)
     assert figures["cal_clocks"] == pytest.approx(8.2, abs=0.01)
     assert figures["code_moves"] == 0
     assert figures["cal_code"] == 3

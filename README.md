@@ -109,13 +109,13 @@ The ngspice runs took 7717 s of CPU in all, and the rest of the 131.0 CPU minute
 
 ## Set-up
 
-The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout, GNU make, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything not met stands in `signoff/pending`.
+The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13, Magic, Netgen and KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, GNU make, Python 3 with numpy and pytest (and matplotlib for `make plots` alone), the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification, and only its last line SIGNOFF PASS is a sign-off. SIGNOFF OPEN means that everything not met stands in `signoff/pending`.
 
 Run the whole modulator on transistors at typical:
 
     make mod
 
-Pass the tests (the controller test in Icarus, the measurement and netlist tests, and the planted-offset cases of the calibration and offset decks):
+Pass the tests (the logic bench in Icarus, the measurement, model and netlist tests, and the planted-offset cases of the calibration and offset decks):
 
     make test
 
@@ -123,15 +123,19 @@ Pass the tests (the controller test in Icarus, the measurement and netlist tests
 |---|---|
 | `make layout` | draws OTA1 with Magic into `build/layout/ota1.gds` and writes the project's extraction |
 | `make layout-plot` | draws `doc/ota1_layout.png` from the GDS with KLayout |
-| `make BENCH CORNER=ss_cold` | runs one bench (`startup`, `ota1_ac`, `ota2_ac`, `noise`, `cal`, `mod`) at one corner |
+| `make BENCH CORNER=ss_cold` | runs one bench (`startup`, `ota1_ac`, `ota2_ac`, `noise`, `cal`, `mod`, `model`) at one corner |
+| `make logic` | runs the logic bench around the model and prints its failures and unknown outputs |
+| `make flow` | runs the controller through the stock OpenROAD flow and prints its violations and slacks |
 | `make signoff` | runs `signoff run` on `signoff/ota1.toml` and `signoff/pucdsm.toml` |
 | `make ci` | runs what CI runs |
 | `make crossings` | runs each block's shortest bench at the three crossings of the ranges |
 | `make full-scale` | runs `mod` at +0.85 and -0.85 of full scale at ss_cold and ss_hot |
 | `make ron` | sweeps the on-resistance of every transmission-gate type at ss_cold and the crossings |
 | `make mismatch` | runs 200 offset samples at tt, ss_cold and ff_cold and 10 `cal` samples at ss_cold |
+| `make stored-code` | calibrates two mismatch samples at 27 C and loads each code through the override at -20 C and 85 C |
+| `make plots RUN=FOLDER` | draws the datasheet's plots into `doc/plots/` from a whole signoff run of `signoff/pucdsm.toml` |
 
-The last four are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) records their figures with their runs.
+The five targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) records their figures with their runs.
 
 ## Contents
 
@@ -140,10 +144,12 @@ The last four are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) record
 | `circuits/` | one SPICE subcircuit a block: `bias`, `ota1`, `ota2`, `comp`, `clkgen` (the leaf cells), and `integ1`, `integ2`, `pucdsm` (the levels above) |
 | `layout/` | the Magic scripts that draw and extract OTA1, the netlist step after the extraction, and the plot script |
 | `rtl/` | the controller `pucdsm_ctrl.sv` |
-| `benches/` | the ngspice decks, the controller's transistor-level output buffers, and the bench sequencer that runs with the controller under d_cosim |
-| `measure/` | the figure extractors that read the waves of the `cal` and `mod` decks, and the summary of the mismatch sweep |
+| `model/` | the real-number model of the analog part, `pucdsm_model.sv` |
+| `flow/` | the OpenROAD flow configuration, constraints and script of the controller |
+| `benches/` | the ngspice decks, the controller's transistor-level output buffers, the bench sequencer that runs with the controller under d_cosim, and the model's conversion bench |
+| `measure/` | the figure extractors of the `cal` and `mod` decks, the model bench, the SNDR measurement, and the summaries of the mismatch and stored-code runs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | the configurations of the sweeps outside CI |
-| `tests/` | the controller test, the measurement and netlist tests, the test cases and the planted faults |
-| `tools/` | the sampler of ngspice CPU time per run |
+| `tests/` | the logic bench, the measurement, model and netlist tests, the test cases and the planted faults |
+| `tools/` | the sampler of ngspice CPU time per run and the datasheet's plot script |
 | `doc/` | the review findings ([design_review.rst](doc/design_review.rst)), the sweeps ([sweeps.rst](doc/sweeps.rst)), the notes on design failures with their index ([failures/index.rst](doc/failures/index.rst)), and the layout plot |

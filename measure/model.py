@@ -23,6 +23,8 @@ RUN_MINUTES = 5
 
 # the design's gm t / C of 1000 over the six open-loop clocks of a calibration step
 CAL_GAIN_PER_CLOCK = 1000 / 6
+# Three sigma of the comparator's offset in its design record, since no bench here draws mismatch.
+QUANTIZER_OFFSET = 3 * 2.35e-3
 UNIT_COUNTS = {"C_S1": ("integ1", "csp_top csp_bot"), "C_I1": ("integ1", "sump cip"),
                "C_S2": ("integ2", "csp_top csp_bot"), "C_D2": ("integ2", "cdp_top cdp_bot"),
                "C_I2": ("integ2", "sump outp")}
@@ -73,7 +75,7 @@ def dc_terms(folder, header, netlist):
     dac_step = (offset1_full - offset1) / 31 * 1e-3
     if dac_step <= 0:
         raise MeasureError(f"the DAC step from {offset1:g} mV and {offset1_full:g} mV is not positive")
-    # the quantizer is not characterised here, so its offset stays zero
+    # Without mismatch the quantizer has no offset of its own, so the DC terms give it none.
     return {
         "GAIN1_CODE0_DB": gain1, "GAIN1_FULL_DB": gain1_full, "LOOP1_HZ": loop1, "OFFSET1": offset1 * 1e-3,
         "DAC_STEP": dac_step, "GAIN2_DB": gain2, "LOOP2_HZ": loop2, "OFFSET2": offset2 * 1e-3,
@@ -84,6 +86,7 @@ def dc_terms(folder, header, netlist):
 def characterise(folder, header, netlist, temperature):
     parameters = {"TEMPERATURE": temperature, "CAL_GAIN_PER_CLOCK": CAL_GAIN_PER_CLOCK}
     parameters.update(dc_terms(folder, header, netlist))
+    parameters["QUANTIZER_OFFSET"] = QUANTIZER_OFFSET
 
     deck = "benches/noise.sp"
     figures, _ = run_deck(deck, os.path.join(folder, "noise"), header, netlist, OPTIONS)

@@ -107,7 +107,7 @@ The plan was reviewed before design work by reading it against the specification
 Recorded runs
 -------------
 
-The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. In each of them OTA1 is Magic's full extraction of its layout and the other blocks are schematic.
+The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. In the first four OTA1 is Magic's full extraction of its layout, in the stored-code run it is the project's extraction, and the other blocks are schematic in all of them.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +133,7 @@ The runs below check the design beyond CI's corners and are not part of ``.ci/ru
      - ``mismatch``
      - In 200 samples at each of tt, ss_cold and ff_cold the offset sigma is 0.92 mV and no sample is out of the DAC's range, with 5.93 mV as the smallest margin (ss_cold). Ten full ``cal`` runs at ss_cold leave at most 0.330 mV after calibration, in at most 67 clocks.
      - recorded, met
+   * - R10, stored code
+     - ``stored-code``
+     - Two mismatch samples calibrated at 27 C to codes -5 and +2 leave at most 0.599 mV with the code loaded through the override at -20 C and 85 C (sample 1 at 85 C).
+     - recorded, within 1.0 mV

@@ -1,9 +1,9 @@
 Sweeps outside CI
 =================
 
-Four sweeps check the design beyond the corners that CI runs. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
+Five sweeps check the design beyond the corners that CI runs. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
 
-In every run below OTA1 is Magic's full extraction of ``build/layout/ota1.gds``, with every wiring capacitance, and every other block is schematic. The runs were made before ``signoff/pucdsm.toml`` moved to the project's extraction, which leaves out the capacitances under 0.2 fF (:doc:`failures/transient_time`), so the same targets now simulate that one. Each run's log names the schematic blocks in its line ``Not a sign-off. Schematic of ...``, which leaves OTA1 out. No figure comes from the model, which is not built yet.
+In the first four sweeps OTA1 is Magic's full extraction of ``build/layout/ota1.gds``, with every wiring capacitance, and every other block is schematic. Those runs were made before ``signoff/pucdsm.toml`` moved to the project's extraction, which leaves out the capacitances under 0.2 fF (:doc:`failures/transient_time`), so the same targets now simulate that one, as the stored-code run did. Each run's log names the schematic blocks in its line ``Not a sign-off. Schematic of ...``, which leaves OTA1 out. No figure comes from the model.
 
 Crossings
 ---------
@@ -356,3 +356,36 @@ No sample of the 600 lies out of the DAC's range. The step is smallest when cold
      - -4
 
 Every sample ends within 0.330 mV of zero, against the 1.0 mV of offset_after, and within 67 clocks, against the 300 of cal_time. No sample went on ``signoff/pending``.
+
+Stored code
+-----------
+
+Design review R10 asks what a code stored at one temperature leaves at another. ``make stored-code`` runs ``measure/stored_code.py``, which calibrates the first two mismatch samples of ``sweeps/mismatch.toml`` at tt and 27 C with the full ``cal`` deck, and then runs the deck again for each sample at -20 C and 85 C with ``read_only=1``, ``ovr_en=1`` and the sample's code on ``ovr_code``. The controller loads the code at the release of reset, and the deck reads the offset once with the code held. OTA1 is the project's extraction in these runs, and the other blocks are schematic::
+
+    signoff sim sweeps/mismatch.toml cal_mismatch --corner tt --samples 2 -j 3 --out build/stored-code/calibrate
+    signoff sim sweeps/mismatch.toml cal_mismatch --corner tt --samples 2 -j 3 --at temp=-20,85 --at read_only=1 --at ovr_en=1 --at ovr_code=CODE --out build/stored-code/override_sample_N
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 10 20 20 20
+
+   * - Sample
+     - Offset before calibration, 27 C
+     - Code
+     - Offset after calibration, 27 C
+     - Code loaded, -20 C
+     - Code loaded, 85 C
+   * - 1
+     - -1.452 mV
+     - -5
+     - 0.327 mV
+     - 0.099 mV
+     - 0.599 mV
+   * - 2
+     - 0.502 mV
+     - +2
+     - -0.165 mV
+     - -0.082 mV
+     - -0.268 mV
+
+The stored codes stay within 0.60 mV of zero over the temperature range, against the 1.0 mV that calibration must reach. The residual moved by about 0.05 mV for each step of the code between 27 C and 85 C, so by extrapolation a code of 13 or more could leave more than 1.0 mV at 85 C. The datasheet states this, and no row holds a stored code.

@@ -23,10 +23,13 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below comes from the run of `signoff run signoff/pucdsm.toml` that `.ci/run` made in a fresh clone of these sources with an empty HOME. In that run OTA1 is its extracted layout, in the project's extraction (`make layout`, see [Drawn OTA1](#drawn-ota1)), and the bias generator, OTA2, both comparators and the clock generator are schematic. So every OTA1 row and every mod row below is from the extracted OTA1 with the other blocks on their schematics, and the OTA2 rows are schematic. signoff's table `spec/values.csv` writes "schematic" in every row, because some block of each run is schematic. Its notes name the blocks that each bench simulated from a SPICE netlist, and OTA1 is not among them. No figure comes from the model, which is not built yet. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold.
+Every figure below comes from the run of `.ci/run` in a fresh clone of commit 4aa54ec with an empty HOME, named the CI run, in which `signoff run` ended SIGNOFF PASS on `signoff/ota1.toml` and on `signoff/pucdsm.toml` with `signoff/pending` empty. In that run OTA1 is its extracted layout, in the project's extraction (`make layout`, see [Drawn OTA1](#drawn-ota1)), and the bias generator, OTA2, both comparators and the clock generator are schematic. So every OTA1 row and every mod row below is from the extracted OTA1 with the other blocks on their schematics, the OTA2 rows are schematic, and the model rows come from the model with its OTA parameters simulated on the same netlists at the same corner. signoff's table `spec/values.csv` writes "schematic" in every simulated row, because some block of each run is schematic. Its notes name the blocks that each bench simulated from a SPICE netlist, and OTA1 is not among them. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold. [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
-| row | figure | limit | tt | worst corner | netlist |
+| row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|
+| sndr_peak | model.sndr_peak_db | at least 78 dB | 82.53 dB | 81.68 dB (ss_hot) | model, OTA1 extracted |
+| sndr_peak_stretch | model.sndr_peak_db | at least 84 dB, stretch | 82.53 dB | 81.68 dB (ss_hot), missed at every corner | model, OTA1 extracted |
+| model_agreement | mod.ones_agreement | at most 0.02 | 0.0104 | 0.0104 (tt, ff_cold) | model and transistors, OTA1 extracted |
 | ones_typ, ones_corners | mod.ones_error | 0.015 at tt, 0.025 at every corner | 0.0104 | 0.0104 (tt, ff_cold) | OTA1 extracted |
 | supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.5 uA | 275.0 uA at ff_cold, where no limit applies | OTA1 extracted |
 | swing | mod.swing_margin_mv | at least 0 mV | 239.1 mV | 150.5 mV (ss_hot) | OTA1 extracted |
@@ -37,7 +40,7 @@ Every figure below comes from the run of `signoff run signoff/pucdsm.toml` that 
 | offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.346 mV | | OTA1 extracted |
 | cal_time | cal.cal_clocks | at most 300 | 19 (155 with 6 mV planted) | 19 (187 at ss_cold with 6 mV planted) | OTA1 extracted |
 | dac_lsb | cal.lsb_mv | 0.30 mV to 0.40 mV at tt | 0.333 mV | | OTA1 extracted |
-| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.96 mV (codes from -5 to +5) | | OTA1 extracted |
+| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.96 mV | | OTA1 extracted |
 | ota1_gain_code0 | ota1_ac.gain_code0_db at -20 C and 85 C | at least 60 dB | 69.75 dB | 69.75 dB (tt, -20 C) | OTA1 extracted |
 | ota1_gain_full | ota1_ac.gain_full_db at -20 C and 85 C | at least 60 dB | 68.45 dB | 68.45 dB (tt, -20 C) | OTA1 extracted |
 | dac_gain_cost | ota1_ac.gain_cost_db | at most 3 dB | 1.20 dB | 1.42 dB (ff_cold) | OTA1 extracted |
@@ -47,12 +50,17 @@ Every figure below comes from the run of `signoff run signoff/pucdsm.toml` that 
 | ota2_cmfb_pm | ota2_ac.cmfb_pm_deg | at least 50 deg | 90.11 deg | 89.91 deg (ss_cold) | schematic |
 | bias_startup | startup.startup_us at 1.7 V and -20 C | at most 20 us | 0.39 us | 0.55 us (ss_cold, ss_hot) | OTA1 extracted |
 | snr_noise_stretch | noise.snr_estimate_db, an estimate from .noise and kT/C, thermal noise alone | at least 86 dB at tt, stretch | 91.1 dB | | OTA1 extracted |
-| logic_reset | logic.unknown_outputs, Icarus | 0 | 0 | | RTL |
-| sndr_peak, model_agreement, logic_bench, flow rows | | | pending: the model, the logic bench and the flow are not built yet | | |
+| logic_bench | logic.failures, Icarus | 0 | 0 | | RTL and model |
+| logic_reset | logic.unknown_outputs, Icarus | 0 | 0 | | RTL and model |
+| flow_drc | flow.drc_violations | 0 | 0 | | OpenROAD flow |
+| flow_setup_slow, flow_hold_slow | flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | at least 0 ns | 309.22 ns, 0.220 ns | | OpenROAD flow |
+| flow_setup_fast, flow_hold_fast | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | at least 0 ns | 311.35 ns, 0.104 ns | | OpenROAD flow |
 
-The noise row is an estimate from `.noise` of the first integrator and the kT/C of its capacitors. It holds thermal noise alone, without quantization noise, which only the model will add.
+The noise row is an estimate from `.noise` of the first integrator and the kT/C of its capacitors, and holds thermal noise alone. The model adds flicker and quantization noise. Its peak SNDR meets the 78 dB row at every corner and misses the 84 dB stretch row, which gates nothing, by 1.45 dB to 2.32 dB.
 
-At typical the whole modulator, with every analog block on transistors and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 19 clocks to code +1 and gives 71 ones in the 96 counted clocks at +0.5 of full scale.
+The CI run caught all four planted faults. `tests/faults/bias_startup_dead.patch` failed bias_startup, `tests/faults/integ1_cs1_wrong_unit.patch` (Cs1 built from integ2's 50 fF unit) failed sndr_peak, `tests/faults/ctrl_sign_every_decision.patch` (the calibration sign rewritten by every decision) failed logic_bench, and `tests/faults/ota1_dac_switch_fold.patch` in the layout failed LVS in `signoff/ota1.toml`.
+
+At typical the whole modulator, with every analog block on transistors and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 19 clocks to code +1 and gives 71 ones in the 96 counted clocks at +0.5 of full scale, where the model without noise gives 72 from the same int_reset release.
 
 ## Drawn OTA1
 
@@ -75,22 +83,24 @@ Every bench of `signoff/pucdsm.toml` and of the configurations that include it s
 
 ## Run time
 
-The clean `.ci/run` took 23.5 minutes on eight cores and 131.0 CPU minutes (user plus system, as `time bash .ci/run` printed). The table gives the CPU seconds of the ngspice runs in it, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short. The tests are `make test`, and ota1 is `signoff/ota1.toml`.
+The CI run took 23.0 minutes on eight cores and 121.1 CPU minutes (user plus system, as `time bash .ci/run` printed). The table gives the CPU seconds of the ngspice runs in it, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short and a run shorter than a second may be missed. The tests are `make test`, ota1 is `signoff/ota1.toml`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement, and the `model` runs its four characterisation decks. The model's Icarus runs, the logic bench and the flow are not in the table.
 
 | configuration | bench | tt | ss_cold | ss_hot | ff_cold | runs at each corner |
 |---|---|---|---|---|---|---|
-| tests | `cal` with `read_only=1` | 118.6 | | | | 2 (planted 0 mV and 3 mV) |
-| tests | `offset` | 0.5 | | | | 3 (planted -6, 0 and 6 mV) |
-| ota1 | `ota1_ac` | 5.7 | 8.7 | 5.7 | 5.7 | 1 |
-| pucdsm | `startup` | 3.2 | 3.2 | 4.4 | 3.3 | 1 |
-| pucdsm | `ota1_ac` | 14.9 | 17.6 | 15.4 | 13.4 | 3 (-20 C, 85 C and the corner's own) |
-| pucdsm | `ota2_ac` | 3.0 | 3.1 | 3.1 | 3.0 | 1 |
-| pucdsm | `noise` | 1.6 | | | | 1 |
-| pucdsm | `cal` | 2859.2 | 1022.1 | 786.2 | 1297.7 | 3 (planted 0 mV and +-6 mV), and 10 mismatch samples at tt |
-| pucdsm | `mod` | 330.6 | 367.6 | 336.8 | 464.3 | 1 |
-| pucdsm | `startup` under the fault `bias_startup_dead.patch` | 4.5 | 5.5 | 3.5 | 4.5 | 1 |
+| tests | `cal` with `read_only=1` | 110.3 | | | | 2 (planted 0 mV and 3 mV) |
+| tests | `offset` | 1.9 | | | | 3 (planted -6, 0 and 6 mV) |
+| ota1 | `ota1_ac` | 5.9 | 7.9 | 5.9 | 5.9 | 1 |
+| pucdsm | `startup` | 3.3 | 3.0 | 3.0 | 2.7 | 1 |
+| pucdsm | `ota1_ac` | 13.4 | 14.3 | 11.8 | 11.6 | 3 (-20 C, 85 C and the corner's own) |
+| pucdsm | `ota2_ac` | 3.1 | 2.9 | 2.6 | 2.3 | 1 |
+| pucdsm | `noise` | 0.7 | | | | 1 |
+| pucdsm | `cal` | 2362.1 | 897.9 | 703.1 | 1196.0 | 3 (planted 0 mV and +-6 mV), and 10 mismatch samples at tt |
+| pucdsm | `mod` | 281.6 | 299.5 | 282.4 | 380.9 | 1, and 2 AC decks |
+| pucdsm | `model` | 16.1 | 17.5 | 15.5 | 16.3 | 4 decks |
+| pucdsm | `model` under `integ1_cs1_wrong_unit.patch` | 16.0 | 17.9 | 14.4 | 15.5 | 4 decks |
+| pucdsm | `startup` under `bias_startup_dead.patch` | 2.2 | 3.2 | 3.0 | 2.9 | 1 |
 
-The ngspice runs took 7717 s of CPU in all, and the rest of the 131.0 CPU minutes went to Magic, Netgen, KLayout, Icarus and Python.
+The ngspice runs took 6757 s of CPU in all, and the rest of the 121.1 CPU minutes went to Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python.
 
 ## Ports
 
@@ -152,4 +162,4 @@ The five targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc
 | `sweeps/` | the configurations of the sweeps outside CI |
 | `tests/` | the logic bench, the measurement, model and netlist tests, the test cases and the planted faults |
 | `tools/` | the sampler of ngspice CPU time per run and the datasheet's plot script |
-| `doc/` | the review findings ([design_review.rst](doc/design_review.rst)), the sweeps ([sweeps.rst](doc/sweeps.rst)), the notes on design failures with their index ([failures/index.rst](doc/failures/index.rst)), and the layout plot |
+| `doc/` | the datasheet ([datasheet.md](doc/datasheet.md)) with its plots, the review findings ([design_review.rst](doc/design_review.rst)), the sweeps ([sweeps.rst](doc/sweeps.rst)), the notes on design failures with their index ([failures/index.rst](doc/failures/index.rst)), and the layout plot |

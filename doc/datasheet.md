@@ -1,0 +1,160 @@
+# pucdsm datasheet
+
+pucdsm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 (sky130A). It samples a differential sense voltage at 2.56 MHz and delivers a bitstream whose 10 kHz band, at an oversampling ratio of 128, carries the signal. The first integrator's OTA has two 5-bit current DACs in its folded loads, and an on-chip controller trims them after reset until the OTA's input offset is below one DAC step. A calibrated code can be read out, stored and loaded back through an override.
+
+The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 0.2, a2 = 0.25 and b2 = 0.1, so that the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. The references VREFP = 1.4 V and VREFN = 0.4 V set a differential full scale of 1.0 V, and the ones density is (1 + vin_diff / 1.0 V) / 2.
+
+## Block diagram
+
+```
+ vinp, vinn --> integ1: Cs1 1.5 pF, Ci1 7.5 pF, ota1 --x1--> integ2: Cs2, Cd2, Ci2, ota2 --x2--> quantizer --> bitstream
+ (1 kOhm each)   ota1: folded cascode, SC CMFB,      |                                              |
+                 5-bit PMOS DAC on each folding node  +--> calibration comparator --> comp_cal        |
+                       ^                                                               |              v
+                       | dac_p, dac_n, cal_mode, cal_short, int_reset                  |      clkgen: phases,
+                 pucdsm_ctrl (sky130_fd_sc_hd) <---------------------------------------+      early phases, strobes,
+                 cal_start, ovr_en, ovr_code --> cal_done, cal_code                           reference gating by v
+ bias (constant gm) --> ota1, ota2, DAC unit current
+```
+
+## Pins
+
+| pin | direction | domain | min | typ | max | function |
+|---|---|---|---|---|---|---|
+| avdd | supply | analog | 1.7 V | 1.8 V | 1.9 V | bias, OTAs, comparators |
+| dvdd | supply | digital | 1.7 V | 1.8 V | 1.9 V | clock generator, switch drivers, controller |
+| vss | supply | both | | 0 V | | ground |
+| vinp, vinn | in | avdd | 0.475 V | 0.9 V common mode | 1.325 V | differential input, driven through 1 kOhm each, at most 0.85 of full scale |
+| vrefp | in | avdd | | 1.4 V | | upper reference |
+| vrefn | in | avdd | | 0.4 V | | lower reference |
+| vcm | in | avdd | | 0.9 V | | input and output common mode, CMFB reference |
+| clk | in | dvdd | 0 V | 2.56 MHz | dvdd | clock, high is phase 1 |
+| reset | in | dvdd | 0 V | | dvdd | active high, asynchronous assert, held for 10 us after avdd reaches 1.7 V |
+| cal_start | in | dvdd | 0 V | | dvdd | a rising edge starts calibration, once after each reset |
+| ovr_en | in | dvdd | 0 V | | dvdd | loads ovr_code at the release of reset |
+| ovr_code[5:0] | in | dvdd | 0 V | | dvdd | code to load, bit 5 selects the DAC that raises outn |
+| bitstream | out | dvdd | 0 V | | dvdd | modulator output, changes within 10 ns of the rising clk edge |
+| cal_done | out | dvdd | 0 V | | dvdd | high while a valid code is held |
+| cal_code[5:0] | out | dvdd | 0 V | | dvdd | the held code, to be stored |
+
+## Operation
+
+After reset the integrators are shorted and the DAC code is zero. A rising edge on cal_start puts OTA1 in its open-loop calibration configuration. Every eight clocks the controller shorts OTA1's outputs for one clock and applies the next code, the outputs integrate the residual offset for six clocks, and the calibration comparator decides its sign. The sign of the first decision picks the DAC that opposes the offset, and the code then rises by one every eight clocks until a decision differs from the first. The code is then held, the integrators are shorted for two clocks, cal_done rises, and conversion starts. A code of 31 without a change of sign is held too. No later cal_start changes the code before the next reset.
+
+With ovr_en high at the release of reset, ovr_code is loaded once, cal_done rises at once and cal_start is ignored. A code read from cal_code can therefore be stored and loaded later without a calibration.
+
+## Calibration
+
+Calibration takes 8 clocks for the sign and 8 for each code step, plus three clocks of synchronisation, so a code of k is held after about 8 (k + 1) + 3 clocks. The longest, at code 31, took 259 clocks in the logic bench around the model. The DAC step is a fixed fraction of the tail current, so it rises with absolute temperature, and the residual after calibration stays within one step plus the comparator's input-referred error.
+
+![Calibration on transistors](plots/calibration.png)
+
+The plot is the `cal` deck of the CI run at tt with 6 mV planted in series with one calibration input (run `tt_planted_mv_6`, extracted OTA1). Each divided period starts with the outputs shorted, after which they run towards the rail that the residual offset points to, and the code stops at 18 when the residual changes sign.
+
+### Stored code
+
+A code stored at one temperature can leave more than a step at another, because the step follows absolute temperature while threshold mismatch does not. `make stored-code` calibrated two mismatch samples at tt and 27 C with the `cal` deck and loaded each code through the override at -20 C and 85 C, where the deck read the offset with the code held. OTA1 is extracted in every run.
+
+| sample | offset before calibration | code | offset after calibration at 27 C | code loaded at -20 C | code loaded at 85 C |
+|---|---|---|---|---|---|
+| 1 | -1.452 mV | -5 | 0.327 mV | 0.099 mV | 0.599 mV |
+| 2 | 0.502 mV | +2 | -0.165 mV | -0.082 mV | -0.268 mV |
+
+A stored code held the offset within 0.60 mV over the temperature range in both samples, against the 1.0 mV that calibration must reach. Between 27 C and 85 C the residual moved by about 0.05 mV for each step of the code in these two samples, so by extrapolation a code of 13 or more can leave more than 1.0 mV at 85 C. Calibrate again after a change of temperature where the offset matters.
+
+## Electrical characteristics
+
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 4aa54ec with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low), and both configurations ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. OTA1 is its extracted layout in every run, and the bias, OTA2, comparators and clock generator are schematic, which the source column calls extracted OTA1. The model takes its OTA parameters from runs of the extracted OTA1 at the same corner.
+
+| parameter | condition | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| peak SNDR in 10 kHz | tone 2.38 kHz, 2^16 clocks | 81.68 (ss_hot) | 82.53 | 82.55 (ff_cold) | dB | at least 78 | model, `model` bench |
+| input at peak SNDR | | -6 | -4 | -4 | dBFS | | model, `model` bench |
+| in-band SNR estimate, thermal noise alone | -3 dBFS, tt | | 91.1 | | dB | stretch, at least 86 | `.noise` of extracted OTA1 and kT/C, `noise` bench |
+| figure of merit SNDR + 10 log10(10 kHz / P) | ss_hot, the lowest SNDR | | 155.4 | | dB | | model SNDR and transistor power |
+| ones density error | +0.5 of full scale, 96 clocks | 0 | 0.0104 | 0.0104 | | at most 0.015 at tt, 0.025 | transistors, `mod` bench |
+| model against transistors | same window | 0 | 0.0104 | 0.0104 | | at most 0.02 | `mod` bench |
+| avdd current | converting | 176.7 (ss_cold) | 250.5 | 275.0 (ff_cold) | uA | at most 550 at tt | transistors, `mod` bench |
+| dvdd current | converting, controller logic not included | 8.6 | 9.6 | 10.2 | uA | | transistors, `mod` bench |
+| power | avdd and dvdd | 315.1 | 468.2 | 541.9 | uW | | transistors, `mod` bench |
+| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 150.5 (ss_hot) | 239.1 | 244.6 | mV | at least 0 | transistors, `mod` bench |
+| offset after calibration | no mismatch | 0.229 | 0.341 | 0.425 (ss_hot) | mV | at most 1.0 | transistors, `cal` bench |
+| offset after calibration | 6 mV planted, each sign | 0.045 | 0.184 | 0.201 (ss_cold) | mV | at most 1.0 | transistors, `cal` bench |
+| offset after calibration | 10 mismatch samples, tt | 0.105 | | 0.346 | mV | at most 1.0 | transistors, `cal` bench |
+| calibration time | no mismatch | 19 | 19 | 19 | clocks | at most 300 | transistors, `cal` bench |
+| calibration time | 6 mV planted | 139 (ss_hot) | 155 | 187 (ss_cold) | clocks | at most 300 | transistors, `cal` bench |
+| DAC step, input-referred | 6 mV planted, code 17 to 21 | 0.276 (ss_cold) | 0.342 | 0.374 (ss_hot) | mV | | transistors, `cal` bench |
+| DAC step, input-referred, dac_lsb row | no mismatch, code 1 | | 0.333 | | mV | 0.30 to 0.40 at tt | transistors, `cal` bench |
+| DAC range left after the offset | 10 mismatch samples, tt | 8.96 | | 10.94 | mV | at least 0 | transistors, `cal` bench |
+| OTA1 DC gain, code zero | -20 C and 85 C | 69.75 | 69.75 and 70.47 | 70.51 | dB | at least 60 | extracted OTA1, `ota1_ac` bench |
+| OTA1 DC gain, full code | -20 C and 85 C | 68.45 | 68.45 and 69.26 | 69.44 | dB | at least 60 | extracted OTA1, `ota1_ac` bench |
+| gain lost at full code | | 1.07 | 1.20 | 1.42 (ff_cold) | dB | at most 3 | extracted OTA1, `ota1_ac` bench |
+| OTA1 phase margin | phases 1 and 2 | 62.52 (ff_cold) | 63.17 | 63.71 | deg | at least 55 | extracted OTA1, `ota1_ac` bench |
+| OTA1 CMFB phase margin | phases 1 and 2 and calibration | 83.49 (ss_cold) | 83.81 | 83.99 | deg | at least 50 | extracted OTA1, `ota1_ac` bench |
+| OTA2 phase margin | | 67.55 (ff_cold) | 69.02 | 70.78 | deg | at least 55 | schematic, `ota2_ac` bench |
+| OTA2 CMFB phase margin | | 89.91 (ss_cold) | 90.11 | 90.25 | deg | at least 50 | schematic, `ota2_ac` bench |
+| bias start-up | 1.7 V, -20 C, from all nodes at zero | 0.27 | 0.39 | 0.55 | us | at most 20 | schematic bias, `startup` bench |
+
+The SNR estimate adds the sampled kT/C of Cs1 to the `.noise` spectrum of OTA1, both referred to the input, and holds thermal noise alone. ngspice has no periodic noise analysis, so it is an estimate. The model adds flicker and quantization noise, and its peak SNDR misses the 84 dB stretch row at every corner, by 2.32 dB at ss_hot. The power counts avdd and dvdd as the `mod` bench measured them, where dvdd feeds the clock generator, the switch drivers and the controller's output buffers while the controller's logic runs in Icarus. Its lowest figure of merit over the corners is 155.2 dB at ff_cold, where the power is highest.
+
+## Plots
+
+![Spectrum at the peak](plots/spectrum_peak.png)
+
+The model's bitstream at ss_hot, the corner of the lowest peak SNDR, at -6 dBFS, from the CI run's `model` bench. The dashed line is the band edge.
+
+![SNDR against amplitude](plots/sndr_amplitude.png)
+
+Peak SNDR against input amplitude at each corner, from the model in the CI run. The dashed line is the 78 dB limit.
+
+![OTA1 loop gain](plots/ota1_loop_gain.png)
+
+The loop gain of the extracted OTA1 in the phase-2 configuration with its load, from the `ota1_ac` bench at each corner of the CI run. It crosses unity between 23.6 MHz and 37.1 MHz.
+
+![OTA1 layout](ota1_layout.png)
+
+OTA1 as drawn by `layout/ota1.tcl`, 104,960 um2. `signoff run signoff/ota1.toml` in the CI run found no DRC error with Magic or the kit's KLayout deck, matched it by LVS, and met ota1_pm on Magic's full extraction.
+
+`make plots RUN=build/signoff/pucdsm` draws the first four plots from a whole signoff run, and `make layout-plot` draws the layout.
+
+## Model
+
+The real-number model `model/pucdsm_model.sv` computes both integrators once a clock. At the falling edge it takes the charge that Cs1, Cs2 and Cd2 bring to each summing node, with the references selected by the last decision, and solves the summing node with finite DC gain for the settled output. The output then moves from its old value towards that target with slew-limited single-pole settling over 180 ns, and is clipped at the measured output levels. In calibration OTA1 integrates its residual offset in open loop towards A0 times it, and a short sets it to zero. Both comparators decide at the rising edge.
+
+Noise comes from two seeded generators, so a run repeats exactly. The white one carries the sampled kT/C of Cs1 in both phases and sides with OTA1's thermal noise over its closed-loop noise bandwidth, and the kT/C of Cs2 and Cd2. The other gives OTA1's flicker noise as nine first-order processes, two for every decade from 10 Hz. OTA2's noise and the common-mode capacitors' noise are left out, since the first integrator's gain suppresses the former and the latter are common mode.
+
+The `model` bench runs the `ota1_ac`, `ota2_ac`, `noise` and `benches/large_signal.sp` decks on the corner's netlists, derives the parameters below, runs the model with the controller through reset and calibration and then over nine amplitudes of 2^16 clocks, and reads SNDR with `measure/sndr.py` (Hann window, coherent tone in bin 61, tone and one bin each side as signal, bins 0 and 1 left out, band up to and including the bin at 10 kHz, harmonics counted as distortion). The quantizer's offset is three sigma of the comparator's recorded offset, 7.05 mV, since no bench of the model draws mismatch.
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | from |
+|---|---|---|---|---|---|
+| OTA1 DC gain, code zero (dB) | 70.63 | 69.88 | 70.51 | 69.89 | `ota1_ac` |
+| OTA1 phase-2 loop crossover (MHz) | 29.6 | 23.6 | 24.3 | 37.1 | `ota1_ac` |
+| DAC step (mV) | 0.343 | 0.279 | 0.374 | 0.322 | `ota1_ac`, code 0 and 31 |
+| OTA1 slew, steepest slope of a 1.2 V step (V/us) | 304 | 314 | 338 | 276 | `large_signal` |
+| OTA1 output limit, differential (V) | 1.74 | 1.68 | 1.66 | 1.81 | `large_signal` |
+| OTA1 thermal noise, input-referred (nV/rtHz) | 15.0 | 15.4 | 18.5 | 12.2 | `noise` |
+| OTA1 noise bandwidth (MHz) | 48.6 | 44.0 | 45.1 | 53.6 | `noise` |
+| OTA1 flicker coefficient (V2) | 4.1e-12 | 3.5e-12 | 4.6e-12 | 3.7e-12 | `noise` |
+| Cs1 (pF) | 1.50 | 1.70 | 1.70 | 1.32 | `noise`, kT/C of its replica |
+| OTA2 DC gain (dB) | 65.74 | 65.89 | 65.46 | 65.41 | `ota2_ac` |
+| OTA2 phase-2 loop crossover (MHz) | 37.3 | 30.1 | 29.3 | 48.6 | `ota2_ac` |
+| OTA2 slew (V/us) | 103 | 123 | 142 | 77 | `large_signal` |
+| peak SNDR (dB) | 82.53 | 82.45 | 81.68 | 82.55 | model |
+
+The slew is the steepest slope that the largest step inside the swing reached, which is a lower bound of the slew limit. The output limits lie far outside the swing row's 0.4 V to avdd - 0.4 V, which the transistor runs hold. The `mod` bench runs the same model without noise and with the quantizer's offset at zero, as the comparator has none without mismatch, from the same int_reset release as the transistors, with OTA1's offset at the transistors' calibrated code. The planted fault `tests/faults/integ1_cs1_wrong_unit.patch`, which builds Cs1 from integ2's 50 fF unit, lowers the model's peak SNDR below 78 dB, and the CI run caught it.
+
+## Controller
+
+`rtl/pucdsm_ctrl.sv` runs on clk with a divide-by-8 enable. `tests/rtl/pucdsm_logic_tb.sv` puts it around the model's analog part and checks 9319 conditions, with 787 calibrations over offsets from -32 to +32 steps and past the range in both signs, comparator answers up to 380 ns late, reset and cal_start at every point of a calibration, the override and the code held after cal_done. In the CI run it reported no failure and no unknown output, and with the planted fault `tests/faults/ctrl_sign_every_decision.patch` it reported failures.
+
+`flow/run.py` runs the stock OpenROAD flow on sky130_fd_sc_hd and times the routed design one corner at a time with the SPEF that the flow writes, with the ss 100 C 1.60 V and ff -40 C 1.95 V Liberty and a 5 % derate.
+
+| figure | CI run | limit |
+|---|---|---|
+| routing DRC and antenna violations | 0 | 0 |
+| setup slack, slow | 309.22 ns | at least 0 |
+| hold slack, slow | 0.220 ns | at least 0 |
+| setup slack, fast | 311.35 ns | at least 0 |
+| hold slack, fast | 0.104 ns | at least 0 |
+
+Two behaviours are not specified and not checked. A cal_start held high across the release of reset starts a calibration, because the edge detector starts from low. A cal_start pulse of one clock within two clocks of the release is lost in the synchroniser.

@@ -70,11 +70,12 @@ module model_bench;
             end
             $display("cal_clocks = %0d", clocks);
         end
-        $display("cal_code = %0d", cal_code[5] ? -int'(cal_code[4:0]) : int'(cal_code[4:0]));
 
         // count from the int_reset release, as the transistor bench does
         wait (!int_reset);
         @(posedge clk);
+        // The override loads on this edge, so the code is shown once the edge has passed.
+        #1 $display("cal_code = %0d", cal_code[5] ? -int'(cal_code[4:0]) : int'(cal_code[4:0]));
         if (!sine) begin
             repeat (counted_from) @(posedge clk);
             ones = 0;

@@ -78,8 +78,8 @@ Vovr_code0 ovr_code0 0 {dvdd*(abs(ovr_code)-2*floor(abs(ovr_code)/2))}
 
 * controller, with the read request ored into cal_mode
 xcontroller dvdd 0 clk reset cal_start ovr_en ovr_code5 ovr_code4 ovr_code3 ovr_code2 ovr_code1
-+ ovr_code0 comp_cal cal_mode_logic cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2
-+ dac_n3 dac_n4 cal_done d_clk d_cal_done d_mode d_reset d_cal_start d_read d_ramp_up
++ ovr_code0 comp_cal cal_mode_logic cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3
++ dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 cal_done d_clk d_cal_done d_mode d_reset d_cal_start d_read d_ramp_up
 + d_ramp_down d_window d_finished controller
 xread_or cal_mode_logic read 0 0 dvdd dvdd cal_mode sky130_fd_sc_hd__or2_1
 

@@ -5,7 +5,7 @@ import numpy as np
 
 from measure import model
 from measure.blocks import header_of_run
-from measure.waves import MeasureError, clock_edges, crossings, first_rise, print_figures, read_waves, value_at
+from measure.waves import MeasureError, clock_edges, crossings, first_rise, run_bench, value_at
 
 SETTLING_CLOCKS = 16
 COUNTED_CLOCKS = 96
@@ -191,17 +191,15 @@ def agreement(folder, density, code, fraction):
     return {"ones_density_model": model_density, "ones_agreement": abs(model_density - density)}
 
 
+def figures_with_agreement(columns):
+    result = figures(columns)
+    result.update(agreement(os.environ.get("SIGNOFF_DIR", "."), result["ones_density"], result["cal_code"],
+                            result["ones_density_ideal"] * 2 - 1))
+    return result
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(read_waves(os.path.join(folder, "mod_waves.txt"), COLUMNS))
-        print_figures(result)
-        print_figures(agreement(folder, result["ones_density"], result["cal_code"],
-                                result["ones_density_ideal"] * 2 - 1))
-    except MeasureError as error:
-        print(f"mod measurement failed: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return run_bench("mod", COLUMNS, figures_with_agreement)
 
 
 if __name__ == "__main__":

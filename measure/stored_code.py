@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 
+from measure.blocks import require
 from measure.waves import MeasureError
 
 CONFIG = "sweeps/mismatch.toml"
@@ -24,20 +25,17 @@ def simulate(folder, arguments, cores):
         raise MeasureError(f"{' '.join(command)} failed, see {folder}.log")
 
 
-def figures(folder, sample):
+def read(path, names):
+    with open(path) as handle:
+        found = {name: float(value) for name, value in FIGURE.findall(handle.read())}
+    return require(found, path, names)
+
+
+def sample_run(folder, sample):
     runs = glob.glob(os.path.join(folder, "spec", BENCH, f"*sample_{sample}", "post.log"))
     if len(runs) != 1:
         raise MeasureError(f"{folder}: {len(runs)} runs of sample {sample}")
-    with open(runs[0]) as handle:
-        return {name: float(value) for name, value in FIGURE.findall(handle.read())}
-
-
-def read(folder, sample, names):
-    found = figures(folder, sample)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"{folder}: sample {sample} printed no {', '.join(missing)}")
-    return [found[name] for name in names]
+    return runs[0]
 
 
 def temperature_runs(folder):
@@ -61,8 +59,8 @@ def main():
         simulate(calibrated, [], arguments.cores)
         rows = []
         for sample in range(1, SAMPLES + 1):
-            before, after, code = read(calibrated, sample, ["offset_before_signed_mv", "offset_after_signed_mv",
-                                                            "cal_code"])
+            before, after, code = read(sample_run(calibrated, sample),
+                                       ["offset_before_signed_mv", "offset_after_signed_mv", "cal_code"])
             rows.append([sample, int(code), before, after])
 
         # load each code through the override and read the offset at both temperatures
@@ -76,11 +74,7 @@ def main():
                 path = runs.get((float(temperature), sample))
                 if path is None:
                     raise MeasureError(f"{loaded}: no run of sample {sample} at {temperature} C")
-                with open(path) as handle:
-                    found = dict(FIGURE.findall(handle.read()))
-                if "offset_before_signed_mv" not in found:
-                    raise MeasureError(f"{path}: no offset read with the code loaded")
-                row.append(float(found["offset_before_signed_mv"]))
+                row.extend(read(path, ["offset_before_signed_mv"]))
     except MeasureError as error:
         print(f"stored code: {error}", file=sys.stderr)
         return 1

@@ -53,6 +53,7 @@ module pucdsm_model #(
     localparam real TAU1 = 1.0 / (2.0 * PI * LOOP1_HZ);
     localparam real TAU2 = 1.0 / (2.0 * PI * LOOP2_HZ);
     localparam real T_SETTLE = SETTLING_TIME * 1e-9;
+    localparam real GAIN2 = 10.0 ** (GAIN2_DB / 20.0);
 
     // A bench may set these two between cases, which the parameters cannot do.
     real offset_raw1 = OFFSET1;
@@ -151,18 +152,19 @@ module pucdsm_model #(
 
     // comparators at the rising edge, after phase 2 has closed
     always @(posedge clk) begin
-        v <= x2 + QUANTIZER_OFFSET > 0.0;
-        bitstream <= #(comparator_delay) x2 + QUANTIZER_OFFSET > 0.0;
+        logic decision;
+        decision = x2 + QUANTIZER_OFFSET > 0.0;
+        v <= decision;
+        bitstream <= #(comparator_delay) decision;
         if (strobe_retimed) comp_cal <= #(comparator_delay) x1 + CAL_COMPARATOR_OFFSET > 0.0;
     end
 
     // Phase 1 holds both outputs, so the charge that it samples is taken at the falling edge with
     // the noise of both phases, and phase 2 is settled from there.
     always @(negedge clk) begin
-        real reference, target1, target2, gain2, input_charge1, input_charge2;
+        real reference, target1, target2, input_charge1, input_charge2;
         strobe_retimed <= cal_strobe;
         reference = v ? REFERENCE : -REFERENCE;
-        gain2 = 10.0 ** (GAIN2_DB / 20.0);
         if (int_reset) begin
             x1 = 0.0;
             x2 = 0.0;
@@ -179,7 +181,7 @@ module pucdsm_model #(
             target1 = (input_charge1 + x1 * (C_I1 + C_I1 / gain1())) / (C_I1 + (C_S1 + C_I1) / gain1());
             // second integrator on x1 from phase 1 and the reference on Cd2
             input_charge2 = C_S2 * (x1 + OFFSET2) - C_D2 * (reference - OFFSET2) + integrator2_noise_charge();
-            target2 = (input_charge2 + x2 * (C_I2 + C_I2 / gain2)) / (C_I2 + (C_S2 + C_D2 + C_I2) / gain2);
+            target2 = (input_charge2 + x2 * (C_I2 + C_I2 / GAIN2)) / (C_I2 + (C_S2 + C_D2 + C_I2) / GAIN2);
             x1 = clip(settle(x1, target1, TAU1, SLEW1), CLIP1);
             x2 = clip(settle(x2, target2, TAU2, SLEW2), CLIP2);
         end

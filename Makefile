@@ -61,21 +61,24 @@ ci:
 flow:
 	python3 flow/run.py
 
-# the layout is always redrawn and extracted, since Magic takes seconds for both
-layout:
+# every layout is redrawn and extracted, since Magic takes seconds for both
+LAYOUT_CELLS := ota1
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell)_extracted.spice)
+
+build/layout/%_extracted.spice: FORCE
 	mkdir -p build/layout
-	rm -f build/layout/ota1.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ota1.tcl \
-		< /dev/null > build/layout/ota1.log 2>&1
-	test -s build/layout/ota1.gds
-	cd build/layout && rm -f *.ext ota1_magic.spice ota1_extracted.spice && \
-		magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/extract.tcl < /dev/null > extract.log 2>&1
-	test -s build/layout/ota1_magic.spice
-	python3 layout/netlist.py build/layout/ota1_magic.spice build/layout/ota1_extracted.spice
+	rm -f build/layout/$*.gds
+	$(MAGIC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	test -s build/layout/$*.gds
+	cd build/layout && rm -f $*.ext $*_magic.spice $*_extracted.spice && \
+		CELL=$* $(MAGIC) ../../layout/extract.tcl < /dev/null > $*_extract.log 2>&1
+	test -s build/layout/$*_magic.spice
+	python3 layout/netlist.py $* build/layout/$*_magic.spice $@
 
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/ota1.gds doc/ota1_layout.png
+	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build

@@ -36,15 +36,16 @@ def order_capacitances(lines):
     return ordered
 
 
-def main(source, target):
+def main(cell, source, target):
     with open(source) as handle:
         lines = handle.readlines()
-    if not any(line.startswith(".subckt ota1 ") for line in lines):
-        print(f"{source}: no subcircuit ota1", file=sys.stderr)
+    if not any(line.startswith(f".subckt {cell} ") for line in lines):
+        print(f"{source}: no subcircuit {cell}", file=sys.stderr)
         return 1
     kept, transistors, dropped = drop_dummies(lines)
-    if transistors == 0:
-        print(f"{source}: no transistor was read", file=sys.stderr)
+    capacitors = sum(1 for line in kept if "sky130_fd_pr__cap_mim_m3_1" in line.split()[:4])
+    if transistors + capacitors == 0:
+        print(f"{source}: no device was read", file=sys.stderr)
         return 1
     try:
         kept = order_capacitances(kept)
@@ -58,7 +59,7 @@ def main(source, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        print("usage: python3 layout/netlist.py MAGIC_NETLIST NETLIST", file=sys.stderr)
+    if len(sys.argv) != 4:
+        print("usage: python3 layout/netlist.py CELL MAGIC_NETLIST NETLIST", file=sys.stderr)
         sys.exit(2)
-    sys.exit(main(sys.argv[1], sys.argv[2]))
+    sys.exit(main(*sys.argv[1:]))

@@ -26,7 +26,7 @@ def test_only_shorted_transistors_are_dropped():
 def test_a_netlist_without_ota1_fails(tmp_path):
     source = tmp_path / "other.spice"
     source.write_text(NETLIST.replace(".subckt ota1", ".subckt other"))
-    assert netlist.main(str(source), str(tmp_path / "out.spice")) == 1
+    assert netlist.main("ota1", str(source), str(tmp_path / "out.spice")) == 1
 
 
 def test_capacitances_come_in_the_order_of_their_nets():

@@ -1,0 +1,406 @@
+# Coordinates are in Magic's internal units of 5 nm.
+# Devices sit in rows with a routing channel below each row (drains, sources and wells)
+# and one above it (gates). Channels run horizontal metal3 tracks, one a net, reached by
+# metal2 stubs from the devices' metal1. Vertical metal4 trunks in a spine on the
+# centre line join the tracks of one net across channels.
+
+drc off
+units internal
+snap internal
+crashbackups stop
+
+set track_pitch 240
+set channel_margin 100
+set cap_margin 400
+set trunk_pitch 240
+set device_gap 120
+set well_gap 280
+set cap_mirror_offset 550
+set cap_pitch 1600
+
+set rows {}
+set current {}
+set ports {}
+set probes {}
+set twins {}
+set trunk_first {}
+
+proc start_cell {name} {
+    set ::cell $name
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+}
+
+proc um {value} { expr {int(round($value * 200.0))} }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values [expr {min($x0, $x1)}] [expr {min($y0, $y1)}] [expr {max($x0, $x1)}] [expr {max($y0, $y1)}]
+    paint $layer
+}
+
+# device lists
+
+proc mos {name model w l nf drain gate source body} {
+    lappend ::current [dict create kind mos name $name model $model w $w l $l nf $nf \
+        drain $drain gate $gate source $source body $body]
+}
+
+proc cap {name top bottom} {
+    lappend ::current [dict create kind cap name $name top $top bottom $bottom]
+}
+
+proc row {name kind body} {
+    set ::current {}
+    uplevel 1 $body
+    lappend ::rows [dict create name $name kind $kind devices $::current]
+}
+
+proc dummy {name model w l nf net} { mos $name $model $w $l $nf $net $net $net $net }
+
+# a transmission gate, nmos and pmos side by side, pmos first where mirrored
+proc gate {name a n_gate p_gate b width {mirrored 0} {l 0.35} {flavour _lvt}} {
+    set n [list ${name}_n nfet_01v8$flavour $width $l 1 $a $n_gate $b vss]
+    set p [list ${name}_p pfet_01v8$flavour [expr {2 * $width}] $l 1 $a $p_gate $b avdd]
+    if {$mirrored} { mos {*}$p; mos {*}$n } else { mos {*}$n; mos {*}$p }
+}
+
+proc inverter {net {mirrored 0}} {
+    set n [list XMinverter_${net}_n nfet_01v8 0.42 0.15 1 ${net}b $net vss vss]
+    set p [list XMinverter_${net}_p pfet_01v8 0.84 0.15 1 ${net}b $net dvdd dvdd]
+    if {$mirrored} { mos {*}$p; mos {*}$n } else { mos {*}$n; mos {*}$p }
+}
+
+set counts [dict create]
+proc next_index {group} {
+    dict incr ::counts $group
+    return [dict get $::counts $group]
+}
+
+# channels: down pins go to the channel below the row, up pins to the one above
+proc channel_nets {row_spec side} {
+    set nets {}
+    foreach device [dict get $row_spec devices] {
+        if {$device eq "spine"} continue
+        if {[dict get $device kind] eq "cap"} {
+            set wanted [expr {[dict get $row_spec kind] eq "cap_lower" ? "below" : "above"}]
+            if {$side eq $wanted} { lappend nets [dict get $device top] [dict get $device bottom] }
+        } elseif {$side eq "below"} {
+            lappend nets [dict get $device drain] [dict get $device source] [dict get $device body]
+        } else {
+            lappend nets [dict get $device gate]
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+# the n twin of a p net, from the block's prefix pairs
+proc twin {net} {
+    foreach {from to} $::twins {
+        if {[string first $from $net] == 0} { return $to[string range $net [string length $from] end] }
+    }
+    return ""
+}
+
+# placement of one device; returns its pins as {net x y direction}
+proc place_mos {device x y} {
+    dict with device {}
+    box values $x $y $x $y
+    set parameters [sky130::sky130_fd_pr__${model}_defaults]
+    dict set parameters w [expr {double($w) / $nf}]
+    dict set parameters l $l
+    dict set parameters nf $nf
+    dict set parameters viagl 100
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
+    select clear
+    return [instance list abutment $name]
+}
+
+proc mos_pins {device abutment} {
+    dict with device {}
+    lassign $abutment x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2}]
+    set cy [expr {($y0 + $y1) / 2}]
+    set half_width [expr {[um [expr {double($w) / $nf}]] / 2}]
+    set pitch [expr {[um $l] + 58}]
+    set gate_offset [expr {[string match pfet* $model] ? 64 : 55}]
+    set pins {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$cx + ((2 * $k - $nf) * $pitch) / 2}]
+        lappend pins [list [expr {$k % 2 ? $source : $drain}] $x [expr {$cy - $half_width}] down]
+    }
+    lappend pins [list $body $x0 [expr {$y0 + 5}] down]
+
+    # gate contacts joined on top by a metal1 bar; the bottom ones get a bar too, since a
+    # lone bottom contact is below the metal1 minimum area
+    set gate_y [expr {$cy + $half_width + $gate_offset}]
+    set bottom_y [expr {$cy - $half_width - $gate_offset}]
+    set pad [expr {max([um $l] - 8, 58) / 2}]
+    set first [expr {$cx + ((1 - $nf) * $pitch) / 2}]
+    set last [expr {$cx + (($nf - 1) * $pitch) / 2}]
+    rect metal1 [expr {$first - $pad}] [expr {$gate_y - 23}] [expr {$last + $pad}] [expr {$gate_y + 23}]
+    rect metal1 [expr {$first - $pad}] [expr {$bottom_y - 47}] [expr {$last + $pad}] [expr {$bottom_y + 23}]
+    lappend pins [list $gate $cx $gate_y up]
+    return $pins
+}
+
+# caps right of the spine are mirrored, so that both halves reach their plates alike
+proc place_cap {device x y mirrored} {
+    dict with device {}
+    box values $x $y $x $y
+    set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set parameters w 4.85
+    dict set parameters l 4.85
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$parameters
+    if {$mirrored} { sideways }
+    select clear
+    return [instance list abutment $name]
+}
+
+# the top plate is reached from its middle, the bottom plate from the via3 strip beside it
+proc cap_pins {device abutment direction mirrored} {
+    dict with device {}
+    lassign $abutment x0 y0 x1 y1
+    set sign [expr {$direction eq "down" ? -1 : 1}]
+    set side [expr {$mirrored ? -1 : 1}]
+    set origin_x [expr {$mirrored ? $x1 - 671 : $x0 + 671}]
+    set origin_y [expr {($y0 + $y1) / 2}]
+    return [list [list $top [expr {$origin_x - $side * 146}] [expr {$origin_y + $sign * 426}] cap$direction 100] \
+                 [list $bottom [expr {$origin_x + $side * 619}] [expr {$origin_y + $sign * 493}] cap$direction 48]]
+}
+
+proc is_pmos {device} {
+    expr {$device ne "spine" && [dict get $device kind] eq "mos" && [string match pfet* [dict get $device model]]}
+}
+
+# tracks: the first net of a channel runs nearest to its row
+proc track_y {name side net} {
+    set index [lsearch -exact $::channel($name,$side) $net]
+    set offset [expr {$::margin($name) + $index * $::track_pitch + $::track_pitch / 2}]
+    if {$side eq "below"} { return [expr {$::channel_edge($name,below) - $offset}] }
+    return [expr {$::channel_edge($name,above) + $offset}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
+    rect metal3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 42}] [expr {$y - 32}] [expr {$x + 42}] [expr {$y + 32}]
+    rect metal4 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+}
+
+# placement, channels, spine and labels of the rows listed so far
+proc finish_cell {} {
+    uplevel #0 {
+        set channel_index 0
+        foreach row_spec $rows {
+            foreach side {below above} {
+                set nets [channel_nets $row_spec $side]
+                set channel([dict get $row_spec name],$side) $nets
+                foreach net $nets { dict lappend net_channels $net [list [dict get $row_spec name] $side] }
+            }
+        }
+
+        set trunk_nets {}
+        dict for {net places} $net_channels {
+            if {[llength $places] > 1} { lappend trunk_nets $net }
+        }
+        set ordered {}
+        foreach net [concat $trunk_first [lsort $trunk_nets]] {
+            if {$net in $trunk_nets && $net ni $ordered} {
+                lappend ordered $net
+                set other [twin $net]
+                if {$other ne "" && $other in $trunk_nets} { lappend ordered $other }
+            }
+        }
+        set left_slots 0
+        set right_slots 0
+        foreach net $ordered {
+            if {[info exists trunk_x($net)]} continue
+            set other [twin $net]
+            if {$other ne "" && $other in $trunk_nets} {
+                set slot [expr {max($left_slots, $right_slots)}]
+                set trunk_x($net) [expr {-($slot * $trunk_pitch + $trunk_pitch / 2)}]
+                set trunk_x($other) [expr {$slot * $trunk_pitch + $trunk_pitch / 2}]
+                set left_slots [expr {$slot + 1}]
+                set right_slots [expr {$slot + 1}]
+            } elseif {$left_slots <= $right_slots} {
+                set trunk_x($net) [expr {-($left_slots * $trunk_pitch + $trunk_pitch / 2)}]
+                incr left_slots
+            } else {
+                set trunk_x($net) [expr {$right_slots * $trunk_pitch + $trunk_pitch / 2}]
+                incr right_slots
+            }
+        }
+        set spine_half [expr {max($left_slots, $right_slots) * $trunk_pitch + 400}]
+
+        # rows, bottom to top
+        set y 0
+        set pins_of_channel [dict create]
+        set reach [dict create]
+        foreach row_spec $rows {
+            set name [dict get $row_spec name]
+            set kind [dict get $row_spec kind]
+            set below [llength $channel($name,below)]
+            set above [llength $channel($name,above)]
+            set margin($name) [expr {[string match cap* $kind] ? $cap_margin : $channel_margin}]
+            if {$kind eq "cap_upper"} { set y [expr {$y + $cap_margin}] }
+            if {$below > 0} { set y [expr {$y + $below * $track_pitch + 2 * $margin($name)}] }
+            set channel_edge($name,below) $y
+
+            # a pmos beside an nmos keeps its n-well clear of the nmos guard ring
+            set x 0
+            set placed {}
+            set previous ""
+            set mirrored 0
+            foreach device [dict get $row_spec devices] {
+                if {$device eq "spine"} {
+                    lappend placed [list spine $x]
+                    set x [expr {$x + 2 * $spine_half + $cap_mirror_offset}]
+                    set mirrored 1
+                    continue
+                }
+                if {[dict get $device kind] eq "cap"} {
+                    set abutment [place_cap $device $x $y $mirrored]
+                    set x [expr {$x + $cap_pitch}]
+                } else {
+                    if {$previous ne "" && [is_pmos $device] != [is_pmos $previous]} {
+                        set x [expr {$x + $well_gap - $device_gap}]
+                    }
+                    set abutment [place_mos $device $x $y]
+                    set x [expr {[lindex $abutment 2] + $device_gap}]
+                }
+                set previous $device
+                lappend placed [list $device $abutment]
+            }
+
+            # centre the row, or the spine gap of a capacitor row
+            set shift [expr {-($x - $device_gap) / 2}]
+            foreach item $placed {
+                if {[lindex $item 0] eq "spine"} { set shift [expr {-[lindex $item 1] - $spine_half}] }
+            }
+            set top $y
+            set pins {}
+            set wells {}
+            set mirrored 0
+            foreach item $placed {
+                lassign $item device abutment
+                if {$device eq "spine"} {
+                    set mirrored 1
+                    continue
+                }
+                set instance [dict get $device name]
+                select cell $instance
+                if {$shift < 0} { move w [expr {-$shift}] } else { move e $shift }
+                select clear
+                set abutment [instance list abutment $instance]
+                set top [expr {max($top, [lindex $abutment 3])}]
+                if {[dict get $device kind] eq "cap"} {
+                    set direction [expr {$kind eq "cap_lower" ? "down" : "up"}]
+                    set pins [concat $pins [cap_pins $device $abutment $direction $mirrored]]
+                } else {
+                    set pins [concat $pins [mos_pins $device $abutment]]
+                }
+                if {[is_pmos $device]} { lappend wells $abutment } else { lappend wells {} }
+            }
+
+            # one n-well over each run of pmos devices
+            lappend wells {}
+            set run {}
+            foreach abutment $wells {
+                if {$abutment ne ""} {
+                    lappend run $abutment
+                    continue
+                }
+                if {$run ne ""} {
+                    rect nwell [expr {[lindex $run 0 0] - 80}] [expr {$y - 80}] [expr {[lindex $run end 2] + 80}] \
+                        [expr {[tcl::mathfunc::max {*}[lmap box $run { lindex $box 3 }]] + 80}]
+                }
+                set run {}
+            }
+
+            set channel_edge($name,above) $top
+            foreach pin $pins {
+                set side [expr {[lindex $pin 3] in {up capup} ? "above" : "below"}]
+                dict lappend pins_of_channel "$name $side" $pin
+            }
+            set y $top
+            if {$above > 0} { set y [expr {$y + $above * $track_pitch + 2 * $margin($name)}] }
+        }
+
+        dict for {key pins} $pins_of_channel {
+            lassign $key name side
+            foreach pin $pins {
+                lassign $pin net x y direction half
+                set track [track_y $name $side $net]
+                dict lappend reach [list $name $side $net] $x
+                switch $direction {
+                    down {
+                        rect metal1 [expr {$x - 26}] $y [expr {$x + 26}] [expr {$y + 64}]
+                        rect metal2 [expr {$x - 26}] [expr {$track - 38}] [expr {$x + 26}] [expr {$y + 68}]
+                        rect via1 [expr {$x - 26}] [expr {$y + 6}] [expr {$x + 26}] [expr {$y + 58}]
+                        via2 $x $track
+                    }
+                    up {
+                        rect metal1 [expr {$x - 32}] [expr {$y - 26}] [expr {$x + 32}] [expr {$y + 26}]
+                        rect metal2 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$track + 38}]
+                        rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+                        via2 $x $track
+                    }
+                    capdown {
+                        rect metal4 [expr {$x - $half}] [expr {$track - 40}] [expr {$x + $half}] $y
+                        via3 $x $track
+                    }
+                    capup {
+                        rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] [expr {$track + 40}]
+                        via3 $x $track
+                    }
+                }
+            }
+        }
+
+        # metal3 tracks, extended to the net's trunk
+        dict for {key xs} $reach {
+            lassign $key name side net
+            if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
+            set x0 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 200)}]
+            set x1 [tcl::mathfunc::max {*}$xs]
+            set track [track_y $name $side $net]
+            rect metal3 [expr {$x0 - 40}] [expr {$track - 40}] [expr {$x1 + 40}] [expr {$track + 40}]
+            lappend track_of($net) [list $x0 $x1 $track]
+        }
+
+        # metal4 trunks
+        foreach net $ordered {
+            set x $trunk_x($net)
+            set ys {}
+            foreach track $track_of($net) {
+                lappend ys [lindex $track 2]
+                via3 $x [lindex $track 2]
+            }
+            rect metal4 [expr {$x - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {$x + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
+        }
+
+        # port and probe labels, on a trunk where the net has one
+        foreach net [concat $ports $probes] {
+            if {[info exists trunk_x($net)]} {
+                set x $trunk_x($net)
+                set ys [lmap track $track_of($net) { lindex $track 2 }]
+                set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+                box values [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+                label $net c metal4
+            } else {
+                lassign [lindex $track_of($net) 0] x0 x1 y
+                box values $x0 [expr {$y - 40}] [expr {$x0 + 80}] [expr {$y + 40}]
+                label $net c metal3
+            }
+        }
+
+        select top cell
+        gds write build/layout/$cell.gds
+    }
+}

@@ -2,8 +2,6 @@ ota2 open-loop gain and loop margins in the integrating configuration
 
 Vavdd avdd 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
-.param gks1 = 0
-.param gks2 = 0
 
 * references through real source impedances, one set a circuit so that the injections stay apart
 .subckt refs vcm vrefp vrefn
@@ -21,9 +19,8 @@ Rrefn vrefn_src vrefn 100
 * Ports s1..s12 take the static switch levels in the order of the ota2 control ports.
 * rservo holds each output at its summing node at DC; rhold keeps the cmfb node at the
 * steady state of the switched-capacitor cmfb, v(cmfb) = v(bias) + v(outcm) - v(vcm).
-* gk > 0 cancels the small-signal current of the cmfb sinks (AC only, through the rf cf
-* high-pass), which opens the cmfb loop for Blackman's formula.
-.subckt loopdut avdd dvdd s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 vinj=0 iinj=0 sn=1 gk=0
+* icm injects a current into the cmfb node for the common-mode loop.
+.subckt loopdut avdd dvdd s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 vinj=0 iinj=0 sn=1 icm=0
 Xrefs vcm vrefp vrefn refs
 Xbias avdd 0 ib_ota1 ibias ib_dac bias
 XMload_ota1 ib_ota1 ib_ota1 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -94,20 +91,17 @@ Rservo_p obp sump 1e9
 Rservo_n obn sumn 1e9
 Bhold hold 0 v = v(ibias) + 0.5*(v(obp) + v(obn)) - v(vcm)
 Rhold hold xota.cmfb 1e9
-Rf xota.cmfb fcm 1e9
-Cf fcm 0 1
-Gkp 0 xota.sinkp xota.cmfb fcm {gk}
-Gkn 0 xota.sinkn xota.cmfb fcm {gk}
+Iinjc 0 xota.cmfb dc 0 ac {icm}
 .ends loopdut
 
 * phase 1: p1s p1e on, p2 p2e rp rn off
-.subckt loop1 avdd dvdd vinj=0 iinj=0 sn=1 gk=0
-Xd avdd dvdd dvdd 0 dvdd 0 0 dvdd 0 dvdd 0 dvdd 0 dvdd loopdut vinj={vinj} iinj={iinj} sn={sn} gk={gk}
+.subckt loop1 avdd dvdd vinj=0 iinj=0 sn=1 icm=0
+Xd avdd dvdd dvdd 0 dvdd 0 0 dvdd 0 dvdd 0 dvdd 0 dvdd loopdut vinj={vinj} iinj={iinj} sn={sn} icm={icm}
 .ends loop1
 
 * phase 2 with v = 1: p2 p2e rp on
-.subckt loop2 avdd dvdd vinj=0 iinj=0 sn=1 gk=0
-Xd avdd dvdd 0 dvdd 0 dvdd dvdd 0 dvdd 0 dvdd 0 0 dvdd loopdut vinj={vinj} iinj={iinj} sn={sn} gk={gk}
+.subckt loop2 avdd dvdd vinj=0 iinj=0 sn=1 icm=0
+Xd avdd dvdd 0 dvdd 0 dvdd dvdd 0 dvdd 0 dvdd 0 0 dvdd loopdut vinj={vinj} iinj={iinj} sn={sn} icm={icm}
 .ends loop2
 
 * differential loop: Tian's pair for each phase
@@ -116,11 +110,11 @@ Xl1di avdd dvdd loop1 vinj=0 iinj=1 sn=-1
 Xl2dv avdd dvdd loop2 vinj=1 iinj=0 sn=-1
 Xl2di avdd dvdd loop2 vinj=0 iinj=1 sn=-1
 
-* common-mode loop: output impedance closed and with the sink gm cancelled
-Xl1cc avdd dvdd loop1 vinj=0 iinj=1 sn=1
-Xl1co avdd dvdd loop1 vinj=0 iinj=1 sn=1 gk={gks1}
-Xl2cc avdd dvdd loop2 vinj=0 iinj=1 sn=1
-Xl2co avdd dvdd loop2 vinj=0 iinj=1 sn=1 gk={gks2}
+* common-mode loop: one current into the cmfb node, one into both outputs in phase
+Xl1cc avdd dvdd loop1 icm=1
+Xl1co avdd dvdd loop1 iinj=1 sn=1
+Xl2cc avdd dvdd loop2 icm=1
+Xl2co avdd dvdd loop2 iinj=1 sn=1
 
 * open loop: summing nodes driven through a huge capacitor, outputs servoed to them at DC
 Xrefs vcm vrefp vrefn refs
@@ -145,12 +139,6 @@ let outcm = 0.5*(v(xl2dv.xd.oap) + v(xl2dv.xd.oan))
 let outdiff = 1000*(v(xl2dv.xd.oap) - v(xl2dv.xd.oan))
 echo "op_outcm_v = $&outcm"
 echo "op_outdiff_mv = $&outdiff"
-let g1 = @m.xl1co.xd.xota.xmsp_0.msky130_fd_pr__nfet_01v8[gm]
-let g2 = @m.xl2co.xd.xota.xmsp_0.msky130_fd_pr__nfet_01v8[gm]
-echo "sink gm per side: $&g1 S (phase 1), $&g2 S (phase 2)"
-alterparam gks1 = $&g1
-alterparam gks2 = $&g2
-reset
 
 ac dec 20 1 10g
 let gol = (v(oloutp) - v(oloutn))/(v(olsump) - v(olsumn))
@@ -159,7 +147,10 @@ let gain_code0_db = gol_db[0]
 echo "gain_code0_db = $&gain_code0_db"
 
 * differential: tv = -v(a)/v(b) with the voltage probe, ti = i(a)/i(b) with the current probe,
-* t = (tv ti - 1)/(tv + ti + 2); common mode: t = z(open)/z(closed) - 1 (Blackman)
+* t = (tv ti - 1)/(tv + ti + 2)
+* common mode: the 2x2 impedance matrix between the cmfb node (c) and the output common mode
+* (o) gives the return ratio of the sinks' gm, taking the rest of the network as reciprocal,
+* so that no device's internals are read and the extracted netlist can be measured alike
 let margins = vector(4)
 let k = 0
 foreach loop l1d l2d l1c l2c
@@ -169,7 +160,17 @@ foreach loop l1d l2d l1c l2c
     let ti = (1 - ib)/ib
     let tt = (tv*ti - 1)/(tv + ti + 2)
   else
-    let tt = v(x{$loop}o.xd.oap)/v(x{$loop}c.xd.oap) - 1
+    let zcc = v(x{$loop}c.xd.xota.cmfb)
+    let zoc = 0.5*(v(x{$loop}c.xd.oap) + v(x{$loop}c.xd.oan))
+    let zco = v(x{$loop}o.xd.xota.cmfb)/2
+    let zoo = 0.5*(v(x{$loop}o.xd.oap) + v(x{$loop}o.xd.oan))/2
+    let dz = zoo*zcc - zoc*zco
+    let yoo = zcc/dz
+    let ycc = zoo/dz
+    let yoc = -zoc/dz
+    let yco = -zco/dz
+    let gact = yoc - yco
+    let tt = -yco*gact/(yoo*ycc - yco*yco)
   end
   let tmag = mag(tt)
   let tph = 180*cph(tt)/pi

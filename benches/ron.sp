@@ -23,7 +23,7 @@ XPci_series passed 0 ci_series avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=1
 Vci_series ci_series passed 1m
 
 * cmfb: ota1 XMcmfb_*, XMswitch_reset_*, XMswitch_cal_* and XMswitch_short, and every ota2
-* switch (XMR*, XMS*, XMD*, XMIR*)
+* switch (XMswitch_*)
 XNcmfb passed dvdd cmfb 0 sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPcmfb passed 0 cmfb avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vcmfb cmfb passed 1m

@@ -14,6 +14,8 @@ POINTS = 65536
 TONE_BIN = 61
 SETTLING_CLOCKS = 1024
 AMPLITUDES_DBFS = [-60, -40, -20, -10, -6, -4, -3, -2, -1]
+# One seed moved the peak by up to 1.2 dB, so each amplitude is the mean of four seeds' powers.
+SEEDS = [1, 2, 3, 4]
 BAND_LOW_HZ = 117
 BAND_HZ = 10e3
 OVERSAMPLING = 128
@@ -25,9 +27,9 @@ RUN_MINUTES = 5
 CAL_GAIN_PER_CLOCK = 1000 / 6
 # Three sigma of the comparator's offset in its design record, since no bench here draws mismatch.
 QUANTIZER_OFFSET = 3 * 2.35e-3
-UNIT_COUNTS = {"C_S1": ("integ1", "csp_top csp_bot"), "C_I1": ("integ1", "sump cip"),
-               "C_S2": ("integ2", "csp_top csp_bot"), "C_D2": ("integ2", "cdp_top cdp_bot"),
-               "C_I2": ("integ2", "sump outp")}
+UNIT_COUNTS = {"C_S1": ("caps1", "csp_top csp_bot"), "C_I1": ("caps1", "sump cip"),
+               "C_S2": ("caps2", "csp_top csp_bot"), "C_D2": ("caps2", "cdp_top cdp_bot"),
+               "C_I2": ("caps2", "sump outp")}
 REPLICA = ("benches/noise.sp", "replica 0")
 UNIT = re.compile(r"^X\S*\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+W=([\d.]+)\s+L=([\d.]+)", re.IGNORECASE)
 
@@ -117,10 +119,10 @@ def compile_model(folder, parameters, noise=True, seed=1):
     lines += [f"    defparam model_bench.analog.{name} = {value!r};" for name, value in parameters.items()]
     lines += [f"    defparam model_bench.analog.NOISE = 1'b{int(noise)};",
               f"    defparam model_bench.analog.SEED = {seed};", "endmodule"]
-    path = os.path.join(folder, "model_parameters.sv")
+    path = os.path.join(folder, f"model_parameters_seed{seed}.sv")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    executable = os.path.join(folder, "model_bench")
+    executable = os.path.join(folder, f"model_bench_seed{seed}")
     sources = [os.path.join(ROOT, source) for source in SOURCES]
     result = subprocess.run(["iverilog", "-g2012", "-o", executable, *sources, path],
                             capture_output=True, text=True)
@@ -150,14 +152,22 @@ def amplitude_name(amplitude):
     return f"minus{-amplitude}" if amplitude < 0 else f"{amplitude}"
 
 
-def sweep(executable, folder):
+def bitstream_path(folder, amplitude, seed):
+    return os.path.join(folder, f"bitstream_{amplitude_name(amplitude)}_seed{seed}.txt")
+
+
+def sweep(executables, folder):
     points = []
     for amplitude in AMPLITUDES_DBFS:
-        path = os.path.join(folder, f"bitstream_{amplitude_name(amplitude)}.txt")
-        run_model(executable, folder, [f"+amplitude_dbfs={amplitude}", f"+tone_bin={TONE_BIN}",
-                                       f"+points={POINTS}", f"+settling={SETTLING_CLOCKS}", f"+bitstream={path}"])
-        bits = sndr.read_bitstream(path, POINTS)
-        value = sndr.sndr_db(bits, CLOCK_HZ, TONE_BIN * CLOCK_HZ / POINTS, BAND_HZ)
+        runs = []
+        for seed, executable in executables.items():
+            path = bitstream_path(folder, amplitude, seed)
+            run_model(executable, folder, [f"+amplitude_dbfs={amplitude}", f"+tone_bin={TONE_BIN}",
+                                           f"+points={POINTS}", f"+settling={SETTLING_CLOCKS}",
+                                           f"+bitstream={path}"])
+            bits = sndr.read_bitstream(path, POINTS)
+            runs.append(sndr.powers(bits, CLOCK_HZ, TONE_BIN * CLOCK_HZ / POINTS, BAND_HZ))
+        value = sndr.averaged_sndr_db(runs)
         print(f"sndr_{amplitude_name(amplitude)}_dbfs_db = {value:.2f}")
         points.append((amplitude, value))
     return sndr.peak(points)
@@ -181,11 +191,14 @@ def main():
             print(f"model_{name.lower()} = {value:.6g}")
         if flicker < 0:
             print(f"model: OTA1's in-band noise is below its white part, flicker taken as zero", file=sys.stderr)
-        executable = compile_model(folder, parameters)
-        amplitude, peak = sweep(executable, folder)
+        executables = {seed: compile_model(folder, parameters, seed=seed) for seed in SEEDS}
+        amplitude, peak = sweep(executables, folder)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    print(f"sndr_seeds = {len(SEEDS)}")
+    print(f"sndr_amplitudes = {len(AMPLITUDES_DBFS)}")
+    print(f"sndr_points = {POINTS}")
     print(f"peak_amplitude_dbfs = {amplitude}")
     print(f"sndr_peak_db = {peak:.2f}")
     return 0

@@ -62,7 +62,7 @@ flow:
 	python3 flow/run.py
 
 # every layout is redrawn and extracted, since Magic takes seconds for both
-LAYOUT_CELLS := ota1
+LAYOUT_CELLS := ota1 ota2 comp bias caps1 caps2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell)_extracted.spice)
@@ -93,6 +93,8 @@ logic: build/rtl/pucdsm_logic_tb
 SWEEPS := sweeps/crossings.toml
 CROSSINGS := ff_hot_low ff_passive_high ss_passive_low
 CROSSING_BENCHES := startup ota1_ac ota2_ac noise cal
+SPLITS := ff_hot_avdd_low ff_hot_dvdd_low ss_cold_avdd_low ss_cold_dvdd_low
+SPLIT_BENCHES := mod
 FULL_SCALE_CORNERS := ss_cold ss_hot
 FULL_SCALE_FRACTIONS := 0.85 -0.85
 RON_CORNERS := ss_cold $(CROSSINGS)
@@ -103,6 +105,10 @@ SWEEP_CORES := 3
 conditions_ff_hot_low := --at vdd=1.7 --at temp=85
 conditions_ff_passive_high := --at vdd=1.9 --at temp=-20
 conditions_ss_passive_low := --at vdd=1.7 --at temp=85
+conditions_ff_hot_avdd_low := --at vdd=1.7 --at dvdd=1.9 --at temp=85
+conditions_ff_hot_dvdd_low := --at vdd=1.9 --at dvdd=1.7 --at temp=85
+conditions_ss_cold_avdd_low := --at vdd=1.7 --at dvdd=1.9 --at temp=-20
+conditions_ss_cold_dvdd_low := --at vdd=1.9 --at dvdd=1.7 --at temp=-20
 # one cal run, without the planted-offset rows' runs at -6 mV and +6 mV
 conditions_cal := --at planted_mv=0
 
@@ -111,10 +117,11 @@ figures_ota1_ac := gain_code0_db gain_full_db gain_cost_db pm_deg cmfb_pm_deg
 figures_ota2_ac := gain_code0_db pm_deg cmfb_pm_deg
 figures_noise := snr_estimate_db
 figures_cal := offset_before_mv offset_after_mv cal_clocks cal_code
-figures_mod := ones_density ones_density_ideal ones_density_difference swing_margin_mv kick_mv kick_recovery_ns code_moves
+figures_mod := ones_density ones_density_ideal ones_density_difference swing_margin_mv x1_transient_margin_mv kick_mv kick_recovery_ns code_moves
 figures_ron := ron_input_sampling_kohm ron_summing_kohm ron_ci_series_kohm ron_cmfb_kohm ron_dac_bit_kohm ron_dac_bit_in_use_kohm
 
-crossing_logs := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).log))
+crossing_logs := $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).log)) \
+	$(foreach split,$(SPLITS),$(foreach bench,$(SPLIT_BENCHES),build/crossings/$(split)/$(bench).log))
 full_scale_logs := $(foreach corner,$(FULL_SCALE_CORNERS),$(foreach fraction,$(FULL_SCALE_FRACTIONS),build/full-scale/$(corner)/$(fraction).log))
 ron_logs := $(foreach corner,$(RON_CORNERS),build/ron/$(corner).log)
 

@@ -16,7 +16,9 @@ set trunk_pitch 240
 set device_gap 120
 set well_gap 280
 set cap_mirror_offset 550
-set cap_pitch 1600
+set cap_size 4.85
+set cap_spacing 550
+set cap_rows 0
 
 set rows {}
 set current {}
@@ -24,6 +26,10 @@ set ports {}
 set probes {}
 set twins {}
 set trunk_first {}
+set track_order {}
+set mirrored_trunks {}
+set channel_tracks [dict create]
+set strict_mirror 0
 
 proc start_cell {name} {
     set ::cell $name
@@ -46,8 +52,13 @@ proc mos {name model w l nf drain gate source body} {
         drain $drain gate $gate source $source body $body]
 }
 
-proc cap {name top bottom} {
-    lappend ::current [dict create kind cap name $name top $top bottom $bottom]
+proc cap {name top bottom {size ""}} {
+    if {$size eq ""} { set size $::cap_size }
+    lappend ::current [dict create kind cap name $name top $top bottom $bottom size $size]
+}
+
+proc resistor {name model l top bottom body} {
+    lappend ::current [dict create kind res name $name model $model l $l top $top bottom $bottom body $body]
 }
 
 proc row {name kind body} {
@@ -57,6 +68,13 @@ proc row {name kind body} {
 }
 
 proc dummy {name model w l nf net} { mos $name $model $w $l $nf $net $net $net $net }
+
+# the mirror image of a device left of the spine: drain and source change places and the
+# body is reached on the right side of its ring
+proc mos_mirrored {name model w l nf drain gate source body} {
+    mos $name $model $w $l $nf $source $gate $drain $body
+    lset ::current end [dict replace [lindex $::current end] mirrored 1]
+}
 
 # a transmission gate, nmos and pmos side by side, pmos first where mirrored
 proc gate {name a n_gate p_gate b width {mirrored 0} {l 0.35} {flavour _lvt}} {
@@ -77,6 +95,40 @@ proc next_index {group} {
     return [dict get $::counts $group]
 }
 
+# A capacitor array from a map of the p half, one string a row from the bottom, each read
+# from the outer edge to the spine. The n half mirrors it about the spine, and rows take
+# their channels below and above in turn. units gives each letter its name, its p and n
+# plates and, where it differs from cap_size, its own size, as {name top_p bottom_p top_n
+# bottom_n size}. A letter not in units is a dummy on vss.
+proc cap_array {map units} {
+    set kind cap_lower
+    foreach line $map {
+        set halves {}
+        foreach side {p n} {
+            set half {}
+            foreach symbol [split $line ""] {
+                if {[dict exists $units $symbol]} {
+                    lassign [dict get $units $symbol] name top_p bottom_p top_n bottom_n size
+                    set top [expr {$side eq "p" ? $top_p : $top_n}]
+                    set bottom [expr {$side eq "p" ? $bottom_p : $bottom_n}]
+                    lappend half [list XC${name}_$side[next_index $name$side] $top $bottom $size]
+                } else {
+                    lappend half [list XCdummy[next_index cap_dummy] vss vss]
+                }
+            }
+            lappend halves $half
+        }
+        set ::left [lindex $halves 0]
+        set ::right [lreverse [lindex $halves 1]]
+        row cap_row[incr ::cap_rows] $kind {
+            foreach unit $::left { cap {*}$unit }
+            lappend ::current spine
+            foreach unit $::right { cap {*}$unit }
+        }
+        set kind [expr {$kind eq "cap_lower" ? "cap_upper" : "cap_lower"}]
+    }
+}
+
 # channels: down pins go to the channel below the row, up pins to the one above
 proc channel_nets {row_spec side} {
     set nets {}
@@ -85,6 +137,12 @@ proc channel_nets {row_spec side} {
         if {[dict get $device kind] eq "cap"} {
             set wanted [expr {[dict get $row_spec kind] eq "cap_lower" ? "below" : "above"}]
             if {$side eq $wanted} { lappend nets [dict get $device top] [dict get $device bottom] }
+        } elseif {[dict get $device kind] eq "res"} {
+            if {$side eq "below"} {
+                lappend nets [dict get $device bottom] [dict get $device body]
+            } else {
+                lappend nets [dict get $device top]
+            }
         } elseif {$side eq "below"} {
             lappend nets [dict get $device drain] [dict get $device source] [dict get $device body]
         } else {
@@ -92,6 +150,15 @@ proc channel_nets {row_spec side} {
         }
     }
     return [lsort -unique $nets]
+}
+
+# tracks in the block's track_order where it gives one, the rest after them by name
+proc track_order_of {nets} {
+    set listed {}
+    foreach net $::track_order {
+        if {$net in $nets} { lappend listed $net }
+    }
+    return [concat $listed [lmap net $nets { expr {$net in $listed ? [continue] : $net} }]]
 }
 
 # the n twin of a p net, from the block's prefix pairs
@@ -111,6 +178,10 @@ proc place_mos {device x y} {
     dict set parameters l $l
     dict set parameters nf $nf
     dict set parameters viagl 100
+    if {[dict exists $device mirrored]} {
+        dict set parameters viagl 0
+        dict set parameters viagr 100
+    }
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
     select clear
     return [instance list abutment $name]
@@ -129,7 +200,7 @@ proc mos_pins {device abutment} {
         set x [expr {$cx + ((2 * $k - $nf) * $pitch) / 2}]
         lappend pins [list [expr {$k % 2 ? $source : $drain}] $x [expr {$cy - $half_width}] down]
     }
-    lappend pins [list $body $x0 [expr {$y0 + 5}] down]
+    lappend pins [list $body [expr {[dict exists $device mirrored] ? $x1 : $x0}] [expr {$y0 + 5}] down]
 
     # gate contacts joined on top by a metal1 bar; the bottom ones get a bar too, since a
     # lone bottom contact is below the metal1 minimum area
@@ -144,13 +215,41 @@ proc mos_pins {device abutment} {
     return $pins
 }
 
+# poly resistors stand upright in their own guard rings
+proc place_res {device x y} {
+    dict with device {}
+    box values $x $y $x $y
+    set parameters [sky130::sky130_fd_pr__${model}_defaults]
+    dict set parameters l $l
+    dict set parameters viagl 100
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
+    select clear
+    return [instance list abutment $name]
+}
+
+# The end contacts are reached 0.9 um inside the cell, where the generator's metal1 heads
+# are, for any length; the guard ring is reached on its left side as a transistor's is.
+proc res_pins {device abutment} {
+    dict with device {}
+    lassign $abutment x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2}]
+    return [list [list $bottom $cx [expr {$y0 + 180}] down] [list $body $x0 [expr {$y0 + 5}] down] \
+                 [list $top $cx [expr {$y1 - 180}] up]]
+}
+
+# half the body of a cap unit of cap_size, which sets the pitch and the plates' pins
+proc cap_half_body {{size ""}} {
+    if {$size eq ""} { set size $::cap_size }
+    expr {[um $size] / 2 + 40}
+}
+
 # caps right of the spine are mirrored, so that both halves reach their plates alike
 proc place_cap {device x y mirrored} {
     dict with device {}
     box values $x $y $x $y
     set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set parameters w 4.85
-    dict set parameters l 4.85
+    dict set parameters w $size
+    dict set parameters l $size
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$parameters
     if {$mirrored} { sideways }
     select clear
@@ -163,10 +262,11 @@ proc cap_pins {device abutment direction mirrored} {
     lassign $abutment x0 y0 x1 y1
     set sign [expr {$direction eq "down" ? -1 : 1}]
     set side [expr {$mirrored ? -1 : 1}]
-    set origin_x [expr {$mirrored ? $x1 - 671 : $x0 + 671}]
+    set half [cap_half_body $size]
+    set origin_x [expr {$mirrored ? $x1 - $half - 146 : $x0 + $half + 146}]
     set origin_y [expr {($y0 + $y1) / 2}]
-    return [list [list $top [expr {$origin_x - $side * 146}] [expr {$origin_y + $sign * 426}] cap$direction 100] \
-                 [list $bottom [expr {$origin_x + $side * 619}] [expr {$origin_y + $sign * 493}] cap$direction 48]]
+    return [list [list $top [expr {$origin_x - $side * 146}] [expr {$origin_y + $sign * ($half - 99)}] cap$direction 100] \
+                 [list $bottom [expr {$origin_x + $side * ($half + 94)}] [expr {$origin_y + $sign * ($half - 32)}] cap$direction 48]]
 }
 
 proc is_pmos {device} {
@@ -174,8 +274,29 @@ proc is_pmos {device} {
 }
 
 # tracks: the first net of a channel runs nearest to its row
+# A block may list a channel's tracks under "ROW SIDE" in channel_tracks, nearest the row
+# first. An entry of two nets puts twins that stay on their own sides of the spine on one
+# track, so that both get the same length and neighbours.
+proc tracks_of {name side nets} {
+    if {![dict exists $::channel_tracks "$name $side"]} { return $nets }
+    set tracks [dict get $::channel_tracks "$name $side"]
+    if {[lsort [concat {*}$tracks]] ne [lsort $nets]} {
+        error "channel $name $side holds $nets, which its tracks $tracks do not"
+    }
+    return $tracks
+}
+
+proc track_index {tracks net} {
+    set index 0
+    foreach track $tracks {
+        if {$net in $track} { return $index }
+        incr index
+    }
+    return -1
+}
+
 proc track_y {name side net} {
-    set index [lsearch -exact $::channel($name,$side) $net]
+    set index [track_index $::channel($name,$side) $net]
     set offset [expr {$::margin($name) + $index * $::track_pitch + $::track_pitch / 2}]
     if {$side eq "below"} { return [expr {$::channel_edge($name,below) - $offset}] }
     return [expr {$::channel_edge($name,above) + $offset}]
@@ -199,8 +320,8 @@ proc finish_cell {} {
         set channel_index 0
         foreach row_spec $rows {
             foreach side {below above} {
-                set nets [channel_nets $row_spec $side]
-                set channel([dict get $row_spec name],$side) $nets
+                set nets [track_order_of [channel_nets $row_spec $side]]
+                set channel([dict get $row_spec name],$side) [tracks_of [dict get $row_spec name] $side $nets]
                 foreach net $nets { dict lappend net_channels $net [list [dict get $row_spec name] $side] }
             }
         }
@@ -221,6 +342,16 @@ proc finish_cell {} {
         set right_slots 0
         foreach net $ordered {
             if {[info exists trunk_x($net)]} continue
+            # a net of mirrored_trunks has no twin and gets a trunk on each side, so that
+            # its tracks cross both halves alike
+            if {$net in $mirrored_trunks} {
+                set slot [expr {max($left_slots, $right_slots)}]
+                set trunk_x($net) [expr {-($slot * $trunk_pitch + $trunk_pitch / 2)}]
+                set mirror_x($net) [expr {$slot * $trunk_pitch + $trunk_pitch / 2}]
+                set left_slots [expr {$slot + 1}]
+                set right_slots [expr {$slot + 1}]
+                continue
+            }
             set other [twin $net]
             if {$other ne "" && $other in $trunk_nets} {
                 set slot [expr {max($left_slots, $right_slots)}]
@@ -266,12 +397,12 @@ proc finish_cell {} {
                 }
                 if {[dict get $device kind] eq "cap"} {
                     set abutment [place_cap $device $x $y $mirrored]
-                    set x [expr {$x + $cap_pitch}]
+                    set x [expr {$x + 2 * [cap_half_body] + $cap_spacing}]
                 } else {
                     if {$previous ne "" && [is_pmos $device] != [is_pmos $previous]} {
                         set x [expr {$x + $well_gap - $device_gap}]
                     }
-                    set abutment [place_mos $device $x $y]
+                    set abutment [place_[dict get $device kind] $device $x $y]
                     set x [expr {[lindex $abutment 2] + $device_gap}]
                 }
                 set previous $device
@@ -303,7 +434,7 @@ proc finish_cell {} {
                     set direction [expr {$kind eq "cap_lower" ? "down" : "up"}]
                     set pins [concat $pins [cap_pins $device $abutment $direction $mirrored]]
                 } else {
-                    set pins [concat $pins [mos_pins $device $abutment]]
+                    set pins [concat $pins [[dict get $device kind]_pins $device $abutment]]
                 }
                 if {[is_pmos $device]} { lappend wells $abutment } else { lappend wells {} }
             }
@@ -367,8 +498,15 @@ proc finish_cell {} {
         dict for {key xs} $reach {
             lassign $key name side net
             if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
+            if {[info exists mirror_x($net)]} { lappend xs $mirror_x($net) }
             set x0 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 200)}]
             set x1 [tcl::mathfunc::max {*}$xs]
+            # with strict_mirror a short track right of the spine grows to the right,
+            # as the mirror of its twin on the left
+            if {$strict_mirror && [tcl::mathfunc::min {*}$xs] > 0} {
+                set x0 [tcl::mathfunc::min {*}$xs]
+                set x1 [expr {max($x1, $x0 + 200)}]
+            }
             set track [track_y $name $side $net]
             rect metal3 [expr {$x0 - 40}] [expr {$track - 40}] [expr {$x1 + 40}] [expr {$track + 40}]
             lappend track_of($net) [list $x0 $x1 $track]
@@ -376,13 +514,21 @@ proc finish_cell {} {
 
         # metal4 trunks
         foreach net $ordered {
-            set x $trunk_x($net)
-            set ys {}
-            foreach track $track_of($net) {
-                lappend ys [lindex $track 2]
-                via3 $x [lindex $track 2]
+            set xs [list $trunk_x($net)]
+            if {[info exists mirror_x($net)]} { lappend xs $mirror_x($net) }
+            # with strict_mirror both trunks of a twin pair span the tracks of both
+            set other [twin $net]
+            foreach x $xs {
+                set ys {}
+                foreach track $track_of($net) {
+                    lappend ys [lindex $track 2]
+                    via3 $x [lindex $track 2]
+                }
+                if {$strict_mirror && $other ne "" && [info exists track_of($other)]} {
+                    foreach track $track_of($other) { lappend ys [lindex $track 2] }
+                }
+                rect metal4 [expr {$x - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {$x + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
             }
-            rect metal4 [expr {$x - 40}] [expr {[tcl::mathfunc::min {*}$ys] - 40}] [expr {$x + 40}] [expr {[tcl::mathfunc::max {*}$ys] + 40}]
         }
 
         # port and probe labels, on a trunk where the net has one

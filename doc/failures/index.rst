@@ -35,6 +35,10 @@ Each note below records one failure found while the design was built, with its c
      - ota1, ota2
      - OTA1's CMFB reference replica, and OTA2's mirrors built of unit fingers
      - ``ota1_ac`` and ``ota2_ac`` at every corner, which print the output common mode, in the CI run
+   * - :doc:`comparator_layout_offset`
+     - comp
+     - input pair in four units a side and tail in two, ``layout/comp.tcl``, mirrored devices, trunks and tracks in ``layout/rows.tcl``
+     - ``comp`` at every corner (comp_decision row) in ``signoff run signoff/comp.toml``
    * - :doc:`comparator_memory`
      - comp
      - two inverters on each latch node before the SR latch
@@ -75,6 +79,10 @@ Each note below records one failure found while the design was built, with its c
      - ota2
      - cascode bias diodes
      - ``ota2_ac`` at every corner in the CI run
+   * - :doc:`ota2_cmfb_loop_probe`
+     - benches
+     - ``benches/ota2_ac.sp``, CMFB loop opened by current injection
+     - ``ota2_ac`` at every corner (ota2_pm row) in ``signoff run signoff/ota2.toml``
    * - :doc:`ota2_swing_gain`
      - ota2
      - loads and cascodes, cascode bias, 100 fF on each output
@@ -101,6 +109,7 @@ Each note below records one failure found while the design was built, with its c
    bridge_unknown_state
    calibration_strobe_runt
    cmfb_replica
+   comparator_layout_offset
    comparator_memory
    comparator_offset
    cosim_one_icarus
@@ -111,6 +120,7 @@ Each note below records one failure found while the design was built, with its c
    ota1_flicker
    ota1_gain
    ota2_cascode_bias
+   ota2_cmfb_loop_probe
    ota2_swing_gain
    quantizer_strobe
    switch_on_resistance

@@ -46,7 +46,7 @@ def hann(points):
     return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
 
 
-def sndr_db(samples, clock_hz, tone_hz, band_hz=BAND_HZ):
+def powers(samples, clock_hz, tone_hz, band_hz=BAND_HZ):
     samples = np.asarray(samples, dtype=float)
     points = len(samples)
     if points < MINIMUM_POINTS or points & (points - 1):
@@ -75,6 +75,21 @@ def sndr_db(samples, clock_hz, tone_hz, band_hz=BAND_HZ):
     noise = power[in_band].sum()
     if signal <= 0 or noise <= 0:
         raise MeasureError("the band holds no tone or no noise, so the SNDR has no value")
+    return float(signal), float(noise)
+
+
+def sndr_db(samples, clock_hz, tone_hz, band_hz=BAND_HZ):
+    return averaged_sndr_db([powers(samples, clock_hz, tone_hz, band_hz)])
+
+
+# Runs of one amplitude with different noise seeds are joined by their mean signal and noise powers.
+def averaged_sndr_db(runs):
+    if not runs:
+        raise MeasureError("no runs to average the SNDR over")
+    signal = sum(run[0] for run in runs) / len(runs)
+    noise = sum(run[1] for run in runs) / len(runs)
+    if not (math.isfinite(signal) and math.isfinite(noise)) or signal <= 0 or noise <= 0:
+        raise MeasureError(f"the mean signal {signal:g} and noise {noise:g} give no SNDR")
     return float(10 * np.log10(signal / noise))
 
 

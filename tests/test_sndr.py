@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.sndr import main, peak, read_bitstream, sndr_db
+from measure.sndr import averaged_sndr_db, main, peak, powers, read_bitstream, sndr_db
 from measure.waves import MeasureError
 
 CLOCK_HZ = 2.56e6
@@ -61,6 +61,22 @@ def write_bits(path, bits):
 def test_sine_in_white_noise():
     measured = sndr_db(line(TONE_BIN, AMPLITUDE) + white(SIGMA), CLOCK_HZ, TONE_HZ)
     assert measured == pytest.approx(expected_db(AMPLITUDE, SIGMA ** 2 * BAND_FRACTION), abs=NOISE_TOLERANCE_DB)
+
+
+def test_seeds_are_joined_by_their_mean_noise_power():
+    quiet = powers(line(TONE_BIN, AMPLITUDE) + white(SIGMA, seed=1), CLOCK_HZ, TONE_HZ)
+    loud = powers(line(TONE_BIN, AMPLITUDE) + white(3 * SIGMA, seed=2), CLOCK_HZ, TONE_HZ)
+    # the mean noise power of sigma and 3 sigma is 5 sigma squared
+    expected = expected_db(AMPLITUDE, 5 * SIGMA ** 2 * BAND_FRACTION)
+    assert averaged_sndr_db([quiet, loud]) == pytest.approx(expected, abs=NOISE_TOLERANCE_DB)
+    assert averaged_sndr_db([loud, quiet]) == pytest.approx(averaged_sndr_db([quiet, loud]))
+    assert averaged_sndr_db([quiet]) == pytest.approx(sndr_db(line(TONE_BIN, AMPLITUDE) + white(SIGMA), CLOCK_HZ, TONE_HZ))
+
+
+@pytest.mark.parametrize("runs", [[], [(1.0, 0.0)], [(1.0, float("nan"))]])
+def test_averaging_without_runs_or_noise_fails(runs):
+    with pytest.raises(MeasureError):
+        averaged_sndr_db(runs)
 
 
 def test_offset_is_not_counted():

@@ -54,7 +54,7 @@ def spectrum_at_peak(run, folder, corner):
     if not peak:
         raise SystemExit(f"the model run at {corner} printed no peak amplitude")
     amplitude = int(float(peak.group(1)))
-    path = os.path.join(run, "spec", "model", corner, f"bitstream_{model.amplitude_name(amplitude)}.txt")
+    path = model.bitstream_path(os.path.join(run, "spec", "model", corner), amplitude, model.SEEDS[0])
     bits = sndr.read_bitstream(path, model.POINTS)
     window = np.hanning(len(bits) + 1)[:-1]
     power = np.abs(np.fft.rfft(bits * window)) ** 2
@@ -67,7 +67,7 @@ def spectrum_at_peak(run, folder, corner):
     axes.set_ylim(-160, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power (dB below the tone)")
-    axes.set_title(f"model at {corner}, {amplitude} dBFS, 2^16 points, Hann", fontsize=9)
+    axes.set_title(f"model at {corner}, {amplitude} dBFS, seed {model.SEEDS[0]}, 2^16 points, Hann", fontsize=9)
     axes.grid(True, linewidth=0.3)
     save(figure, folder, "spectrum_peak.png")
 

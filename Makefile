@@ -62,7 +62,7 @@ flow:
 	python3 flow/run.py
 
 # every layout is redrawn and extracted, since Magic takes seconds for both
-LAYOUT_CELLS := ota1 ota2 comp bias caps1 caps2
+LAYOUT_CELLS := ota1 ota2 comp bias clkgen caps1 caps2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell)_extracted.spice)

@@ -63,6 +63,26 @@ xclock dvdd 0 clk v cal_mode cal_strobe p1 p1b p1e p1eb p2 p2b p2e p2eb p2ei p2e
 + p1s p1sb rp rpb rn rnb strq strc bitstream clkgen
 Cbitstream bitstream 0 50f
 
+* wire estimates between the blocks, as in pucdsm until the macro is drawn
+Cwire_p1 p1 0 40f
+Cwire_p1b p1b 0 40f
+Cwire_p1e p1e 0 40f
+Cwire_p1eb p1eb 0 40f
+Cwire_p2 p2 0 40f
+Cwire_p2b p2b 0 40f
+Cwire_p2e p2e 0 40f
+Cwire_p2eb p2eb 0 40f
+Cwire_p2ei p2ei 0 40f
+Cwire_p2eib p2eib 0 40f
+Cwire_p1s p1s 0 40f
+Cwire_p1sb p1sb 0 40f
+Cwire_rp rp 0 40f
+Cwire_rpb rpb 0 40f
+Cwire_rn rn 0 40f
+Cwire_rnb rnb 0 40f
+Cwire_strq strq 0 20f
+Cwire_strc strc 0 20f
+
 * second integrator's sampling switches, off in calibration
 Cload_p x1p 0 20f
 Cload_n x1n 0 20f

@@ -222,33 +222,4 @@ XMBS1P bitstream_n v dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2
 XMBS2N bitstream bitstream_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBS2P bitstream bitstream_n dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* wire estimates, outputs run to about 20 switches across the integrators
-Cw1 p1 vss 40f
-Cw2 p1b vss 40f
-Cw3 p1e vss 40f
-Cw4 p1eb vss 40f
-Cw5 p2 vss 40f
-Cw6 p2b vss 40f
-Cw7 p2e vss 40f
-Cw8 p2eb vss 40f
-Cw9 p2ei vss 40f
-Cw10 p2eib vss 40f
-Cw11 p1s vss 40f
-Cw12 p1sb vss 40f
-Cw13 rp vss 40f
-Cw14 rpb vss 40f
-Cw15 rn vss 40f
-Cw16 rnb vss 40f
-Cw17 strq vss 20f
-Cw18 strc vss 20f
-Cw19 bitstream vss 20f
-Cw20 phase1_early vss 5f
-Cw21 phase2_early vss 5f
-Cw22 phase1_late vss 5f
-Cw23 phase2_late vss 5f
-Cw24 phase1_nor vss 3f
-Cw25 phase2_nor vss 3f
-Cw26 clock_buffered vss 3f
-Cw27 clock_n vss 3f
-
 .ends clkgen

@@ -31,6 +31,14 @@ Each note below records one failure found while the design was built, with its c
      - clkgen
      - calibration strobe flip-flop, clocked by early phase 1
      - ``cal`` at every corner (cal_time and offset_after rows) in the CI run
+   * - :doc:`capacitor_substrate`
+     - caps1, caps2
+     - substrate tap in ``layout/caps1.tcl`` and ``layout/caps2.tcl``
+     - every bench that simulates integ1 or integ2 in the CI run
+   * - :doc:`capacitor_wiring_ratio`
+     - caps1, caps2
+     - track order, trunk order and pitch in ``layout/caps1.tcl`` and ``layout/caps2.tcl``, ``track_order`` in ``layout/rows.tcl``
+     - ``capacitors`` at every corner (capacitor_ratios row) in ``signoff run signoff/capacitors.toml``
    * - :doc:`cmfb_replica`
      - ota1, ota2
      - OTA1's CMFB reference replica, and OTA2's mirrors built of unit fingers
@@ -108,6 +116,8 @@ Each note below records one failure found while the design was built, with its c
    bias_startup_stuck
    bridge_unknown_state
    calibration_strobe_runt
+   capacitor_substrate
+   capacitor_wiring_ratio
    cmfb_replica
    comparator_layout_offset
    comparator_memory

@@ -37,7 +37,8 @@ $(BENCHES): cosim layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 signoff: cosim layout
-	status=0; for config in signoff/ota1.toml $(CONFIG); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || status=1; done; \
+		exit $$status
 
 # The summaries run even when a row misses, so that every sample is listed; the target fails after.
 mismatch: cosim layout

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The status column says whether that test or run is present in the project now.
+The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The status column says whether that test or run is present in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -103,11 +103,23 @@ The plan was reviewed before design work by reading it against the specification
      - The final value comes from the live operating point at the same corner, and the deck prints no start-up time when the tail current never reaches 95 % of it.
      - The ``startup`` deck and the planted fault ``tests/faults/bias_startup_dead.patch``.
      - present
+   * - L1
+     - With avdd at 1.7 V and dvdd at 1.9 V, at ff and 85 C, the switch drivers' edges are fastest against the slowest analog supply. A run of that case with every leaf but OTA1 on its schematic left OTA1's outputs 16.9 mV inside the swing limits during a phase-2 kick, although every row was met.
+     - moderate
+     - Four split-supply corners (each supply at each end, at ff and 85 C and at ss and -20 C) join the crossings. No circuit was changed, since with every leaf extracted the lowest transient margin of the four is 81.9 mV.
+     - ``make crossings``, the ``mod`` runs at ff_hot_avdd_low, ff_hot_dvdd_low, ss_cold_avdd_low and ss_cold_dvdd_low, recorded in :doc:`sweeps`.
+     - recorded, met
+   * - L2
+     - The model's peak SNDR was the largest of nine amplitudes run with one noise seed each, so it moved by up to 1.2 dB when a parameter changed in its sixth digit (80.77 dB and 81.97 dB at tt and -3 dBFS from the same model).
+     - moderate
+     - Each amplitude is run with four seeds, and its SNDR is the ratio of the mean signal power to the mean noise power. The peak is the largest of those nine means.
+     - The ``model`` bench at every corner (sndr_peak row) in the CI run, and the tests of ``measure.sndr.averaged_sndr_db``.
+     - present
 
 Recorded runs
 -------------
 
-The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. In the first four OTA1 is Magic's full extraction of its layout, in the stored-code run it is the project's extraction, and the other blocks are schematic in all of them.
+The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. The crossings and full-scale runs simulate every analog leaf from its layout. The on-resistance and mismatch runs had Magic's full extraction of OTA1 and every other block on its schematic, and the stored-code run the project's extraction of OTA1 with every other block on its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -119,11 +131,11 @@ The runs below check the design beyond CI's corners and are not part of ``.ci/ru
      - Status
    * - Crossings
      - ``crossings``
-     - Every block works at ff_hot_low, ff_passive_high and ss_passive_low, and every row that applies there is met. The lowest figure against its limit is ota1_pm, 59.23 deg at ss_passive_low.
+     - Every block works at ff_hot_low, ff_passive_high and ss_passive_low, and every row that applies there is met. The lowest figure against its limit is ota1_pm, 61.99 deg at ss_passive_low. At the four split-supply corners every ``mod`` row is met and OTA1's outputs stay at least 81.9 mV inside the swing limits (L1).
      - recorded, met
    * - R4, full scale
      - ``full-scale``
-     - At plus and minus 0.85 of full scale at ss_cold and ss_hot the ones density is within one count of (1 +- 0.85) / 2, the swing margin is at least 77.1 mV, and OTA1's outputs never leave the swing limits.
+     - At plus and minus 0.85 of full scale at ss_cold and ss_hot the ones density is within one count of (1 +- 0.85) / 2, the swing margin is at least 91.9 mV, and OTA1's outputs never leave the swing limits (at least 52.6 mV inside them).
      - recorded, met
    * - R6, on-resistance
      - ``ron``

@@ -1,9 +1,9 @@
 Sweeps outside CI
 =================
 
-Five sweeps check the design beyond the corners that CI runs. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
+Five sweeps check the design beyond the corners that CI runs, and the crossings include four corners with split supplies. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
 
-In the first four sweeps OTA1 is Magic's full extraction of ``build/layout/ota1.gds``, with every wiring capacitance, and every other block is schematic. Those runs were made before ``signoff/pucdsm.toml`` moved to the project's extraction, which leaves out the capacitances under 0.2 fF (:doc:`failures/transient_time`), so the same targets now simulate that one, as the stored-code run did. Each run's log names the schematic blocks in its line ``Not a sign-off. Schematic of ...``, which leaves OTA1 out. No figure comes from the model.
+The crossings, split-supply and full-scale runs below simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and were not run again. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'. The ``cal`` and ``mod`` runs were made with ngspice's default sparse solver, just before those decks moved to KLU (:doc:`failures/transient_time`).
 
 Crossings
 ---------
@@ -52,64 +52,64 @@ The rows bias_startup, ota1_gain_code0 and ota1_gain_full carry their own supply
      - ss_passive_low
    * - ``startup`` startup_us
      - bias_startup, at most 20 us
-     - 0.222
-     - 0.190
-     - 0.347
+     - 0.184
+     - 0.030
+     - 0.310
    * - ``ota1_ac`` gain_code0_db
      - ota1_gain_code0, at least 60 dB
-     - 66.86
-     - 67.78
-     - 68.57
+     - 66.80
+     - 67.85
+     - 68.65
    * - ``ota1_ac`` gain_full_db
      - ota1_gain_full, at least 60 dB
-     - 65.20
-     - 66.19
-     - 67.24
+     - 65.13
+     - 66.28
+     - 67.33
    * - ``ota1_ac`` gain_cost_db
      - dac_gain_cost, at most 3 dB
      - 1.67
-     - 1.59
-     - 1.33
+     - 1.58
+     - 1.32
    * - ``ota1_ac`` pm_deg
      - ota1_pm, at least 55 deg
-     - 60.70
-     - 66.14
-     - 59.23
+     - 63.48
+     - 68.44
+     - 61.99
    * - ``ota1_ac`` cmfb_pm_deg
      - ota1_cmfb_pm, at least 50 deg
-     - 84.39
-     - 83.76
-     - 84.05
+     - 84.34
+     - 83.68
+     - 83.98
    * - ``ota2_ac`` gain_code0_db
      -
-     - 64.71
-     - 63.18
-     - 66.81
+     - 65.00
+     - 63.57
+     - 66.52
    * - ``ota2_ac`` pm_deg
      - ota2_pm, at least 55 deg
-     - 68.23
-     - 71.11
-     - 67.51
+     - 69.82
+     - 71.88
+     - 69.80
    * - ``ota2_ac`` cmfb_pm_deg
      - ota2_cmfb_pm, at least 50 deg
-     - 90.72
-     - 89.80
-     - 91.59
+     - 87.70
+     - 86.60
+     - 89.13
    * - ``noise`` snr_estimate_db
      - snr_noise_stretch, at least 86 dB at tt (stretch), an estimate from ``.noise`` and kT/C without quantization noise
-     - 89.78
-     - 92.61
-     - 89.34
+     - 89.93
+     - 92.74
+     - 89.49
    * - ``cal`` offset_before_mv
      -
-     - 0.107
-     - 0.065
-     - 0.074
+     - 0.023
+     - 0.106
+     - 0.119
    * - ``cal`` offset_after_mv
      - offset_after, at most 1.0 mV
-     - 0.371
-     - 0.382
-     - 0.371
+     - 0.496
+     - 0.215
+     - 0.287
    * - ``cal`` cal_clocks
      - cal_time, at most 300
      - 19
@@ -117,21 +117,123 @@ The rows bias_startup, ota1_gain_code0 and ota1_gain_full carry their own supply
      - 19
    * - ``cal`` cal_code
      -
-     - +1
-     - +1
-     - +1
+     - -1
+     - -1
+     - -1
    * - ``cal`` lsb_mv
      - dac_lsb, 0.30 mV to 0.40 mV at tt only
-     - 0.479
-     - 0.317
-     - 0.445
+     - 0.519
+     - 0.320
+     - 0.406
    * - ``cal`` range_margin_mv
      - cal_range, at least 0 mV
-     - 14.73
-     - 9.76
-     - 13.72
+     - 16.07
+     - 9.83
+     - 12.47
 
-Every block works at the three crossings and every row that applies there is met. The lowest figure against its limit is OTA1's phase margin of 59.23 deg at ss_passive_low, where the low capacitors leave the load lightest. The run prints dac_lsb as missed at ff_hot_low and ss_passive_low, because ``signoff sim --corner`` judges a row at the corner that it is given, but the row holds the DAC step at tt alone. The step grows with temperature, since the unit current is proportional to absolute temperature, and the residual after calibration stays within one step. Without mismatch the offset before calibration is only the systematic 0.07 mV to 0.11 mV, so calibration ends at code +1 after 19 clocks in each run. No block was changed for the crossings, so no case was added as a row.
+Every block works at the three crossings and every row that applies there is met. The lowest figure against its limit is OTA1's phase margin of 61.99 deg at ss_passive_low, where the low capacitors leave the load lightest. The run prints dac_lsb as missed at ff_hot_low and ss_passive_low, because ``signoff sim --corner`` judges a row at the corner that it is given, but the row holds the DAC step at tt alone. The step grows with temperature, since the unit current is proportional to absolute temperature, and the residual after calibration stays within one step. Without mismatch the offset before calibration is only the systematic 0.02 mV to 0.12 mV, so calibration ends at code -1 after 19 clocks in each run. No block was changed for the crossings, so no case was added as a row.
+
+Split supplies
+--------------
+
+avdd and dvdd come from separate pins, and nothing in the specification ties them together, so the four corners below set one supply to each end of the range. ``make crossings`` runs the whole modulator (``mod``) at each of them, with ``--at vdd=V --at dvdd=V --at temp=T``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 12 20
+
+   * - Corner
+     - Transistors
+     - avdd, dvdd
+     - Temperature
+     - Resistors and capacitors
+   * - ff_hot_avdd_low
+     - ff
+     - 1.7 V, 1.9 V
+     - 85 C
+     - low
+   * - ff_hot_dvdd_low
+     - ff
+     - 1.9 V, 1.7 V
+     - 85 C
+     - low
+   * - ss_cold_avdd_low
+     - ss
+     - 1.7 V, 1.9 V
+     - -20 C
+     - high
+   * - ss_cold_dvdd_low
+     - ss
+     - 1.9 V, 1.7 V
+     - -20 C
+     - high
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 14 14 14 14
+
+   * - Figure
+     - Row and limit
+     - ff_hot_avdd_low
+     - ff_hot_dvdd_low
+     - ss_cold_avdd_low
+     - ss_cold_dvdd_low
+   * - ones_density
+     -
+     - 0.7500
+     - 0.7604
+     - 0.7500
+     - 0.7604
+   * - ones_density_model
+     -
+     - 0.7500
+     - 0.7500
+     - 0.7500
+     - 0.7500
+   * - ones_agreement
+     - model_agreement, at most 0.02
+     - 0.0000
+     - 0.0104
+     - 0.0000
+     - 0.0104
+   * - iavdd_ua
+     -
+     - 363.9
+     - 376.6
+     - 174.7
+     - 181.9
+   * - idvdd_ua
+     -
+     - 31.2
+     - 25.2
+     - 22.3
+     - 19.5
+   * - swing_margin_mv
+     - swing, at least 0 mV
+     - 136.0
+     - 250.8
+     - 163.5
+     - 176.6
+   * - x1_transient_margin_mv
+     -
+     - 100.5
+     - 220.1
+     - 81.9
+     - 102.5
+   * - kick_mv
+     - plan's budget 400 mV
+     - 247.5
+     - 228.9
+     - 309.5
+     - 299.9
+   * - code_moves
+     - code_hold, 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Every row that applies is met at each split. The case to watch was ff, 85 C, avdd at 1.7 V and dvdd at 1.9 V, where the switch drivers' edges are fastest against the slowest analog supply. An earlier run of that case, with every leaf but OTA1 on its schematic, left OTA1's outputs 16.9 mV inside the swing limits during a phase-2 kick. With every leaf extracted the same case leaves 100.5 mV, and the lowest transient margin of the four splits is 81.9 mV at ss_cold_avdd_low, so no circuit was changed. One count of the 96 counted clocks is 0.0104, which is the largest difference from the ideal density and from the model.
 
 Full scale
 ----------
@@ -154,10 +256,10 @@ The ones density is compared with (1 + F) / 2, and one count in the 96 counted c
      - ss_hot, -0.85
    * - ones_density
      -
+     - 0.9271
+     - 0.0729
      - 0.9167
      - 0.0729
-     - 0.9271
-     - 0.0833
    * - ones_density_ideal
      -
      - 0.925
@@ -166,28 +268,34 @@ The ones density is compared with (1 + F) / 2, and one count in the 96 counted c
      - 0.075
    * - ones_density_difference
      -
+     - +0.0021
+     - -0.0021
      - -0.0083
      - -0.0021
-     - +0.0021
-     - +0.0083
+   * - ones_density_model
+     -
+     - 0.9271
+     - 0.0729
+     - 0.9271
+     - 0.0833
    * - swing_margin_mv (swing row)
      - at least 0 mV
-     - 95.8
-     - 115.6
-     - 77.1
-     - 79.6
+     - 91.9
+     - 121.3
+     - 108.0
+     - 133.8
    * - x1_transient_margin_mv
      -
-     - 68.0
-     - 78.2
-     - 55.2
-     - 62.5
+     - 52.6
+     - 100.5
+     - 105.8
+     - 129.3
    * - kick_mv
      - plan's budget 400 mV
-     - 401.2
-     - 395.4
-     - 362.4
-     - 357.1
+     - 380.4
+     - 371.9
+     - 339.0
+     - 337.4
    * - kick_recovery_ns
      -
      - 0
@@ -201,7 +309,7 @@ The ones density is compared with (1 + F) / 2, and one count in the 96 counted c
      - 0
      - 0
 
-The modulator converts at both ends of the accepted input range at both slow corners, within one count of the ideal density, and neither integrator leaves its swing. The largest kick, 401.2 mV at ss_cold and +0.85, is 1.2 mV over the plan's budget of 400 mV, which is no row of the specification. The budget protects the swing, and in that run OTA1's outputs stay at least 68.0 mV inside the swing limits at every time point, so a kick recovery time of 0 ns means that no output left the swing at all. The ones_typ and ones_corners rows are printed as missed in these runs because they compare the density with 0.75, which holds at +0.5 of full scale only. At tt and +0.5 (``signoff sim signoff/pucdsm.toml mod --corner tt --samples 0``) the lowest point of either OTA1 output over the counted window is 0.579 V, 177 mV inside the limit.
+The modulator converts at both ends of the accepted input range at both slow corners, within one count of the ideal density, and neither integrator leaves its swing. The largest kick, 380.4 mV at ss_cold and +0.85, stays under the plan's budget of 400 mV, and OTA1's outputs stay at least 52.6 mV inside the swing limits at every time point of that run, so a kick recovery time of 0 ns means that no output left the swing at all. The ones_typ and ones_corners rows are printed as missed in these runs because they compare the density with 0.75, which holds at +0.5 of full scale only.
 
 Switch on-resistance
 --------------------

@@ -47,3 +47,5 @@ The same decks at tt (``signoff sim signoff/pucdsm.toml BENCH --corner tt --samp
      - +1
 
 The offset before calibration is 0.009 mV at tt, so the last decision of the calibration is taken on almost no signal and either code is correct. The swing margin differs with the code that the run holds.
+
+Once every leaf was drawn, the same decks grew slower again. The extracted clock generator alone holds 669 capacitances with 2.26 pF in all among its 202 transistors, where its schematic had 27 estimated loads. One ``cal`` run at tt that stops after its first offset read (``--at planted_mv=0 --at read_only=1``) took 96.5 s of CPU with every leaf extracted and 64.7 s with the clock generator on its schematic, and one whole ``mod`` run at tt took 544 s against the 282 s of the last CI run with only OTA1 drawn. These runs shared the machine with up to eight others, so each figure may be a little high. The ``cal`` and ``mod`` decks now solve with KLU (``option klu`` in their control blocks), which took the same read-only ``cal`` run to 81.1 s. KLU is not used for ``.noise``, which it breaks. Grounding the clock generator's coupling capacitances, which would have kept its total, gave 84.8 s and was not adopted.

@@ -23,6 +23,27 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
+### Every leaf drawn
+
+Every analog leaf is now drawn, each by its own Magic script on the row placer `layout/rows.tcl`, and signed off in a configuration of kind analog. In the run of `.ci/run` on a fresh clone of commit 4f60d38 with an empty HOME, named the leaf CI run, `signoff run` ended SIGNOFF PASS on `signoff/bias.toml`, `capacitors.toml`, `clkgen.toml`, `comp.toml`, `ota1.toml` and `ota2.toml`, each with zero DRC errors in Magic and the kit's KLayout deck, LVS matched, and its row met at every corner on Magic's full extraction. `signoff/pucdsm.toml`, which simulated every leaf from the project's extraction, met 25 of its 28 items and failed three, offset_after, cal_time and offset_after_planted, because the `cal` run at ss_cold stopped in its transient once the deck used the KLU solver. Those three now stand in `signoff/pending`. The same run took 78.3 minutes on eight cores and 409.8 CPU minutes, far over the budgets of 30 minutes and 150 CPU minutes, almost all of it in the `cal` runs with the extracted clock generator ([doc/failures/transient_time.rst](doc/failures/transient_time.rst)).
+
+| row | figure | limit | tt | worst corner | source |
+|---|---|---|---|---|---|
+| sndr_peak | model.sndr_peak_db, four seeds an amplitude | at least 78 dB | 82.32 dB | 82.31 dB (ff_cold) | model, every leaf extracted |
+| ones_typ, ones_corners | mod.ones_error | 0.015 at tt, 0.025 | 0 | 0 | every leaf extracted |
+| model_agreement | mod.ones_agreement | at most 0.02 | 0 | 0 | every leaf extracted |
+| supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.8 uA | | every leaf extracted |
+| swing | mod.swing_margin_mv | at least 0 mV | 242.1 mV | 148.3 mV | every leaf extracted |
+| offset_after_samples (own) | cal.offset_after_mv, 10 samples at tt | at most 1.0 mV | largest 0.378 mV | | every leaf extracted |
+| cal_range | cal.range_margin_mv, 10 samples at tt | at least 0 mV | smallest 7.58 mV | | every leaf extracted |
+| dac_lsb | cal.lsb_mv | 0.30 mV to 0.40 mV at tt | 0.324 mV | | every leaf extracted |
+| ota1_pm | ota1_ac.pm_deg | at least 55 deg | 65.76 deg | 65.16 deg | OTA1, bias and caps1 extracted |
+| ota2_pm | ota2_ac.pm_deg | at least 55 deg | 70.50 deg | 69.66 deg | OTA2 and bias extracted |
+| ota2_cmfb_pm | ota2_ac.cmfb_pm_deg | at least 50 deg | 87.06 deg | 86.79 deg | OTA2 and bias extracted |
+| bias_startup | startup.startup_us at 1.7 V and -20 C | at most 20 us | 0.285 us | 0.285 us (tt) | bias, OTA1 and caps1 extracted |
+
+The table below and the sections after it are from the earlier CI run, with OTA1 alone drawn, and have not been brought up to the leaf CI run yet.
+
 Every figure below comes from the run of `.ci/run` in a fresh clone of commit 4aa54ec with an empty HOME, named the CI run, in which `signoff run` ended SIGNOFF PASS on `signoff/ota1.toml` and on `signoff/pucdsm.toml` with `signoff/pending` empty. In that run OTA1 is its extracted layout, in the project's extraction (`make layout`, see [Drawn OTA1](#drawn-ota1)), and the bias generator, OTA2, both comparators and the clock generator are schematic. So every OTA1 row and every mod row below is from the extracted OTA1 with the other blocks on their schematics, the OTA2 rows are schematic, and the model rows come from the model with its OTA parameters simulated on the same netlists at the same corner. signoff's table `spec/values.csv` writes "schematic" in every simulated row, because some block of each run is schematic. Its notes name the blocks that each bench simulated from a SPICE netlist, and OTA1 is not among them. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold. [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
 | row | figure | limit | tt | worst corner | source |
@@ -131,14 +152,14 @@ Pass the tests (the logic bench in Icarus, the measurement, model and netlist te
 
 | target | what it does |
 |---|---|
-| `make layout` | draws OTA1 with Magic into `build/layout/ota1.gds` and writes the project's extraction |
-| `make layout-plot` | draws `doc/ota1_layout.png` from the GDS with KLayout |
+| `make layout` | draws every analog leaf with Magic into `build/layout/CELL.gds` and writes the project's extraction of each |
+| `make layout-plot` | draws `doc/CELL_layout.png` of every leaf from its GDS with KLayout |
 | `make BENCH CORNER=ss_cold` | runs one bench (`startup`, `ota1_ac`, `ota2_ac`, `noise`, `cal`, `mod`, `model`) at one corner |
 | `make logic` | runs the logic bench around the model and prints its failures and unknown outputs |
 | `make flow` | runs the controller through the stock OpenROAD flow and prints its violations and slacks |
-| `make signoff` | runs `signoff run` on `signoff/ota1.toml` and `signoff/pucdsm.toml` |
+| `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make ci` | runs what CI runs |
-| `make crossings` | runs each block's shortest bench at the three crossings of the ranges |
+| `make crossings` | runs each block's shortest bench at the three crossings of the ranges, and `mod` at four corners with split supplies |
 | `make full-scale` | runs `mod` at +0.85 and -0.85 of full scale at ss_cold and ss_hot |
 | `make ron` | sweeps the on-resistance of every transmission-gate type at ss_cold and the crossings |
 | `make mismatch` | runs 200 offset samples at tt, ss_cold and ff_cold and 10 `cal` samples at ss_cold |
@@ -151,15 +172,15 @@ The five targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc
 
 | folder | contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: `bias`, `ota1`, `ota2`, `comp`, `clkgen` (the leaf cells), and `integ1`, `integ2`, `pucdsm` (the levels above) |
-| `layout/` | the Magic scripts that draw and extract OTA1, the netlist step after the extraction, and the plot script |
+| `circuits/` | one SPICE subcircuit a block: `bias`, `ota1`, `ota2`, `comp`, `clkgen`, `caps1`, `caps2` (the leaf cells), and `integ1`, `integ2`, `pucdsm` (the levels above) |
+| `layout/` | the row placer and router `rows.tcl`, one Magic script a leaf that draws it with them, the extraction script, the netlist step after the extraction, and the plot script |
 | `rtl/` | the controller `pucdsm_ctrl.sv` |
 | `model/` | the real-number model of the analog part, `pucdsm_model.sv` |
 | `flow/` | the OpenROAD flow configuration, constraints and script of the controller |
-| `benches/` | the ngspice decks, the controller's transistor-level output buffers, the bench sequencer that runs with the controller under d_cosim, and the model's conversion bench |
+| `benches/` | the ngspice decks (among them `comp`, `clkgen` and `capacitors` for the leaves' own rows), the controller's transistor-level output buffers, the bench sequencer that runs with the controller under d_cosim, and the model's conversion bench |
 | `measure/` | the figure extractors of the `cal` and `mod` decks, the model bench, the SNDR measurement, and the summaries of the mismatch and stored-code runs |
-| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`pucdsm.toml` for the specification's rows, and one of kind analog for each drawn leaf), the locked limits and the pending list |
 | `sweeps/` | the configurations of the sweeps outside CI |
 | `tests/` | the logic bench, the measurement, model and netlist tests, the test cases and the planted faults |
 | `tools/` | the sampler of ngspice CPU time per run and the datasheet's plot script |
-| `doc/` | the datasheet ([datasheet.md](doc/datasheet.md)) with its plots, the review findings ([design_review.rst](doc/design_review.rst)), the sweeps ([sweeps.rst](doc/sweeps.rst)), the notes on design failures with their index ([failures/index.rst](doc/failures/index.rst)), and the layout plot |
+| `doc/` | the datasheet ([datasheet.md](doc/datasheet.md)) with its plots, the review findings ([design_review.rst](doc/design_review.rst)), the sweeps ([sweeps.rst](doc/sweeps.rst)), the notes on design failures with their index ([failures/index.rst](doc/failures/index.rst)), and a layout plot of each leaf |

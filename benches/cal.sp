@@ -105,7 +105,6 @@ xread_or cal_mode_logic read 0 0 dvdd dvdd cal_mode sky130_fd_sc_hd__or2_1
 
 .control
 set num_threads=1
-option klu
 save v(clk) v(dvdd) v(x1p) v(x1n) v(ramp) v(window) v(ramp_up) v(ramp_down)
 + v(cal_start) v(cal_done) v(finished) v(dac_p0) v(dac_p1) v(dac_p2) v(dac_p3) v(dac_p4)
 + v(dac_n0) v(dac_n1) v(dac_n2) v(dac_n3) v(dac_n4) v(read_only) v(read_stop)

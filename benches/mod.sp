@@ -45,7 +45,6 @@ xcontroller dvdd 0 clk reset cal_start ovr ovr ovr ovr ovr ovr ovr comp_cal cal_
 
 .control
 set num_threads=1
-option klu
 save v(clk) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(bitstream) v(cal_start) v(cal_done) v(int_reset)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(finished) v(dac_p0) v(dac_p1) v(dac_p2)
 + v(dac_p3) v(dac_p4) v(dac_n0) v(dac_n1) v(dac_n2) v(dac_n3) v(dac_n4) v(vinp_source) v(vinn_source)

@@ -25,6 +25,9 @@ module model_bench;
         .bitstream, .comp_cal
     );
 
+    // the parameters of one corner, which measure/model.py writes
+    `include "model_parameters.svh"
+
     pucdsm_ctrl controller (
         .clk, .reset, .cal_start, .ovr_en, .ovr_code, .comp_cal, .cal_mode, .cal_strobe,
         .cal_short, .int_reset, .dac_p, .dac_n, .cal_done, .cal_code
@@ -33,7 +36,8 @@ module model_bench;
     always #(PERIOD / 2) clk = ~clk;
 
     // input, a whole number of cycles in the record
-    always @(negedge clk) begin
+    // It changes on the rising edge so that the model's falling-edge sample never races it.
+    always @(posedge clk) begin
         if (sine) vin = amplitude * $sin(2.0 * PI * frequency * $realtime * 1e-9);
         else vin = dc_input;
     end
@@ -80,18 +84,19 @@ module model_bench;
             repeat (counted_from) @(posedge clk);
             ones = 0;
             repeat (counted) begin
-                #(PERIOD / 2) ones = ones + bitstream;
+                #(PERIOD / 4) ones = ones + bitstream;
                 @(posedge clk);
             end
             $display("ones = %0d", ones);
             $finish;
         end
 
-        // settle, then write one bit a clock, half a clock after its rising edge
+        // Read each bit a quarter clock after its rising edge, clear of the falling edge, since
+        // a delay that ended on the falling edge stopped Verilator's falling-edge processes.
         repeat (settling) @(posedge clk);
         file = $fopen(path, "w");
         repeat (points) begin
-            #(PERIOD / 2) $fwrite(file, "%0d\n", bitstream);
+            #(PERIOD / 4) $fwrite(file, "%0d\n", bitstream);
             @(posedge clk);
         end
         $fclose(file);

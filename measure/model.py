@@ -114,31 +114,32 @@ def characterise(folder, header, netlist, temperature):
     return parameters, flicker
 
 
-def compile_model(folder, parameters, noise=True, seed=1):
-    lines = ["module model_parameters;"]
-    lines += [f"    defparam model_bench.analog.{name} = {value!r};" for name, value in parameters.items()]
-    lines += [f"    defparam model_bench.analog.NOISE = 1'b{int(noise)};",
-              f"    defparam model_bench.analog.SEED = {seed};", "endmodule"]
-    path = os.path.join(folder, f"model_parameters_seed{seed}.sv")
-    with open(path, "w") as handle:
+def compile_model(folder, parameters, noise=True):
+    lines = [f"defparam analog.{name} = {value!r};" for name, value in parameters.items()]
+    lines.append(f"defparam analog.NOISE = 1'b{int(noise)};")
+    with open(os.path.join(folder, "model_parameters.svh"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    executable = os.path.join(folder, f"model_bench_seed{seed}")
+    build = os.path.join(folder, "model_build")
     sources = [os.path.join(ROOT, source) for source in SOURCES]
-    result = subprocess.run(["iverilog", "-g2012", "-o", executable, *sources, path],
-                            capture_output=True, text=True)
+    try:
+        result = subprocess.run(["verilator", "--binary", "--timing", "-j", "1", f"-I{folder}", "--Mdir", build,
+                                 "--top-module", "model_bench", "-o", "model_bench", *sources],
+                                capture_output=True, text=True, timeout=RUN_MINUTES * 60)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"verilator ran past {RUN_MINUTES} minutes on the model") from None
     if result.returncode != 0:
-        raise MeasureError(f"iverilog failed on the model: {result.stderr.strip()}")
-    return executable
+        raise MeasureError(f"verilator failed on the model: {result.stderr.strip()[-600:]}")
+    return os.path.join(build, "model_bench")
 
 
 def run_model(executable, folder, arguments):
     try:
-        result = subprocess.run(["vvp", "-n", executable, *arguments], cwd=folder, capture_output=True,
+        result = subprocess.run([executable, *arguments], cwd=folder, capture_output=True,
                                 text=True, timeout=RUN_MINUTES * 60)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"the model ran past {RUN_MINUTES} minutes") from None
     output = result.stdout + result.stderr
-    if result.returncode != 0 or "$finish called" not in output:
+    if result.returncode != 0 or "Verilog $finish" not in output:
         raise MeasureError(f"the model run {' '.join(arguments)} failed: {output.strip()[-300:]}")
     figures = {}
     for line in output.splitlines():
@@ -156,15 +157,15 @@ def bitstream_path(folder, amplitude, seed):
     return os.path.join(folder, f"bitstream_{amplitude_name(amplitude)}_seed{seed}.txt")
 
 
-def sweep(executables, folder):
+def sweep(executable, folder):
     points = []
     for amplitude in AMPLITUDES_DBFS:
         runs = []
-        for seed, executable in executables.items():
+        for seed in SEEDS:
             path = bitstream_path(folder, amplitude, seed)
-            run_model(executable, folder, [f"+amplitude_dbfs={amplitude}", f"+tone_bin={TONE_BIN}",
-                                           f"+points={POINTS}", f"+settling={SETTLING_CLOCKS}",
-                                           f"+bitstream={path}"])
+            run_model(executable, folder, [f"+seed={seed}", f"+amplitude_dbfs={amplitude}",
+                                           f"+tone_bin={TONE_BIN}", f"+points={POINTS}",
+                                           f"+settling={SETTLING_CLOCKS}", f"+bitstream={path}"])
             bits = sndr.read_bitstream(path, POINTS)
             runs.append(sndr.powers(bits, CLOCK_HZ, TONE_BIN * CLOCK_HZ / POINTS, BAND_HZ))
         value = sndr.averaged_sndr_db(runs)
@@ -191,8 +192,7 @@ def main():
             print(f"model_{name.lower()} = {value:.6g}")
         if flicker < 0:
             print(f"model: OTA1's in-band noise is below its white part, flicker taken as zero", file=sys.stderr)
-        executables = {seed: compile_model(folder, parameters, seed=seed) for seed in SEEDS}
-        amplitude, peak = sweep(executables, folder)
+        amplitude, peak = sweep(compile_model(folder, parameters), folder)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -142,6 +142,9 @@ module pucdsm_model #(
     // Equal variances on poles spaced by a constant ratio add up to a density of variance / (f ln ratio).
     initial begin
         real variance;
+        integer chosen;
+        // A bench may choose the seed at run time, so that one build serves every seed.
+        if ($value$plusargs("seed=%d", chosen)) seed = '{chosen, chosen + 1000};
         variance = FLICKER1 * $ln(FLICKER_POLE_RATIO);
         for (int pole = 0; pole < FLICKER_POLES; pole++) begin
             flicker_rho[pole] = $exp(-2.0 * PI * FLICKER_LOWEST_HZ * FLICKER_POLE_RATIO ** pole * PERIOD * 1e-9);

@@ -67,6 +67,10 @@ Each note below records one failure found while the design was built, with its c
      - ota1
      - DAC diode of eight units, wider input devices
      - ``cal`` at tt (dac_lsb row) in the CI run
+   * - :doc:`model_bench_race`
+     - model bench
+     - input on the rising edge, bits read a quarter clock after it, in ``benches/model_bench.sv``
+     - ``model`` at every corner in the CI run
    * - :doc:`noise_bandwidth`
      - benches
      - ``benches/noise.sp``, bandwidth from the output noise spectrum
@@ -105,7 +109,7 @@ Each note below records one failure found while the design was built, with its c
      - ``make ron`` at ss_cold and the crossings, recorded in ``doc/design_review.rst``
    * - :doc:`transient_time`
      - benches, options
-     - print step of 20 ns, ``xtrtol=7`` in ``signoff/pucdsm.toml``, ``layout/extract.tcl`` and ``layout/netlist.py`` for the simulated OTA1
+     - print step of 20 ns, ``xtrtol=7 bypass=1`` in ``signoff/pucdsm.toml``, ``layout/extract.tcl`` and ``layout/netlist.py`` for the simulated OTA1, the model in Verilator
      - the CPU table of the README, from the CI run
 
 .. toctree::
@@ -125,6 +129,7 @@ Each note below records one failure found while the design was built, with its c
    cosim_one_icarus
    cosim_vector_order
    dac_step
+   model_bench_race
    noise_bandwidth
    ota1_cascode_headroom
    ota1_flicker

@@ -30,6 +30,8 @@ set track_order {}
 set mirrored_trunks {}
 set channel_tracks [dict create]
 set strict_mirror 0
+set local_trunks 0
+set track_gap 200
 
 proc start_cell {name} {
     set ::cell $name
@@ -187,7 +189,7 @@ proc place_mos {device x y} {
     return [instance list abutment $name]
 }
 
-proc mos_pins {device abutment} {
+proc mos_pins {device abutment {draw 1}} {
     dict with device {}
     lassign $abutment x0 y0 x1 y1
     set cx [expr {($x0 + $x1) / 2}]
@@ -209,8 +211,10 @@ proc mos_pins {device abutment} {
     set pad [expr {max([um $l] - 8, 58) / 2}]
     set first [expr {$cx + ((1 - $nf) * $pitch) / 2}]
     set last [expr {$cx + (($nf - 1) * $pitch) / 2}]
-    rect metal1 [expr {$first - $pad}] [expr {$gate_y - 23}] [expr {$last + $pad}] [expr {$gate_y + 23}]
-    rect metal1 [expr {$first - $pad}] [expr {$bottom_y - 47}] [expr {$last + $pad}] [expr {$bottom_y + 23}]
+    if {$draw} {
+        rect metal1 [expr {$first - $pad}] [expr {$gate_y - 23}] [expr {$last + $pad}] [expr {$gate_y + 23}]
+        rect metal1 [expr {$first - $pad}] [expr {$bottom_y - 47}] [expr {$last + $pad}] [expr {$bottom_y + 23}]
+    }
     lappend pins [list $gate $cx $gate_y up]
     return $pins
 }
@@ -314,6 +318,171 @@ proc via3 {x y} {
     rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
 }
 
+# With local_trunks a net's trunk stands in a column near its pins instead of in the
+# spine, nets whose channels do not overlap share a column, and nets whose tracks do not
+# overlap share a track. The rows are placed at the bottom first, to learn where their
+# pins fall, and raised to their heights once the channels are known. Each row waits at a
+# height of its own, since Magic refuses a cell placed on an exact copy of itself. Rows of
+# capacitors need the spine and are refused.
+proc place_rows_flat {} {
+    set pins [dict create]
+    set waiting -40000
+    foreach row_spec $::rows {
+        set name [dict get $row_spec name]
+        set ::waiting_y($name) $waiting
+        set x 0
+        set previous ""
+        set placed {}
+        foreach device [dict get $row_spec devices] {
+            if {$device eq "spine" || [dict get $device kind] eq "cap"} {
+                error "row $name: local trunks take transistors and resistors only"
+            }
+            if {$previous ne "" && [is_pmos $device] != [is_pmos $previous]} {
+                set x [expr {$x + $::well_gap - $::device_gap}]
+            }
+            set abutment [place_[dict get $device kind] $device $x $waiting]
+            set x [expr {[lindex $abutment 2] + $::device_gap}]
+            set previous $device
+            lappend placed [list $device $abutment]
+        }
+        set waiting [expr {$waiting - 40000}]
+        set shift [expr {-($x - $::device_gap) / 2}]
+        foreach item $placed {
+            lassign $item device abutment
+            lassign $abutment x0 y0 x1 y1
+            set abutment [list [expr {$x0 + $shift}] $y0 [expr {$x1 + $shift}] $y1]
+            if {[dict get $device kind] eq "mos"} {
+                set device_pins [mos_pins $device $abutment 0]
+            } else {
+                set device_pins [res_pins $device $abutment]
+            }
+            foreach pin $device_pins {
+                lassign $pin net x y direction
+                set side [expr {$direction eq "up" ? "above" : "below"}]
+                dict lappend pins [list $name $side $net] $x
+            }
+        }
+    }
+    return $pins
+}
+
+proc raise_device {device row y} {
+    set name [dict get $device name]
+    select cell $name
+    move n [expr {$y - $::waiting_y($row)}]
+    select clear
+    return [instance list abutment $name]
+}
+
+# the length of track that a trunk at x adds to the net's channels
+proc column_cost {ranges x} {
+    set cost 0
+    foreach range $ranges {
+        lassign $range low high
+        if {$x < $low} {
+            incr cost [expr {$low - $x}]
+        } elseif {$x > $high} {
+            incr cost [expr {$x - $high}]
+        }
+    }
+    return $cost
+}
+
+proc column_free {spans low high} {
+    foreach span $spans {
+        lassign $span first last
+        if {$high >= $first && $low <= $last} { return 0 }
+    }
+    return 1
+}
+
+proc place_trunks {pins} {
+    set ordinal 0
+    foreach row_spec $::rows {
+        foreach side {below above} {
+            set order([list [dict get $row_spec name] $side]) $ordinal
+            incr ordinal
+        }
+    }
+    set channels_of [dict create]
+    dict for {key xs} $pins {
+        lassign $key name side net
+        dict lappend channels_of $net [list $order([list $name $side]) \
+            [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+
+    # the nets that span most channels choose their columns first
+    set nets {}
+    dict for {net channels} $channels_of {
+        if {[llength $channels] < 2} continue
+        set ordinals [lmap channel $channels { lindex $channel 0 }]
+        set low [tcl::mathfunc::min {*}$ordinals]
+        set high [tcl::mathfunc::max {*}$ordinals]
+        lappend nets [list $net $low $high [expr {$high - $low}]]
+    }
+    set nets [lsort -integer -decreasing -index 3 [lsort -dictionary -index 0 $nets]]
+
+    set used [dict create]
+    foreach entry $nets {
+        lassign $entry net low high
+        set ranges [lmap channel [dict get $channels_of $net] { lrange $channel 1 2 }]
+        set xs [concat {*}$ranges]
+        set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+        set first [expr {[tcl::mathfunc::min {*}$xs] / $::trunk_pitch - 40}]
+        set last [expr {[tcl::mathfunc::max {*}$xs] / $::trunk_pitch + 40}]
+        set candidates {}
+        for {set k $first} {$k <= $last} {incr k} {
+            set x [expr {$k * $::trunk_pitch}]
+            lappend candidates [list $x [column_cost $ranges $x] [expr {abs($x - $centre)}]]
+        }
+        set candidates [lsort -integer -index 1 [lsort -integer -index 2 $candidates]]
+        set chosen ""
+        foreach candidate $candidates {
+            set x [lindex $candidate 0]
+            if {![dict exists $used $x] || [column_free [dict get $used $x] $low $high]} {
+                set chosen $x
+                break
+            }
+        }
+        if {$chosen eq ""} { error "net $net finds no free column for its trunk" }
+        dict lappend used $chosen [list $low $high]
+        set ::trunk_x($net) $chosen
+    }
+}
+
+# left-edge packing of each channel's tracks, the track with most pins nearest its row
+proc pack_tracks {pins} {
+    set intervals [dict create]
+    dict for {key xs} $pins {
+        lassign $key name side net
+        set count [llength $xs]
+        if {[info exists ::trunk_x($net)]} { lappend xs $::trunk_x($net) }
+        set x1 [tcl::mathfunc::max {*}$xs]
+        set x0 [expr {min([tcl::mathfunc::min {*}$xs], $x1 - 200)}]
+        dict lappend intervals [list $name $side] [list $net $x0 $x1 $count]
+    }
+    dict for {key entries} $intervals {
+        lassign $key name side
+        set tracks {}
+        foreach entry [lsort -integer -index 1 [lsort -dictionary -index 0 $entries]] {
+            lassign $entry net x0 x1 count
+            set index 0
+            foreach track $tracks {
+                if {[lindex $track 0] + $::track_gap <= $x0} break
+                incr index
+            }
+            if {$index == [llength $tracks]} {
+                lappend tracks [list $x1 [list $net] $count]
+            } else {
+                lassign [lindex $tracks $index] end nets pins
+                lset tracks $index [list $x1 [concat $nets [list $net]] [expr {$pins + $count}]]
+            }
+        }
+        set tracks [lsort -integer -decreasing -index 2 $tracks]
+        set ::channel($name,$side) [lmap track $tracks { lindex $track 1 }]
+    }
+}
+
 # placement, channels, spine and labels of the rows listed so far
 proc finish_cell {} {
     uplevel #0 {
@@ -368,6 +537,11 @@ proc finish_cell {} {
             }
         }
         set spine_half [expr {max($left_slots, $right_slots) * $trunk_pitch + 400}]
+        if {$local_trunks} {
+            set flat_pins [place_rows_flat]
+            place_trunks $flat_pins
+            pack_tracks $flat_pins
+        }
 
         # rows, bottom to top
         set y 0
@@ -402,7 +576,11 @@ proc finish_cell {} {
                     if {$previous ne "" && [is_pmos $device] != [is_pmos $previous]} {
                         set x [expr {$x + $well_gap - $device_gap}]
                     }
-                    set abutment [place_[dict get $device kind] $device $x $y]
+                    if {$local_trunks} {
+                        set abutment [raise_device $device $name $y]
+                    } else {
+                        set abutment [place_[dict get $device kind] $device $x $y]
+                    }
                     set x [expr {[lindex $abutment 2] + $device_gap}]
                 }
                 set previous $device

@@ -39,6 +39,10 @@ Each note below records one failure found while the design was built, with its c
      - caps1, caps2
      - track order, trunk order and pitch in ``layout/caps1.tcl`` and ``layout/caps2.tcl``, ``track_order`` in ``layout/rows.tcl``
      - ``capacitors`` at every corner (capacitor_ratios row) in ``signoff run signoff/capacitors.toml``
+   * - :doc:`clkgen_wiring`
+     - clkgen
+     - local trunks and shared tracks in ``layout/rows.tcl``, rows redrawn in ``layout/clkgen.tcl``
+     - ``signoff/clkgen.toml`` (clock_gap row) and the CPU table of the README, in the CI run
    * - :doc:`cmfb_replica`
      - ota1, ota2
      - OTA1's CMFB reference replica, and OTA2's mirrors built of unit fingers
@@ -122,6 +126,7 @@ Each note below records one failure found while the design was built, with its c
    calibration_strobe_runt
    capacitor_substrate
    capacitor_wiring_ratio
+   clkgen_wiring
    cmfb_replica
    comparator_layout_offset
    comparator_memory

@@ -113,7 +113,7 @@ Each note below records one failure found while the design was built, with its c
      - ``make ron`` at ss_cold and the crossings, recorded in ``doc/design_review.rst``
    * - :doc:`transient_time`
      - benches, options
-     - print step of 20 ns, ``xtrtol=7 bypass=1`` in ``signoff/pucdsm.toml``, ``layout/extract.tcl`` and ``layout/netlist.py`` for the simulated OTA1, the model in Verilator
+     - print step of 20 ns, ``xtrtol=7`` in ``signoff/pucdsm.toml``, ``layout/extract.tcl`` and ``layout/netlist.py`` for the simulated OTA1, the model in Verilator
      - the CPU table of the README, from the CI run
 
 .. toctree::

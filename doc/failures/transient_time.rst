@@ -52,7 +52,7 @@ Once every leaf was drawn, the same decks grew slower again. The extracted clock
 
 KLU was tried on the ``cal`` and ``mod`` decks and taken out again. It took the same read-only ``cal`` run to 81.1 s, but in the CI run of commit 2b825cc the ``cal`` run at ss_cold stopped with "tran simulation(s) aborted", and the runs at tt sample 10 and at ss_cold with -6 mV planted had not finished after 60 minutes. With the default sparse solver ``signoff sim signoff/pucdsm.toml cal --corner ss_cold --samples 0 -j 3`` ran all three cases to the end in 1597 s of CPU (offset_after 0.320 mV, cal_time 19 clocks, and 0.205 mV and 0.042 mV with 6 mV planted of each sign).
 
-The options now add ``bypass=1``, so ngspice skips the model evaluation of a device whose terminal voltages have not moved since the last iteration. Two read-only ``cal`` runs at tt made side by side took 76.6 s of analysis time with it and 90.1 s without it, and read offsets of 0.053 mV and 0.072 mV. The 19 uV between them is round-off of the solver, far below the 1.0 mV of offset_after.
+The option ``bypass=1``, with which ngspice skips the model evaluation of a device whose terminal voltages have not moved since the last iteration, was tried and taken out again. Two read-only ``cal`` runs at tt made side by side took 76.6 s of analysis time with it and 90.1 s without it, and read offsets of 0.053 mV and 0.072 mV. But with it the ``startup`` deck at the crossing ff_passive_high (ff, 1.9 V, -20 C, high resistors and capacitors) found an operating point with 1.35 mA in the bias generator's tail reference, where the same deck without it finds 7.29 uA, and the start-up row could not be judged. A bypass that can settle on a wrong operating point has no place in a start-up check, so the options keep ``xtrtol=7`` alone.
 
 Most of what is left is the clock generator's wiring. The same read-only run took 50.2 s with the clock generator's 669 capacitances taken out and 89.0 s with them, run beside each other, and its accepted timepoints fell from 8221 to 5951. Saved at every timepoint, the run shows why. With the wiring in, about half of each clock's 176 timepoints fall 10 ns to 40 ns after a clock edge, where the delay chains of L = 1.1 um and 1.2 um devices charge 40 fF to 80 fF of wire each, and without it the same transitions end within 10 ns. Grounding the clock generator's coupling capacitances, which would have kept its total, gave 84.8 s and was not adopted. Reading the offset faster was tried as well, with each ramp in 8 clocks instead of 16, and read 3.071 mV for a planted 3 mV where 16 clocks read 3.051 mV, and -0.100 mV for none where 16 clocks read 0.053 mV, so the ramps keep their 16 clocks.
 

@@ -50,10 +50,10 @@ The offset before calibration is 0.009 mV at tt, so the last decision of the cal
 
 Once every leaf was drawn, the same decks grew slower again. The extracted clock generator alone holds 669 capacitances with 2.26 pF in all among its 202 transistors, where its schematic had 27 estimated loads. One ``cal`` run at tt that stops after its first offset read (``--at planted_mv=0 --at read_only=1``) took 96.5 s of CPU with every leaf extracted and 64.7 s with the clock generator on its schematic, and one whole ``mod`` run at tt took 544 s against the 282 s of the last CI run with only OTA1 drawn. These runs shared the machine with up to eight others, so each figure may be a little high.
 
-KLU was tried on the ``cal`` and ``mod`` decks and taken out again. It took the same read-only ``cal`` run to 81.1 s, but in the CI run of commit 2b825cc the ``cal`` run at ss_cold stopped with "tran simulation(s) aborted", and the runs at tt sample 10 and at ss_cold with -6 mV planted had not finished after 60 minutes. With the default sparse solver ``signoff sim signoff/pucdsm.toml cal --corner ss_cold --samples 0 -j 3`` ran all three cases to the end in 1597 s of CPU (offset_after 0.320 mV, cal_time 19 clocks, and 0.205 mV and 0.042 mV with 6 mV planted of each sign).
+KLU was tried on the ``cal`` and ``mod`` decks and taken out again. It took the same read-only ``cal`` run to 81.1 s, but in the CI run of commit 2b825cc the ``cal`` run at ss_cold stopped with "tran simulation(s) aborted", and the runs at tt sample 10 and at ss_cold with -6 mV planted had not finished after 60 minutes. With the default sparse solver, and with the device bypass below, ``signoff sim signoff/pucdsm.toml cal --corner ss_cold --samples 0 -j 3`` ran all three cases to the end in 1597 s of CPU (offset_after 0.320 mV, cal_time 19 clocks, and 0.205 mV and 0.042 mV with 6 mV planted of each sign).
 
 The option ``bypass=1``, with which ngspice skips the model evaluation of a device whose terminal voltages have not moved since the last iteration, was tried and taken out again. Two read-only ``cal`` runs at tt made side by side took 76.6 s of analysis time with it and 90.1 s without it, and read offsets of 0.053 mV and 0.072 mV. But with it the ``startup`` deck at the crossing ff_passive_high (ff, 1.9 V, -20 C, high resistors and capacitors) found an operating point with 1.35 mA in the bias generator's tail reference, where the same deck without it finds 7.29 uA, and the start-up row could not be judged. A bypass that can settle on a wrong operating point has no place in a start-up check, so the options keep ``xtrtol=7`` alone.
 
-Most of what is left is the clock generator's wiring. The same read-only run took 50.2 s with the clock generator's 669 capacitances taken out and 89.0 s with them, run beside each other, and its accepted timepoints fell from 8221 to 5951. Saved at every timepoint, the run shows why. With the wiring in, about half of each clock's 176 timepoints fall 10 ns to 40 ns after a clock edge, where the delay chains of L = 1.1 um and 1.2 um devices charge 40 fF to 80 fF of wire each, and without it the same transitions end within 10 ns. Grounding the clock generator's coupling capacitances, which would have kept its total, gave 84.8 s and was not adopted. Reading the offset faster was tried as well, with each ramp in 8 clocks instead of 16, and read 3.071 mV for a planted 3 mV where 16 clocks read 3.051 mV, and -0.100 mV for none where 16 clocks read 0.053 mV, so the ramps keep their 16 clocks.
+Most of what is left was the clock generator's wiring. The same read-only run, with the bypass, took 50.2 s with the clock generator's 669 capacitances taken out and 89.0 s with them, run beside each other, and its accepted timepoints fell from 8221 to 5951. Saved at every timepoint, the run shows why. With the wiring in, about half of each clock's 176 timepoints fall 10 ns to 40 ns after a clock edge, where the delay chains of L = 1.1 um and 1.2 um devices charge 40 fF to 80 fF of wire each, and without it the same transitions end within 10 ns. Grounding the clock generator's coupling capacitances, which would have kept its total, gave 84.8 s and was not adopted. Reading the offset faster was tried as well, with each ramp in 8 clocks instead of 16, and read 3.071 mV for a planted 3 mV where 16 clocks read 3.051 mV, and -0.100 mV for none where 16 clocks read 0.053 mV, so the ramps keep their 16 clocks.
 
 The model's conversion runs moved from Icarus to Verilator. Each corner now builds the model once, with its parameters in ``model_parameters.svh`` and the seed given at run time, and one record of 2^16 points takes about 0.2 s where Icarus took 4 s. The whole ``model`` bench at tt, with its four characterisation decks, took 36 s of CPU and gave a peak SNDR of 82.39 dB, where the last run in Icarus gave 82.32 dB. The records are not bit for bit the same, because the two simulators round the clock period and the sine differently, and a chaotic loop soon follows its own path.

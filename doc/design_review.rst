@@ -106,7 +106,7 @@ The plan was reviewed before design work by reading it against the specification
    * - L1
      - With avdd at 1.7 V and dvdd at 1.9 V, at ff and 85 C, the switch drivers' edges are fastest against the slowest analog supply. A run of that case with every leaf but OTA1 on its schematic left OTA1's outputs 16.9 mV inside the swing limits during a phase-2 kick, although every row was met.
      - moderate
-     - Four split-supply corners (each supply at each end, at ff and 85 C and at ss and -20 C) join the crossings. No circuit was changed, since with every leaf extracted the lowest transient margin of the four is 81.9 mV.
+     - Four split-supply corners (each supply at each end, at ff and 85 C and at ss and -20 C) join the crossings. No circuit was changed, since with every leaf extracted, the clock generator as redrawn, the lowest transient margin of the four is 127.2 mV.
      - ``make crossings``, the ``mod`` runs at ff_hot_avdd_low, ff_hot_dvdd_low, ss_cold_avdd_low and ss_cold_dvdd_low, recorded in :doc:`sweeps`.
      - recorded, met
    * - L2
@@ -131,11 +131,11 @@ The runs below check the design beyond CI's corners and are not part of ``.ci/ru
      - Status
    * - Crossings
      - ``crossings``
-     - Every block works at ff_hot_low, ff_passive_high and ss_passive_low, and every row that applies there is met. The lowest figure against its limit is ota1_pm, 61.99 deg at ss_passive_low. At the four split-supply corners every ``mod`` row is met and OTA1's outputs stay at least 81.9 mV inside the swing limits (L1).
+     - Every block works at ff_hot_low, ff_passive_high and ss_passive_low, and every row that applies there is met. The lowest figure against its limit is ota1_pm, 61.99 deg at ss_passive_low. At the four split-supply corners every ``mod`` row is met and OTA1's outputs stay at least 127.2 mV inside the swing limits (L1).
      - recorded, met
    * - R4, full scale
      - ``full-scale``
-     - At plus and minus 0.85 of full scale at ss_cold and ss_hot the ones density is within one count of (1 +- 0.85) / 2, the swing margin is at least 91.9 mV, and OTA1's outputs never leave the swing limits (at least 52.6 mV inside them).
+     - At plus and minus 0.85 of full scale at ss_cold and ss_hot the ones density is within one count of (1 +- 0.85) / 2, the swing margin is at least 65.9 mV, and OTA1's outputs never leave the swing limits (at least 64.5 mV inside them).
      - recorded, met
    * - R6, on-resistance
      - ``ron``

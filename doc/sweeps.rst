@@ -3,7 +3,7 @@ Sweeps outside CI
 
 Five sweeps check the design beyond the corners that CI runs, and the crossings include four corners with split supplies. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
 
-The crossings, split-supply and full-scale runs below simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and were not run again. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'. The ``cal`` and ``mod`` runs were made with ngspice's default sparse solver, just before those decks moved to KLU (:doc:`failures/transient_time`).
+The crossings, split-supply and full-scale runs below simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator as redrawn with local trunks (:doc:`failures/clkgen_wiring`) and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. They ran with ngspice's default sparse solver and the options ``xtrtol=7`` alone (:doc:`failures/transient_time`). The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and were not run again. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'.
 
 Crossings
 ---------
@@ -103,13 +103,13 @@ The rows bias_startup, ota1_gain_code0 and ota1_gain_full carry their own supply
    * - ``cal`` offset_before_mv
      -
      - 0.023
-     - 0.106
-     - 0.119
+     - 0.110
+     - 0.125
    * - ``cal`` offset_after_mv
      - offset_after, at most 1.0 mV
-     - 0.496
-     - 0.215
-     - 0.287
+     - 0.490
+     - 0.170
+     - 0.397
    * - ``cal`` cal_clocks
      - cal_time, at most 300
      - 19
@@ -119,19 +119,19 @@ The rows bias_startup, ota1_gain_code0 and ota1_gain_full carry their own supply
      -
      - -1
      - -1
-     - -1
+     - +1
    * - ``cal`` lsb_mv
      - dac_lsb, 0.30 mV to 0.40 mV at tt only
-     - 0.519
-     - 0.320
-     - 0.406
+     - 0.513
+     - 0.281
+     - 0.272
    * - ``cal`` range_margin_mv
      - cal_range, at least 0 mV
-     - 16.07
-     - 9.83
-     - 12.47
+     - 15.89
+     - 8.59
+     - 8.31
 
-Every block works at the three crossings and every row that applies there is met. The lowest figure against its limit is OTA1's phase margin of 61.99 deg at ss_passive_low, where the low capacitors leave the load lightest. The run prints dac_lsb as missed at ff_hot_low and ss_passive_low, because ``signoff sim --corner`` judges a row at the corner that it is given, but the row holds the DAC step at tt alone. The step grows with temperature, since the unit current is proportional to absolute temperature, and the residual after calibration stays within one step. Without mismatch the offset before calibration is only the systematic 0.02 mV to 0.12 mV, so calibration ends at code -1 after 19 clocks in each run. No block was changed for the crossings, so no case was added as a row.
+Every block works at the three crossings and every row that applies there is met. The lowest figure against its limit is OTA1's phase margin of 61.99 deg at ss_passive_low, where the low capacitors leave the load lightest. The run prints dac_lsb as missed at all three crossings, because ``signoff sim --corner`` judges a row at the corner that it is given, but the row holds the DAC step at tt alone. Without mismatch the offset before calibration is only the systematic 0.02 mV to 0.13 mV, so calibration ends after 19 clocks at code -1 or +1, and the step printed is the change that one code made between the two reads. At ff_hot_low and ss_passive_low that code moved the offset away from zero, because a decision on an offset of 0.02 mV or 0.13 mV is not resolved, and the residual is one step plus the offset before, 0.490 mV and 0.397 mV against the 1.0 mV of offset_after. No block was changed for the crossings, so no case was added as a row.
 
 Split supplies
 --------------
@@ -181,9 +181,9 @@ avdd and dvdd come from separate pins, and nothing in the specification ties the
    * - ones_density
      -
      - 0.7500
-     - 0.7604
+     - 0.7396
      - 0.7500
-     - 0.7604
+     - 0.7500
    * - ones_density_model
      -
      - 0.7500
@@ -195,37 +195,37 @@ avdd and dvdd come from separate pins, and nothing in the specification ties the
      - 0.0000
      - 0.0104
      - 0.0000
-     - 0.0104
+     - 0.0000
    * - iavdd_ua
      -
-     - 363.9
+     - 363.8
      - 376.6
      - 174.7
      - 181.9
    * - idvdd_ua
      -
-     - 31.2
-     - 25.2
-     - 22.3
-     - 19.5
+     - 20.0
+     - 15.9
+     - 13.9
+     - 12.1
    * - swing_margin_mv
      - swing, at least 0 mV
-     - 136.0
-     - 250.8
-     - 163.5
-     - 176.6
+     - 176.8
+     - 161.5
+     - 199.5
+     - 230.1
    * - x1_transient_margin_mv
      -
-     - 100.5
-     - 220.1
-     - 81.9
-     - 102.5
+     - 138.4
+     - 136.2
+     - 127.2
+     - 152.1
    * - kick_mv
      - plan's budget 400 mV
-     - 247.5
-     - 228.9
-     - 309.5
-     - 299.9
+     - 244.4
+     - 240.9
+     - 307.6
+     - 296.8
    * - code_moves
      - code_hold, 0
      - 0
@@ -233,7 +233,7 @@ avdd and dvdd come from separate pins, and nothing in the specification ties the
      - 0
      - 0
 
-Every row that applies is met at each split. The case to watch was ff, 85 C, avdd at 1.7 V and dvdd at 1.9 V, where the switch drivers' edges are fastest against the slowest analog supply. An earlier run of that case, with every leaf but OTA1 on its schematic, left OTA1's outputs 16.9 mV inside the swing limits during a phase-2 kick. With every leaf extracted the same case leaves 100.5 mV, and the lowest transient margin of the four splits is 81.9 mV at ss_cold_avdd_low, so no circuit was changed. One count of the 96 counted clocks is 0.0104, which is the largest difference from the ideal density and from the model.
+Every row that applies is met at each split. The case to watch was ff, 85 C, avdd at 1.7 V and dvdd at 1.9 V, where the switch drivers' edges are fastest against the slowest analog supply. An earlier run of that case, with every leaf but OTA1 on its schematic, left OTA1's outputs 16.9 mV inside the swing limits during a phase-2 kick. With every leaf extracted the same case leaves 138.4 mV, and the lowest transient margin of the four splits is 127.2 mV at ss_cold_avdd_low, so no circuit was changed. One count of the 96 counted clocks is 0.0104, which is the largest difference from the ideal density and from the model.
 
 Full scale
 ----------
@@ -258,7 +258,7 @@ The ones density is compared with (1 + F) / 2, and one count in the 96 counted c
      -
      - 0.9271
      - 0.0729
-     - 0.9167
+     - 0.9271
      - 0.0729
    * - ones_density_ideal
      -
@@ -270,32 +270,32 @@ The ones density is compared with (1 + F) / 2, and one count in the 96 counted c
      -
      - +0.0021
      - -0.0021
-     - -0.0083
+     - +0.0021
      - -0.0021
    * - ones_density_model
      -
      - 0.9271
      - 0.0729
      - 0.9271
-     - 0.0833
+     - 0.0729
    * - swing_margin_mv (swing row)
      - at least 0 mV
-     - 91.9
-     - 121.3
-     - 108.0
-     - 133.8
+     - 65.9
+     - 145.2
+     - 98.6
+     - 82.3
    * - x1_transient_margin_mv
      -
-     - 52.6
-     - 100.5
-     - 105.8
-     - 129.3
+     - 64.5
+     - 113.2
+     - 95.9
+     - 79.5
    * - kick_mv
      - plan's budget 400 mV
-     - 380.4
-     - 371.9
-     - 339.0
-     - 337.4
+     - 381.4
+     - 372.9
+     - 342.0
+     - 337.7
    * - kick_recovery_ns
      -
      - 0
@@ -309,7 +309,7 @@ The ones density is compared with (1 + F) / 2, and one count in the 96 counted c
      - 0
      - 0
 
-The modulator converts at both ends of the accepted input range at both slow corners, within one count of the ideal density, and neither integrator leaves its swing. The largest kick, 380.4 mV at ss_cold and +0.85, stays under the plan's budget of 400 mV, and OTA1's outputs stay at least 52.6 mV inside the swing limits at every time point of that run, so a kick recovery time of 0 ns means that no output left the swing at all. The ones_typ and ones_corners rows are printed as missed in these runs because they compare the density with 0.75, which holds at +0.5 of full scale only.
+The modulator converts at both ends of the accepted input range at both slow corners, within one count of the ideal density, and neither integrator leaves its swing. The largest kick, 381.5 mV at ss_cold and +0.85, stays under the plan's budget of 400 mV, and OTA1's outputs stay at least 64.5 mV inside the swing limits at every time point of that run, so a kick recovery time of 0 ns means that no output left the swing at all. The smallest settled swing margin is 65.9 mV, in the same run. The ones_typ and ones_corners rows are printed as missed in these runs because they compare the density with 0.75, which holds at +0.5 of full scale only.
 
 Switch on-resistance
 --------------------

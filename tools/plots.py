@@ -92,7 +92,7 @@ def calibration_trajectory(run, folder, case):
     lower.set_ylabel("DAC code")
     lower.set_xlabel("time from cal_start (us)")
     lower.grid(True, linewidth=0.3)
-    upper.set_title(f"cal deck, run {case}, OTA1 extracted", fontsize=9)
+    upper.set_title(f"cal deck, run {case}, every leaf extracted", fontsize=9)
     save(figure, folder, "calibration.png")
 
 

@@ -56,4 +56,8 @@ The option ``bypass=1``, with which ngspice skips the model evaluation of a devi
 
 Most of what is left was the clock generator's wiring. The same read-only run, with the bypass, took 50.2 s with the clock generator's 669 capacitances taken out and 89.0 s with them, run beside each other, and its accepted timepoints fell from 8221 to 5951. Saved at every timepoint, the run shows why. With the wiring in, about half of each clock's 176 timepoints fall 10 ns to 40 ns after a clock edge, where the delay chains of L = 1.1 um and 1.2 um devices charge 40 fF to 80 fF of wire each, and without it the same transitions end within 10 ns. Grounding the clock generator's coupling capacitances, which would have kept its total, gave 84.8 s and was not adopted. Reading the offset faster was tried as well, with each ramp in 8 clocks instead of 16, and read 3.071 mV for a planted 3 mV where 16 clocks read 3.051 mV, and -0.100 mV for none where 16 clocks read 0.053 mV, so the ramps keep their 16 clocks.
 
-The model's conversion runs moved from Icarus to Verilator. Each corner now builds the model once, with its parameters in ``model_parameters.svh`` and the seed given at run time, and one record of 2^16 points takes about 0.2 s where Icarus took 4 s. The whole ``model`` bench at tt, with its four characterisation decks, took 36 s of CPU and gave a peak SNDR of 82.39 dB, where the last run in Icarus gave 82.32 dB. The records are not bit for bit the same, because the two simulators round the clock period and the sine differently, and a chaotic loop soon follows its own path.
+The clock generator was then redrawn with local trunks (:doc:`clkgen_wiring`), which took its wiring from 2294 fF to 878 fF in Magic's full extraction. The read-only ``cal`` run at tt took 69.5 s of CPU with it and 131.1 s with the first drawing, both with the bypass, the first alone on the machine and the second beside one other run.
+
+The model's conversion runs moved from Icarus to Verilator. Each corner now builds the model once, with its parameters in ``model_parameters.svh`` and the seed given at run time, and one record of 2^16 points takes about 0.2 s where Icarus took 4 s. One whole ``model`` bench at tt with its four characterisation decks (``signoff sim``, with the bypass then in the options) took 36 s of CPU and gave a peak SNDR of 82.39 dB, where the last run in Icarus gave 82.32 dB. In the CI run the model gave 82.46 dB at tt. The records are not bit for bit the same, because the two simulators round the clock period and the sine differently, and a chaotic loop soon follows its own path.
+
+The CI run of commit e92d001, with all of this and without the bypass, took 33.1 minutes on eight cores and 175.7 CPU minutes, of which the ngspice runs took 9903 s and the 22 ``cal`` runs 7271 s. That is still over the budgets of 30 minutes and 150 CPU minutes, and stands in ``signoff/pending``. Each ``cal`` run simulates about 110 clocks without a planted offset and about 280 with 6 mV, of which the two offset reads take 82. Reads with ramps of 8 clocks would save about 17 % of the clocks but read up to 0.15 mV wrong, as above, and the linear search of the code is the specification's, so the clocks stay and the time per clock is what is left to cut.

@@ -49,7 +49,7 @@ Calibration takes 8 clocks for the sign and 8 for each code step, plus three clo
 
 ![Calibration on transistors](plots/calibration.png)
 
-The plot is the `cal` deck of the CI run at tt with 6 mV planted in series with one calibration input (run `tt_planted_mv_6`, extracted OTA1). Each divided period starts with the outputs shorted, after which they run towards the rail that the residual offset points to, and the code stops at 18 when the residual changes sign.
+The plot is the `cal` deck of the CI run at tt with 6 mV planted in series with one calibration input (run `tt_planted_mv_6`, every leaf extracted). Each divided period starts with the outputs shorted, after which they run towards the rail that the residual offset points to, and the code stops at 18 when the residual changes sign.
 
 ### Stored code
 
@@ -64,44 +64,47 @@ A stored code held the offset within 0.60 mV over the temperature range in both 
 
 ## Electrical characteristics
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 4aa54ec with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low), and both configurations ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. OTA1 is its extracted layout in every run, and the bias, OTA2, comparators and clock generator are schematic, which the source column calls extracted OTA1. The model takes its OTA parameters from runs of the extracted OTA1 at the same corner.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit e92d001 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low), and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
 
 | parameter | condition | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| peak SNDR in 10 kHz | tone 2.38 kHz, 2^16 clocks | 81.68 (ss_hot) | 82.53 | 82.55 (ff_cold) | dB | at least 78 | model, `model` bench |
-| input at peak SNDR | | -6 | -4 | -4 | dBFS | | model, `model` bench |
-| in-band SNR estimate, thermal noise alone | -3 dBFS, tt | | 91.1 | | dB | stretch, at least 86 | `.noise` of extracted OTA1 and kT/C, `noise` bench |
-| figure of merit SNDR + 10 log10(10 kHz / P) | ss_hot, the lowest SNDR | | 155.4 | | dB | | model SNDR and transistor power |
-| ones density error | +0.5 of full scale, 96 clocks | 0 | 0.0104 | 0.0104 | | at most 0.015 at tt, 0.025 | transistors, `mod` bench |
-| model against transistors | same window | 0 | 0.0104 | 0.0104 | | at most 0.02 | `mod` bench |
-| avdd current | converting | 176.7 (ss_cold) | 250.5 | 275.0 (ff_cold) | uA | at most 550 at tt | transistors, `mod` bench |
-| dvdd current | converting, controller logic not included | 8.6 | 9.6 | 10.2 | uA | | transistors, `mod` bench |
-| power | avdd and dvdd | 315.1 | 468.2 | 541.9 | uW | | transistors, `mod` bench |
-| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 150.5 (ss_hot) | 239.1 | 244.6 | mV | at least 0 | transistors, `mod` bench |
-| offset after calibration | no mismatch | 0.229 | 0.341 | 0.425 (ss_hot) | mV | at most 1.0 | transistors, `cal` bench |
-| offset after calibration | 6 mV planted, each sign | 0.045 | 0.184 | 0.201 (ss_cold) | mV | at most 1.0 | transistors, `cal` bench |
-| offset after calibration | 10 mismatch samples, tt | 0.105 | | 0.346 | mV | at most 1.0 | transistors, `cal` bench |
-| calibration time | no mismatch | 19 | 19 | 19 | clocks | at most 300 | transistors, `cal` bench |
-| calibration time | 6 mV planted | 139 (ss_hot) | 155 | 187 (ss_cold) | clocks | at most 300 | transistors, `cal` bench |
-| DAC step, input-referred | 6 mV planted, code 17 to 21 | 0.276 (ss_cold) | 0.342 | 0.374 (ss_hot) | mV | | transistors, `cal` bench |
-| DAC step, input-referred, dac_lsb row | no mismatch, code 1 | | 0.333 | | mV | 0.30 to 0.40 at tt | transistors, `cal` bench |
-| DAC range left after the offset | 10 mismatch samples, tt | 8.96 | | 10.94 | mV | at least 0 | transistors, `cal` bench |
-| OTA1 DC gain, code zero | -20 C and 85 C | 69.75 | 69.75 and 70.47 | 70.51 | dB | at least 60 | extracted OTA1, `ota1_ac` bench |
-| OTA1 DC gain, full code | -20 C and 85 C | 68.45 | 68.45 and 69.26 | 69.44 | dB | at least 60 | extracted OTA1, `ota1_ac` bench |
-| gain lost at full code | | 1.07 | 1.20 | 1.42 (ff_cold) | dB | at most 3 | extracted OTA1, `ota1_ac` bench |
-| OTA1 phase margin | phases 1 and 2 | 62.52 (ff_cold) | 63.17 | 63.71 | deg | at least 55 | extracted OTA1, `ota1_ac` bench |
-| OTA1 CMFB phase margin | phases 1 and 2 and calibration | 83.49 (ss_cold) | 83.81 | 83.99 | deg | at least 50 | extracted OTA1, `ota1_ac` bench |
-| OTA2 phase margin | | 67.55 (ff_cold) | 69.02 | 70.78 | deg | at least 55 | schematic, `ota2_ac` bench |
-| OTA2 CMFB phase margin | | 89.91 (ss_cold) | 90.11 | 90.25 | deg | at least 50 | schematic, `ota2_ac` bench |
-| bias start-up | 1.7 V, -20 C, from all nodes at zero | 0.27 | 0.39 | 0.55 | us | at most 20 | schematic bias, `startup` bench |
+| peak SNDR in 10 kHz | tone 2.38 kHz, 2^16 clocks, 4 seeds | 82.37 (ss_hot) | 82.46 | 82.86 (ss_cold) | dB | at least 78 | model, `model` bench |
+| input at peak SNDR | | -4 | -4 | -4 | dBFS | | model, `model` bench |
+| in-band SNR estimate, thermal noise alone | -3 dBFS, tt | | 91.3 | | dB | stretch, at least 86 | `.noise` of extracted OTA1 and kT/C, `noise` bench |
+| figure of merit SNDR + 10 log10(10 kHz / P) | ss_hot, the lowest SNDR | | 156.1 | | dB | | model SNDR and extracted power |
+| ones density error | +0.5 of full scale, 96 clocks | 0 | 0 | 0.0104 (ss_hot) | | at most 0.015 at tt, 0.025 | extracted, `mod` bench |
+| model against transistors | same window | 0 | 0 | 0.0104 (ss_hot) | | at most 0.02 | `mod` bench |
+| avdd current | converting | 174.7 (ss_cold) | 250.7 | 278.5 (ff_cold) | uA | at most 550 at tt | extracted, `mod` bench |
+| dvdd current | converting, controller logic not included | 12.2 | 13.5 | 14.5 | uA | | extracted, `mod` bench |
+| power | avdd and dvdd | 317.7 | 475.7 | 556.6 | uW | | extracted, `mod` bench |
+| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 144.1 (ss_hot) | 242.4 | 285.0 | mV | at least 0 | extracted, `mod` bench |
+| OTA1 phase-2 kick | largest excursion in phase 2 | 265.0 | 276.7 | 300.4 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
+| offset after calibration | no mismatch | 0.179 | 0.265 | 0.278 (ff_cold) | mV | at most 1.0 | extracted, `cal` bench |
+| offset after calibration | 6 mV planted, each sign | 0.090 | 0.090 and 0.265 | 0.488 (ss_hot) | mV | at most 1.0 | extracted, `cal` bench |
+| offset after calibration | 10 mismatch samples, tt | 0.041 | | 0.380 | mV | at most 1.0 | extracted, `cal` bench |
+| calibration time | no mismatch | 19 | 19 | 19 | clocks | at most 300 | extracted, `cal` bench |
+| calibration time | 6 mV planted | 139 (ss_hot) | 155 | 187 (ss_cold) | clocks | at most 300 | extracted, `cal` bench |
+| DAC step, input-referred | 6 mV planted, code 16 to 22 | 0.274 (ss_cold) | 0.343 | 0.374 (ss_hot) | mV | | extracted, `cal` bench |
+| DAC step, input-referred, dac_lsb row | no mismatch, code 1 | | 0.334 | | mV | 0.30 to 0.40 at tt | extracted, `cal` bench |
+| DAC range left after the offset | 10 mismatch samples, tt | 7.59 | | 11.62 | mV | at least 0 | extracted, `cal` bench |
+| OTA1 DC gain, code zero | -20 C and 85 C | 69.75 | 69.75 and 70.47 | 70.52 | dB | at least 60 | extracted, `ota1_ac` bench |
+| OTA1 DC gain, full code | -20 C and 85 C | 68.45 | 68.45 and 69.26 | 69.44 | dB | at least 60 | extracted, `ota1_ac` bench |
+| gain lost at full code | | 1.07 | 1.20 | 1.41 (ff_cold) | dB | at most 3 | extracted, `ota1_ac` bench |
+| OTA1 phase margin | phases 1 and 2 | 65.16 (ss_cold) | 65.76 | 65.97 | deg | at least 55 | extracted, `ota1_ac` bench |
+| OTA1 CMFB phase margin | phases 1 and 2 and calibration | 83.49 (ss_cold) | 83.81 | 83.98 | deg | at least 50 | extracted, `ota1_ac` bench |
+| OTA2 phase margin | | 69.66 (ff_cold) | 70.50 | 71.72 | deg | at least 55 | extracted, `ota2_ac` bench |
+| OTA2 CMFB phase margin | | 86.79 (ss_cold) | 87.06 | 87.39 | deg | at least 50 | extracted, `ota2_ac` bench |
+| bias start-up | 1.7 V, -20 C, from all nodes at zero | 0.20 | 0.29 | 0.29 | us | at most 20 | extracted, `startup` bench |
+| clock non-overlap gap | both ways, Magic's full extraction | 3.90 (ff_cold) | 5.20 | 6.98 | ns | at least 1.0 (own) | extracted, `signoff/clkgen.toml` |
+| comparator decision time | 1 mV, after the opposite decision, Magic's full extraction | 1.00 | 1.32 | 2.19 (ss_cold) | ns | at most 10 (own) | extracted, `signoff/comp.toml` |
 
-The SNR estimate adds the sampled kT/C of Cs1 to the `.noise` spectrum of OTA1, both referred to the input, and holds thermal noise alone. ngspice has no periodic noise analysis, so it is an estimate. The model adds flicker and quantization noise, and its peak SNDR misses the 84 dB stretch row at every corner, by 2.32 dB at ss_hot. The power counts avdd and dvdd as the `mod` bench measured them, where dvdd feeds the clock generator, the switch drivers and the controller's output buffers while the controller's logic runs in Icarus. Its lowest figure of merit over the corners is 155.2 dB at ff_cold, where the power is highest.
+The SNR estimate adds the sampled kT/C of Cs1 to the `.noise` spectrum of OTA1, both referred to the input, and holds thermal noise alone. ngspice has no periodic noise analysis, so it is an estimate. The model adds flicker and quantization noise, and its peak SNDR misses the 84 dB stretch row at every corner, by 1.63 dB at ss_hot. The power counts avdd and dvdd as the `mod` bench measured them, where dvdd feeds the clock generator, the switch drivers and the controller's output buffers while the controller's logic runs in Icarus. Its lowest figure of merit over the corners is 155.1 dB at ff_cold, where the power is highest.
 
 ## Plots
 
 ![Spectrum at the peak](plots/spectrum_peak.png)
 
-The model's bitstream at ss_hot, the corner of the lowest peak SNDR, at -6 dBFS, from the CI run's `model` bench. The dashed line is the band edge.
+The model's bitstream at ss_hot, the corner of the lowest peak SNDR, at -4 dBFS with seed 1, from the CI run's `model` bench. The dashed line is the band edge.
 
 ![SNDR against amplitude](plots/sndr_amplitude.png)
 
@@ -109,11 +112,11 @@ Peak SNDR against input amplitude at each corner, from the model in the CI run. 
 
 ![OTA1 loop gain](plots/ota1_loop_gain.png)
 
-The loop gain of the extracted OTA1 in the phase-2 configuration with its load, from the `ota1_ac` bench at each corner of the CI run. It crosses unity between 23.6 MHz and 37.1 MHz.
+The loop gain of the extracted OTA1 in the phase-2 configuration with its load, from the `ota1_ac` bench at each corner of the CI run. It crosses unity between 21.3 MHz and 33.7 MHz.
 
 ![OTA1 layout](ota1_layout.png)
 
-OTA1 as drawn by `layout/ota1.tcl`, 104,960 um2. `signoff run signoff/ota1.toml` in the CI run found no DRC error with Magic or the kit's KLayout deck, matched it by LVS, and met ota1_pm on Magic's full extraction.
+OTA1 as drawn by `layout/ota1.tcl`, 104,956 um2. `signoff run signoff/ota1.toml` in the CI run found no DRC error with Magic or the kit's KLayout deck, matched it by LVS, and met ota1_pm on Magic's full extraction.
 
 `make plots RUN=build/signoff/pucdsm` draws the first four plots from a whole signoff run, and `make layout-plot` draws the layout.
 
@@ -123,25 +126,25 @@ The real-number model `model/pucdsm_model.sv` computes both integrators once a c
 
 Noise comes from two seeded generators, so a run repeats exactly. The white one carries the sampled kT/C of Cs1 in both phases and sides with OTA1's thermal noise over its closed-loop noise bandwidth, and the kT/C of Cs2 and Cd2. The other gives OTA1's flicker noise as nine first-order processes, two for every decade from 10 Hz. OTA2's noise and the common-mode capacitors' noise are left out, since the first integrator's gain suppresses the former and the latter are common mode.
 
-The `model` bench runs the `ota1_ac`, `ota2_ac`, `noise` and `benches/large_signal.sp` decks on the corner's netlists, derives the parameters below, runs the model with the controller through reset and calibration and then over nine amplitudes of 2^16 clocks, and reads SNDR with `measure/sndr.py` (Hann window, coherent tone in bin 61, tone and one bin each side as signal, bins 0 and 1 left out, band up to and including the bin at 10 kHz, harmonics counted as distortion). The quantizer's offset is three sigma of the comparator's recorded offset, 7.05 mV, since no bench of the model draws mismatch.
+The `model` bench runs the `ota1_ac`, `ota2_ac`, `noise` and `benches/large_signal.sp` decks on the corner's netlists, derives the parameters below, builds the model with the controller once in Verilator, runs it through reset and calibration and then over nine amplitudes of 2^16 clocks with four noise seeds each, and reads SNDR with `measure/sndr.py` (Hann window, coherent tone in bin 61, tone and one bin each side as signal, bins 0 and 1 left out, band up to and including the bin at 10 kHz, harmonics counted as distortion). Each amplitude's SNDR is the ratio of its four mean signal and noise powers, and the peak is the largest of the nine, so 36 records of 2^16 points stand behind each corner's figure. The quantizer's offset is three sigma of the comparator's recorded offset, 7.05 mV, since no bench of the model draws mismatch.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| OTA1 DC gain, code zero (dB) | 70.63 | 69.88 | 70.51 | 69.89 | `ota1_ac` |
-| OTA1 phase-2 loop crossover (MHz) | 29.6 | 23.6 | 24.3 | 37.1 | `ota1_ac` |
+| OTA1 DC gain, code zero (dB) | 70.63 | 69.83 | 70.52 | 69.94 | `ota1_ac` |
+| OTA1 phase-2 loop crossover (MHz) | 26.8 | 21.3 | 22.0 | 33.7 | `ota1_ac` |
 | DAC step (mV) | 0.343 | 0.279 | 0.374 | 0.322 | `ota1_ac`, code 0 and 31 |
-| OTA1 slew, steepest slope of a 1.2 V step (V/us) | 304 | 314 | 338 | 276 | `large_signal` |
+| OTA1 slew, steepest slope of a 1.2 V step (V/us) | 315 | 328 | 341 | 282 | `large_signal` |
 | OTA1 output limit, differential (V) | 1.74 | 1.68 | 1.66 | 1.81 | `large_signal` |
-| OTA1 thermal noise, input-referred (nV/rtHz) | 15.0 | 15.4 | 18.5 | 12.2 | `noise` |
-| OTA1 noise bandwidth (MHz) | 48.6 | 44.0 | 45.1 | 53.6 | `noise` |
+| OTA1 thermal noise, input-referred (nV/rtHz) | 15.0 | 15.5 | 18.5 | 12.2 | `noise` |
+| OTA1 noise bandwidth (MHz) | 45.0 | 40.9 | 41.9 | 49.3 | `noise` |
 | OTA1 flicker coefficient (V2) | 4.1e-12 | 3.5e-12 | 4.6e-12 | 3.7e-12 | `noise` |
 | Cs1 (pF) | 1.50 | 1.70 | 1.70 | 1.32 | `noise`, kT/C of its replica |
-| OTA2 DC gain (dB) | 65.74 | 65.89 | 65.46 | 65.41 | `ota2_ac` |
-| OTA2 phase-2 loop crossover (MHz) | 37.3 | 30.1 | 29.3 | 48.6 | `ota2_ac` |
-| OTA2 slew (V/us) | 103 | 123 | 142 | 77 | `large_signal` |
-| peak SNDR (dB) | 82.53 | 82.45 | 81.68 | 82.55 | model |
+| OTA2 DC gain (dB) | 65.62 | 65.30 | 65.04 | 65.71 | `ota2_ac` |
+| OTA2 phase-2 loop crossover (MHz) | 29.9 | 23.6 | 23.4 | 38.9 | `ota2_ac` |
+| OTA2 slew (V/us) | 100 | 118 | 137 | 64 | `large_signal` |
+| peak SNDR (dB) | 82.46 | 82.86 | 82.37 | 82.60 | model |
 
-The slew is the steepest slope that the largest step inside the swing reached, which is a lower bound of the slew limit. The output limits lie far outside the swing row's 0.4 V to avdd - 0.4 V, which the transistor runs hold. The `mod` bench runs the same model without noise and with the quantizer's offset at zero, as the comparator has none without mismatch, from the same int_reset release as the transistors, with OTA1's offset at the transistors' calibrated code. The planted fault `tests/faults/integ1_cs1_wrong_unit.patch`, which builds Cs1 from integ2's 50 fF unit, lowers the model's peak SNDR below 78 dB, and the CI run caught it.
+The slew is the steepest slope that the largest step inside the swing reached, which is a lower bound of the slew limit. The output limits lie far outside the swing row's 0.4 V to avdd - 0.4 V, which the transistor runs hold. The `mod` bench runs the same model without noise and with the quantizer's offset at zero, as the comparator has none without mismatch, from the same int_reset release as the transistors, with OTA1's offset at the transistors' calibrated code. The planted fault `tests/faults/caps1_cs1_wrong_unit.patch`, which builds Cs1 from caps2's 50 fF unit, lowers the model's peak SNDR to 74.68 dB at tt, below 78 dB, and the CI run caught it.
 
 ## Controller
 

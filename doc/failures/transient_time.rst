@@ -60,4 +60,4 @@ The clock generator was then redrawn with local trunks (:doc:`clkgen_wiring`), w
 
 The model's conversion runs moved from Icarus to Verilator. Each corner now builds the model once, with its parameters in ``model_parameters.svh`` and the seed given at run time, and one record of 2^16 points takes about 0.2 s where Icarus took 4 s. One whole ``model`` bench at tt with its four characterisation decks (``signoff sim``, with the bypass then in the options) took 36 s of CPU and gave a peak SNDR of 82.39 dB, where the last run in Icarus gave 82.32 dB. In the CI run the model gave 82.46 dB at tt. The records are not bit for bit the same, because the two simulators round the clock period and the sine differently, and a chaotic loop soon follows its own path.
 
-The CI run of commit e92d001, with all of this and without the bypass, took 33.1 minutes on eight cores and 175.7 CPU minutes, of which the ngspice runs took 9903 s and the 22 ``cal`` runs 7271 s. That is still over the budgets of 30 minutes and 150 CPU minutes, and stands in ``signoff/pending``. Each ``cal`` run simulates about 110 clocks without a planted offset and about 280 with 6 mV, of which the two offset reads take 82. Reads with ramps of 8 clocks would save about 17 % of the clocks but read up to 0.15 mV wrong, as above, and the linear search of the code is the specification's, so the clocks stay and the time per clock is what is left to cut.
+The CI run of commit e92d001, with all of this and without the bypass, took 33.1 minutes on eight cores and 175.7 CPU minutes, of which the ngspice runs took 9903 s and the 22 ``cal`` runs 7271 s. That is still over the budgets of 30 minutes and 150 CPU minutes, and stands in ``signoff/pending``. Shorter delay devices in the clock generator were tried as well, with L = 0.5 um and 0.45 um in place of 1.2 um and 1.1 um in the schematic and the layout. The gap fell to 1.80 ns at ff_cold and 2.35 ns at tt (``signoff sim signoff/clkgen.toml clkgen``), but the read-only ``cal`` run at tt took 59.8 s of analysis time against 64.3 s with the drawn lengths, run side by side, so the lengths were kept. Each ``cal`` run simulates about 110 clocks without a planted offset and about 280 with 6 mV, of which the two offset reads take 82. Reads with ramps of 8 clocks would save about 17 % of the clocks but read up to 0.15 mV wrong, as above, and the linear search of the code is the specification's, so the clocks stay and the time per clock is what is left to cut.

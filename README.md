@@ -23,7 +23,7 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit e92d001 with an empty HOME, named the CI run. `signoff run` ended SIGNOFF PASS on every configuration in `signoff/` (`bias`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`), and `signoff/pending` was empty. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit e92d001 with an empty HOME, named the CI run. `signoff run` ended SIGNOFF PASS on every configuration in `signoff/` (`bias`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`), and `signoff/pending` was empty. The commits after it change only documents and add the project's own row `ci:budget` to `signoff/pending` (see [Run time](#run-time)). Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
 | row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each 
 
 ## Run time
 
-The CI run took 33.1 minutes on eight cores and 175.7 CPU minutes (173.6 user and 2.1 system, as `time bash .ci/run` printed). Both are over the budgets of 30 minutes and 150 CPU minutes, which stays open in `signoff/pending` under the project's own key `ci:budget`. On a machine with two cores the same work takes about 90 minutes, inside CI's 120. The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short and a run shorter than a second may be missed. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement, and the `model` runs its four characterisation decks. The model's Verilator builds and runs, the logic bench and the flow are not in the table.
+The CI run took 33.1 minutes on eight cores and 175.7 CPU minutes (173.6 user and 2.1 system, as `time bash .ci/run` printed). Both are over the budgets of 30 minutes and 150 CPU minutes, which stays open in `signoff/pending` under the project's own key `ci:budget`. On a machine with two cores the same work would take about 90 minutes, inside CI's 120, an estimate from the CPU time that was not run. The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short and a run shorter than a second may be missed. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement, and the `model` runs its four characterisation decks. The model's Verilator builds and runs, the logic bench and the flow are not in the table.
 
 | configuration | bench | tt | ss_cold | ss_hot | ff_cold | runs at each corner |
 |---|---|---|---|---|---|---|

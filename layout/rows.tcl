@@ -277,6 +277,12 @@ proc is_pmos {device} {
     expr {$device ne "spine" && [dict get $device kind] eq "mos" && [string match pfet* [dict get $device model]]}
 }
 
+# a pmos beside an nmos keeps its n-well clear of the nmos guard ring
+proc well_step {previous device} {
+    if {$previous ne "" && [is_pmos $device] != [is_pmos $previous]} { return [expr {$::well_gap - $::device_gap}] }
+    return 0
+}
+
 # tracks: the first net of a channel runs nearest to its row
 # A block may list a channel's tracks under "ROW SIDE" in channel_tracks, nearest the row
 # first. An entry of two nets puts twins that stay on their own sides of the spine on one
@@ -337,9 +343,7 @@ proc place_rows_flat {} {
             if {$device eq "spine" || [dict get $device kind] eq "cap"} {
                 error "row $name: local trunks take transistors and resistors only"
             }
-            if {$previous ne "" && [is_pmos $device] != [is_pmos $previous]} {
-                set x [expr {$x + $::well_gap - $::device_gap}]
-            }
+            incr x [well_step $previous $device]
             set abutment [place_[dict get $device kind] $device $x $waiting]
             set x [expr {[lindex $abutment 2] + $::device_gap}]
             set previous $device
@@ -557,7 +561,6 @@ proc finish_cell {} {
             if {$below > 0} { set y [expr {$y + $below * $track_pitch + 2 * $margin($name)}] }
             set channel_edge($name,below) $y
 
-            # a pmos beside an nmos keeps its n-well clear of the nmos guard ring
             set x 0
             set placed {}
             set previous ""
@@ -573,9 +576,7 @@ proc finish_cell {} {
                     set abutment [place_cap $device $x $y $mirrored]
                     set x [expr {$x + 2 * [cap_half_body] + $cap_spacing}]
                 } else {
-                    if {$previous ne "" && [is_pmos $device] != [is_pmos $previous]} {
-                        set x [expr {$x + $well_gap - $device_gap}]
-                    }
+                    incr x [well_step $previous $device]
                     if {$local_trunks} {
                         set abutment [raise_device $device $name $y]
                     } else {

@@ -13,27 +13,29 @@ proc pmos {name w l drain gate source} { mos $name pfet_01v8 $w $l 1 $drain $gat
 # gates of the row below it.
 
 # the nand and first inverter of a phase driver, reversed in odd places
-proc driver_front {tag out stack input enable reversed} {
+proc driver_front {out stack input enable reversed} {
+    set driver XMdriver_$out
     set devices [list \
-        [list nmos ${tag}NB 0.84 0.15 $stack $enable vss] \
-        [list nmos ${tag}NA 0.84 0.15 ${out}_nand $input $stack] \
-        [list pmos ${tag}PA 0.84 0.15 ${out}_nand $input dvdd] \
-        [list pmos ${tag}PB 0.84 0.15 ${out}_nand $enable dvdd] \
-        [list pmos ${tag}I1P 2 0.15 ${out}_mid ${out}_nand dvdd] \
-        [list nmos ${tag}I1N 1 0.15 ${out}_mid ${out}_nand vss]]
+        [list nmos ${driver}_nand_enable_n 0.84 0.15 $stack $enable vss] \
+        [list nmos ${driver}_nand_input_n 0.84 0.15 ${out}_nand $input $stack] \
+        [list pmos ${driver}_nand_input_p 0.84 0.15 ${out}_nand $input dvdd] \
+        [list pmos ${driver}_nand_enable_p 0.84 0.15 ${out}_nand $enable dvdd] \
+        [list pmos ${driver}_first_inverter_p 2 0.15 ${out}_mid ${out}_nand dvdd] \
+        [list nmos ${driver}_first_inverter_n 1 0.15 ${out}_mid ${out}_nand vss]]
     if {$reversed} { set devices [lreverse $devices] }
     foreach device $devices { {*}$device }
 }
 
 # the second inverter and the true and complement drivers, under the driver's front
-proc driver_back {tag out reversed} {
+proc driver_back {out reversed} {
+    set driver XMdriver_$out
     set devices [list \
-        [list nmos ${tag}DTN 4 0.15 $out ${out}_pre vss] \
-        [list pmos ${tag}DTP 8 0.15 $out ${out}_pre dvdd] \
-        [list pmos ${tag}I2P 2 0.15 ${out}_pre ${out}_mid dvdd] \
-        [list nmos ${tag}I2N 1 0.15 ${out}_pre ${out}_mid vss] \
-        [list nmos ${tag}DCN 4 0.15 ${out}b ${out}_mid vss] \
-        [list pmos ${tag}DCP 8 0.15 ${out}b ${out}_mid dvdd]]
+        [list nmos ${driver}_true_n 4 0.15 $out ${out}_pre vss] \
+        [list pmos ${driver}_true_p 8 0.15 $out ${out}_pre dvdd] \
+        [list pmos ${driver}_second_inverter_p 2 0.15 ${out}_pre ${out}_mid dvdd] \
+        [list nmos ${driver}_second_inverter_n 1 0.15 ${out}_pre ${out}_mid vss] \
+        [list nmos ${driver}_complement_n 4 0.15 ${out}b ${out}_mid vss] \
+        [list pmos ${driver}_complement_p 8 0.15 ${out}b ${out}_mid dvdd]]
     if {$reversed} { set devices [lreverse $devices] }
     foreach device $devices { {*}$device }
 }
@@ -41,47 +43,47 @@ proc driver_back {tag out reversed} {
 # phase drivers side by side, every other one reversed
 proc driver_fronts {drivers} {
     set reversed 0
-    foreach {tag out stack input enable} $drivers {
-        driver_front $tag $out $stack $input $enable $reversed
+    foreach {out stack input enable} $drivers {
+        driver_front $out $stack $input $enable $reversed
         set reversed [expr {!$reversed}]
     }
 }
 
 proc driver_backs {drivers} {
     set reversed 0
-    foreach {tag out stack input enable} $drivers {
-        driver_back $tag $out $reversed
+    foreach {out stack input enable} $drivers {
+        driver_back $out $reversed
         set reversed [expr {!$reversed}]
     }
 }
 
 set late_drivers {
-    XMRP rp rp_stack phase2_late v
-    XMP1S p1s p1s_stack phase1_late cal_mode_n
-    XMP2I p2ei p2i_stack phase2_early cal_mode_n
-    XMRN rn rn_stack phase2_late v_n
+    rp rp_stack phase2_late v
+    p1s p1s_stack phase1_late cal_mode_n
+    p2ei p2i_stack phase2_early cal_mode_n
+    rn rn_stack phase2_late v_n
 }
 set early_drivers {
-    XMP1E p1e p1e_stack phase1_early dvdd
-    XMP1L p1 p1l_stack phase1_late dvdd
-    XMP2L p2 p2l_stack phase2_late dvdd
-    XMP2E p2e p2e_stack phase2_early dvdd
+    p1e p1e_stack phase1_early dvdd
+    p1 p1l_stack phase1_late dvdd
+    p2 p2l_stack phase2_late dvdd
+    p2e p2e_stack phase2_early dvdd
 }
 
 # drivers, each group's back row below its front row
 row late_back mos {
-    nmos XMBS1N 0.42 0.15 bitstream_n v vss
-    pmos XMBS1P 0.84 0.15 bitstream_n v dvdd
-    pmos XMBS2P 4 0.15 bitstream bitstream_n dvdd
-    nmos XMBS2N 2 0.15 bitstream bitstream_n vss
+    nmos XMbitstream_inverter_n 0.42 0.15 bitstream_n v vss
+    pmos XMbitstream_inverter_p 0.84 0.15 bitstream_n v dvdd
+    pmos XMbitstream_driver_p 4 0.15 bitstream bitstream_n dvdd
+    nmos XMbitstream_driver_n 2 0.15 bitstream bitstream_n vss
     driver_backs $late_drivers
 }
 
 row late_front mos {
-    nmos XMCMN 0.42 0.15 cal_mode_n cal_mode vss
-    pmos XMCMP 0.84 0.15 cal_mode_n cal_mode dvdd
-    pmos XMVBP 0.84 0.15 v_n v dvdd
-    nmos XMVBN 0.42 0.15 v_n v vss
+    nmos XMinverter_cal_mode_n 0.42 0.15 cal_mode_n cal_mode vss
+    pmos XMinverter_cal_mode_p 0.84 0.15 cal_mode_n cal_mode dvdd
+    pmos XMinverter_v_p 0.84 0.15 v_n v dvdd
+    nmos XMinverter_v_n 0.42 0.15 v_n v vss
     driver_fronts $late_drivers
 }
 
@@ -90,116 +92,116 @@ row early_front mos { driver_fronts $early_drivers }
 
 # falling-edge delays, from the outer edges in towards the centre
 row fall_delay mos {
-    nmos XMDC0N 0.42 1.1 phase1_fall_delay_1 phase1_early vss
-    pmos XMDC0P 0.84 1.1 phase1_fall_delay_1 phase1_early dvdd
-    pmos XMDC1P 0.84 1.1 phase1_fall_delay_2 phase1_fall_delay_1 dvdd
-    nmos XMDC1N 0.42 1.1 phase1_fall_delay_2 phase1_fall_delay_1 vss
-    nmos XMDC2N 0.42 1.1 phase1_fall_delay_3 phase1_fall_delay_2 vss
-    pmos XMDC2P 0.84 1.1 phase1_fall_delay_3 phase1_fall_delay_2 dvdd
-    pmos XMDC3P 0.84 1.1 phase1_fall_delay phase1_fall_delay_3 dvdd
-    nmos XMDC3N 0.42 1.1 phase1_fall_delay phase1_fall_delay_3 vss
-    nmos XMLANB 0.42 0.15 phase1_late_n phase1_fall_delay vss
-    nmos XMLANA 0.42 0.15 phase1_late_n phase1_early vss
-    pmos XMLAPA 1.68 0.15 la_stack phase1_early dvdd
-    pmos XMLAPB 1.68 0.15 phase1_late_n phase1_fall_delay la_stack
-    pmos XMLAP 1.68 0.15 phase1_late phase1_late_n dvdd
-    nmos XMLAN 0.84 0.15 phase1_late phase1_late_n vss
-    nmos XMLBN 0.84 0.15 phase2_late phase2_late_n vss
-    pmos XMLBP 1.68 0.15 phase2_late phase2_late_n dvdd
-    pmos XMLBPB 1.68 0.15 phase2_late_n phase2_fall_delay lb_stack
-    pmos XMLBPA 1.68 0.15 lb_stack phase2_early dvdd
-    nmos XMLBNA 0.42 0.15 phase2_late_n phase2_early vss
-    nmos XMLBNB 0.42 0.15 phase2_late_n phase2_fall_delay vss
-    nmos XMDD3N 0.42 1.1 phase2_fall_delay phase2_fall_delay_3 vss
-    pmos XMDD3P 0.84 1.1 phase2_fall_delay phase2_fall_delay_3 dvdd
-    pmos XMDD2P 0.84 1.1 phase2_fall_delay_3 phase2_fall_delay_2 dvdd
-    nmos XMDD2N 0.42 1.1 phase2_fall_delay_3 phase2_fall_delay_2 vss
-    nmos XMDD1N 0.42 1.1 phase2_fall_delay_2 phase2_fall_delay_1 vss
-    pmos XMDD1P 0.84 1.1 phase2_fall_delay_2 phase2_fall_delay_1 dvdd
-    pmos XMDD0P 0.84 1.1 phase2_fall_delay_1 phase2_early dvdd
-    nmos XMDD0N 0.42 1.1 phase2_fall_delay_1 phase2_early vss
+    nmos XMdelay_phase1_fall_stage1_n 0.42 1.1 phase1_fall_delay_1 phase1_early vss
+    pmos XMdelay_phase1_fall_stage1_p 0.84 1.1 phase1_fall_delay_1 phase1_early dvdd
+    pmos XMdelay_phase1_fall_stage2_p 0.84 1.1 phase1_fall_delay_2 phase1_fall_delay_1 dvdd
+    nmos XMdelay_phase1_fall_stage2_n 0.42 1.1 phase1_fall_delay_2 phase1_fall_delay_1 vss
+    nmos XMdelay_phase1_fall_stage3_n 0.42 1.1 phase1_fall_delay_3 phase1_fall_delay_2 vss
+    pmos XMdelay_phase1_fall_stage3_p 0.84 1.1 phase1_fall_delay_3 phase1_fall_delay_2 dvdd
+    pmos XMdelay_phase1_fall_stage4_p 0.84 1.1 phase1_fall_delay phase1_fall_delay_3 dvdd
+    nmos XMdelay_phase1_fall_stage4_n 0.42 1.1 phase1_fall_delay phase1_fall_delay_3 vss
+    nmos XMlate_nor_phase1_delay_n 0.42 0.15 phase1_late_n phase1_fall_delay vss
+    nmos XMlate_nor_phase1_early_n 0.42 0.15 phase1_late_n phase1_early vss
+    pmos XMlate_nor_phase1_early_p 1.68 0.15 la_stack phase1_early dvdd
+    pmos XMlate_nor_phase1_delay_p 1.68 0.15 phase1_late_n phase1_fall_delay la_stack
+    pmos XMlate_inverter_phase1_p 1.68 0.15 phase1_late phase1_late_n dvdd
+    nmos XMlate_inverter_phase1_n 0.84 0.15 phase1_late phase1_late_n vss
+    nmos XMlate_inverter_phase2_n 0.84 0.15 phase2_late phase2_late_n vss
+    pmos XMlate_inverter_phase2_p 1.68 0.15 phase2_late phase2_late_n dvdd
+    pmos XMlate_nor_phase2_delay_p 1.68 0.15 phase2_late_n phase2_fall_delay lb_stack
+    pmos XMlate_nor_phase2_early_p 1.68 0.15 lb_stack phase2_early dvdd
+    nmos XMlate_nor_phase2_early_n 0.42 0.15 phase2_late_n phase2_early vss
+    nmos XMlate_nor_phase2_delay_n 0.42 0.15 phase2_late_n phase2_fall_delay vss
+    nmos XMdelay_phase2_fall_stage4_n 0.42 1.1 phase2_fall_delay phase2_fall_delay_3 vss
+    pmos XMdelay_phase2_fall_stage4_p 0.84 1.1 phase2_fall_delay phase2_fall_delay_3 dvdd
+    pmos XMdelay_phase2_fall_stage3_p 0.84 1.1 phase2_fall_delay_3 phase2_fall_delay_2 dvdd
+    nmos XMdelay_phase2_fall_stage3_n 0.42 1.1 phase2_fall_delay_3 phase2_fall_delay_2 vss
+    nmos XMdelay_phase2_fall_stage2_n 0.42 1.1 phase2_fall_delay_2 phase2_fall_delay_1 vss
+    pmos XMdelay_phase2_fall_stage2_p 0.84 1.1 phase2_fall_delay_2 phase2_fall_delay_1 dvdd
+    pmos XMdelay_phase2_fall_stage1_p 0.84 1.1 phase2_fall_delay_1 phase2_early dvdd
+    nmos XMdelay_phase2_fall_stage1_n 0.42 1.1 phase2_fall_delay_1 phase2_early vss
 }
 
 # rising-edge delays, from the centre out to the edges
 row rise_delay mos {
-    nmos XMEAN 0.84 0.15 phase1_early phase1_early_n vss
-    pmos XMEAP 1.68 0.15 phase1_early phase1_early_n dvdd
-    pmos XMEAPB 0.84 0.15 phase1_early_n phase1_rise_delay dvdd
-    pmos XMEAPA 0.84 0.15 phase1_early_n phase1_nor dvdd
-    nmos XMEANA 0.84 0.15 phase1_early_n phase1_nor ea_stack
-    nmos XMEANB 0.84 0.15 ea_stack phase1_rise_delay vss
-    nmos XMDA3N 0.42 1.2 phase1_rise_delay phase1_rise_delay_3 vss
-    pmos XMDA3P 0.84 1.2 phase1_rise_delay phase1_rise_delay_3 dvdd
-    pmos XMDA2P 0.84 1.2 phase1_rise_delay_3 phase1_rise_delay_2 dvdd
-    nmos XMDA2N 0.42 1.2 phase1_rise_delay_3 phase1_rise_delay_2 vss
-    nmos XMDA1N 0.42 1.2 phase1_rise_delay_2 phase1_rise_delay_1 vss
-    pmos XMDA1P 0.84 1.2 phase1_rise_delay_2 phase1_rise_delay_1 dvdd
-    pmos XMDA0P 0.84 1.2 phase1_rise_delay_1 phase1_nor dvdd
-    nmos XMDA0N 0.42 1.2 phase1_rise_delay_1 phase1_nor vss
-    nmos XMDB0N 0.42 1.2 phase2_rise_delay_1 phase2_nor vss
-    pmos XMDB0P 0.84 1.2 phase2_rise_delay_1 phase2_nor dvdd
-    pmos XMDB1P 0.84 1.2 phase2_rise_delay_2 phase2_rise_delay_1 dvdd
-    nmos XMDB1N 0.42 1.2 phase2_rise_delay_2 phase2_rise_delay_1 vss
-    nmos XMDB2N 0.42 1.2 phase2_rise_delay_3 phase2_rise_delay_2 vss
-    pmos XMDB2P 0.84 1.2 phase2_rise_delay_3 phase2_rise_delay_2 dvdd
-    pmos XMDB3P 0.84 1.2 phase2_rise_delay phase2_rise_delay_3 dvdd
-    nmos XMDB3N 0.42 1.2 phase2_rise_delay phase2_rise_delay_3 vss
-    nmos XMEBNB 0.84 0.15 eb_stack phase2_rise_delay vss
-    nmos XMEBNA 0.84 0.15 phase2_early_n phase2_nor eb_stack
-    pmos XMEBPA 0.84 0.15 phase2_early_n phase2_nor dvdd
-    pmos XMEBPB 0.84 0.15 phase2_early_n phase2_rise_delay dvdd
-    pmos XMEBP 1.68 0.15 phase2_early phase2_early_n dvdd
-    nmos XMEBN 0.84 0.15 phase2_early phase2_early_n vss
+    nmos XMearly_inverter_phase1_n 0.84 0.15 phase1_early phase1_early_n vss
+    pmos XMearly_inverter_phase1_p 1.68 0.15 phase1_early phase1_early_n dvdd
+    pmos XMearly_nand_phase1_delay_p 0.84 0.15 phase1_early_n phase1_rise_delay dvdd
+    pmos XMearly_nand_phase1_nor_p 0.84 0.15 phase1_early_n phase1_nor dvdd
+    nmos XMearly_nand_phase1_nor_n 0.84 0.15 phase1_early_n phase1_nor ea_stack
+    nmos XMearly_nand_phase1_delay_n 0.84 0.15 ea_stack phase1_rise_delay vss
+    nmos XMdelay_phase1_rise_stage4_n 0.42 1.2 phase1_rise_delay phase1_rise_delay_3 vss
+    pmos XMdelay_phase1_rise_stage4_p 0.84 1.2 phase1_rise_delay phase1_rise_delay_3 dvdd
+    pmos XMdelay_phase1_rise_stage3_p 0.84 1.2 phase1_rise_delay_3 phase1_rise_delay_2 dvdd
+    nmos XMdelay_phase1_rise_stage3_n 0.42 1.2 phase1_rise_delay_3 phase1_rise_delay_2 vss
+    nmos XMdelay_phase1_rise_stage2_n 0.42 1.2 phase1_rise_delay_2 phase1_rise_delay_1 vss
+    pmos XMdelay_phase1_rise_stage2_p 0.84 1.2 phase1_rise_delay_2 phase1_rise_delay_1 dvdd
+    pmos XMdelay_phase1_rise_stage1_p 0.84 1.2 phase1_rise_delay_1 phase1_nor dvdd
+    nmos XMdelay_phase1_rise_stage1_n 0.42 1.2 phase1_rise_delay_1 phase1_nor vss
+    nmos XMdelay_phase2_rise_stage1_n 0.42 1.2 phase2_rise_delay_1 phase2_nor vss
+    pmos XMdelay_phase2_rise_stage1_p 0.84 1.2 phase2_rise_delay_1 phase2_nor dvdd
+    pmos XMdelay_phase2_rise_stage2_p 0.84 1.2 phase2_rise_delay_2 phase2_rise_delay_1 dvdd
+    nmos XMdelay_phase2_rise_stage2_n 0.42 1.2 phase2_rise_delay_2 phase2_rise_delay_1 vss
+    nmos XMdelay_phase2_rise_stage3_n 0.42 1.2 phase2_rise_delay_3 phase2_rise_delay_2 vss
+    pmos XMdelay_phase2_rise_stage3_p 0.84 1.2 phase2_rise_delay_3 phase2_rise_delay_2 dvdd
+    pmos XMdelay_phase2_rise_stage4_p 0.84 1.2 phase2_rise_delay phase2_rise_delay_3 dvdd
+    nmos XMdelay_phase2_rise_stage4_n 0.42 1.2 phase2_rise_delay phase2_rise_delay_3 vss
+    nmos XMearly_nand_phase2_delay_n 0.84 0.15 eb_stack phase2_rise_delay vss
+    nmos XMearly_nand_phase2_nor_n 0.84 0.15 phase2_early_n phase2_nor eb_stack
+    pmos XMearly_nand_phase2_nor_p 0.84 0.15 phase2_early_n phase2_nor dvdd
+    pmos XMearly_nand_phase2_delay_p 0.84 0.15 phase2_early_n phase2_rise_delay dvdd
+    pmos XMearly_inverter_phase2_p 1.68 0.15 phase2_early phase2_early_n dvdd
+    nmos XMearly_inverter_phase2_n 0.84 0.15 phase2_early phase2_early_n vss
 }
 
 # calibration strobe flip-flop and its nand
 row strobe mos {
-    nmos XMFC1N 0.42 0.15 flop_clock_n phase1_early vss
-    pmos XMFC1P 0.84 0.15 flop_clock_n phase1_early dvdd
-    pmos XMFC2P 0.84 0.15 flop_clock flop_clock_n dvdd
-    nmos XMFC2N 0.42 0.15 flop_clock flop_clock_n vss
-    nmos XMFM1N 0.42 0.15 cal_strobe flop_clock master
-    pmos XMFM1P 0.42 0.15 cal_strobe flop_clock_n master
-    pmos XMFM2P 0.84 0.15 master_n master dvdd
-    nmos XMFM2N 0.42 0.15 master_n master vss
-    nmos XMFM3N 0.42 0.15 master_feedback master_n vss
-    pmos XMFM3P 0.84 0.15 master_feedback master_n dvdd
-    pmos XMFM4P 0.42 0.15 master_feedback flop_clock master
-    nmos XMFM4N 0.42 0.15 master_feedback flop_clock_n master
-    nmos XMFS1N 0.42 0.15 master_n flop_clock_n slave
-    pmos XMFS1P 0.42 0.15 master_n flop_clock slave
-    pmos XMFS4P 0.42 0.15 slave_feedback flop_clock_n slave
-    nmos XMFS4N 0.42 0.15 slave_feedback flop_clock slave
-    nmos XMFS3N 0.42 0.15 slave_feedback strobe_retimed vss
-    pmos XMFS3P 0.84 0.15 slave_feedback strobe_retimed dvdd
-    pmos XMFS2P 0.84 0.15 strobe_retimed slave dvdd
-    nmos XMFS2N 0.42 0.15 strobe_retimed slave vss
-    nmos XMSC1NA 0.84 0.15 strc_n strobe_retimed sc1_stack
-    nmos XMSC1NB 0.84 0.15 sc1_stack phase1_nor vss
-    pmos XMSC1PB 0.84 0.15 strc_n phase1_nor dvdd
-    pmos XMSC1PA 0.84 0.15 strc_n strobe_retimed dvdd
-    pmos XMSC2P 2 0.15 strc strc_n dvdd
-    nmos XMSC2N 1 0.15 strc strc_n vss
+    nmos XMflop_clock_inverter_n 0.42 0.15 flop_clock_n phase1_early vss
+    pmos XMflop_clock_inverter_p 0.84 0.15 flop_clock_n phase1_early dvdd
+    pmos XMflop_clock_buffer_p 0.84 0.15 flop_clock flop_clock_n dvdd
+    nmos XMflop_clock_buffer_n 0.42 0.15 flop_clock flop_clock_n vss
+    nmos XMflop_master_switch_n 0.42 0.15 cal_strobe flop_clock master
+    pmos XMflop_master_switch_p 0.42 0.15 cal_strobe flop_clock_n master
+    pmos XMflop_master_inverter_p 0.84 0.15 master_n master dvdd
+    nmos XMflop_master_inverter_n 0.42 0.15 master_n master vss
+    nmos XMflop_master_feedback_inverter_n 0.42 0.15 master_feedback master_n vss
+    pmos XMflop_master_feedback_inverter_p 0.84 0.15 master_feedback master_n dvdd
+    pmos XMflop_master_feedback_switch_p 0.42 0.15 master_feedback flop_clock master
+    nmos XMflop_master_feedback_switch_n 0.42 0.15 master_feedback flop_clock_n master
+    nmos XMflop_slave_switch_n 0.42 0.15 master_n flop_clock_n slave
+    pmos XMflop_slave_switch_p 0.42 0.15 master_n flop_clock slave
+    pmos XMflop_slave_feedback_switch_p 0.42 0.15 slave_feedback flop_clock_n slave
+    nmos XMflop_slave_feedback_switch_n 0.42 0.15 slave_feedback flop_clock slave
+    nmos XMflop_slave_feedback_inverter_n 0.42 0.15 slave_feedback strobe_retimed vss
+    pmos XMflop_slave_feedback_inverter_p 0.84 0.15 slave_feedback strobe_retimed dvdd
+    pmos XMflop_slave_inverter_p 0.84 0.15 strobe_retimed slave dvdd
+    nmos XMflop_slave_inverter_n 0.42 0.15 strobe_retimed slave vss
+    nmos XMcalibration_strobe_nand_retimed_n 0.84 0.15 strc_n strobe_retimed sc1_stack
+    nmos XMcalibration_strobe_nand_nor_n 0.84 0.15 sc1_stack phase1_nor vss
+    pmos XMcalibration_strobe_nand_nor_p 0.84 0.15 strc_n phase1_nor dvdd
+    pmos XMcalibration_strobe_nand_retimed_p 0.84 0.15 strc_n strobe_retimed dvdd
+    pmos XMcalibration_strobe_driver_p 2 0.15 strc strc_n dvdd
+    nmos XMcalibration_strobe_driver_n 1 0.15 strc strc_n vss
 }
 
 # clock input, non-overlap nors and quantizer strobe
 row input mos {
-    nmos XMSQ2N 1 0.15 strq strq_n vss
-    pmos XMSQ2P 2 0.15 strq strq_n dvdd
-    pmos XMSQ1P 0.84 0.15 strq_n phase1_nor dvdd
-    nmos XMSQ1N 0.42 0.15 strq_n phase1_nor vss
-    nmos XMNO1NB 0.42 0.15 phase1_nor p2 vss
-    nmos XMNO1NA 0.42 0.15 phase1_nor clock_n vss
-    pmos XMNO1PA 1.68 0.15 no1_stack clock_n dvdd
-    pmos XMNO1PB 1.68 0.15 phase1_nor p2 no1_stack
-    pmos XMCI1P 0.84 0.15 clock_n clk dvdd
-    nmos XMCI1N 0.42 0.15 clock_n clk vss
-    nmos XMCI2N 0.42 0.15 clock_buffered clock_n vss
-    pmos XMCI2P 0.84 0.15 clock_buffered clock_n dvdd
-    pmos XMNO2PB 1.68 0.15 phase2_nor p1 no2_stack
-    pmos XMNO2PA 1.68 0.15 no2_stack clock_buffered dvdd
-    nmos XMNO2NA 0.42 0.15 phase2_nor clock_buffered vss
-    nmos XMNO2NB 0.42 0.15 phase2_nor p1 vss
+    nmos XMquantizer_strobe_driver_n 1 0.15 strq strq_n vss
+    pmos XMquantizer_strobe_driver_p 2 0.15 strq strq_n dvdd
+    pmos XMquantizer_strobe_inverter_p 0.84 0.15 strq_n phase1_nor dvdd
+    nmos XMquantizer_strobe_inverter_n 0.42 0.15 strq_n phase1_nor vss
+    nmos XMnonoverlap_nor_phase1_feedback_n 0.42 0.15 phase1_nor p2 vss
+    nmos XMnonoverlap_nor_phase1_clock_n 0.42 0.15 phase1_nor clock_n vss
+    pmos XMnonoverlap_nor_phase1_clock_p 1.68 0.15 no1_stack clock_n dvdd
+    pmos XMnonoverlap_nor_phase1_feedback_p 1.68 0.15 phase1_nor p2 no1_stack
+    pmos XMclock_input_inverter_p 0.84 0.15 clock_n clk dvdd
+    nmos XMclock_input_inverter_n 0.42 0.15 clock_n clk vss
+    nmos XMclock_input_buffer_n 0.42 0.15 clock_buffered clock_n vss
+    pmos XMclock_input_buffer_p 0.84 0.15 clock_buffered clock_n dvdd
+    pmos XMnonoverlap_nor_phase2_feedback_p 1.68 0.15 phase2_nor p1 no2_stack
+    pmos XMnonoverlap_nor_phase2_clock_p 1.68 0.15 no2_stack clock_buffered dvdd
+    nmos XMnonoverlap_nor_phase2_clock_n 0.42 0.15 phase2_nor clock_buffered vss
+    nmos XMnonoverlap_nor_phase2_feedback_n 0.42 0.15 phase2_nor p1 vss
 }
 
 set ports {dvdd vss clk v cal_mode cal_strobe p1 p1b p1e p1eb p2 p2b p2e p2eb p2ei p2eib p1s p1sb rp rpb rn rnb

@@ -40,24 +40,28 @@ Cbitstream bitstream 0 70f
 
 .control
 set num_threads=1
-tran 0.05n 1.7u
+* With trtol at 1 the steps stay short on the edges and reach 0.5 ns between them, where the
+* default of 7 moved the gap by 0.06 ns at a 0.2 ns step. The second period's gaps equal those of
+* later periods within 1 ps, so the run ends after it.
+option trtol=1
+tran 0.5n 0.85u
 
-* the third clock period: phase 1 falls at its falling edge, and phase 2 ends at the next rising edge
+* the second clock period: phase 1 falls at its falling edge, and phase 2 ends at the next rising edge
 let half = 0.5*v(dvdd)[0]
-meas tran p1_fall when v(p1)=$&half fall=3
-meas tran p1e_fall when v(p1e)=$&half fall=3
-meas tran p1s_fall when v(p1s)=$&half fall=3
-meas tran p2_rise when v(p2)=$&half rise=3
-meas tran p2e_rise when v(p2e)=$&half rise=3
-meas tran p2ei_rise when v(p2ei)=$&half rise=3
-meas tran rp_rise when v(rp)=$&half rise=3
-meas tran p2_fall when v(p2)=$&half fall=4
-meas tran p2e_fall when v(p2e)=$&half fall=4
-meas tran p2ei_fall when v(p2ei)=$&half fall=4
-meas tran rp_fall when v(rp)=$&half fall=4
-meas tran p1_rise when v(p1)=$&half rise=4
-meas tran p1e_rise when v(p1e)=$&half rise=4
-meas tran p1s_rise when v(p1s)=$&half rise=4
+meas tran p1_fall when v(p1)=$&half fall=2
+meas tran p1e_fall when v(p1e)=$&half fall=2
+meas tran p1s_fall when v(p1s)=$&half fall=2
+meas tran p2_rise when v(p2)=$&half rise=2
+meas tran p2e_rise when v(p2e)=$&half rise=2
+meas tran p2ei_rise when v(p2ei)=$&half rise=2
+meas tran rp_rise when v(rp)=$&half rise=2
+meas tran p2_fall when v(p2)=$&half fall=3
+meas tran p2e_fall when v(p2e)=$&half fall=3
+meas tran p2ei_fall when v(p2ei)=$&half fall=3
+meas tran rp_fall when v(rp)=$&half fall=3
+meas tran p1_rise when v(p1)=$&half rise=3
+meas tran p1e_rise when v(p1e)=$&half rise=3
+meas tran p1s_rise when v(p1s)=$&half rise=3
 let phase1_falls = vector(3)
 let phase1_falls[0] = p1_fall
 let phase1_falls[1] = p1e_fall

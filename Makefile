@@ -9,6 +9,7 @@ CAL_CORNERS := ss_cold
 CAL_SAMPLES := 10
 
 .PHONY: all cosim test test-python test-rtl logic flow ci signoff layout layout-plot mismatch crossings full-scale ron stored-code plots \
+	ramp-read \
 	sweep-runs FORCE $(BENCHES) clean
 
 all: cosim
@@ -143,6 +144,26 @@ full-scale: cosim layout
 
 ron:
 	$(MAKE) -k -j$(SWEEP_CORES) sweep-runs SWEEP_LOGS="$(ron_logs)"
+
+# The cal deck reads the offset from ramps with the clock running beside its static reads, on the
+# planted offsets, the corners and the mismatch samples. The tables list both reads of every run.
+RAMP_READ_CORNERS := tt,ss_cold,ss_hot,ff_cold
+RAMP_READ_JOBS ?= 8
+RAMP_READ_CASE = $(shell sed -n 's/^planted_mv *= *//p' tests/cases/planted_offset.toml)
+ramp-read: cosim layout
+	mkdir -p build/ramp-read
+	status=0; \
+	signoff sim $(CONFIG) cal --corner $(RAMP_READ_CORNERS) --samples 0 --at planted_mv=-6,0,6 --at ramp_read=1 \
+		-j $(RAMP_READ_JOBS) --out build/ramp-read/corners || status=1; \
+	signoff sim $(CONFIG) cal --corner tt --samples 0 --at planted_mv=$(RAMP_READ_CASE) --at ramp_read=1 \
+		-j $(RAMP_READ_JOBS) --out build/ramp-read/case || status=1; \
+	signoff sim $(CONFIG) cal --corner tt --samples $(CAL_SAMPLES) --at ramp_read=1 \
+		-j $(RAMP_READ_JOBS) --out build/ramp-read/samples || status=1; \
+	for part in corners case samples; do \
+		python3 -m measure.mismatch reads build/ramp-read/$$part > build/ramp-read/$$part.txt || status=1; \
+		cat build/ramp-read/$$part.txt; \
+	done; \
+	exit $$status
 
 # design review R10: calibrate two mismatch samples at 27 C, then load each code at -20 C and 85 C
 stored-code: cosim layout

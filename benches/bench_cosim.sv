@@ -4,8 +4,8 @@
 // sequencer share this wrapper. d_cosim takes the first node of a vector as its
 // leftmost bit, so the ranges ascend.
 module bench_cosim (
-    input  wire [0:13] in,
-    output wire [0:27] out
+    input  wire [0:15] in,
+    output wire [0:29] out
 );
 
     pucdsm_ctrl controller (
@@ -26,8 +26,8 @@ module bench_cosim (
     );
 
     bench_sequencer sequencer (
-        .in  ({in[11], in[12], in[13]}),
-        .out ({out[21], out[22], out[23], out[24], out[25], out[26], out[27]})
+        .in  ({in[11], in[12], in[13], in[14], in[15]}),
+        .out ({out[21], out[22], out[23], out[24], out[25], out[26], out[27], out[28], out[29]})
     );
 
 endmodule

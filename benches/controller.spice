@@ -7,8 +7,8 @@
 .subckt controller dvdd vss clk reset cal_start ovr_en ovr_code5 ovr_code4 ovr_code3
 + ovr_code2 ovr_code1 ovr_code0 comp_cal cal_mode cal_strobe cal_short int_reset
 + dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 cal_done
-+ d_clk d_cal_done d_mode d_reset d_cal_start d_read d_ramp_up d_ramp_down d_window
-+ d_finished
++ d_clk d_cal_done d_mode d_ramp_read d_read_only d_reset d_cal_start d_read d_ramp_up
++ d_ramp_down d_window d_finished d_clock_run d_feedback
 
 * input bridges
 ainputs [clk reset cal_start ovr_en ovr_code0 ovr_code1 ovr_code2 ovr_code3 ovr_code4
@@ -17,10 +17,10 @@ ainputs [clk reset cal_start ovr_en ovr_code0 ovr_code1 ovr_code2 ovr_code3 ovr_
 
 * controller and bench sequencer in one icarus run
 alogic [c_clk c_reset c_cal_start c_ovr_en c_ovr0 c_ovr1 c_ovr2 c_ovr3 c_ovr4 c_ovr5 c_comp_cal
-+ d_clk d_cal_done d_mode] [c_cal_mode c_cal_strobe c_cal_short c_int_reset c_dac_p0 c_dac_p1
-+ c_dac_p2 c_dac_p3 c_dac_p4 c_dac_n0 c_dac_n1 c_dac_n2 c_dac_n3 c_dac_n4 c_cal_done c_code0
-+ c_code1 c_code2 c_code3 c_code4 c_code5 d_reset d_cal_start d_read d_ramp_up d_ramp_down
-+ d_window d_finished] bench_logic
++ d_clk d_cal_done d_mode d_ramp_read d_read_only] [c_cal_mode c_cal_strobe c_cal_short
++ c_int_reset c_dac_p0 c_dac_p1 c_dac_p2 c_dac_p3 c_dac_p4 c_dac_n0 c_dac_n1 c_dac_n2 c_dac_n3
++ c_dac_n4 c_cal_done c_code0 c_code1 c_code2 c_code3 c_code4 c_code5 d_reset d_cal_start d_read
++ d_ramp_up d_ramp_down d_window d_finished d_clock_run d_feedback] bench_logic
 
 * output bridges at the register outputs
 * The cal_code pins carry the same bits as the DAC lines and the sign, so the benches read

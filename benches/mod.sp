@@ -28,7 +28,7 @@ Rinn vinn_source vinn 1k
 * bench sequencer: reset until 10 us after avdd reaches 1.7 V, then calibrate and convert
 .model bench_out dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 Vmode mode 0 {dvdd}
-asequencer_in [clk cal_done mode] [d_clk d_cal_done d_mode] logic_in
+asequencer_in [clk cal_done mode 0 0] [d_clk d_cal_done d_mode d_ramp_read d_read_only] logic_in
 asequencer_out [d_reset d_cal_start d_finished] [reset_source cal_start_source finished] bench_out
 Rreset reset_source reset 1k
 Rcal_start cal_start_source cal_start 1k
@@ -40,8 +40,8 @@ Cbitstream bitstream 0 50f
 Vovr ovr 0 0
 xcontroller dvdd 0 clk reset cal_start ovr ovr ovr ovr ovr ovr ovr comp_cal cal_mode
 + cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2
-+ dac_n3 dac_n4 cal_done d_clk d_cal_done d_mode d_reset d_cal_start d_read d_ramp_up
-+ d_ramp_down d_window d_finished controller
++ dac_n3 dac_n4 cal_done d_clk d_cal_done d_mode d_ramp_read d_read_only d_reset d_cal_start
++ d_read d_ramp_up d_ramp_down d_window d_finished d_clock_run d_feedback controller
 
 .control
 set num_threads=1

@@ -64,8 +64,8 @@ The plan was reviewed before design work by reading it against the specification
    * - R9
      - An offset read from an open-loop ramp lags by the ramp rate times the output time constant.
      - moderate
-     - The ``cal`` deck averages the crossings of a ramp up and a ramp down.
-     - A case in ``tests/cases`` plants a known offset with a bench source, which the deck must read within 0.05 mV.
+     - The ``cal`` deck reads each offset statically, with the device clock stopped and OTA1 closed around the bench's feedback through its calibration inputs, so no ramp lag enters. The read from a ramp up and a ramp down, averaged, stays as ``make ramp-read``.
+     - A case in ``tests/cases`` plants a known offset with a bench source, which the static read must read within 0.05 mV; ``make ramp-read`` gives both reads of the planted offsets, the corners and the mismatch samples side by side in ``doc/sweeps.rst``.
      - present
    * - R10
      - A code stored at one temperature leaves more than one step at another, because the step is proportional to absolute temperature.
@@ -119,7 +119,7 @@ The plan was reviewed before design work by reading it against the specification
 Recorded runs
 -------------
 
-The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. The crossings and full-scale runs simulate every analog leaf from its layout. The on-resistance and mismatch runs had Magic's full extraction of OTA1 and every other block on its schematic, and the stored-code run the project's extraction of OTA1 with every other block on its schematic.
+The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. The crossings and full-scale runs simulate every analog leaf from its layout. The on-resistance and mismatch runs had Magic's full extraction of OTA1 and every other block on its schematic, and read the offsets in the ``cal`` runs from ramps. The stored-code and offset-read runs simulate every analog leaf from its layout with the static reads.
 
 .. list-table::
    :header-rows: 1
@@ -147,5 +147,9 @@ The runs below check the design beyond CI's corners and are not part of ``.ci/ru
      - recorded, met
    * - R10, stored code
      - ``stored-code``
-     - Two mismatch samples calibrated at 27 C to codes -5 and +2 leave at most 0.599 mV with the code loaded through the override at -20 C and 85 C (sample 1 at 85 C).
+     - Two mismatch samples calibrated at 27 C to codes -1 and -3 leave at most 0.340 mV with the code loaded through the override at -20 C and 85 C (sample 1 at 85 C).
      - recorded, within 1.0 mV
+   * - R9, offset reads
+     - ``ramp-read``
+     - Both reads find 6 mV planted at every corner, and the 3 mV case of ``tests/cases``, within 0.05 mV. The ramp read lies up to 0.199 mV above the static read (ss_hot), an offset of the open-loop configuration with the clock running that the extracted layout adds. The closed loop with the clock running reads within 0.04 mV of the static read.
+     - recorded, the reads differ by more than 0.05 mV, explained in :doc:`sweeps`

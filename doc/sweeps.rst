@@ -1,7 +1,7 @@
 Sweeps outside CI
 =================
 
-Five sweeps check the design beyond the corners that CI runs, and the crossings include four corners with split supplies. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
+Six sweeps check the design beyond the corners that CI runs, and the crossings include four corners with split supplies. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
 
 The crossings, split-supply and full-scale runs below simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator as redrawn with local trunks (:doc:`failures/clkgen_wiring`) and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. They ran with ngspice's default sparse solver and the options ``xtrtol=7`` alone (:doc:`failures/transient_time`). The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and were not run again. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'.
 
@@ -468,7 +468,7 @@ Every sample ends within 0.330 mV of zero, against the 1.0 mV of offset_after, a
 Stored code
 -----------
 
-Design review R10 asks what a code stored at one temperature leaves at another. ``make stored-code`` runs ``measure/stored_code.py``, which calibrates the first two mismatch samples of ``sweeps/mismatch.toml`` at tt and 27 C with the full ``cal`` deck, and then runs the deck again for each sample at -20 C and 85 C with ``read_only=1``, ``ovr_en=1`` and the sample's code on ``ovr_code``. The controller loads the code at the release of reset, and the deck reads the offset once with the code held. OTA1 is the project's extraction in these runs, and the other blocks are schematic::
+Design review R10 asks what a code stored at one temperature leaves at another. ``make stored-code`` runs ``measure/stored_code.py``, which calibrates the first two mismatch samples of ``sweeps/mismatch.toml`` at tt and 27 C with the full ``cal`` deck, and then runs the deck again for each sample at -20 C and 85 C with ``read_only=1``, ``ovr_en=1`` and the sample's code on ``ovr_code``. The controller loads the code at the release of reset, and the deck reads the offset statically once with the code held. Every leaf is the project's extraction in these runs::
 
     signoff sim sweeps/mismatch.toml cal_mismatch --corner tt --samples 2 -j 3 --out build/stored-code/calibrate
     signoff sim sweeps/mismatch.toml cal_mismatch --corner tt --samples 2 -j 3 --at temp=-20,85 --at read_only=1 --at ovr_en=1 --at ovr_code=CODE --out build/stored-code/override_sample_N
@@ -484,16 +484,222 @@ Design review R10 asks what a code stored at one temperature leaves at another. 
      - Code loaded, -20 C
      - Code loaded, 85 C
    * - 1
-     - -1.452 mV
-     - -5
-     - 0.327 mV
-     - 0.099 mV
-     - 0.599 mV
+     - -0.069 mV
+     - -1
+     - 0.279 mV
+     - 0.239 mV
+     - 0.340 mV
    * - 2
-     - 0.502 mV
-     - +2
-     - -0.165 mV
-     - -0.082 mV
-     - -0.268 mV
+     - -0.962 mV
+     - -3
+     - 0.101 mV
+     - -0.041 mV
+     - 0.282 mV
 
-The stored codes stay within 0.60 mV of zero over the temperature range, against the 1.0 mV that calibration must reach. The residual moved by about 0.05 mV for each step of the code between 27 C and 85 C, so by extrapolation a code of 13 or more could leave more than 1.0 mV at 85 C. The datasheet states this, and no row holds a stored code.
+The stored codes stay within 0.34 mV of zero over the temperature range, against the 1.0 mV that calibration must reach. The residual moved by about 0.06 mV for each step of the code between 27 C and 85 C, so by extrapolation a code of 11 or more could leave more than 1.0 mV at 85 C. The datasheet states this, and no row holds a stored code.
+
+Offset reads
+------------
+
+The ``cal`` deck reads OTA1's offset before and after calibration statically. The bench sequencer stops the device clock on a falling edge, and the calibration references are closed around OTA1's outputs, so the output difference settles to the offset with its sign turned and is averaged over the last 0.4 us of four stopped periods. The code is held for eight clocks with the loop already closed and the clock running, and the last four of those periods give a third read, ``clocked_offset_after_signed_mv``. Earlier decks read the offset from a ramp of the calibration input, up and down over 16 clocks each with the clock running and OTA1 open loop, and took the mean of the two crossings (design review R9). That read costs 82 clocks a run and stays as ``make ramp-read``, which runs the deck with ``ramp_read=1`` so that each ramp read comes just before the static read of the same run, on the same sample, corner and code. Every leaf is extracted::
+
+    signoff sim signoff/pucdsm.toml cal --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at planted_mv=-6,0,6 --at ramp_read=1 -j 7 --out build/ramp-read/corners
+    signoff sim signoff/pucdsm.toml cal --corner tt --samples 0 --at planted_mv=3.0 --at ramp_read=1 -j 7 --out build/ramp-read/case
+    signoff sim signoff/pucdsm.toml cal --corner tt --samples 10 --at ramp_read=1 -j 7 --out build/ramp-read/samples
+
+``python3 -m measure.mismatch reads`` lists both reads of every run and names the runs whose reads differ by more than 0.05 mV. The sample run also repeats the runs at tt without mismatch, which gave the same figures as the corner run. These runs were made before the bench sequencer started calibration two clocks earlier and ended the ``mod`` window eight clocks sooner, which moves no read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 12 12 12 12 12
+
+   * - Corner and planted offset
+     - Code
+     - Static before (mV)
+     - Ramp before (mV)
+     - Static after (mV)
+     - Clocked after (mV)
+     - Ramp after (mV)
+   * - tt, -6 mV
+     - -18
+     - -5.997
+     - -5.922
+     - 0.170
+     - 0.182
+     - 0.264
+   * - tt, 0 mV
+     - +1
+     - -0.001
+     - 0.070
+     - -0.344
+     - -0.345
+     - -0.264
+   * - tt, 6 mV
+     - +18
+     - 5.999
+     - 6.065
+     - -0.166
+     - -0.181
+     - -0.090
+   * - tt, 3 mV (tests/cases)
+     - +9
+     - 3.000
+     - 3.066
+     - -0.090
+     - -0.094
+     - -0.013
+   * - ss_cold, -6 mV
+     - -22
+     - -5.996
+     - -5.935
+     - 0.138
+     - 0.177
+     - 0.219
+   * - ss_cold, 0 mV
+     - +1
+     - 0.003
+     - 0.060
+     - -0.279
+     - -0.281
+     - -0.267
+   * - ss_cold, 6 mV
+     - +22
+     - 5.998
+     - 6.050
+     - -0.137
+     - -0.170
+     - -0.160
+   * - ss_hot, -6 mV
+     - -17
+     - -5.996
+     - -5.823
+     - 0.346
+     - 0.362
+     - 0.490
+   * - ss_hot, 0 mV
+     - +1
+     - 0.000
+     - 0.183
+     - -0.379
+     - -0.380
+     - -0.180
+   * - ss_hot, 6 mV
+     - +16
+     - 6.000
+     - 6.169
+     - 0.030
+     - 0.015
+     - 0.212
+   * - ff_cold, -6 mV
+     - -19
+     - -5.997
+     - -5.982
+     - 0.121
+     - 0.145
+     - 0.094
+   * - ff_cold, 0 mV
+     - -1
+     - -0.001
+     - -0.026
+     - 0.324
+     - 0.326
+     - 0.271
+   * - ff_cold, 6 mV
+     - +19
+     - 5.998
+     - 5.960
+     - -0.116
+     - -0.132
+     - -0.136
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 8 12 12 12 12 12
+
+   * - Sample at tt
+     - Code
+     - Static before (mV)
+     - Ramp before (mV)
+     - Static after (mV)
+     - Clocked after (mV)
+     - Ramp after (mV)
+   * - 1
+     - -1
+     - -0.067
+     - -0.009
+     - 0.282
+     - 0.284
+     - 0.334
+   * - 2
+     - -3
+     - -0.961
+     - -1.043
+     - 0.108
+     - 0.110
+     - 0.179
+   * - 3
+     - +5
+     - 1.466
+     - 1.341
+     - -0.163
+     - -0.167
+     - -0.097
+   * - 4
+     - -2
+     - -0.519
+     - -0.440
+     - 0.168
+     - 0.169
+     - 0.243
+   * - 5
+     - -2
+     - -0.471
+     - -0.377
+     - 0.244
+     - 0.244
+     - 0.319
+   * - 6
+     - -3
+     - -0.749
+     - -0.770
+     - 0.290
+     - 0.290
+     - 0.328
+   * - 7
+     - -3
+     - -0.695
+     - -0.703
+     - 0.335
+     - 0.341
+     - 0.380
+   * - 8
+     - -3
+     - -0.907
+     - -0.882
+     - 0.101
+     - 0.098
+     - 0.191
+   * - 9
+     - -3
+     - -0.726
+     - -0.713
+     - 0.298
+     - 0.300
+     - 0.371
+   * - 10
+     - +1
+     - 0.226
+     - 0.277
+     - -0.105
+     - -0.108
+     - -0.041
+
+Both reads find a planted offset. Against the run without one at the same corner, the static read gives 5.996 mV to 6.000 mV for 6 mV of either sign at every corner and 3.001 mV for the 3 mV case of ``tests/cases``, and the ramp read gives 5.955 mV to 6.005 mV and 2.995 mV.
+
+The two reads still differ by more than 0.05 mV in most runs. Before calibration the difference follows the corner and not the sign of the offset. The ramp read lies above the static one by 0.066 mV to 0.075 mV at tt, 0.052 mV to 0.061 mV at ss_cold and 0.169 mV to 0.182 mV at ss_hot, and between 0.038 mV below and 0.016 mV above it at ff_cold. After calibration the difference lies between -0.052 mV and +0.199 mV, largest at ss_hot again. In the mismatch samples at tt it lies between -0.124 mV and +0.094 mV before calibration and between +0.038 mV and +0.090 mV after. Three findings place it.
+
+- The clocked read, with the loop closed and the clock running, lies within 0.04 mV of the static read in every run, and within 0.007 mV where the code is 5 or less. Switching alone does not make the difference.
+- On the schematic (``--schematic``, tt, -6 mV planted, ``ramp_read=1``) the two reads before calibration were -5.9977 mV and -5.9988 mV, 0.001 mV apart, and 0.040 mV apart after it at code -18. The extracted layout adds the rest.
+- The difference appears where OTA1 runs open loop with the clock running, as it does in the ramp read and in calibration. Calibration sees it too. At ss_hot with no offset planted, the static read before calibration is 0.000 mV and the ramp read 0.183 mV, and calibration took code +1, the sign of the ramp read, which leaves 0.379 mV by the static read.
+
+So the open-loop configuration with the clock running carries an offset of its own, up to 0.2 mV at ss_hot, which comes from the extracted layout's parasitics. Which coupling causes it was not isolated. The rows judge the static read, which is the offset that OTA1 shows closed around its feedback, as it is in conversion, and the calibration's residual by that read includes this shift. The largest static residual in these runs is 0.379 mV, against the 1.0 mV of offset_after.

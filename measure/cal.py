@@ -6,7 +6,12 @@ from measure.waves import MeasureError, clock_edges, crossings, first_rise, run_
 
 DAC_STEPS = 31
 DAC_BITS = 5
-COLUMNS = ["time", "clk", "dvdd", "outdiff", "ramp", "window", "ramp_up", "ramp_down",
+# The clock stops for four periods in a static read, and OTA1 has settled well before its last 0.4 us.
+STATIC_WINDOW = 0.4e-6
+# OTA1's output difference alternates from one clock to the next in the closed loop, so the clocked
+# read averages an even number of periods.
+CLOCKED_PERIODS = 4
+COLUMNS = ["time", "clk", "dvdd", "outdiff", "ramp", "window", "ramp_up", "ramp_down", "feedback",
            "cal_start", "cal_done", "read_only"] + [f"dac_p{bit}" for bit in range(DAC_BITS)] + \
           [f"dac_n{bit}" for bit in range(DAC_BITS)]
 
@@ -37,20 +42,54 @@ def segment_crossing(columns, start, end, name):
     return float(value_at(time, columns["ramp"], np.min(found)))
 
 
-def read_offsets(columns, threshold):
+def ramp_offsets(columns, threshold):
     time = columns["time"]
     offsets = []
-    ups = intervals(time, columns["ramp_up"], threshold)
-    downs = intervals(time, columns["ramp_down"], threshold)
+    ups = intervals(time, columns["ramp_up"], 0.5)
+    downs = intervals(time, columns["ramp_down"], 0.5)
     for start, end in intervals(time, columns["window"], threshold):
-        up = [pair for pair in ups if start - 1e-9 <= pair[0] < end]
-        down = [pair for pair in downs if start <= pair[0] < end]
+        # the ramp that returns to zero starts on the edge that closes the window
+        up = [pair for pair in ups if start - 1e-9 <= pair[0] < end - 1e-9]
+        down = [pair for pair in downs if start - 1e-9 <= pair[0] < end - 1e-9]
         if len(up) != 1 or len(down) != 1:
             raise MeasureError(f"the read window from {start * 1e6:.2f} us has no single up and down ramp")
         rising = segment_crossing(columns, up[0][0], up[0][1], "up")
         falling = segment_crossing(columns, down[0][0], down[0][1], "down")
         offsets.append(-(rising + falling) / 2)
     return offsets
+
+
+def static_offsets(columns, threshold):
+    # OTA1 is closed around the bench's feedback, so its output difference is the offset with its sign turned
+    time = columns["time"]
+    edges = crossings(time, columns["clk"], threshold)
+    offsets = []
+    for start, end in intervals(time, columns["feedback"], 0.5):
+        stopped = max([start, *edges[(edges > start) & (edges < end)]])
+        if end - stopped < 2 * STATIC_WINDOW:
+            raise MeasureError(f"the static read at {end * 1e6:.2f} us holds the clock for less than {2 * STATIC_WINDOW * 1e6:.1f} us")
+        inside = (time >= end - STATIC_WINDOW) & (time <= end)
+        if np.count_nonzero(inside) < 5:
+            raise MeasureError(f"the static read from {start * 1e6:.2f} us has too few samples")
+        settled = np.trapezoid(columns["outdiff"][inside], time[inside]) / np.ptp(time[inside])
+        offsets.append(-float(settled))
+    return offsets
+
+
+def clocked_offset(columns, threshold):
+    # The code is held with OTA1 already closed around the bench's feedback and the clock still
+    # running, so the last periods before the clock stops read the offset of the clocked circuit.
+    time = columns["time"]
+    start, end = intervals(time, columns["feedback"], 0.5)[-1]
+    edges = crossings(time, columns["clk"], threshold)
+    edges = edges[(edges > start) & (edges < end)]
+    if len(edges) < CLOCKED_PERIODS + 1:
+        raise MeasureError(f"the last static read has {max(len(edges) - 1, 0)} clocked periods where {CLOCKED_PERIODS} are needed")
+    grid_start, grid_end = edges[-CLOCKED_PERIODS - 1], edges[-1]
+    inside = (time > grid_start) & (time < grid_end)
+    grid = np.concatenate([[grid_start], time[inside], [grid_end]])
+    mean = np.trapezoid(value_at(time, columns["outdiff"], grid), grid) / (grid_end - grid_start)
+    return -float(mean)
 
 
 def held_code(columns, instant, threshold):
@@ -64,29 +103,38 @@ def held_code(columns, instant, threshold):
     return positive - negative
 
 
+def signed_pair(name, offset):
+    return {f"{name}_mv": abs(offset) * 1e3, f"{name}_signed_mv": offset * 1e3}
+
+
 def figures(columns):
     threshold = float(np.median(columns["dvdd"])) / 2
-    _, period = clock_edges(columns, threshold)
-    offsets = read_offsets(columns, threshold)
-    # a run with read_only set stops after the first read and gives only the offset before
-    if float(np.median(columns["read_only"])) > 0.5:
-        if len(offsets) != 1:
-            raise MeasureError(f"{len(offsets)} offset readings where a read-only run has one")
-        return {"offset_before_mv": abs(offsets[0]) * 1e3, "offset_before_signed_mv": offsets[0] * 1e3}
-    if len(offsets) != 2:
-        raise MeasureError(f"{len(offsets)} offset readings where two are needed")
-    before, after = offsets
+    _, period = clock_edges(columns, threshold, stops=True)
+    static = static_offsets(columns, threshold)
+    ramps = ramp_offsets(columns, threshold)
+    # a read-only run stops after the first read and gives only the offset before
+    reads = 1 if float(np.median(columns["read_only"])) > threshold else 2
+    if len(static) != reads:
+        raise MeasureError(f"{len(static)} static offset reads where {reads} are needed")
+    if len(ramps) not in (0, reads):
+        raise MeasureError(f"{len(ramps)} ramp offset reads where {reads} or none are needed")
+    result = signed_pair("offset_before", static[0])
+    if ramps:
+        result |= signed_pair("ramp_offset_before", ramps[0])
+    if reads == 1:
+        return result
+
+    before, after = static
     start = first_rise(columns, "cal_start", threshold)
     done = first_rise(columns, "cal_done", threshold, after=start)
     code = held_code(columns, done + 2 * period, threshold)
-    result = {
-        "offset_before_mv": abs(before) * 1e3,
-        "offset_after_mv": abs(after) * 1e3,
-        "offset_before_signed_mv": before * 1e3,
-        "offset_after_signed_mv": after * 1e3,
-        "cal_clocks": (done - start) / period,
-        "cal_code": code,
-    }
+    if held_code(columns, columns["time"][-1], threshold) != code:
+        raise MeasureError("the code moved after cal_done")
+    result |= signed_pair("offset_after", after)
+    result["clocked_offset_after_signed_mv"] = clocked_offset(columns, threshold) * 1e3
+    if ramps:
+        result |= signed_pair("ramp_offset_after", ramps[1])
+    result |= {"cal_clocks": (done - start) / period, "cal_code": code}
     if code != 0:
         lsb = abs(before - after) / abs(code)
         result["lsb_mv"] = lsb * 1e3

@@ -11,6 +11,9 @@ from measure.waves import MeasureError
 DAC_STEPS = 31
 OFFSET_FIGURES = ["offset_mv", "range_p_mv", "range_n_mv", "lsb_mv", "range_margin_mv"]
 CAL_FIGURES = ["offset_before_signed_mv", "offset_after_signed_mv", "cal_clocks", "cal_code"]
+READ_FIGURES = ["offset_before_signed_mv", "ramp_offset_before_signed_mv", "offset_after_signed_mv",
+                "ramp_offset_after_signed_mv", "cal_code"]
+READ_TOLERANCE_MV = 0.05
 SAMPLE_FOLDER = re.compile(r"(?P<corner>.+)_sample_(?P<sample>[0-9]+)$")
 FIGURE_LINE = re.compile(r"(?P<name>[a-z0-9_]+) = (?P<value>\S+)$")
 
@@ -43,10 +46,24 @@ def read_figures(path, names):
     return found
 
 
-def read_samples(folder, bench, log, names, corners, count):
+def bench_folder_of(folder, bench):
     bench_folder = os.path.join(folder, "spec", bench)
     if not os.path.isdir(bench_folder):
         raise MeasureError(f"{bench_folder}: no such run folder")
+    return bench_folder
+
+
+def read_runs(folder, bench, log, names):
+    bench_folder = bench_folder_of(folder, bench)
+    runs = {entry: read_figures(os.path.join(bench_folder, entry, log), names)
+            for entry in sorted(os.listdir(bench_folder)) if os.path.isdir(os.path.join(bench_folder, entry))}
+    if not runs:
+        raise MeasureError(f"{bench_folder}: no runs")
+    return runs
+
+
+def read_samples(folder, bench, log, names, corners, count):
+    bench_folder = bench_folder_of(folder, bench)
     runs = {corner: {} for corner in corners}
     for entry in sorted(os.listdir(bench_folder)):
         match = SAMPLE_FOLDER.fullmatch(entry)
@@ -146,16 +163,43 @@ def cal_report(runs):
     return "\n".join(table(header, rows))
 
 
+def reads_report(runs):
+    header = ["run", "cal_code", "static_before_mv", "ramp_before_mv", "before_difference_mv",
+              "static_after_mv", "ramp_after_mv", "after_difference_mv"]
+    rows = []
+    apart = []
+    for run, figures in runs.items():
+        differences = []
+        for read in ("before", "after"):
+            differences.append(figures[f"ramp_offset_{read}_signed_mv"] - figures[f"offset_{read}_signed_mv"])
+        rows.append([run, f"{figures['cal_code']:+.0f}",
+                     f"{figures['offset_before_signed_mv']:.3f}", f"{figures['ramp_offset_before_signed_mv']:.3f}",
+                     f"{differences[0]:+.3f}",
+                     f"{figures['offset_after_signed_mv']:.3f}", f"{figures['ramp_offset_after_signed_mv']:.3f}",
+                     f"{differences[1]:+.3f}"])
+        if max(abs(difference) for difference in differences) > READ_TOLERANCE_MV:
+            apart.append(run)
+    lines = table(header, rows)
+    lines.append(f"runs whose reads differ by more than {READ_TOLERANCE_MV} mV: "
+                 + (", ".join(apart) if apart else "none"))
+    return "\n".join(lines)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.mismatch")
-    parser.add_argument("kind", choices=["offset", "cal"])
+    parser.add_argument("kind", choices=["offset", "cal", "reads"])
     parser.add_argument("folder", help="the --out folder of the signoff sim run")
     parser.add_argument("--bench", help="bench name in the run folder (default: offset or cal_mismatch)")
-    parser.add_argument("--corners", required=True, help="corners, with commas between them")
-    parser.add_argument("--samples", type=int, required=True, help="samples expected at each corner")
+    parser.add_argument("--corners", help="corners, with commas between them")
+    parser.add_argument("--samples", type=int, help="samples expected at each corner")
     options = parser.parse_args(arguments)
-    corners = options.corners.split(",")
+    if options.kind != "reads" and (options.corners is None or options.samples is None):
+        parser.error(f"{options.kind} needs --corners and --samples")
     try:
+        if options.kind == "reads":
+            print(reads_report(read_runs(options.folder, options.bench or "cal", "post.log", READ_FIGURES)))
+            return 0
+        corners = options.corners.split(",")
         if options.kind == "offset":
             runs = read_samples(options.folder, options.bench or "offset", "run.log", OFFSET_FIGURES, corners,
                                 options.samples)

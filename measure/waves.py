@@ -56,13 +56,15 @@ def value_at(time, values, instants):
     return np.interp(instants, time, values)
 
 
-def clock_edges(columns, threshold):
+def clock_edges(columns, threshold, stops=False):
     edges = crossings(columns["time"], columns["clk"], threshold)
     if len(edges) < 3:
         raise MeasureError("fewer than three rising clock edges")
     periods = np.diff(edges)
     period = float(np.median(periods))
-    if np.any(np.abs(periods - period) > 0.01 * period):
+    # a clock that stops for whole periods keeps its edges on the grid of its source
+    cycles = np.round(periods / period) if stops else np.ones_like(periods)
+    if np.any(cycles < 1) or np.any(np.abs(periods - cycles * period) > 0.01 * period):
         raise MeasureError("the clock period is not steady")
     return edges, period
 

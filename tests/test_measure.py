@@ -36,15 +36,18 @@ def code_bits(time, start_clock, code):
     return bits
 
 
-def cal_columns(offset_before, offset_after, code, planted=0.0, lag=2e-6, gain=2000.0):
-    time = np.arange(230 * 80) * STEP
-    span = 24e-3
-    slope = span / (32 * PERIOD)
+def cal_columns(offset_before, offset_after, code, planted=0.0, ramps=False, lag=2e-6, gain=2000.0):
+    if ramps:
+        ramp_starts, static_starts, cal_start, total = (8, 140), (106, 246), 116, 252
+    else:
+        ramp_starts, static_starts, cal_start, total = (), (4, 26), 10, 32
+    time = np.arange(total * 80) * STEP
+    slope = 24e-3 / (32 * PERIOD)
     direction = np.zeros_like(time)
     window = np.zeros_like(time)
     ramp_up = np.zeros_like(time)
     ramp_down = np.zeros_like(time)
-    for first in (8, 120):
+    for first in ramp_starts:
         direction -= level(time, first, first + 16) / SUPPLY
         direction += level(time, first + 16, first + 48) / SUPPLY
         direction -= level(time, first + 48, first + 80) / SUPPLY
@@ -53,62 +56,112 @@ def cal_columns(offset_before, offset_after, code, planted=0.0, lag=2e-6, gain=2
         ramp_up += level(time, first + 16, first + 48) + level(time, first + 80, first + 96)
         ramp_down += level(time, first, first + 16) + level(time, first + 48, first + 80)
     ramp = np.cumsum(direction) * STEP * slope
-    offset = np.where(time < 110 * PERIOD, offset_before, offset_after)
+    # the code is held for eight clocks in the closed loop before the clock stops for the last read
+    first, last = static_starts
+    feedback = (level(time, first, first + 4) + level(time, last - 8, last + 4)) / SUPPLY
+    running = 1 - sum(level(time, start + 0.5, start + 4.5) for start in static_starts) / SUPPLY
+    offset = np.where(time < (cal_start + 6.1) * PERIOD, offset_before, offset_after)
+    # The closed loop settles in 0.1 us. Its samples alternate by 20 uV, as trapezoidal steps do,
+    # and with the clock running its periods alternate by 30 uV.
+    chatter = 20e-6 * (-1.0) ** np.arange(len(time)) + 30e-6 * running * (-1.0) ** np.floor(time / PERIOD)
     outdiff = np.zeros_like(time)
     for index in range(1, len(time)):
-        target = np.clip(-gain * (planted + ramp[index] + offset[index]), -0.8, 0.8)
-        outdiff[index] = outdiff[index - 1] + (target - outdiff[index - 1]) * STEP / lag
-    columns = {"time": time, "clk": clock(time), "dvdd": np.full_like(time, SUPPLY), "outdiff": outdiff,
-               "ramp": ramp, "window": window, "ramp_up": ramp_up, "ramp_down": ramp_down,
-               "cal_start": level(time, 106), "cal_done": level(time, 112.1), "read_only": np.zeros_like(time)}
-    columns.update(code_bits(time, 108.1, code))
+        if feedback[index]:
+            target, settling = -(planted + offset[index]) + chatter[index], 0.1e-6
+        else:
+            target, settling = np.clip(-gain * (planted + ramp[index] + offset[index]), -0.8, 0.8), lag
+        outdiff[index] = outdiff[index - 1] + (target - outdiff[index - 1]) * min(1.0, STEP / settling)
+    columns = {"time": time, "clk": clock(time) * running, "dvdd": np.full_like(time, SUPPLY),
+               "outdiff": outdiff, "ramp": ramp, "window": window, "ramp_up": ramp_up / SUPPLY,
+               "ramp_down": ramp_down / SUPPLY, "feedback": feedback, "cal_start": level(time, cal_start),
+               "cal_done": level(time, cal_start + 6.1), "read_only": np.zeros_like(time)}
+    columns.update(code_bits(time, cal_start + 2.1, code))
     return columns
 
 
 def read_only_columns(columns, periods):
     kept = columns["time"] < periods * PERIOD
     shortened = {name: values[kept] for name, values in columns.items()}
-    shortened["read_only"] = np.ones(np.count_nonzero(kept))
+    shortened["read_only"] = np.full(np.count_nonzero(kept), SUPPLY)
     return shortened
 
 
-def test_cal_reads_offsets_through_lag(tmp_path):
-    path = write_waves(tmp_path / "cal_waves.txt", cal_columns(3.2e-3, -0.15e-3, -5))
-    figures = cal.figures(read_waves(path, cal.COLUMNS))
-    assert figures["offset_before_signed_mv"] == pytest.approx(3.2, abs=0.02)
-    assert figures["offset_after_signed_mv"] == pytest.approx(-0.15, abs=0.02)
-    assert figures["offset_after_mv"] == pytest.approx(0.15, abs=0.02)
+def cal_figures(tmp_path, columns):
+    return cal.figures(read_waves(write_waves(tmp_path / "cal_waves.txt", columns), cal.COLUMNS))
+
+
+def test_cal_reads_static_offsets(tmp_path):
+    figures = cal_figures(tmp_path, cal_columns(3.2e-3, -0.15e-3, -5))
+    assert figures["offset_before_signed_mv"] == pytest.approx(3.2, abs=0.002)
+    assert figures["offset_after_signed_mv"] == pytest.approx(-0.15, abs=0.002)
+    assert figures["offset_after_mv"] == pytest.approx(0.15, abs=0.002)
     assert figures["cal_code"] == -5
-    assert figures["lsb_mv"] == pytest.approx(0.67, abs=0.01)
-    assert figures["range_margin_mv"] == pytest.approx(31 * 0.67 - 3.2, abs=0.3)
-    assert figures["cal_clocks"] == pytest.approx(6.1, abs=0.01)
+    assert figures["lsb_mv"] == pytest.approx(0.67, abs=0.001)
+    assert figures["range_margin_mv"] == pytest.approx(31 * 0.67 - 3.2, abs=0.03)
+    assert figures["cal_clocks"] == pytest.approx(6.1, abs=0.02)
+    assert figures["clocked_offset_after_signed_mv"] == pytest.approx(-0.15, abs=0.002)
+    assert "ramp_offset_before_mv" not in figures
+
+
+def test_cal_reads_ramps_through_lag_beside_static_reads(tmp_path):
+    figures = cal_figures(tmp_path, cal_columns(3.2e-3, -0.15e-3, -5, ramps=True))
+    assert figures["ramp_offset_before_signed_mv"] == pytest.approx(3.2, abs=0.02)
+    assert figures["ramp_offset_after_signed_mv"] == pytest.approx(-0.15, abs=0.02)
+    assert figures["offset_before_signed_mv"] == pytest.approx(3.2, abs=0.002)
+    assert figures["offset_after_signed_mv"] == pytest.approx(-0.15, abs=0.002)
+    assert figures["cal_clocks"] == pytest.approx(6.1, abs=0.02)
 
 
 def test_cal_read_only_run_gives_the_offset_before(tmp_path):
-    path = write_waves(tmp_path / "cal_waves.txt", read_only_columns(cal_columns(3.2e-3, -0.15e-3, -5), 110))
-    figures = cal.figures(read_waves(path, cal.COLUMNS))
+    figures = cal_figures(tmp_path, read_only_columns(cal_columns(3.2e-3, -0.15e-3, -5), 9))
     assert set(figures) == {"offset_before_mv", "offset_before_signed_mv"}
-    assert figures["offset_before_signed_mv"] == pytest.approx(3.2, abs=0.02)
+    assert figures["offset_before_signed_mv"] == pytest.approx(3.2, abs=0.002)
 
 
 def test_cal_read_only_run_with_two_reads_fails(tmp_path):
-    path = write_waves(tmp_path / "cal_waves.txt", read_only_columns(cal_columns(3.2e-3, -0.15e-3, -5), 230))
-    with pytest.raises(MeasureError, match="read-only run has one"):
-        cal.figures(read_waves(path, cal.COLUMNS))
+    with pytest.raises(MeasureError, match="2 static offset reads where 1"):
+        cal_figures(tmp_path, read_only_columns(cal_columns(3.2e-3, -0.15e-3, -5), 32))
 
 
 def test_cal_offset_sign_and_planted_source(tmp_path):
-    path = write_waves(tmp_path / "cal_waves.txt", cal_columns(-2.0e-3, 0.3e-3, 7, planted=1.5e-3))
-    figures = cal.figures(read_waves(path, cal.COLUMNS))
-    assert figures["offset_before_signed_mv"] == pytest.approx(-0.5, abs=0.02)
-    assert figures["offset_after_signed_mv"] == pytest.approx(1.8, abs=0.02)
+    figures = cal_figures(tmp_path, cal_columns(-2.0e-3, 0.3e-3, 7, planted=1.5e-3, ramps=True))
+    assert figures["offset_before_signed_mv"] == pytest.approx(-0.5, abs=0.002)
+    assert figures["offset_after_signed_mv"] == pytest.approx(1.8, abs=0.002)
+    assert figures["ramp_offset_before_signed_mv"] == pytest.approx(-0.5, abs=0.02)
     assert figures["cal_code"] == 7
 
 
-def test_cal_fails_without_crossing(tmp_path):
-    path = write_waves(tmp_path / "cal_waves.txt", cal_columns(30e-3, 0.0, 3))
+def test_cal_fails_without_ramp_crossing(tmp_path):
     with pytest.raises(MeasureError, match="never cross"):
-        cal.figures(read_waves(path, cal.COLUMNS))
+        cal_figures(tmp_path, cal_columns(30e-3, 0.0, 3, ramps=True))
+
+
+def test_cal_fails_when_the_code_moves_after_cal_done(tmp_path):
+    columns = cal_columns(3.2e-3, -0.15e-3, 5)
+    columns["dac_p1"] = np.where(columns["time"] > 24 * PERIOD, SUPPLY, columns["dac_p1"])
+    with pytest.raises(MeasureError, match="code moved"):
+        cal_figures(tmp_path, columns)
+
+
+def test_cal_fails_on_a_short_static_read(tmp_path):
+    columns = cal_columns(3.2e-3, -0.15e-3, 5)
+    columns["feedback"] = np.where(columns["time"] > 27.5 * PERIOD, 0.0, columns["feedback"])
+    with pytest.raises(MeasureError, match="holds the clock for less than"):
+        cal_figures(tmp_path, columns)
+
+
+def test_cal_needs_clocked_periods_before_the_last_read(tmp_path):
+    columns = cal_columns(3.2e-3, -0.15e-3, 5)
+    columns["feedback"] = np.where(np.abs(columns["time"] - 20 * PERIOD) < 3.5 * PERIOD, 0.0, columns["feedback"])
+    with pytest.raises(MeasureError, match="2 clocked periods where 4"):
+        cal_figures(tmp_path, columns)
+
+
+def test_cal_fails_on_a_clock_stopped_off_its_grid(tmp_path):
+    columns = cal_columns(3.2e-3, -0.15e-3, 5)
+    columns["clk"] = np.where((columns["time"] > 26 * PERIOD) & (columns["time"] < 31.2 * PERIOD), 0.0, columns["clk"])
+    with pytest.raises(MeasureError, match="not steady"):
+        cal_figures(tmp_path, columns)
 
 
 def mod_columns(ones, kick=0.0, low_node=None, low_value=None, fraction=0.5):

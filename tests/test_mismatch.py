@@ -128,3 +128,38 @@ def test_main_fails_on_a_short_run(tmp_path, capsys):
     write_run(tmp_path, "tt", {1: offset_log(1.0, 10.0, 10.0)})
     assert mismatch.main(["offset", str(tmp_path), "--corners", "tt", "--samples", "2"]) == 1
     assert "1 samples where 2 are needed" in capsys.readouterr().err
+
+
+def read_log(before, ramp_before, after, ramp_after, code):
+    return (f"offset_before_signed_mv = {before}\nramp_offset_before_signed_mv = {ramp_before}\n"
+            f"offset_after_signed_mv = {after}\nramp_offset_after_signed_mv = {ramp_after}\ncal_code = {code}\n")
+
+
+def write_reads(folder, logs):
+    for run, text in logs.items():
+        path = folder / "spec" / "cal" / run
+        path.mkdir(parents=True)
+        (path / "post.log").write_text(text)
+
+
+def test_reads_table_lists_the_runs_that_differ(tmp_path, capsys):
+    write_reads(tmp_path, {"tt_planted_mv_-6.0": read_log(-5.998, -5.922, 0.167, 0.264, -18),
+                           "tt_planted_mv_6.0": read_log(6.001, 6.02, -0.2, -0.21, 18)})
+    assert mismatch.main(["reads", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["tt_planted_mv_-6.0", "-18", "-5.998", "-5.922", "+0.076", "0.167", "0.264", "+0.097"]
+    assert lines[2].split()[4] == "+0.019"
+    assert lines[-1].endswith(": tt_planted_mv_-6.0")
+
+
+def test_reads_table_needs_both_reads(tmp_path, capsys):
+    write_reads(tmp_path, {"tt_planted_mv_0.0": "offset_before_signed_mv = 0.1\noffset_after_signed_mv = 0.3\n"
+                                                "cal_code = 1\n"})
+    assert mismatch.main(["reads", str(tmp_path)]) == 1
+    assert "no figure ramp_offset_before_signed_mv" in capsys.readouterr().err
+
+
+def test_reads_table_fails_without_runs(tmp_path, capsys):
+    (tmp_path / "spec" / "cal").mkdir(parents=True)
+    assert mismatch.main(["reads", str(tmp_path)]) == 1
+    assert "no runs" in capsys.readouterr().err

@@ -107,6 +107,14 @@ Each note below records one failure found while the design was built, with its c
      - clkgen
      - one-edge non-overlap delays, strobe from the non-overlap gate
      - ``mod`` at every corner (ones rows) in the CI run
+   * - :doc:`static_read_cosim`
+     - benches
+     - ``benches/bench_sequencer.sv`` and ``benches/cal.sp``, reads with the device clock stopped
+     - ``cal`` at every corner, and the planted-offset case of ``make test``, in the CI run
+   * - :doc:`static_read_common_mode`
+     - benches
+     - ``benches/cal.sp``, CMFB node held at the operating point, and the code held in the closed loop
+     - ``cal`` at every corner, and ``make ramp-read``, recorded in ``doc/sweeps.rst``
    * - :doc:`switch_on_resistance`
      - ota2
      - transmission gates, now 2 um and 4 um wide
@@ -143,5 +151,7 @@ Each note below records one failure found while the design was built, with its c
    ota2_cmfb_loop_probe
    ota2_swing_gain
    quantizer_strobe
+   static_read_common_mode
+   static_read_cosim
    switch_on_resistance
    transient_time

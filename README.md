@@ -152,9 +152,10 @@ Pass the tests (the logic bench in Icarus, the measurement, model and netlist te
 | `make ron` | sweeps the on-resistance of every transmission-gate type at ss_cold and the crossings |
 | `make mismatch` | runs 200 offset samples at tt, ss_cold and ff_cold and 10 `cal` samples at ss_cold |
 | `make stored-code` | calibrates two mismatch samples at 27 C and loads each code through the override at -20 C and 85 C |
+| `make ramp-read` | reads the offsets of the `cal` deck from ramps beside its static reads, with 0 mV and 6 mV of each sign planted at every corner, the planted case of `tests/cases` and 10 mismatch samples at tt |
 | `make plots RUN=FOLDER` | draws the datasheet's plots into `doc/plots/` from a whole signoff run of `signoff/pucdsm.toml` |
 
-The five targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) records their figures with their runs.
+The six targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) records their figures with their runs.
 
 ## Contents
 

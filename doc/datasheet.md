@@ -53,14 +53,14 @@ The plot is the `cal` deck of the CI run at tt with 6 mV planted in series with 
 
 ### Stored code
 
-A code stored at one temperature can leave more than a step at another, because the step follows absolute temperature while threshold mismatch does not. `make stored-code` calibrated two mismatch samples at tt and 27 C with the `cal` deck and loaded each code through the override at -20 C and 85 C, where the deck read the offset with the code held. OTA1 is extracted in every run.
+A code stored at one temperature can leave more than a step at another, because the step follows absolute temperature while threshold mismatch does not. `make stored-code` calibrated two mismatch samples at tt and 27 C with the `cal` deck and loaded each code through the override at -20 C and 85 C, where the deck read the offset statically with the code held. Every leaf is extracted in every run.
 
 | sample | offset before calibration | code | offset after calibration at 27 C | code loaded at -20 C | code loaded at 85 C |
 |---|---|---|---|---|---|
-| 1 | -1.452 mV | -5 | 0.327 mV | 0.099 mV | 0.599 mV |
-| 2 | 0.502 mV | +2 | -0.165 mV | -0.082 mV | -0.268 mV |
+| 1 | -0.069 mV | -1 | 0.279 mV | 0.239 mV | 0.340 mV |
+| 2 | -0.962 mV | -3 | 0.101 mV | -0.041 mV | 0.282 mV |
 
-A stored code held the offset within 0.60 mV over the temperature range in both samples, against the 1.0 mV that calibration must reach. Between 27 C and 85 C the residual moved by about 0.05 mV for each step of the code in these two samples, so by extrapolation a code of 13 or more can leave more than 1.0 mV at 85 C. Calibrate again after a change of temperature where the offset matters.
+A stored code held the offset within 0.34 mV over the temperature range in both samples, against the 1.0 mV that calibration must reach. Between 27 C and 85 C the residual moved by about 0.06 mV for each step of the code in these two samples, so by extrapolation a code of 11 or more can leave more than 1.0 mV at 85 C. Calibrate again after a change of temperature where the offset matters.
 
 ## Electrical characteristics
 

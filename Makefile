@@ -170,10 +170,11 @@ stored-code: cosim layout
 	python3 -m measure.stored_code build/stored-code -j $(SWEEP_CORES) > build/stored-code.txt; \
 		status=$$?; cat build/stored-code.txt; exit $$status
 
-# the datasheet's plots from a whole signoff run of signoff/pucdsm.toml
+# the datasheet's plots from whole signoff runs of signoff/pucdsm.toml and signoff/calibration.toml
 RUN ?= build/signoff/pucdsm
+CALIBRATION_RUN ?= build/signoff/calibration
 plots:
-	python3 tools/plots.py $(RUN) doc/plots
+	python3 tools/plots.py $(RUN) doc/plots --calibration-run $(CALIBRATION_RUN)
 
 sweep-runs: $(SWEEP_LOGS)
 	@grep -h "^row \|: " $^ | grep -v "^Not a sign-off"

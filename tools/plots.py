@@ -122,13 +122,14 @@ def main():
     parser.add_argument("folder", help="where the plots go")
     parser.add_argument("--spectrum-corner", default="ss_hot")
     parser.add_argument("--calibration", default="tt_planted_mv_6")
+    parser.add_argument("--calibration-run", help="the folder of a signoff run of signoff/calibration.toml (default: run)")
     arguments = parser.parse_args()
     if not glob.glob(os.path.join(arguments.run, "spec", "model", "*")):
         raise SystemExit(f"{arguments.run} holds no model runs")
     os.makedirs(arguments.folder, exist_ok=True)
     sndr_against_amplitude(arguments.run, arguments.folder)
     spectrum_at_peak(arguments.run, arguments.folder, arguments.spectrum_corner)
-    calibration_trajectory(arguments.run, arguments.folder, arguments.calibration)
+    calibration_trajectory(arguments.calibration_run or arguments.run, arguments.folder, arguments.calibration)
     loop_gain(arguments.run, arguments.folder)
 
 

@@ -61,3 +61,13 @@ The clock generator was then redrawn with local trunks (:doc:`clkgen_wiring`), w
 The model's conversion runs moved from Icarus to Verilator. Each corner now builds the model once, with its parameters in ``model_parameters.svh`` and the seed given at run time, and one record of 2^16 points takes about 0.2 s where Icarus took 4 s. One whole ``model`` bench at tt with its four characterisation decks (``signoff sim``, with the bypass then in the options) took 36 s of CPU and gave a peak SNDR of 82.39 dB, where the last run in Icarus gave 82.32 dB. In the CI run the model gave 82.46 dB at tt. The records are not bit for bit the same, because the two simulators round the clock period and the sine differently, and a chaotic loop soon follows its own path.
 
 The CI run of commit e92d001, with all of this and without the bypass, took 33.1 minutes on eight cores and 175.7 CPU minutes, of which the ngspice runs took 9903 s and the 22 ``cal`` runs 7271 s. That is still over the budgets of 30 minutes and 150 CPU minutes, and stands in ``signoff/pending``. Shorter delay devices in the clock generator were tried as well, with L = 0.5 um and 0.45 um in place of 1.2 um and 1.1 um in the schematic and the layout. The gap fell to 1.80 ns at ff_cold and 2.35 ns at tt (``signoff sim signoff/clkgen.toml clkgen``), but the read-only ``cal`` run at tt took 59.8 s of analysis time against 64.3 s with the drawn lengths, run side by side, so the lengths were kept. Each ``cal`` run simulates about 110 clocks without a planted offset and about 280 with 6 mV, of which the two offset reads take 82. Reads with ramps of 8 clocks would save about 17 % of the clocks but read up to 0.15 mV wrong, as above, and the linear search of the code is the specification's, so the clocks stay and the time per clock is what is left to cut.
+
+The offsets are now read statically (:doc:`static_read_cosim`), which took the 82 ramp clocks out of every ``cal`` run. A ``cal`` run at tt without a planted offset simulates about 45 clocks, of which eight have the clock stopped, and one with 6 mV planted about 180. Three more options were tried on the new deck and not kept.
+
+- Gear integration (``method=gear``) was slower. The ``cal`` run at tt without an offset had taken 186 s of CPU when it was stopped, where the trapezoidal rule took 95 s beside it.
+- ``xtrtol=15`` took the same run from 6333 to 4097 time points and from 95 s to 50 s, and the run at ss_hot with -6 mV planted from 274 s to 172 s with the same code and an offset after calibration of -0.027 mV against -0.026 mV. But the ``mod`` run at tt gave a swing margin of 91.6 mV against 288.8 mV and a transient margin of 37.4 mV against 237.9 mV, so the tolerance stays at 7.
+- ``rshunt=1e12`` took the operating point of the ``cal`` deck from 9.5 s to 2.3 s, where ngspice otherwise needs true gmin stepping, but the first 8 us of the transient from 24.8 s to 29.4 s, so it was not kept. ``itl4`` changed no iteration count.
+
+ngspice's CPU time depends on how busy the machine is. Eight copies of the ``cal`` run at tt without an offset, started at once, took 84 s to 103 s each, and one alone 76 s to 81 s. The ``mod`` run at tt took 340 s beside three other runs, and 530 s and 513 s in the two CI runs below, which keep every core busy.
+
+The first CI run with the static reads (commit c818263) ran the leaf configurations beside eight runs of ``signoff/pucdsm.toml`` at a lower priority. It took 26.1 minutes on eight cores and 148.0 CPU minutes, and its last minutes were the four ``cal`` runs with 6 mV planted at ss_hot and ff_cold, which the order of the rows starts last. The planted-offset row then moved into ``signoff/calibration.toml``, which CI starts at once on three cores beside ``signoff/pucdsm.toml`` on five, so that no more simulations run than there are cores. That run (commit 49da531) took 25.2 minutes and 149.0 CPU minutes, so splitting the cores moved the wall time and not the CPU time. Both runs are within the 30 minutes and 150 CPU minutes that CI must keep, and over the 25 minutes and 120 CPU minutes that ``ci:budget`` in ``signoff/pending`` asks for. What is left is the CPU time of each clock of the ``cal`` and ``mod`` runs, about 5.4 Newton iterations a time point and 22 % of the time points rejected in a ``cal`` run at tt, and the count of clocks that the linear search of the calibration code and the ``mod`` window need.

@@ -23,25 +23,25 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit e92d001 with an empty HOME, named the CI run. `signoff run` ended SIGNOFF PASS on every configuration in `signoff/` (`bias`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`), and `signoff/pending` was empty. The commits after it change only documents and add the project's own row `ci:budget` to `signoff/pending` (see [Run time](#run-time)). Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 49da531 with an empty HOME, named the CI run. `signoff run` ended SIGNOFF PASS on every configuration in `signoff/` (`bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`), and `signoff/pending` held only the project's own row `ci:budget` (see [Run time](#run-time)). The commits after it change only documents and the plots. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
 | row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|
 | sndr_peak | model.sndr_peak_db, 9 amplitudes of 2^16 points, 4 seeds each | at least 78 dB | 82.46 dB | 82.37 dB (ss_hot) | model |
 | sndr_peak_stretch | model.sndr_peak_db | at least 84 dB, stretch | 82.46 dB | 82.37 dB (ss_hot), missed at every corner | model |
 | snr_noise_stretch | noise.snr_estimate_db, an estimate from .noise and kT/C, thermal noise alone | at least 86 dB at tt, stretch | 91.29 dB | | every leaf extracted |
-| ones_typ, ones_corners | mod.ones_error | 0.015 at tt, 0.025 at every corner | 0 | 0.0104 (ss_hot) | every leaf extracted |
-| model_agreement | mod.ones_agreement | at most 0.02 | 0 | 0.0104 (ss_hot) | model and transistors, every leaf extracted |
+| ones_typ, ones_corners | mod.ones_error | 0.015 at tt, 0.025 at every corner | 0 | 0 (all four) | every leaf extracted |
+| model_agreement | mod.ones_agreement | at most 0.02 | 0 | 0 (all four) | model and transistors, every leaf extracted |
 | supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.7 uA | 278.5 uA at ff_cold, where no limit applies | every leaf extracted |
-| swing | mod.swing_margin_mv | at least 0 mV | 242.4 mV | 144.1 mV (ss_hot) | every leaf extracted |
+| swing | mod.swing_margin_mv | at least 0 mV | 288.8 mV | 102.8 mV (ss_cold) | every leaf extracted |
 | code_hold | mod.code_moves | 0 | 0 | 0 (all four) | every leaf extracted |
-| phase-2 kick (no row) | mod.kick_mv | plan's budget 400 mV | 276.7 mV | 300.4 mV (ss_cold) | every leaf extracted |
-| offset_after | cal.offset_after_mv | at most 1.0 mV | 0.265 mV | 0.278 mV (ff_cold) | every leaf extracted |
-| offset_after_planted (own) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.265 mV | 0.488 mV (ss_hot, -6 mV) | every leaf extracted |
-| offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.380 mV | | every leaf extracted |
+| phase-2 kick (no row) | mod.kick_mv | plan's budget 400 mV | 273.6 mV | 301.4 mV (ss_cold) | every leaf extracted |
+| offset_after | cal.offset_after_mv | at most 1.0 mV | 0.344 mV | 0.374 mV (ss_hot) | every leaf extracted |
+| offset_after_planted (own, `signoff/calibration.toml`) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.167 mV | 0.167 mV (tt, both signs) | every leaf extracted |
+| offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.323 mV | | every leaf extracted |
 | cal_time | cal.cal_clocks | at most 300 | 19 (155 with 6 mV planted) | 19 (187 at ss_cold with 6 mV planted) | every leaf extracted |
-| dac_lsb | cal.lsb_mv | 0.30 mV to 0.40 mV at tt | 0.334 mV | | every leaf extracted |
-| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 7.59 mV | | every leaf extracted |
+| dac_lsb | cal.lsb_mv | 0.30 mV to 0.40 mV at tt | 0.344 mV | | every leaf extracted |
+| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.61 mV | | every leaf extracted |
 | ota1_gain_code0 | ota1_ac.gain_code0_db at -20 C and 85 C | at least 60 dB | 69.75 dB | 69.75 dB (tt, -20 C) | OTA1, bias and caps1 extracted |
 | ota1_gain_full | ota1_ac.gain_full_db at -20 C and 85 C | at least 60 dB | 68.45 dB | 68.45 dB (tt, -20 C) | OTA1, bias and caps1 extracted |
 | dac_gain_cost | ota1_ac.gain_cost_db | at most 3 dB | 1.20 dB | 1.41 dB (ff_cold) | OTA1, bias and caps1 extracted |
@@ -56,11 +56,13 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit e9
 | flow_setup_slow, flow_hold_slow | flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | at least 0 ns | 309.22 ns, 0.220 ns | | OpenROAD flow |
 | flow_setup_fast, flow_hold_fast | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | at least 0 ns | 311.35 ns, 0.104 ns | | OpenROAD flow |
 
+The `cal` deck reads OTA1's offset statically, before and after calibration in the same run. The bench sequencer stops the device clock and closes the calibration inputs around OTA1's outputs, so the outputs settle to the offset, and the read costs no clocks of ramps. [doc/sweeps.rst](doc/sweeps.rst) compares it with the ramp read of earlier runs, which `make ramp-read` keeps. The two find a planted offset alike, and the ramp read lies up to 0.2 mV higher at ss_hot, an offset of the open-loop configuration with the clock running that the extracted layout adds.
+
 The noise row is an estimate from `.noise` of the first integrator and the kT/C of its capacitors, and holds thermal noise alone. The model adds flicker and quantization noise. Its peak SNDR meets the 78 dB row at every corner and misses the 84 dB stretch row, which gates nothing, by 1.14 dB to 1.63 dB.
 
 The CI run caught all four planted faults. `tests/faults/bias_startup_dead.patch` failed bias_startup, `tests/faults/caps1_cs1_wrong_unit.patch` (Cs1 built from caps2's 50 fF unit) failed sndr_peak with 74.68 dB at tt, `tests/faults/ctrl_sign_every_decision.patch` (the calibration sign rewritten by every decision) failed logic_bench with 1519 failures, and `tests/faults/ota1_dac_switch_fold.patch` in the layout failed LVS in `signoff/ota1.toml`.
 
-At typical the whole modulator, with every analog leaf extracted and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 19 clocks to code -1 and gives 72 ones in the 96 counted clocks at +0.5 of full scale, where the model without noise gives the same count from the same int_reset release.
+At typical the whole modulator, with every analog leaf extracted and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 20 clocks to code +1 and gives 72 ones in the 96 counted clocks at +0.5 of full scale, where the model without noise gives the same count from the same int_reset release.
 
 ## Drawn leaves
 
@@ -74,7 +76,7 @@ Each leaf is signed off on Magic's full extraction by a configuration of kind an
 | ota2 | `signoff/ota2.toml` | 20,293 um2 | 1051 fF | 107 devices, 34 ports | ota2_pm 69.81 deg at ff_cold, at least 55 |
 | bias | `signoff/bias.toml` | 4972 um2 | 188 fF | 24 devices, 5 ports | bias_startup 0.286 us at 1.7 V and -20 C, at most 20 |
 | comp | `signoff/comp.toml` | 2373 um2 | 193 fF | 38 devices, 7 ports | decision time at 1 mV 2.19 ns at ss_cold, at most 10 (own) |
-| clkgen | `signoff/clkgen.toml` | 7560 um2 | 878 fF | 202 devices, 25 ports | non-overlap gap 3.90 ns at ff_cold, at least 1.0 (own) |
+| clkgen | `signoff/clkgen.toml` | 7560 um2 | 878 fF | 202 devices, 25 ports | non-overlap gap 3.88 ns at ff_cold, at least 1.0 (own) |
 | caps1 | `signoff/capacitors.toml` | 60,415 um2 | 1572 fF | 72 devices, 9 ports | largest ratio error 0.96 % at ff_cold, at most 1 (own) |
 | caps2 | `signoff/capacitors.toml` | 24,884 um2 | 488 fF | 54 devices, 13 ports | the same row as caps1 |
 
@@ -88,28 +90,33 @@ Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each 
 
 ## Run time
 
-The CI run took 33.1 minutes on eight cores and 175.7 CPU minutes (173.6 user and 2.1 system, as `time bash .ci/run` printed). Both are over the budgets of 30 minutes and 150 CPU minutes, which stays open in `signoff/pending` under the project's own key `ci:budget`. On a machine with two cores the same work would take about 90 minutes, inside CI's 120, an estimate from the CPU time that was not run. The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short and a run shorter than a second may be missed. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement, and the `model` runs its four characterisation decks. The model's Verilator builds and runs, the logic bench and the flow are not in the table.
+The CI run took 25.2 minutes on eight cores and 149.0 CPU minutes (147.1 user and 1.9 system, as `time bash .ci/run` printed). That is within the 30 minutes and 150 CPU minutes that CI must keep, but over the 25 minutes and 120 CPU minutes that leave room for the blocks still to come, which stays open in `signoff/pending` under the project's own key `ci:budget`. On a machine with two cores the same work would take about 75 minutes, inside CI's 120, an estimate from the CPU time that was not run.
+
+`.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on three of the eight cores and `signoff/pucdsm.toml` on five, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first, so the planted-offset runs, which are the longest, have a configuration of their own that starts at once.
+
+The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement, and the `model` runs its four characterisation decks. The model's Verilator builds and runs, the logic bench and the flow are not in the table.
 
 | configuration | bench | tt | ss_cold | ss_hot | ff_cold | runs at each corner |
 |---|---|---|---|---|---|---|
-| tests | `cal` with `read_only=1` | 134.0 | | | | 2 (planted 0 mV and 3 mV) |
-| tests | `offset` | 1.1 | | | | 3 (planted -6, 0 and 6 mV) |
-| bias | `startup` | 5.9 | 4.9 | 4.9 | 4.9 | 1 |
-| clkgen | `clkgen` | 49.6 | 49.6 | 45.6 | 49.6 | 1 |
-| comp | `comp` | 15.1 | 15.1 | 16.1 | 15.1 | 1 |
-| ota1 | `ota1_ac` | 5.1 | 8.1 | 9.1 | 7.1 | 1 |
-| ota2 | `ota2_ac` | 5.3 | 5.3 | 6.3 | 6.3 | 1 |
-| pucdsm | `startup` | 3.1 | 4.0 | 4.5 | 4.1 | 1 |
-| pucdsm | `ota1_ac` | 12.9 | 14.3 | 14.4 | 11.2 | 3 (-20 C, 85 C and the corner's own) |
-| pucdsm | `ota2_ac` | 3.8 | 4.3 | 3.7 | 4.8 | 1 |
+| tests | `cal` with `read_only=1` | 43.8 | | | | 2 (planted 0 mV and 3 mV) |
+| tests | `offset` | 1.5 | | | | 3 (planted -6, 0 and 6 mV) |
+| bias | `startup` | 8.2 | 5.4 | 9.7 | 9.4 | 1 |
+| clkgen | `clkgen` | 5.7 | 8.2 | 6.2 | 5.4 | 1 |
+| comp | `comp` | 4.4 | 3.9 | 4.6 | 5.0 | 1 |
+| ota1 | `ota1_ac` | 7.1 | 11.0 | 11.3 | 8.4 | 1 |
+| ota2 | `ota2_ac` | 7.5 | 6.0 | 7.3 | 6.4 | 1 |
+| calibration | `cal` | 912.4 | 921.1 | 751.0 | 1229.6 | 2 (planted -6 mV and 6 mV) |
+| pucdsm | `startup` | 3.2 | 3.6 | 3.9 | 4.4 | 1 |
+| pucdsm | `ota1_ac` | 12.6 | 14.9 | 14.1 | 14.0 | 3 (-20 C, 85 C and the corner's own) |
+| pucdsm | `ota2_ac` | 5.9 | 7.9 | 7.6 | 6.3 | 1 |
 | pucdsm | `noise` | 1.4 | | | | 1 |
-| pucdsm | `cal` | 3544.6 | 1175.7 | 948.4 | 1602.2 | 3 (planted 0 mV and +-6 mV), and 10 mismatch samples at tt |
-| pucdsm | `mod` | 431.5 | 430.2 | 400.2 | 590.4 | 1, and 2 AC decks |
-| pucdsm | `model` | 21.6 | 30.1 | 24.9 | 30.3 | 4 decks |
-| pucdsm | `model` under `caps1_cs1_wrong_unit.patch` | 19.6 | 30.2 | 17.7 | 21.3 | 4 decks |
-| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 7.6 | 8.6 | 8.7 | 8.6 | 2, one in each configuration |
+| pucdsm | `cal` | 1326.9 | 83.7 | 94.8 | 153.2 | 1, and 10 mismatch samples at tt |
+| pucdsm | `mod` | 512.7 | 538.2 | 478.4 | 749.5 | 1, and 2 AC decks |
+| pucdsm | `model` | 20.8 | 32.6 | 21.4 | 25.5 | 4 decks |
+| pucdsm | `model` under `caps1_cs1_wrong_unit.patch` | 22.7 | 31.2 | 20.3 | 22.4 | 4 decks |
+| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 13.8 | 12.9 | 14.1 | 12.6 | 2, one in each configuration |
 
-The capacitors configuration's deck ran for 0.2 s at ss_hot and too briefly at the other corners to be sampled. The ngspice runs took 9903 s of CPU in all, 7271 s of them in the 22 `cal` runs, and the rest of the 175.7 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
+The capacitors configuration's deck ran for 0.2 s at each corner. The ngspice runs took 8289 s of CPU in all, 7752 s of them in the 22 `cal` and four `mod` runs, and the rest of the 149.0 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. The static offset reads took the `cal` runs from 7271 s to 5473 s, and the clkgen and comp decks from 194 s and 61 s to 26 s and 18 s. The `mod` runs took 2279 s against 1852 s before, with eight clocks fewer, and the same `mod` deck at tt took 340 s run by `signoff sim` beside three other runs, so part of what CI spends depends on how busy the machine is. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
 
 ## Ports
 
@@ -168,7 +175,7 @@ The six targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc/
 | `flow/` | the OpenROAD flow configuration, constraints and script of the controller |
 | `benches/` | the ngspice decks (among them `comp`, `clkgen` and `capacitors` for the leaves' own rows), the controller's transistor-level output buffers, the bench sequencer that runs with the controller under d_cosim, and the model's conversion bench |
 | `measure/` | the figure extractors of the `cal` and `mod` decks, the model bench, the SNDR measurement, and the summaries of the mismatch and stored-code runs |
-| `signoff/` | the sign-off configurations (`pucdsm.toml` for the specification's rows, and one of kind analog for each drawn leaf), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`pucdsm.toml` for the specification's rows, `calibration.toml` for the planted-offset row, and one of kind analog for each drawn leaf), the cells and the `cal` bench that both of the first two include (`parts/leaves.toml`), the locked limits and the pending list |
 | `sweeps/` | the configurations of the sweeps outside CI |
 | `tests/` | the logic bench, the measurement, model and netlist tests, the test cases and the planted faults |
 | `tools/` | the sampler of ngspice CPU time per run and the datasheet's plot script |

@@ -45,11 +45,11 @@ With ovr_en high at the release of reset, ovr_code is loaded once, cal_done rise
 
 ## Calibration
 
-Calibration takes 8 clocks for the sign and 8 for each code step, plus three clocks of synchronisation, so a code of k is held after about 8 (k + 1) + 3 clocks. The longest, at code 31, took 259 clocks in the logic bench around the model. The DAC step is a fixed fraction of the tail current, so it rises with absolute temperature, and the residual after calibration stays within one step plus the comparator's input-referred error.
+Calibration takes 8 clocks for the sign and 8 for each code step, plus three clocks of synchronisation, so a code of k is held after about 8 (k + 1) + 3 clocks. The longest, at code 31, took 259 clocks in the logic bench around the model. The DAC step is a fixed fraction of the tail current, so it rises with absolute temperature, and the residual after calibration stays within one step plus the comparator's input-referred error. The residual is read with OTA1 closed around its feedback, as in conversion. Calibration runs OTA1 open loop with the clock running, which adds an offset of its own from the extracted layout's parasitics, up to 0.2 mV at ss_hot in `make ramp-read` ([sweeps](sweeps.rst)), so the code that calibration holds can leave that much more.
 
 ![Calibration on transistors](plots/calibration.png)
 
-The plot is the `cal` deck of the CI run at tt with 6 mV planted in series with one calibration input (run `tt_planted_mv_6`, every leaf extracted). Each divided period starts with the outputs shorted, after which they run towards the rail that the residual offset points to, and the code stops at 18 when the residual changes sign.
+The plot is the `cal` deck of `signoff/calibration.toml` in the CI run at tt with 6 mV planted in series with one calibration input (run `tt_planted_mv_6`, every leaf extracted). Each divided period starts with the outputs shorted, after which they run towards the rail that the residual offset points to, and the code stops at 18 when the residual changes sign. The flat stretches before cal_start and at the end are the deck's offset reads, with the clock stopped and OTA1 closed around the bench's feedback through its calibration inputs.
 
 ### Stored code
 
@@ -64,7 +64,7 @@ A stored code held the offset within 0.34 mV over the temperature range in both 
 
 ## Electrical characteristics
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit e92d001 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low), and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 49da531 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low), and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
 
 | parameter | condition | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -72,21 +72,21 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit e9
 | input at peak SNDR | | -4 | -4 | -4 | dBFS | | model, `model` bench |
 | in-band SNR estimate, thermal noise alone | -3 dBFS, tt | | 91.3 | | dB | stretch, at least 86 | `.noise` of extracted OTA1 and kT/C, `noise` bench |
 | figure of merit SNDR + 10 log10(10 kHz / P) | ss_hot, the lowest SNDR | | 156.1 | | dB | | model SNDR and extracted power |
-| ones density error | +0.5 of full scale, 96 clocks | 0 | 0 | 0.0104 (ss_hot) | | at most 0.015 at tt, 0.025 | extracted, `mod` bench |
-| model against transistors | same window | 0 | 0 | 0.0104 (ss_hot) | | at most 0.02 | `mod` bench |
+| ones density error | +0.5 of full scale, 96 clocks | 0 | 0 | 0 | | at most 0.015 at tt, 0.025 | extracted, `mod` bench |
+| model against transistors | same window | 0 | 0 | 0 | | at most 0.02 | `mod` bench |
 | avdd current | converting | 174.7 (ss_cold) | 250.7 | 278.5 (ff_cold) | uA | at most 550 at tt | extracted, `mod` bench |
 | dvdd current | converting, controller logic not included | 12.2 | 13.5 | 14.5 | uA | | extracted, `mod` bench |
 | power | avdd and dvdd | 317.7 | 475.7 | 556.6 | uW | | extracted, `mod` bench |
-| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 144.1 (ss_hot) | 242.4 | 285.0 | mV | at least 0 | extracted, `mod` bench |
-| OTA1 phase-2 kick | largest excursion in phase 2 | 265.0 | 276.7 | 300.4 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
-| offset after calibration | no mismatch | 0.179 | 0.265 | 0.278 (ff_cold) | mV | at most 1.0 | extracted, `cal` bench |
-| offset after calibration | 6 mV planted, each sign | 0.090 | 0.090 and 0.265 | 0.488 (ss_hot) | mV | at most 1.0 | extracted, `cal` bench |
-| offset after calibration | 10 mismatch samples, tt | 0.041 | | 0.380 | mV | at most 1.0 | extracted, `cal` bench |
+| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 102.8 (ss_cold) | 288.8 | 288.8 | mV | at least 0 | extracted, `mod` bench |
+| OTA1 phase-2 kick | largest excursion in phase 2 | 264.6 | 273.6 | 301.4 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
+| offset after calibration | no mismatch | 0.280 | 0.344 | 0.374 (ss_hot) | mV | at most 1.0 | extracted, `cal` bench |
+| offset after calibration | 6 mV planted, each sign | 0.026 (ss_hot) | 0.167 and 0.167 | 0.167 | mV | at most 1.0 | extracted, `cal` bench of `signoff/calibration.toml` |
+| offset after calibration | 10 mismatch samples, tt | 0.094 | | 0.323 | mV | at most 1.0 | extracted, `cal` bench |
 | calibration time | no mismatch | 19 | 19 | 19 | clocks | at most 300 | extracted, `cal` bench |
-| calibration time | 6 mV planted | 139 (ss_hot) | 155 | 187 (ss_cold) | clocks | at most 300 | extracted, `cal` bench |
-| DAC step, input-referred | 6 mV planted, code 16 to 22 | 0.274 (ss_cold) | 0.343 | 0.374 (ss_hot) | mV | | extracted, `cal` bench |
-| DAC step, input-referred, dac_lsb row | no mismatch, code 1 | | 0.334 | | mV | 0.30 to 0.40 at tt | extracted, `cal` bench |
-| DAC range left after the offset | 10 mismatch samples, tt | 7.59 | | 11.62 | mV | at least 0 | extracted, `cal` bench |
+| calibration time | 6 mV planted | 139 (ss_hot) | 155 | 187 (ss_cold) | clocks | at most 300 | extracted, `cal` bench of `signoff/calibration.toml` |
+| DAC step, input-referred | 6 mV planted, code 16 to 22 | 0.279 (ss_cold) | 0.343 | 0.373 (ss_hot) | mV | | extracted, `cal` bench of `signoff/calibration.toml` |
+| DAC step, input-referred, dac_lsb row | no mismatch, code 1 | | 0.344 | | mV | 0.30 to 0.40 at tt | extracted, `cal` bench |
+| DAC range left after the offset | 10 mismatch samples, tt | 8.61 | | 10.73 | mV | at least 0 | extracted, `cal` bench |
 | OTA1 DC gain, code zero | -20 C and 85 C | 69.75 | 69.75 and 70.47 | 70.52 | dB | at least 60 | extracted, `ota1_ac` bench |
 | OTA1 DC gain, full code | -20 C and 85 C | 68.45 | 68.45 and 69.26 | 69.44 | dB | at least 60 | extracted, `ota1_ac` bench |
 | gain lost at full code | | 1.07 | 1.20 | 1.41 (ff_cold) | dB | at most 3 | extracted, `ota1_ac` bench |
@@ -95,8 +95,8 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit e9
 | OTA2 phase margin | | 69.66 (ff_cold) | 70.50 | 71.72 | deg | at least 55 | extracted, `ota2_ac` bench |
 | OTA2 CMFB phase margin | | 86.79 (ss_cold) | 87.06 | 87.39 | deg | at least 50 | extracted, `ota2_ac` bench |
 | bias start-up | 1.7 V, -20 C, from all nodes at zero | 0.20 | 0.29 | 0.29 | us | at most 20 | extracted, `startup` bench |
-| clock non-overlap gap | both ways, Magic's full extraction | 3.90 (ff_cold) | 5.20 | 6.98 | ns | at least 1.0 (own) | extracted, `signoff/clkgen.toml` |
-| comparator decision time | 1 mV, after the opposite decision, Magic's full extraction | 1.00 | 1.32 | 2.19 (ss_cold) | ns | at most 10 (own) | extracted, `signoff/comp.toml` |
+| clock non-overlap gap | both ways, Magic's full extraction | 3.88 (ff_cold) | 5.20 | 6.99 | ns | at least 1.0 (own) | extracted, `signoff/clkgen.toml` |
+| comparator decision time | 1 mV, after the opposite decision, Magic's full extraction | 0.99 | 1.31 | 2.19 (ss_cold) | ns | at most 10 (own) | extracted, `signoff/comp.toml` |
 
 The SNR estimate adds the sampled kT/C of Cs1 to the `.noise` spectrum of OTA1, both referred to the input, and holds thermal noise alone. ngspice has no periodic noise analysis, so it is an estimate. The model adds flicker and quantization noise, and its peak SNDR misses the 84 dB stretch row at every corner, by 1.63 dB at ss_hot. The power counts avdd and dvdd as the `mod` bench measured them, where dvdd feeds the clock generator, the switch drivers and the controller's output buffers while the controller's logic runs in Icarus. Its lowest figure of merit over the corners is 155.1 dB at ff_cold, where the power is highest.
 

@@ -23,7 +23,7 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 49da531 with an empty HOME, named the CI run. `signoff run` ended SIGNOFF PASS on every configuration in `signoff/` (`bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`), and `signoff/pending` held only the project's own row `ci:budget` (see [Run time](#run-time)). The commits after it change only documents and the plots. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 49da531 with an empty HOME, named the CI run. `signoff run` ended SIGNOFF PASS on every configuration in `signoff/` (`bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`), and `signoff/pending` held only the project's own row `ci:budget` (see [Run time](#run-time)). The commits after it change only documents, the calibration plot and its make target, and the reason of that row. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
 | row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|

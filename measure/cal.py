@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, clock_edges, crossings, first_rise, run_bench, value_at
+from measure.waves import MeasureError, clock_edges, crossings, first_rise, run_bench, time_average, value_at
 
 DAC_STEPS = 31
 DAC_BITS = 5
@@ -59,12 +59,11 @@ def ramp_offsets(columns, threshold):
     return offsets
 
 
-def static_offsets(columns, threshold):
+def static_offsets(columns, edges, reads):
     # OTA1 is closed around the bench's feedback, so its output difference is the offset with its sign turned
     time = columns["time"]
-    edges = crossings(time, columns["clk"], threshold)
     offsets = []
-    for start, end in intervals(time, columns["feedback"], 0.5):
+    for start, end in reads:
         stopped = max([start, *edges[(edges > start) & (edges < end)]])
         if end - stopped < 2 * STATIC_WINDOW:
             raise MeasureError(f"the static read at {end * 1e6:.2f} us holds the clock for less than {2 * STATIC_WINDOW * 1e6:.1f} us")
@@ -76,20 +75,14 @@ def static_offsets(columns, threshold):
     return offsets
 
 
-def clocked_offset(columns, threshold):
+def clocked_offset(columns, edges, last_read):
     # The code is held with OTA1 already closed around the bench's feedback and the clock still
     # running, so the last periods before the clock stops read the offset of the clocked circuit.
-    time = columns["time"]
-    start, end = intervals(time, columns["feedback"], 0.5)[-1]
-    edges = crossings(time, columns["clk"], threshold)
+    start, end = last_read
     edges = edges[(edges > start) & (edges < end)]
     if len(edges) < CLOCKED_PERIODS + 1:
         raise MeasureError(f"the last static read has {max(len(edges) - 1, 0)} clocked periods where {CLOCKED_PERIODS} are needed")
-    grid_start, grid_end = edges[-CLOCKED_PERIODS - 1], edges[-1]
-    inside = (time > grid_start) & (time < grid_end)
-    grid = np.concatenate([[grid_start], time[inside], [grid_end]])
-    mean = np.trapezoid(value_at(time, columns["outdiff"], grid), grid) / (grid_end - grid_start)
-    return -float(mean)
+    return -time_average(columns["time"], columns["outdiff"], edges[-CLOCKED_PERIODS - 1], edges[-1])
 
 
 def held_code(columns, instant, threshold):
@@ -109,8 +102,9 @@ def signed_pair(name, offset):
 
 def figures(columns):
     threshold = float(np.median(columns["dvdd"])) / 2
-    _, period = clock_edges(columns, threshold, stops=True)
-    static = static_offsets(columns, threshold)
+    edges, period = clock_edges(columns, threshold, stops=True)
+    static_reads = intervals(columns["time"], columns["feedback"], 0.5)
+    static = static_offsets(columns, edges, static_reads)
     ramps = ramp_offsets(columns, threshold)
     # a read-only run stops after the first read and gives only the offset before
     reads = 1 if float(np.median(columns["read_only"])) > threshold else 2
@@ -131,7 +125,7 @@ def figures(columns):
     if held_code(columns, columns["time"][-1], threshold) != code:
         raise MeasureError("the code moved after cal_done")
     result |= signed_pair("offset_after", after)
-    result["clocked_offset_after_signed_mv"] = clocked_offset(columns, threshold) * 1e3
+    result["clocked_offset_after_signed_mv"] = clocked_offset(columns, edges, static_reads[-1]) * 1e3
     if ramps:
         result |= signed_pair("ramp_offset_after", ramps[1])
     result |= {"cal_clocks": (done - start) / period, "cal_code": code}

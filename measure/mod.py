@@ -5,7 +5,7 @@ import numpy as np
 
 from measure import model
 from measure.blocks import header_of_run
-from measure.waves import MeasureError, clock_edges, crossings, first_rise, run_bench, value_at
+from measure.waves import MeasureError, clock_edges, crossings, first_rise, run_bench, time_average, value_at
 
 SETTLING_CLOCKS = 16
 COUNTED_CLOCKS = 96
@@ -52,11 +52,7 @@ def input_fraction(columns, counted):
 
 
 def mean_current(columns, start, end, supply="iavdd"):
-    time = columns["time"]
-    inside = (time >= start) & (time <= end)
-    grid = np.concatenate([[start], time[inside], [end]])
-    current = value_at(time, columns[supply], grid)
-    return float(np.trapezoid(current, grid) / (end - start))
+    return time_average(columns["time"], columns[supply], start, end)
 
 
 def swing_margin(columns, counted, period):

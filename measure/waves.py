@@ -56,6 +56,12 @@ def value_at(time, values, instants):
     return np.interp(instants, time, values)
 
 
+def time_average(time, values, start, end):
+    inside = (time > start) & (time < end)
+    grid = np.concatenate([[start], time[inside], [end]])
+    return float(np.trapezoid(value_at(time, values, grid), grid) / (end - start))
+
+
 def clock_edges(columns, threshold, stops=False):
     edges = crossings(columns["time"], columns["clk"], threshold)
     if len(edges) < 3:

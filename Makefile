@@ -8,7 +8,7 @@ OFFSET_SAMPLES := 200
 CAL_CORNERS := ss_cold
 CAL_SAMPLES := 10
 
-.PHONY: all cosim test test-python test-rtl logic flow ci signoff layout layout-plot mismatch crossings full-scale ron stored-code plots \
+.PHONY: all cosim test test-python test-rtl logic flow ci signoff layout layout-plot mismatch crossings full-scale ron stored-code dac-steps plots \
 	ramp-read \
 	sweep-runs FORCE $(BENCHES) clean
 
@@ -164,6 +164,11 @@ ramp-read: cosim layout
 		cat build/ramp-read/$$part.txt; \
 	done; \
 	exit $$status
+
+# the DAC's input-referred step at every code, from operating points without mismatch
+DAC_STEP_CORNERS := tt,ss_hot
+dac-steps: cosim layout
+	signoff sim sweeps/dac_steps.toml dac_steps --corner $(DAC_STEP_CORNERS) --samples 0 -j 2 --out build/dac-steps
 
 # design review R10: calibrate two mismatch samples at 27 C, then load each code at -20 C and 85 C
 stored-code: cosim layout

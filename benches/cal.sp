@@ -11,6 +11,7 @@ pucdsm calibration bench
 .param read_only=0
 .param ovr_en=0
 .param ovr_code=0
+.param band_mode=0
 
 * supplies and references
 Vavdd avdd 0 {vdd}
@@ -35,8 +36,11 @@ Rinn vcm vinn 1k
 Vmode mode 0 0
 Vramp_read ramp_read 0 {dvdd*ramp_read}
 Vread_only read_only 0 {dvdd*read_only}
-asequencer_in [clk_source cal_done mode ramp_read read_only] [d_clk d_cal_done d_mode d_ramp_read
-+ d_read_only] logic_in
+* OTA1's output sign for the bench sequencer, smooth and held low outside the static reads, since a
+* step that follows the open-loop outputs through every clock would cut the time step at each crossing.
+Breads_positive reads_positive 0 V={dvdd}*v(feedback)*0.5*(1+tanh(2e4*(v(x1p)-v(x1n))))
+asequencer_in [clk_source cal_done mode ramp_read read_only reads_positive] [d_clk d_cal_done d_mode
++ d_ramp_read d_read_only d_reads_positive] logic_in
 asequencer_out [d_reset d_cal_start d_read d_window d_finished] [reset_source cal_start_source
 + read window finished] bench_out
 aunit_out [d_ramp_up d_ramp_down d_window d_clock_run d_feedback] [ramp_up ramp_down window_level
@@ -64,7 +68,8 @@ xbias avdd 0 ib_ota1 ib_ota2 ib_dac bias
 Rota2_bias ib_ota2 0 100k
 xintegrator1 avdd dvdd 0 ib_ota1 ib_dac vcm vcalp vcaln vinp vinn vrefp vrefn x1p x1n
 + p1 p1b p1e p1eb p2 p2b p2ei p2eib rp rpb rn rnb cal_mode cal_short int_reset
-+ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 integ1
++ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 vcm vcm band dac_p_half
++ dac_n_half integ1
 xcalcomp avdd 0 x1p x1n strc comp_cal comp_calb comp
 Vquantizer v 0 0
 xclock dvdd 0 clk v cal_mode cal_strobe p1 p1b p1e p1eb p2 p2b p2e p2eb p2ei p2eib
@@ -104,11 +109,14 @@ Vovr_code2 ovr_code2 0 {dvdd*(floor(abs(ovr_code)/4)-2*floor(abs(ovr_code)/8))}
 Vovr_code1 ovr_code1 0 {dvdd*(floor(abs(ovr_code)/2)-2*floor(abs(ovr_code)/4))}
 Vovr_code0 ovr_code0 0 {dvdd*(abs(ovr_code)-2*floor(abs(ovr_code)/2))}
 
+Vband_mode band_mode 0 {dvdd*band_mode}
+
 * controller, with the read request ored into cal_mode
 xcontroller dvdd 0 clk reset cal_start ovr_en ovr_code5 ovr_code4 ovr_code3 ovr_code2 ovr_code1
 + ovr_code0 comp_cal cal_mode_logic cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3
 + dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 cal_done d_clk d_cal_done d_mode d_ramp_read d_read_only
-+ d_reset d_cal_start d_read d_ramp_up d_ramp_down d_window d_finished d_clock_run d_feedback controller
++ d_reset d_cal_start d_read d_ramp_up d_ramp_down d_window d_finished d_clock_run d_feedback
++ d_reads_positive band_mode band dac_p_half dac_n_half controller
 xread_or cal_mode_logic read 0 0 dvdd dvdd cal_mode sky130_fd_sc_hd__or2_1
 
 .control

@@ -1,7 +1,8 @@
 capacitor ratios of the integrator arrays
 
 * every plate net on a 0 V source, so that one net can be driven and another's current read
-Xfirst first_csp_top first_csp_bot first_csn_top first_csn_bot first_sump first_sumn first_cip first_cin 0 caps1
+Xfirst first_csp_top first_csp_bot first_csn_top first_csn_bot first_sump first_sumn first_cip first_cin
++ first_cgp_top first_cgp_bot first_cgn_top first_cgn_bot 0 caps1
 Xsecond second_csp_top second_csp_bot second_csn_top second_csn_bot second_cdp_top second_cdp_bot
 + second_cdn_top second_cdn_bot second_sump second_sumn second_outp second_outn 0 caps2
 
@@ -13,6 +14,10 @@ Vfirst_sump first_sump 0 dc 0 ac 0
 Vfirst_sumn first_sumn 0 dc 0 ac 0
 Vfirst_cip first_cip 0 dc 0 ac 0
 Vfirst_cin first_cin 0 dc 0 ac 0
+Vfirst_cgp_top first_cgp_top 0 dc 0 ac 0
+Vfirst_cgp_bot first_cgp_bot 0 dc 0 ac 0
+Vfirst_cgn_top first_cgn_top 0 dc 0 ac 0
+Vfirst_cgn_bot first_cgn_bot 0 dc 0 ac 0
 Vsecond_csp_top second_csp_top 0 dc 0 ac 0
 Vsecond_csp_bot second_csp_bot 0 dc 0 ac 0
 Vsecond_csn_top second_csn_top 0 dc 0 ac 0
@@ -51,6 +56,16 @@ ac lin 1 1meg 1meg
 let capacitance = mag(i(vfirst_cin))/(2*pi*1e6)
 set ci1n = "$&capacitance"
 alter @vfirst_sumn[acmag] = 0
+alter @vfirst_cgp_top[acmag] = 1
+ac lin 1 1meg 1meg
+let capacitance = mag(i(vfirst_cgp_bot))/(2*pi*1e6)
+set cgp = "$&capacitance"
+alter @vfirst_cgp_top[acmag] = 0
+alter @vfirst_cgn_top[acmag] = 1
+ac lin 1 1meg 1meg
+let capacitance = mag(i(vfirst_cgn_bot))/(2*pi*1e6)
+set cgn = "$&capacitance"
+alter @vfirst_cgn_top[acmag] = 0
 alter @vsecond_csp_top[acmag] = 1
 ac lin 1 1meg 1meg
 let capacitance = mag(i(vsecond_csp_bot))/(2*pi*1e6)
@@ -86,6 +101,8 @@ let cs1p = $cs1p
 let cs1n = $cs1n
 let ci1p = $ci1p
 let ci1n = $ci1n
+let cgp = $cgp
+let cgn = $cgn
 let cs2p = $cs2p
 let cs2n = $cs2n
 let cd2p = $cd2p
@@ -103,13 +120,22 @@ let ci1_match_pct = 100*(ci1p/ci1n - 1)
 let cs2_match_pct = 100*(cs2p/cs2n - 1)
 let cd2_match_pct = 100*(cd2p/cd2n - 1)
 let ci2_match_pct = 100*(ci2p/ci2n - 1)
+let cg_match_pct = 100*(cgp/cgn - 1)
+* The band capacitor has no count of units against Ci1, so its ratio is printed for the model. Each
+* side's Cg feeds the other side's summing node.
+let band_ratio_p = cgp/ci1n
+let band_ratio_n = cgn/ci1p
 let cs1_pf = cs1p*1e12
 let ci1_pf = ci1p*1e12
+let cg_ff = cgp*1e15
 let cs2_ff = cs2p*1e15
 let cd2_ff = cd2p*1e15
 let ci2_ff = ci2p*1e15
 echo "cs1_pf = $&cs1_pf"
 echo "ci1_pf = $&ci1_pf"
+echo "cg_ff = $&cg_ff"
+echo "band_ratio_p = $&band_ratio_p"
+echo "band_ratio_n = $&band_ratio_n"
 echo "cs2_ff = $&cs2_ff"
 echo "cd2_ff = $&cd2_ff"
 echo "ci2_ff = $&ci2_ff"
@@ -124,7 +150,8 @@ echo "ci1_match_pct = $&ci1_match_pct"
 echo "cs2_match_pct = $&cs2_match_pct"
 echo "cd2_match_pct = $&cd2_match_pct"
 echo "ci2_match_pct = $&ci2_match_pct"
-let errors = vector(11)
+echo "cg_match_pct = $&cg_match_pct"
+let errors = vector(12)
 let errors[0] = abs(a1p_error_pct)
 let errors[1] = abs(a1n_error_pct)
 let errors[2] = abs(a2p_error_pct)
@@ -136,6 +163,7 @@ let errors[7] = abs(ci1_match_pct)
 let errors[8] = abs(cs2_match_pct)
 let errors[9] = abs(cd2_match_pct)
 let errors[10] = abs(ci2_match_pct)
+let errors[11] = abs(cg_match_pct)
 let ratio_error_pct = vecmax(errors)
 echo "ratio_error_pct = $&ratio_error_pct"
 .endc

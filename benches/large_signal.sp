@@ -15,7 +15,7 @@ Xbias avdd 0 ib_ota1 ib_ota2 idac bias
 
 * first integrator held in phase 2 with v = 1, loaded by Cs2 of 0.25 pF
 Xint1 avdd dvdd 0 ib_ota1 idac vcm vcm vcm vcm vcm vrefp vrefn out1p out1n 0 dvdd 0 dvdd dvdd 0
-+ dvdd 0 dvdd 0 0 dvdd 0 0 0 0 0 0 0 0 0 0 0 0 0 integ1
++ dvdd 0 dvdd 0 0 dvdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vcm vcm 0 0 0 integ1
 Ccs2p out1p vcm 0.25p
 Ccs2n out1n vcm 0.25p
 Rservo1p out1p xint1.sump 1e9

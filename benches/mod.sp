@@ -6,6 +6,7 @@ pucdsm whole modulator bench
 
 .param period=390.625n
 .param input_fraction=0.5
+.param band_mode=0
 
 * supplies ramp from zero in 1 us
 Vavdd avdd 0 pwl(0 0 1u {vdd})
@@ -28,26 +29,31 @@ Rinn vinn_source vinn 1k
 * bench sequencer: reset until 10 us after avdd reaches 1.7 V, then calibrate and convert
 .model bench_out dac_bridge(out_low=0 out_high={dvdd} t_rise=1n t_fall=1n)
 Vmode mode 0 {dvdd}
-asequencer_in [clk cal_done mode 0 0] [d_clk d_cal_done d_mode d_ramp_read d_read_only] logic_in
+asequencer_in [clk cal_done mode 0 0 0] [d_clk d_cal_done d_mode d_ramp_read d_read_only
++ d_reads_positive] logic_in
 asequencer_out [d_reset d_cal_start d_finished] [reset_source cal_start_source finished] bench_out
 Rreset reset_source reset 1k
 Rcal_start cal_start_source cal_start 1k
 
 * device under test
 xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk bitstream comp_cal cal_mode cal_strobe cal_short
-+ int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 pucdsm
++ int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 band dac_p_half
++ dac_n_half pucdsm
 Cbitstream bitstream 0 50f
 Vovr ovr 0 0
+Vband_mode band_mode 0 pwl(0 0 1u {dvdd*band_mode})
 xcontroller dvdd 0 clk reset cal_start ovr ovr ovr ovr ovr ovr ovr comp_cal cal_mode
 + cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2
 + dac_n3 dac_n4 cal_done d_clk d_cal_done d_mode d_ramp_read d_read_only d_reset d_cal_start
-+ d_read d_ramp_up d_ramp_down d_window d_finished d_clock_run d_feedback controller
++ d_read d_ramp_up d_ramp_down d_window d_finished d_clock_run d_feedback d_reads_positive
++ band_mode band dac_p_half dac_n_half controller
 
 .control
 set num_threads=1
 save v(clk) v(avdd) v(dvdd) i(vavdd) i(vdvdd) v(bitstream) v(cal_start) v(cal_done) v(int_reset)
 + v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(finished) v(dac_p0) v(dac_p1) v(dac_p2)
 + v(dac_p3) v(dac_p4) v(dac_n0) v(dac_n1) v(dac_n2) v(dac_n3) v(dac_n4) v(vinp_source) v(vinn_source)
++ v(band)
 stop when v(finished) > 0.9
 tran 20n 300u uic
 let clk = v(clk)
@@ -75,9 +81,10 @@ let dac_n3 = v(dac_n3)
 let dac_n4 = v(dac_n4)
 * full scale is 1.0 V differential, so the source difference in volts is the input fraction
 let input_fraction = v(vinp_source) - v(vinn_source)
+let band = v(band)
 set wr_singlescale
 set wr_vecnames
 wrdata mod_waves.txt clk avdd dvdd iavdd idvdd bitstream cal_start cal_done int_reset x1p x1n x2p x2n
-+ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 input_fraction
++ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 input_fraction band
 .endc
 .end

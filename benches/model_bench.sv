@@ -10,8 +10,11 @@ module model_bench;
     logic       cal_start = 1'b0;
     logic       ovr_en = 1'b0;
     logic [5:0] ovr_code = 6'd0;
+    logic       band_mode = 1'b0;
+    logic       band;
     logic       comp_cal, cal_mode, cal_strobe, cal_short, int_reset, cal_done, bitstream;
     logic [4:0] dac_p, dac_n;
+    logic       dac_p_half, dac_n_half;
     logic [5:0] cal_code;
     real        vin = 0.0;
 
@@ -21,7 +24,7 @@ module model_bench;
     bit     override, sine;
 
     pucdsm_model analog (
-        .clk, .vin, .cal_mode, .cal_strobe, .cal_short, .int_reset, .dac_p, .dac_n,
+        .clk, .vin, .cal_mode, .cal_strobe, .cal_short, .int_reset, .band, .dac_p, .dac_n, .dac_p_half, .dac_n_half,
         .bitstream, .comp_cal
     );
 
@@ -29,8 +32,8 @@ module model_bench;
     `include "model_parameters.svh"
 
     pucdsm_ctrl controller (
-        .clk, .reset, .cal_start, .ovr_en, .ovr_code, .comp_cal, .cal_mode, .cal_strobe,
-        .cal_short, .int_reset, .dac_p, .dac_n, .cal_done, .cal_code
+        .clk, .reset, .cal_start, .ovr_en, .ovr_code, .band_mode, .comp_cal, .cal_mode, .cal_strobe,
+        .cal_short, .int_reset, .dac_p, .dac_n, .cal_done, .cal_code, .band, .dac_p_half, .dac_n_half
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -52,6 +55,7 @@ module model_bench;
         override = $value$plusargs("override_code=%d", code);
         if (!$value$plusargs("counted_from=%d", counted_from)) counted_from = 16;
         if (!$value$plusargs("counted=%d", counted)) counted = 96;
+        band_mode = $test$plusargs("band_mode");
         amplitude = 10.0 ** (amplitude_dbfs / 20.0);
         frequency = tone_bin * 1e9 / (PERIOD * points);
 

@@ -36,7 +36,7 @@ Vzero zero 0 0
 
 Xdut avdd dvdd vss ibias idac vcm calp caln vinp vinn vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b
 + p2ei p2eib rp rpb rn rnb cal_mode zero zero zero zero zero zero zero zero zero zero zero zero
-+ integ1
++ vcm vcm zero zero zero integ1
 
 * second-integrator sampling capacitors and the calibration comparator
 Ccs2p outp vcm 0.25p

@@ -48,7 +48,7 @@ Vdn4 dac_n4 0 0
 
 xintegrator1 avdd dvdd 0 ibias idac vcm calp caln vinp vinn vrefp vrefn outp outn
 + p1 p1b p1e p1eb p2 p2b p2ei p2eib rp rpb rn rnb cal_mode cal_short int_reset
-+ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 integ1
++ dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 vcm vcm 0 0 0 integ1
 
 * outputs back to the calibration inputs, with the cal deck's planted offset in series
 Bcalp calp 0 V=v(outp)+0.5*{planted_mv}*1e-3

@@ -47,7 +47,7 @@ Vdn4 dac_n4 0 0
 
 Xdut avdd dvdd vss ibias idac vcm calp caln vinp vinn vrefp vrefn outp outn p1 p1b p1e p1eb p2 p2b
 + p2ei p2eib rp rpb rn rnb cal_mode cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0
-+ dac_n1 dac_n2 dac_n3 dac_n4 integ1
++ dac_n1 dac_n2 dac_n3 dac_n4 vcm vcm vss vss vss integ1
 
 * second-integrator sampling capacitors, present in phase 1 only
 Ccs2p outp vcm 1e-18

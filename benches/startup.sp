@@ -29,7 +29,7 @@ Xintegrator1 avdd dvdd 0 ibias idac vcm vcm vcm vcm vcm vrefp vrefn outp outn
 + logic_low logic_high logic_low logic_high
 + logic_low logic_low logic_low
 + logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low
-+ integ1
++ vcm vcm logic_low logic_low logic_low integ1
 
 * slow dc servo from each output to its summing node sets the operating point
 Rservo_p outp xintegrator1.sump 1g

@@ -1,4 +1,4 @@
-.subckt caps1 csp_top csp_bot csn_top csn_bot sump sumn cip cin vss
+.subckt caps1 csp_top csp_bot csn_top csn_bot sump sumn cip cin cgp_top cgp_bot cgn_top cgn_bot vss
 
 * every unit is its own instance, so that each draws its own mismatch
 
@@ -77,5 +77,9 @@ XCintegrate_n27 sumn cin sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 XCintegrate_n28 sumn cin sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 XCintegrate_n29 sumn cin sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
 XCintegrate_n30 sumn cin sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1
+
+* Cg, one unit of about 7 fF a side for g = Cg / Ci1 in the band mode
+XCband_p cgp_top cgp_bot sky130_fd_pr__cap_mim_m3_1 W=1.70 L=1.70 MF=1
+XCband_n cgn_top cgn_bot sky130_fd_pr__cap_mim_m3_1 W=1.70 L=1.70 MF=1
 
 .ends caps1

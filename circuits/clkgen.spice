@@ -156,11 +156,22 @@ XMdriver_p2_true_p p2 p2_pre dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 a
 XMdriver_p2_complement_n p2b p2_mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdriver_p2_complement_p p2b p2_mid dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* reference switch drivers, v stays put through phase 2
+* reference enables, low in calibration so that the first integrator's sampling capacitors do not swing into OTA1's summing nodes; nmos minimum, pmos four times for the series stack
+* v stays put through phase 2, since the quantizer strobe rises only after every phase-2 switch is open, so the nors' delay costs nothing
+XMreference_enable_p_nor_decision_n rp_enable v_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMreference_enable_p_nor_cal_mode_n rp_enable cal_mode vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMreference_enable_p_nor_decision_p rp_enable_stack v_n dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMreference_enable_p_nor_cal_mode_p rp_enable cal_mode rp_enable_stack dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMreference_enable_n_nor_decision_n rn_enable v vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMreference_enable_n_nor_cal_mode_n rn_enable cal_mode vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMreference_enable_n_nor_decision_p rn_enable_stack v dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMreference_enable_n_nor_cal_mode_p rn_enable cal_mode rn_enable_stack dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* reference switch drivers
 XMdriver_rp_nand_input_n rp_nand phase2_late rp_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMdriver_rp_nand_enable_n rp_stack v vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMdriver_rp_nand_enable_n rp_stack rp_enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMdriver_rp_nand_input_p rp_nand phase2_late dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMdriver_rp_nand_enable_p rp_nand v dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMdriver_rp_nand_enable_p rp_nand rp_enable dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMdriver_rp_first_inverter_n rp_mid rp_nand vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdriver_rp_first_inverter_p rp_mid rp_nand dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdriver_rp_second_inverter_n rp_pre rp_mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -170,9 +181,9 @@ XMdriver_rp_true_p rp rp_pre dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 a
 XMdriver_rp_complement_n rpb rp_mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMdriver_rp_complement_p rpb rp_mid dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMdriver_rn_nand_input_n rn_nand phase2_late rn_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMdriver_rn_nand_enable_n rn_stack v_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMdriver_rn_nand_enable_n rn_stack rn_enable vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMdriver_rn_nand_input_p rn_nand phase2_late dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMdriver_rn_nand_enable_p rn_nand v_n dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMdriver_rn_nand_enable_p rn_nand rn_enable dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMdriver_rn_first_inverter_n rn_mid rn_nand vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdriver_rn_first_inverter_p rn_mid rn_nand dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMdriver_rn_second_inverter_n rn_pre rn_mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,7 @@
 .subckt ota1 avdd dvdd vss ibias idac vcm vcalp vcaln vinp vinn vrefp vrefn csp_bot csp_top csn_bot
 + csn_top sump sumn cip cin outp outn p1 p1b p1e p1eb p2 p2b p2ei p2eib rp rpb rn rnb cal_mode
-+ cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4
++ cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 x2p x2n
++ band cgp_top cgp_bot cgn_top cgn_bot dac_p_half dac_n_half
 
 * bias reference, 10 uA from ibias
 XMbias_ref ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -189,27 +190,39 @@ XMdac_n4_14 dacn4 idac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as
 XMdac_n4_15 dacn4 idac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdac_n4_16 dacn4 idac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* DAC bit switches, regular devices since the folding nodes sit near avdd
+* DAC half units, on only while calibration searches. Two units in series give 0.49 of a unit,
+* since each has half the drain voltage, so both are 10 % wider for 0.494 to 0.508 over the corners.
+XMdac_p_half_upper dacp_half_stack idac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMdac_p_half_lower dacp_half idac dacp_half_stack avdd sky130_fd_pr__pfet_01v8 L=4 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMdac_n_half_upper dacn_half_stack idac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMdac_n_half_lower dacn_half idac dacn_half_stack avdd sky130_fd_pr__pfet_01v8 L=4 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+* DAC bit switches, regular devices since the folding nodes sit near avdd, each as wide as its
+* group has units so that every group's units see the same drop and the carries keep their step
 XMswitch_dac_p0_n dacp0 dac_p0 foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMswitch_dac_p0_p dacp0 dac_p0b foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch_dac_p1_n dacp1 dac_p1 foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMswitch_dac_p1_p dacp1 dac_p1b foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch_dac_p2_n dacp2 dac_p2 foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMswitch_dac_p2_p dacp2 dac_p2b foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch_dac_p3_n dacp3 dac_p3 foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMswitch_dac_p3_p dacp3 dac_p3b foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch_dac_p4_n dacp4 dac_p4 foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMswitch_dac_p4_p dacp4 dac_p4b foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_dac_p1_n dacp1 dac_p1 foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_dac_p1_p dacp1 dac_p1b foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMswitch_dac_p2_n dacp2 dac_p2 foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMswitch_dac_p2_p dacp2 dac_p2b foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMswitch_dac_p3_n dacp3 dac_p3 foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMswitch_dac_p3_p dacp3 dac_p3b foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.72 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMswitch_dac_p4_n dacp4 dac_p4 foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMswitch_dac_p4_p dacp4 dac_p4b foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=13.44 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
 XMswitch_dac_n0_n dacn0 dac_n0 foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMswitch_dac_n0_p dacn0 dac_n0b foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch_dac_n1_n dacn1 dac_n1 foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMswitch_dac_n1_p dacn1 dac_n1b foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch_dac_n2_n dacn2 dac_n2 foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMswitch_dac_n2_p dacn2 dac_n2b foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch_dac_n3_n dacn3 dac_n3 foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMswitch_dac_n3_p dacn3 dac_n3b foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMswitch_dac_n4_n dacn4 dac_n4 foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMswitch_dac_n4_p dacn4 dac_n4b foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_dac_n1_n dacn1 dac_n1 foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_dac_n1_p dacn1 dac_n1b foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMswitch_dac_n2_n dacn2 dac_n2 foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMswitch_dac_n2_p dacn2 dac_n2b foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMswitch_dac_n3_n dacn3 dac_n3 foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XMswitch_dac_n3_p dacn3 dac_n3b foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=6.72 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMswitch_dac_n4_n dacn4 dac_n4 foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 nf=1 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+XMswitch_dac_n4_p dacn4 dac_n4b foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=13.44 nf=1 ad=3.8976 as=3.8976 pd=27.46 ps=27.46
+XMswitch_dac_p_half_n dacp_half dac_p_half foldp vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_dac_p_half_p dacp_half dac_p_halfb foldp avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_dac_n_half_n dacn_half dac_n_half foldn vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_dac_n_half_p dacn_half dac_n_halfb foldn avdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * control inverters
 XMinverter_cal_mode_n cal_modeb cal_mode vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -218,6 +231,12 @@ XMinverter_cal_short_n cal_shortb cal_short vss vss sky130_fd_pr__nfet_01v8 L=0.
 XMinverter_cal_short_p cal_shortb cal_short dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMinverter_int_reset_n int_resetb int_reset vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMinverter_int_reset_p int_resetb int_reset dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMinverter_dac_p_half_n dac_p_halfb dac_p_half vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinverter_dac_p_half_p dac_p_halfb dac_p_half dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMinverter_dac_n_half_n dac_n_halfb dac_n_half vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinverter_dac_n_half_p dac_n_halfb dac_n_half dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMinverter_band_n bandb band vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMinverter_band_p bandb band dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMinverter_dac_p0_n dac_p0b dac_p0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMinverter_dac_p0_p dac_p0b dac_p0 dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMinverter_dac_p1_n dac_p1b dac_p1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -288,4 +307,40 @@ XMswitch_cal_n_p sumn cal_modeb vcaln avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=
 * output short
 XMswitch_short_n outp cal_short outn vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMswitch_short_p outp cal_shortb outn avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* band capacitor switches, all of minimum size, since Cg settles in picoseconds and a wider
+* gate only injects more charge
+
+* band bottom plates to x2, through the mode gate and then p1
+XMswitch_band_bottom_x2_p_n x2p band cgp_x2 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_bottom_x2_p_p x2p bandb cgp_x2 avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_band_bottom_sample_p_n cgp_x2 p1 cgp_bot vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_bottom_sample_p_p cgp_x2 p1b cgp_bot avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_band_bottom_x2_n_n x2n band cgn_x2 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_bottom_x2_n_p x2n bandb cgn_x2 avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_band_bottom_sample_n_n cgn_x2 p1 cgn_bot vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_bottom_sample_n_p cgn_x2 p1b cgn_bot avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* band top plates to vcm
+XMswitch_band_top_vcm_p_n cgp_top p1e vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_top_vcm_p_p cgp_top p1eb vcm avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_band_top_vcm_n_n cgn_top p1e vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_top_vcm_n_p cgn_top p1eb vcm avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* band bottom plates to vcm
+XMswitch_band_bottom_vcm_p_n cgp_bot p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_bottom_vcm_p_p cgp_bot p2b vcm avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_band_bottom_vcm_n_n cgn_bot p2 vcm vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_bottom_vcm_n_p cgn_bot p2b vcm avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* band top plates to the summing nodes, through p2ei and then the mode gate. Both
+* integrators invert, so the p side's Cg dumps into sumn and the n side's into sump.
+XMswitch_band_top_dump_p_n cgp_top p2ei cgp_sum vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_top_dump_p_p cgp_top p2eib cgp_sum avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_band_top_sum_p_n cgp_sum band sumn vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_top_sum_p_p cgp_sum bandb sumn avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_band_top_dump_n_n cgn_top p2ei cgn_sum vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_top_dump_n_p cgn_top p2eib cgn_sum avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMswitch_band_top_sum_n_n cgn_sum band sump vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMswitch_band_top_sum_n_p cgn_sum bandb sump avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends ota1

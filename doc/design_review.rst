@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The status column says whether that test or run is present in the project now.
+The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The cases B1 to B6 come from a review of the band mode and half-step calibration (:doc:`plan_band_mode`) by reading it against the specification, with numpy runs of the loop equations, and the failures found in runs while that change was built are in :doc:`failures/index`. The status column says whether that test or run is present in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -114,6 +114,42 @@ The plan was reviewed before design work by reading it against the specification
      - moderate
      - Each amplitude is run with four seeds, and its SNDR is the ratio of the mean signal power to the mean noise power. The peak is the largest of those nine means.
      - The ``model`` bench at every corner (sndr_peak row) in the CI run, and the tests of ``measure.sndr.averaged_sndr_db``.
+     - present
+   * - B1
+     - A residual divided by the step on the other side of the held code reads 0.515 for a correct decision at code 15, where the step to 16 is 3 % small. Any decision error puts offsets within that error of a midpoint over half a step, and at ss_hot an open-loop clocked offset of 0.18 mV made an offset of +0.010 mV hold code 1 and leave 0.97 of a step.
+     - serious
+     - The ``cal`` deck reads the neighbouring code on the residual's own side, chosen from the sign of OTA1's output at the ends of the static reads, and divides by that step. The bit switches are sized by group, so the step at 16 is no longer small. The clock generator holds the reference phases off in calibration, which removes most of the clocked offset (:doc:`failures/calibration_clocked_offset`).
+     - Rows residual_half_step, residual_half_step_samples and residual_half_step_planted, from the ``cal`` runs at every corner, in ten samples and with 6 mV planted in each sign.
+     - present
+   * - B2
+     - In the band mode during calibration, the series gate on the band side conducts while p2ei is off, so Cg's top plate floats against the open-loop summing node while its bottom plate follows x2. An off-current of 100 pA would shift OTA1's offset by about 58 uV in the band mode only.
+     - moderate
+     - The controller drives ``band`` only while ``cal_mode`` is low, so both series gates are open in calibration in either mode.
+     - The logic bench fails on ``band`` high with ``cal_mode`` and compares every other output of a calibration in both modes.
+     - present
+   * - B3
+     - The band mode's loop has a DC gain of only b1 / g, so the error of the mean output depends on the input. At 0.85 of full scale and a tone near 1 kHz the loop equations give 80.4 dB to 82.3 dB of SNDR against 82.8 dB to 84.1 dB in the DC mode, with the third harmonic up by 7 dB to 15 dB. The peak at -3 dBFS is not affected.
+     - moderate
+     - None in the circuit, since halving g costs 1.8 dB of peak SNDR. The datasheet states the loss and the DC mode stays the default for slow quantities.
+     - The ``model`` bench prints the SNDR of each mode at 0.85 of full scale and a tone of 1.016 kHz at every corner.
+     - present
+   * - B4
+     - The dither's weights were given for counts 1 to 6 only. Holding k for half a clock before the strobe would move the decision by 4.5 % of a step.
+     - minor
+     - The dither was given up after a ``cal`` run showed each change of code inside a period pushing OTA1's outputs towards more correction (:doc:`failures/calibration_dither`). A half unit on through every search period now sets the midpoint, and the DAC changes only in the short at the start of a period.
+     - The logic bench checks the half unit and the code in every clock of every calibration; ``make dac-steps`` prints the half unit in steps.
+     - present
+   * - B5
+     - The comparator's offset and the noise of the decision were taken as a few microvolts without a figure.
+     - moderate
+     - The comparator's offset sigma of 2.35 mV over OTA1's gain of about 1000 across six clocks gives 7 uV at three sigma. The ten mismatch samples of the ``cal`` deck draw the comparator's mismatch as well as OTA1's.
+     - Row residual_half_step_samples.
+     - present
+   * - B6
+     - A mode register loaded only at reset release would be unknown during reset, and one flop samples an asynchronous pin.
+     - minor
+     - Reset clears the register. ``band_mode`` is static like the override pins and must be steady from two clocks before the release, which the datasheet states with what reset clears.
+     - The logic bench checks ``band`` low during reset, taken at release in both modes, and steady while the pin toggles every clock.
      - present
 
 Recorded runs

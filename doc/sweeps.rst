@@ -1,9 +1,9 @@
 Sweeps outside CI
 =================
 
-Six sweeps check the design beyond the corners that CI runs, and the crossings include four corners with split supplies. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml`` and ``sweeps/mismatch.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
+Seven sweeps check the design beyond the corners that CI runs, and the crossings include four corners with split supplies. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml``, ``sweeps/mismatch.toml`` and ``sweeps/dac_steps.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
 
-The crossings, split-supply and full-scale runs below simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator as redrawn with local trunks (:doc:`failures/clkgen_wiring`) and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. They ran with ngspice's default sparse solver and the options ``xtrtol=7`` alone (:doc:`failures/transient_time`). The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and their ``cal`` runs read the offsets from ramps. They were not run again. The stored-code and offset-read runs simulate every leaf extracted, with the static offset reads of the ``cal`` deck. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'.
+The crossings, split-supply and full-scale runs below simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator as redrawn with local trunks (:doc:`failures/clkgen_wiring`) and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. They ran with ngspice's default sparse solver and the options ``xtrtol=7`` alone (:doc:`failures/transient_time`). The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and their ``cal`` runs read the offsets from ramps. They were not run again. The stored-code and offset-read runs simulate every leaf extracted, with the static offset reads of the ``cal`` deck. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'. Only the DAC steps were run with the design as it stands, with the band capacitor Cg and its switches, the DAC half units with the bit switches sized by group, and the reference phases held off in calibration. The other sweeps were run before those changes and were not run again.
 
 Crossings
 ---------
@@ -703,3 +703,61 @@ The two reads still differ by more than 0.05 mV in most runs. Before calibration
 - The difference appears where OTA1 runs open loop with the clock running, as it does in the ramp read and in calibration. Calibration sees it too. At ss_hot with no offset planted, the static read before calibration is 0.000 mV and the ramp read 0.183 mV, and calibration took code +1, the sign of the ramp read, which leaves 0.379 mV by the static read.
 
 So the open-loop configuration with the clock running carries an offset of its own, up to 0.2 mV at ss_hot, which comes from the extracted layout's parasitics. Which coupling causes it was not isolated. The rows judge the static read, which is the offset that OTA1 shows closed around its feedback, as it is in conversion, and the calibration's residual by that read includes this shift. The largest static residual in these runs is 0.379 mV, against the 1.0 mV of offset_after.
+
+DAC steps
+---------
+
+``make dac-steps`` runs ``benches/dac_steps.sp`` at tt and ss_hot without mismatch, with every leaf from the project's extraction. The deck holds OTA1 closed around its calibration inputs, as the static reads of the ``cal`` deck do, and finds its operating point at every code from 1 to 31 on each DAC, and with the half unit of the search alone. The step of code k is the input-referred offset at k less that at k - 1.
+
+.. code-block:: sh
+
+    signoff sim sweeps/dac_steps.toml dac_steps --corner tt,ss_hot --samples 0 -j 2 --out build/dac-steps
+
+The first column of each corner comes from a run with every bit switch of minimum size, before the half unit was added. The second comes from the DAC as drawn now, with each bit switch as wide as its group has units.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 17
+
+   * - Step (mV)
+     - tt, minimum switches
+     - tt, drawn
+     - ss_hot, minimum switches
+     - ss_hot, drawn
+   * - mean over the 31 codes
+     - 0.3430
+     - 0.3436
+     - 0.3737
+     - 0.3743
+   * - code 8
+     - 0.3412
+     - 0.3435
+     - 0.3723
+     - 0.3743
+   * - code 16
+     - 0.3327
+     - 0.3435
+     - 0.3647
+     - 0.3744
+   * - code 24
+     - 0.3413
+     - 0.3438
+     - 0.3725
+     - 0.3747
+   * - smallest
+     - 0.3327 (16)
+     - 0.3434
+     - 0.3647 (16)
+     - 0.3739
+   * - largest
+     - 0.3442 (31)
+     - 0.3443
+     - 0.3748 (31)
+     - 0.3749
+   * - half unit, in steps
+     -
+     - 0.501
+     -
+     - 0.508
+
+The p and n DACs give the same steps to 0.0001 mV. With minimum switches every step lay within 0.6 % of the mean except at the carries into the larger groups, which fell short by 0.5 % at 8 and 24 and by 3.0 % (tt) and 2.4 % (ss_hot) at 16. A schematic run of the same deck during design, with a configuration that was not kept, gave the same steps, so the shortfall was the circuit's and not the layout's. The units run with little drain voltage, since the folding nodes sit near avdd, so their current follows the drop across their group's switch, and the 16 units of the largest group shared one switch of the size that bit 0 has. With each switch as wide as its group, every step lies within 0.3 % of the mean. The half unit, two units in series each 10 % wider than a unit, gives 0.501 of the mean step at tt and 0.508 at ss_hot, and the schematic gives 0.494 at ss_cold and at ff_cold.

@@ -58,10 +58,10 @@ proc driver_backs {drivers} {
 }
 
 set late_drivers {
-    rp rp_stack phase2_late v
+    rp rp_stack phase2_late rp_enable
     p1s p1s_stack phase1_late cal_mode_n
     p2ei p2i_stack phase2_early cal_mode_n
-    rn rn_stack phase2_late v_n
+    rn rn_stack phase2_late rn_enable
 }
 set early_drivers {
     p1e p1e_stack phase1_early dvdd
@@ -87,7 +87,19 @@ row late_front mos {
     driver_fronts $late_drivers
 }
 
-row early_back mos { driver_backs $early_drivers }
+# the early drivers' backs between the nors that enable the reference drivers, each nor
+# above its driver's front
+row early_back mos {
+    pmos XMreference_enable_p_nor_decision_p 1.68 0.15 rp_enable_stack v_n dvdd
+    pmos XMreference_enable_p_nor_cal_mode_p 1.68 0.15 rp_enable cal_mode rp_enable_stack
+    nmos XMreference_enable_p_nor_cal_mode_n 0.42 0.15 rp_enable cal_mode vss
+    nmos XMreference_enable_p_nor_decision_n 0.42 0.15 rp_enable v_n vss
+    driver_backs $early_drivers
+    nmos XMreference_enable_n_nor_decision_n 0.42 0.15 rn_enable v vss
+    nmos XMreference_enable_n_nor_cal_mode_n 0.42 0.15 rn_enable cal_mode vss
+    pmos XMreference_enable_n_nor_cal_mode_p 1.68 0.15 rn_enable cal_mode rn_enable_stack
+    pmos XMreference_enable_n_nor_decision_p 1.68 0.15 rn_enable_stack v dvdd
+}
 row early_front mos { driver_fronts $early_drivers }
 
 # falling-edge delays, from the outer edges in towards the centre

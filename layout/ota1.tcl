@@ -7,6 +7,9 @@ row inverter mos {
     inverter cal_mode
     inverter cal_short
     inverter int_reset
+    inverter band
+    inverter dac_p_half
+    inverter dac_n_half 1
     foreach bit {0 1 2 3 4} { inverter dac_n$bit 1 }
 }
 
@@ -34,7 +37,19 @@ row switch mos {
     gate XMswitch_feedback_p cip cal_modeb cal_mode outp 10
     gate XMswitch_reset_p sump int_reset int_resetb cip 2
     gate XMswitch_cal_p sump cal_mode cal_modeb vcalp 2
+    gate XMswitch_band_top_sum_p cgp_sum band bandb sumn 0.42
+    gate XMswitch_band_top_dump_p cgp_top p2ei p2eib cgp_sum 0.42
+    gate XMswitch_band_top_vcm_p cgp_top p1e p1eb vcm 0.42
+    gate XMswitch_band_bottom_vcm_p cgp_bot p2 p2b vcm 0.42
+    gate XMswitch_band_bottom_sample_p cgp_x2 p1 p1b cgp_bot 0.42
+    gate XMswitch_band_bottom_x2_p x2p band bandb cgp_x2 0.42
     gate XMswitch_short outp cal_short cal_shortb outn 2
+    gate XMswitch_band_bottom_x2_n x2n band bandb cgn_x2 0.42 1
+    gate XMswitch_band_bottom_sample_n cgn_x2 p1 p1b cgn_bot 0.42 1
+    gate XMswitch_band_bottom_vcm_n cgn_bot p2 p2b vcm 0.42 1
+    gate XMswitch_band_top_vcm_n cgn_top p1e p1eb vcm 0.42 1
+    gate XMswitch_band_top_dump_n cgn_top p2ei p2eib cgn_sum 0.42 1
+    gate XMswitch_band_top_sum_n cgn_sum band bandb sump 0.42 1
     gate XMswitch_cal_n sumn cal_mode cal_modeb vcaln 2 1
     gate XMswitch_reset_n sumn int_reset int_resetb cin 2 1
     gate XMswitch_feedback_n cin cal_modeb cal_mode outn 10 1
@@ -47,6 +62,15 @@ row switch mos {
     gate XMcmfb_out_n cmbotn p2 p2b outn 2 1
     gate XMcmfb_ref_n cmtopn p1 p1b vbref 2 1
     gate XMcmfb_vcm_n cmbotn p1 p1b vcm 2 1
+}
+
+# Cg's nets take the tracks nearest the switches, each p net on one track with its n twin
+# on the other side, so that x2 and the bottom plates' nets stay more than a dozen tracks
+# from the summing nodes.
+dict set channel_tracks "switch below" {
+    {cgp_sum cgn_sum} {cgp_top cgn_top} {x2p x2n} {cgp_x2 cgn_x2} {cgp_bot cgn_bot}
+    avdd cin cip cmbotn cmbotp cmtopn cmtopp csn_bot csn_top csp_bot csp_top outn outp sumn sump
+    vbref vcaln vcalp vcm vctrl vinn vinp vrefn vrefp vss
 }
 
 # input pair, common centroid over two rows
@@ -101,17 +125,24 @@ row cascode mos {
 }
 
 # DAC bit switches between the PMOS cascodes and the DAC array, regular devices since
-# the folding nodes sit near avdd
+# the folding nodes sit near avdd, each as wide as its group has units
 row dac_switch mos {
-    foreach bit {4 3 2 1 0} { gate XMswitch_dac_p$bit dacp$bit dac_p$bit dac_p${bit}b foldp 0.42 0 0.15 "" }
-    foreach bit {0 1 2 3 4} { gate XMswitch_dac_n$bit dacn$bit dac_n$bit dac_n${bit}b foldn 0.42 1 0.15 "" }
+    foreach bit {4 3 2 1 0} {
+        gate XMswitch_dac_p$bit dacp$bit dac_p$bit dac_p${bit}b foldp [expr {0.42 * (1 << $bit)}] 0 0.15 ""
+    }
+    gate XMswitch_dac_p_half dacp_half dac_p_half dac_p_halfb foldp 0.42 0 0.15 ""
+    gate XMswitch_dac_n_half dacn_half dac_n_half dac_n_halfb foldn 0.42 1 0.15 ""
+    foreach bit {0 1 2 3 4} {
+        gate XMswitch_dac_n$bit dacn$bit dac_n$bit dac_n${bit}b foldn [expr {0.42 * (1 << $bit)}] 1 0.15 ""
+    }
 }
 
 # DAC unit array, top row first: lower case is a p DAC bit (a for bit 0), upper case
 # the same n DAC bit, i the idac diode and x a dummy. Every group but bit 0 is
-# point-symmetric about the centre, and the n DAC mirrors the p DAC.
+# point-symmetric about the centre, and the n DAC mirrors the p DAC. The half units
+# sit in the top row, u for the device at avdd and l for the one below it.
 set dac_map {
-    xxxxxxxxxxxxxxxxxxxx
+    xxxxxxxxulLUxxxxxxxx
     xeEdDeEcibBiCeEdDeEx
     xEeDdEeCiaAicEeDdEex
     xeEdDeEcixxiCeEdDeEx
@@ -129,6 +160,15 @@ foreach line [lreverse $dac_map] {
             }
             if {$symbol eq "i"} {
                 mos XMdac_diode[next_index diode] pfet_01v8 1 4 1 idac idac avdd avdd
+                continue
+            }
+            if {[string tolower $symbol] in {u l}} {
+                set side [expr {[string is lower $symbol] ? "p" : "n"}]
+                if {[string tolower $symbol] eq "u"} {
+                    mos XMdac_${side}_half_upper pfet_01v8 1.1 4 1 dac${side}_half_stack idac avdd avdd
+                } else {
+                    mos XMdac_${side}_half_lower pfet_01v8 1.1 4 1 dac${side}_half idac dac${side}_half_stack avdd
+                }
                 continue
             }
             set side [expr {[string is lower $symbol] ? "p" : "n"}]
@@ -158,7 +198,8 @@ foreach {name loads} {cap_lower 5 cap_upper 4} {
 
 set ports {avdd dvdd vss ibias idac vcm vcalp vcaln vinp vinn vrefp vrefn csp_bot csp_top csn_bot
     csn_top sump sumn cip cin outp outn p1 p1b p1e p1eb p2 p2b p2ei p2eib rp rpb rn rnb cal_mode
-    cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4}
+    cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 x2p x2n
+    band cgp_top cgp_bot cgn_top cgn_bot dac_p_half dac_n_half}
 set probes {vctrl vbref}
 
 # spine: p nets to the left of the centre line, their n twins mirrored on the right

@@ -100,9 +100,11 @@ proc next_index {group} {
 # A capacitor array from a map of the p half, one string a row from the bottom, each read
 # from the outer edge to the spine. The n half mirrors it about the spine, and rows take
 # their channels below and above in turn. units gives each letter its name, its p and n
-# plates and, where it differs from cap_size, its own size, as {name top_p bottom_p top_n
-# bottom_n size}. A letter not in units is a dummy on vss.
-proc cap_array {map units} {
+# plates and, where it differs from the array's size, its own size, as {name top_p
+# bottom_p top_n bottom_n size}. A letter not in units is a dummy on vss. size is the
+# array's unit and its dummies', cap_size unless given.
+proc cap_array {map units {size ""}} {
+    if {$size eq ""} { set size $::cap_size }
     set kind cap_lower
     foreach line $map {
         set halves {}
@@ -110,12 +112,13 @@ proc cap_array {map units} {
             set half {}
             foreach symbol [split $line ""] {
                 if {[dict exists $units $symbol]} {
-                    lassign [dict get $units $symbol] name top_p bottom_p top_n bottom_n size
+                    lassign [dict get $units $symbol] name top_p bottom_p top_n bottom_n unit_size
+                    if {$unit_size eq ""} { set unit_size $size }
                     set top [expr {$side eq "p" ? $top_p : $top_n}]
                     set bottom [expr {$side eq "p" ? $bottom_p : $bottom_n}]
-                    lappend half [list XC${name}_$side[next_index $name$side] $top $bottom $size]
+                    lappend half [list XC${name}_$side[next_index $name$side] $top $bottom $unit_size]
                 } else {
-                    lappend half [list XCdummy[next_index cap_dummy] vss vss]
+                    lappend half [list XCdummy[next_index cap_dummy] vss vss $size]
                 }
             }
             lappend halves $half
@@ -254,6 +257,10 @@ proc place_cap {device x y mirrored} {
     set parameters [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set parameters w $size
     dict set parameters l $size
+    # The generator refuses units under 2 um, which the kit's rule capm.1 allows down to
+    # 1 um, so its floor is lowered to the unit's size and the DRC deck judges the unit.
+    dict set parameters wmin [expr {min($size, 2.0)}]
+    dict set parameters lmin [expr {min($size, 2.0)}]
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name {*}$parameters
     if {$mirrored} { sideways }
     select clear
@@ -561,6 +568,14 @@ proc finish_cell {} {
             if {$below > 0} { set y [expr {$y + $below * $track_pitch + 2 * $margin($name)}] }
             set channel_edge($name,below) $y
 
+            # capacitors stand at the pitch of the row's largest unit
+            set pitch_size 0
+            foreach device [dict get $row_spec devices] {
+                if {$device ne "spine" && [dict get $device kind] eq "cap"} {
+                    set pitch_size [expr {max($pitch_size, [dict get $device size])}]
+                }
+            }
+
             set x 0
             set placed {}
             set previous ""
@@ -574,7 +589,7 @@ proc finish_cell {} {
                 }
                 if {[dict get $device kind] eq "cap"} {
                     set abutment [place_cap $device $x $y $mirrored]
-                    set x [expr {$x + 2 * [cap_half_body] + $cap_spacing}]
+                    set x [expr {$x + 2 * [cap_half_body $pitch_size] + $cap_spacing}]
                 } else {
                     incr x [well_step $previous $device]
                     if {$local_trunks} {

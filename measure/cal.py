@@ -8,6 +8,9 @@ DAC_STEPS = 31
 DAC_BITS = 5
 # The clock stops for four periods in a static read, and OTA1 has settled well before its last 0.4 us.
 STATIC_WINDOW = 0.4e-6
+# A residual this small has no side worth checking, since either neighbour's step leaves it under
+# 0.03 of a step, and the bench sequencer reads its sign from a difference of microvolts.
+SIDE_TOLERANCE = 10e-6
 # OTA1's output difference alternates from one clock to the next in the closed loop, so the clocked
 # read averages an even number of periods.
 CLOCKED_PERIODS = 4
@@ -106,33 +109,45 @@ def figures(columns):
     static_reads = intervals(columns["time"], columns["feedback"], 0.5)
     static = static_offsets(columns, edges, static_reads)
     ramps = ramp_offsets(columns, threshold)
-    # a read-only run stops after the first read and gives only the offset before
-    reads = 1 if float(np.median(columns["read_only"])) > threshold else 2
+    # A read-only run stops after the first read and gives only the offset before. A whole run
+    # reads before and after calibration, and then at the code next to the held one.
+    read_only = float(np.median(columns["read_only"])) > threshold
+    reads = 1 if read_only else 3
     if len(static) != reads:
         raise MeasureError(f"{len(static)} static offset reads where {reads} are needed")
-    if len(ramps) not in (0, reads):
-        raise MeasureError(f"{len(ramps)} ramp offset reads where {reads} or none are needed")
+    if len(ramps) not in (0, min(reads, 2)):
+        raise MeasureError(f"{len(ramps)} ramp offset reads where {min(reads, 2)} or none are needed")
     result = signed_pair("offset_before", static[0])
     if ramps:
         result |= signed_pair("ramp_offset_before", ramps[0])
-    if reads == 1:
+    if read_only:
         return result
 
-    before, after = static
+    before, after, beside = static
     start = first_rise(columns, "cal_start", threshold)
     done = first_rise(columns, "cal_done", threshold, after=start)
     code = held_code(columns, done + 2 * period, threshold)
-    if held_code(columns, columns["time"][-1], threshold) != code:
+    if held_code(columns, static_reads[1][1], threshold) != code:
         raise MeasureError("the code moved after cal_done")
+    neighbour = held_code(columns, static_reads[2][1], threshold)
+    if abs(neighbour - code) != 1:
+        raise MeasureError(f"the last read is at code {neighbour}, not next to the held code {code}")
+    # The neighbour on the residual's side leaves a residual of the other sign or a smaller one.
+    if abs(after) > SIDE_TOLERANCE and np.sign(beside) == np.sign(after) and abs(beside) >= abs(after):
+        raise MeasureError(f"the read at code {neighbour} ({beside * 1e3:.3f} mV) is not on the residual's side "
+                           f"of code {code} ({after * 1e3:.3f} mV)")
+    step = abs(after - beside)
     result |= signed_pair("offset_after", after)
-    result["clocked_offset_after_signed_mv"] = clocked_offset(columns, edges, static_reads[-1]) * 1e3
+    result["clocked_offset_after_signed_mv"] = clocked_offset(columns, edges, static_reads[1]) * 1e3
     if ramps:
         result |= signed_pair("ramp_offset_after", ramps[1])
-    result |= {"cal_clocks": (done - start) / period, "cal_code": code}
-    if code != 0:
-        lsb = abs(before - after) / abs(code)
-        result["lsb_mv"] = lsb * 1e3
-        result["range_margin_mv"] = (DAC_STEPS * lsb - abs(before)) * 1e3
+    result |= {"cal_clocks": (done - start) / period, "cal_code": code, "neighbour_code": neighbour,
+               "step_mv": step * 1e3, "residual_steps": abs(after) / step}
+    # the mean step from code 0 to the held code, or to the neighbour at a held code of 0
+    far_code, far_offset = (code, after) if code != 0 else (neighbour, beside)
+    lsb = abs(before - far_offset) / abs(far_code)
+    result["lsb_mv"] = lsb * 1e3
+    result["range_margin_mv"] = (DAC_STEPS * lsb - abs(before)) * 1e3
     return result
 
 

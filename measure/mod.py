@@ -16,7 +16,7 @@ DAC_BITS = 5
 OUTPUTS = ["x1p", "x1n", "x2p", "x2n"]
 STEADY_INPUT = 1e-6
 COLUMNS = ["time", "clk", "avdd", "dvdd", "iavdd", "idvdd", "bitstream", "cal_start", "cal_done", "int_reset"] + OUTPUTS \
-    + [f"dac_p{bit}" for bit in range(DAC_BITS)] + [f"dac_n{bit}" for bit in range(DAC_BITS)] + ["input_fraction"]
+    + [f"dac_p{bit}" for bit in range(DAC_BITS)] + [f"dac_n{bit}" for bit in range(DAC_BITS)] + ["input_fraction", "band"]
 
 
 def window_edges(columns, edges, threshold):
@@ -131,6 +131,15 @@ def code_moves(columns, done, edges, period, threshold):
     return int(np.count_nonzero(np.diff(codes))), int(codes[0])
 
 
+# The controller's band output holds one level from the int_reset release to the window's end.
+def band_mode(columns, counted, threshold):
+    inside = (columns["time"] >= counted[0]) & (columns["time"] <= counted[-1])
+    high = columns["band"][inside] > threshold
+    if high.any() and not high.all():
+        raise MeasureError("band changes inside the counting window")
+    return bool(high.all())
+
+
 def figures(columns):
     threshold = float(np.median(columns["dvdd"])) / 2
     edges, period = clock_edges(columns, threshold)
@@ -153,6 +162,7 @@ def figures(columns):
         "code_moves": moves,
         "cal_code": code,
         "cal_clocks": (done - start) / period,
+        "band_mode": int(band_mode(columns, counted, threshold)),
     }
     # an output stuck outside the swing has no recovery time, and the swing margin shows it
     try:
@@ -167,7 +177,7 @@ def figures(columns):
 DESIGN_REPLICA = 1.5e-12
 
 
-def agreement(folder, density, code, fraction):
+def agreement(folder, density, code, fraction, band):
     # The model runs from the same int_reset release without noise, with the DC terms of OTA1 and
     # OTA2 simulated at this run's corner on this run's netlists.
     here = os.path.join(folder, "agreement")
@@ -178,9 +188,13 @@ def agreement(folder, density, code, fraction):
     parameters = model.dc_terms(here, header, os.path.join(folder, "cells.spice"))
     parameters.update(model.capacitors(DESIGN_REPLICA))
     parameters["TEMPERATURE"] = float(model.environment("SIGNOFF_TEMP"))
+    arguments = [f"+override_code={code}", f"+dc_input={fraction}", f"+counted_from={SETTLING_CLOCKS}",
+                 f"+counted={COUNTED_CLOCKS}"]
+    if band:
+        parameters["C_G"] = model.band_capacitor(here, header, os.path.join(folder, "cells.spice"), parameters["C_I1"])
+        arguments.append("+band_mode")
     executable = model.compile_model(here, parameters, noise=False)
-    result = model.run_model(executable, here, [f"+override_code={code}", f"+dc_input={fraction}",
-                                                f"+counted_from={SETTLING_CLOCKS}", f"+counted={COUNTED_CLOCKS}"])
+    result = model.run_model(executable, here, arguments)
     if "ones" not in result:
         raise MeasureError("the model printed no ones count")
     model_density = result["ones"] / COUNTED_CLOCKS
@@ -190,7 +204,7 @@ def agreement(folder, density, code, fraction):
 def figures_with_agreement(columns):
     result = figures(columns)
     result.update(agreement(os.environ.get("SIGNOFF_DIR", "."), result["ones_density"], result["cal_code"],
-                            result["ones_density_ideal"] * 2 - 1))
+                            result["ones_density_ideal"] * 2 - 1, result["band_mode"]))
     return result
 
 

@@ -4,6 +4,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from measure import sndr
 from measure.blocks import ROOT, require, run_deck
 from measure.waves import MeasureError
@@ -14,9 +16,16 @@ POINTS = 65536
 TONE_BIN = 61
 SETTLING_CLOCKS = 1024
 AMPLITUDES_DBFS = [-60, -40, -20, -10, -6, -4, -3, -2, -1]
+# The band mode's loop has a DC gain of only b1 / g, so its distortion shows at the largest
+# accepted input and a low tone, which one more point of each mode reads.
+LOW_TONE_BIN = 26
+LARGEST_INPUT_DBFS = 20 * math.log10(0.85)
 # One seed moved the peak by up to 1.2 dB, so each amplitude is the mean of four seeds' powers.
 SEEDS = [1, 2, 3, 4]
 BAND_LOW_HZ = 117
+# Noise near DC is the mean density from the band's low edge to 1 kHz, in the runs at the smallest
+# amplitude, where the tone at 2.4 kHz lies outside it.
+NEAR_DC_HZ = 1e3
 BAND_HZ = 10e3
 OVERSAMPLING = 128
 OPTIONS = "xtrtol=7"
@@ -62,6 +71,16 @@ def capacitors(replica):
     per_area = replica / (units * area)
     counted = {name: capacitor_units(f"circuits/{cell}.spice", nets) for name, (cell, nets) in UNIT_COUNTS.items()}
     return {name: units * area * per_area for name, (units, area) in counted.items()}
+
+
+# Cg is too small for a count of units, so the extracted caps1 gives its ratio to Ci1 directly.
+def band_capacitor(folder, header, netlist, c_i1):
+    deck = "benches/capacitors.sp"
+    figures, _ = run_deck(deck, os.path.join(folder, "capacitors"), header, netlist, OPTIONS)
+    ratio_p, ratio_n = require(figures, deck, ["band_ratio_p", "band_ratio_n"])
+    if not (0 < ratio_p < 0.01 and 0 < ratio_n < 0.01):
+        raise MeasureError(f"{deck} gave band ratios {ratio_p:g} and {ratio_n:g}, outside 0 to 0.01")
+    return (ratio_p + ratio_n) / 2 * c_i1
 
 
 def dc_terms(folder, header, netlist):
@@ -111,6 +130,7 @@ def characterise(folder, header, netlist, temperature):
         "FLICKER1": max(flicker, 0.0), "SLEW2": slew2 * 1e6, "CLIP2": clip2,
     })
     parameters.update(capacitors(BOLTZMANN * kelvin / ktc))
+    parameters["C_G"] = band_capacitor(folder, header, netlist, parameters["C_I1"])
     return parameters, flicker
 
 
@@ -153,25 +173,51 @@ def amplitude_name(amplitude):
     return f"minus{-amplitude}" if amplitude < 0 else f"{amplitude}"
 
 
-def bitstream_path(folder, amplitude, seed):
-    return os.path.join(folder, f"bitstream_{amplitude_name(amplitude)}_seed{seed}.txt")
+def bitstream_path(folder, mode, amplitude, seed):
+    return os.path.join(folder, f"bitstream_{mode}_{amplitude_name(round(amplitude, 2))}_seed{seed}.txt")
 
 
-def sweep(executable, folder):
-    points = []
+def near_dc_density(bits):
+    points = len(bits)
+    window = sndr.hann(points)
+    power = np.abs(np.fft.rfft(bits * window)) ** 2 * 2 / (CLOCK_HZ * np.sum(window ** 2))
+    frequency = np.arange(len(power)) * CLOCK_HZ / points
+    inside = (frequency >= BAND_LOW_HZ) & (frequency <= NEAR_DC_HZ)
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError("too few bins near DC for a noise density")
+    return float(np.mean(power[inside]))
+
+
+def seeded_powers(executable, folder, mode, amplitude, tone_bin, keep_density=False):
+    runs, densities = [], []
+    for seed in SEEDS:
+        path = bitstream_path(folder, mode, amplitude, seed)
+        arguments = [f"+seed={seed}", f"+amplitude_dbfs={amplitude}", f"+tone_bin={tone_bin}",
+                     f"+points={POINTS}", f"+settling={SETTLING_CLOCKS}", f"+bitstream={path}"]
+        if mode == "band":
+            arguments.append("+band_mode")
+        run_model(executable, folder, arguments)
+        bits = sndr.read_bitstream(path, POINTS)
+        runs.append(sndr.powers(bits, CLOCK_HZ, tone_bin * CLOCK_HZ / POINTS, BAND_HZ))
+        if keep_density:
+            densities.append(near_dc_density(bits))
+    return runs, densities
+
+
+# Each mode sweeps the same amplitudes and seeds. A bitstream of +-1 stands for the full scale of
+# 1 V differential, so the density comes out in volts.
+def sweep(executable, folder, mode):
+    points, densities = [], []
     for amplitude in AMPLITUDES_DBFS:
-        runs = []
-        for seed in SEEDS:
-            path = bitstream_path(folder, amplitude, seed)
-            run_model(executable, folder, [f"+seed={seed}", f"+amplitude_dbfs={amplitude}",
-                                           f"+tone_bin={TONE_BIN}", f"+points={POINTS}",
-                                           f"+settling={SETTLING_CLOCKS}", f"+bitstream={path}"])
-            bits = sndr.read_bitstream(path, POINTS)
-            runs.append(sndr.powers(bits, CLOCK_HZ, TONE_BIN * CLOCK_HZ / POINTS, BAND_HZ))
+        runs, found = seeded_powers(executable, folder, mode, amplitude, TONE_BIN, amplitude == min(AMPLITUDES_DBFS))
+        densities += found
         value = sndr.averaged_sndr_db(runs)
-        print(f"sndr_{amplitude_name(amplitude)}_dbfs_db = {value:.2f}")
+        print(f"sndr_{mode}_{amplitude_name(amplitude)}_dbfs_db = {value:.2f}")
         points.append((amplitude, value))
-    return sndr.peak(points)
+    amplitude, peak = sndr.peak(points)
+    runs, _ = seeded_powers(executable, folder, mode, LARGEST_INPUT_DBFS, LOW_TONE_BIN)
+    print(f"sndr_{mode}_low_tone_largest_input_db = {sndr.averaged_sndr_db(runs):.2f}")
+    return amplitude, peak, math.sqrt(sum(densities) / len(densities))
 
 
 def environment(name):
@@ -192,15 +238,22 @@ def main():
             print(f"model_{name.lower()} = {value:.6g}")
         if flicker < 0:
             print(f"model: OTA1's in-band noise is below its white part, flicker taken as zero", file=sys.stderr)
-        amplitude, peak = sweep(compile_model(folder, parameters), folder)
+        executable = compile_model(folder, parameters)
+        dc_amplitude, dc_peak, dc_density = sweep(executable, folder, "dc")
+        band_amplitude, band_peak, band_density = sweep(executable, folder, "band")
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"sndr_seeds = {len(SEEDS)}")
     print(f"sndr_amplitudes = {len(AMPLITUDES_DBFS)}")
     print(f"sndr_points = {POINTS}")
-    print(f"peak_amplitude_dbfs = {amplitude}")
-    print(f"sndr_peak_db = {peak:.2f}")
+    # The band mode gives the specification's peak SNDR, and the DC mode has a row of its own.
+    print(f"peak_amplitude_dbfs = {band_amplitude}")
+    print(f"sndr_peak_db = {band_peak:.2f}")
+    print(f"peak_amplitude_dc_dbfs = {dc_amplitude}")
+    print(f"sndr_peak_dc_db = {dc_peak:.2f}")
+    print(f"noise_near_dc_band_nv = {band_density * 1e9:.1f}")
+    print(f"noise_near_dc_dc_nv = {dc_density * 1e9:.1f}")
     return 0
 
 

@@ -10,6 +10,7 @@ module pucdsm_model #(
     parameter real    C_S2 = 0.25e-12,
     parameter real    C_D2 = 0.1e-12,
     parameter real    C_I2 = 1.0e-12,
+    parameter real    C_G = 7.0e-15,
     parameter real    GAIN1_CODE0_DB = 70.0,
     parameter real    GAIN1_FULL_DB = 68.5,
     parameter real    LOOP1_HZ = 40e6,
@@ -17,6 +18,8 @@ module pucdsm_model #(
     parameter real    CLIP1 = 1.6,
     parameter real    OFFSET1 = 0.0,
     parameter real    DAC_STEP = 0.35e-3,
+    parameter real    DAC_CARRY_SHORTFALL = 0.0,
+    parameter real    DAC_HALF = 0.5,
     parameter real    CAL_GAIN_PER_CLOCK = 170.0,
     parameter real    THERMAL1 = 1e-16,
     parameter real    NOISE_BANDWIDTH1 = 60e6,
@@ -38,8 +41,11 @@ module pucdsm_model #(
     input  logic       cal_strobe,
     input  logic       cal_short,
     input  logic       int_reset,
+    input  logic       band,
     input  logic [4:0] dac_p,
     input  logic [4:0] dac_n,
+    input  logic       dac_p_half,
+    input  logic       dac_n_half,
     output logic       bitstream,
     output logic       comp_cal
 );
@@ -101,8 +107,11 @@ module pucdsm_model #(
         end
     endfunction
 
+    // code in steps, with the half unit of the search and a shortfall of the largest group that a
+    // bench may plant
     function automatic real dac_code;
-        dac_code = real'(dac_p) - real'(dac_n);
+        dac_code = real'(dac_p) - real'(dac_n) - DAC_CARRY_SHORTFALL * (real'(dac_p[4]) - real'(dac_n[4]))
+                   + DAC_HALF * (real'(dac_p_half) - real'(dac_n_half));
     endfunction
 
     // the DAC's load lowers OTA1's gain, by GAIN1_FULL_DB at full code
@@ -131,7 +140,7 @@ module pucdsm_model #(
     // node, so one draw carries them all.
     function automatic real integrator1_noise_charge;
         real variance;
-        variance = 4.0 * BOLTZMANN * KELVIN * C_S1 + C_S1 ** 2 * THERMAL1 * NOISE_BANDWIDTH1;
+        variance = 4.0 * BOLTZMANN * KELVIN * (C_S1 + (band ? C_G : 0.0)) + C_S1 ** 2 * THERMAL1 * NOISE_BANDWIDTH1;
         integrator1_noise_charge = NOISE ? $sqrt(variance) * gaussian(SAMPLING) + C_S1 * flicker_sample() : 0.0;
     endfunction
 
@@ -179,9 +188,10 @@ module pucdsm_model #(
                 x1 = clip(target1 + (x1 - target1) * $exp(-CAL_GAIN_PER_CLOCK / gain1()), CLIP1);
             end
         end else begin
-            // first integrator, charge on the summing node with finite gain
-            input_charge1 = C_S1 * (vin + offset1() - reference) + integrator1_noise_charge();
-            target1 = (input_charge1 + x1 * (C_I1 + C_I1 / gain1())) / (C_I1 + (C_S1 + C_I1) / gain1());
+            // first integrator, charge on the summing node with finite gain, and in the band mode
+            // the resonator's charge from x2 as phase 1 held it
+            input_charge1 = C_S1 * (vin + offset1() - reference) - (band ? C_G * x2 : 0.0) + integrator1_noise_charge();
+            target1 = (input_charge1 + x1 * (C_I1 + C_I1 / gain1())) / (C_I1 + (C_S1 + (band ? C_G : 0.0) + C_I1) / gain1());
             // second integrator on x1 from phase 1 and the reference on Cd2
             input_charge2 = C_S2 * (x1 + OFFSET2) - C_D2 * (reference - OFFSET2) + integrator2_noise_charge();
             target2 = (input_charge2 + x2 * (C_I2 + C_I2 / GAIN2)) / (C_I2 + (C_S2 + C_D2 + C_I2) / GAIN2);

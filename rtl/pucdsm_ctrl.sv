@@ -6,6 +6,7 @@ module pucdsm_ctrl (
     input  logic       cal_start,
     input  logic       ovr_en,
     input  logic [5:0] ovr_code,
+    input  logic       band_mode,
     input  logic       comp_cal,
     output logic       cal_mode,
     output logic       cal_strobe,
@@ -14,7 +15,10 @@ module pucdsm_ctrl (
     output logic [4:0] dac_p,
     output logic [4:0] dac_n,
     output logic       cal_done,
-    output logic [5:0] cal_code
+    output logic [5:0] cal_code,
+    output logic       band,
+    output logic       dac_p_half,
+    output logic       dac_n_half
 );
 
     localparam logic [2:0] STROBE_COUNT = 3'd6;
@@ -32,6 +36,8 @@ module pucdsm_ctrl (
     logic [2:0] count;
     logic [1:0] reset_pulse;
     logic       ovr_loaded;
+    logic       band_selected;
+    logic       searching;
 
     // reset release synchroniser
     always_ff @(posedge clk or posedge reset) begin
@@ -59,11 +65,14 @@ module pucdsm_ctrl (
             count       <= 3'd0;
             reset_pulse <= 2'd0;
             ovr_loaded  <= 1'b0;
+            band_selected <= 1'b0;
         end else begin
             if (reset_pulse != 2'd0) reset_pulse <= reset_pulse - 2'd1;
 
+            // The mode is taken once at release, so that the pin cannot change it while converting.
             if (!ovr_loaded) begin
-                ovr_loaded <= 1'b1;
+                ovr_loaded    <= 1'b1;
+                band_selected <= band_mode;
                 if (ovr_en) begin
                     sign     <= ovr_code[5];
                     code     <= ovr_code[4:0];
@@ -83,7 +92,6 @@ module pucdsm_ctrl (
                     if (!first_done) begin
                         first_done <= 1'b1;
                         sign       <= comp_cal;
-                        code       <= 5'd1;
                     end else if (comp_cal != sign || code == FULL_CODE) begin
                         cal_mode    <= 1'b0;
                         cal_done    <= 1'b1;
@@ -96,6 +104,13 @@ module pucdsm_ctrl (
         end
     end
 
+    // The half unit is on through every search period and off in the sign period and at hold, so
+    // that the comparator decides on the midpoint between the code and the next one, and the DAC
+    // changes only at the start of a period, while the outputs are shorted.
+    assign searching  = cal_mode && first_done;
+    assign dac_p_half = searching && !sign;
+    assign dac_n_half = searching && sign;
+
     // outputs
     assign cal_strobe = cal_mode && count == STROBE_COUNT;
     assign cal_short  = cal_mode && count == 3'd0;
@@ -103,5 +118,7 @@ module pucdsm_ctrl (
     assign dac_p      = sign ? 5'd0 : code;
     assign dac_n      = sign ? code : 5'd0;
     assign cal_code   = {sign, code};
+    // Cg stays off in calibration, so that its off switches add nothing to OTA1's offset in either mode.
+    assign band       = band_selected && !cal_mode;
 
 endmodule

@@ -26,21 +26,26 @@ def level(time, start_clock, end_clock=np.inf):
     return np.where((time >= start_clock * PERIOD) & (time < end_clock * PERIOD), SUPPLY, 0.0)
 
 
-def code_bits(time, start_clock, code):
+def code_bits(time, start_clock, code, end_clock=np.inf):
     bits = {}
     for bit in range(5):
         positive = code > 0 and (code >> bit) & 1
         negative = code < 0 and (-code >> bit) & 1
-        bits[f"dac_p{bit}"] = level(time, start_clock) if positive else np.zeros_like(time)
-        bits[f"dac_n{bit}"] = level(time, start_clock) if negative else np.zeros_like(time)
+        bits[f"dac_p{bit}"] = level(time, start_clock, end_clock) if positive else np.zeros_like(time)
+        bits[f"dac_n{bit}"] = level(time, start_clock, end_clock) if negative else np.zeros_like(time)
     return bits
 
 
-def cal_columns(offset_before, offset_after, code, planted=0.0, ramps=False, lag=2e-6, gain=2000.0):
+def cal_columns(offset_before, offset_after, code, planted=0.0, ramps=False, lag=2e-6, gain=2000.0,
+                neighbour=None, offset_beside=None):
+    if neighbour is None:
+        neighbour = code - 1 if offset_after > 0 else code + 1
+    if offset_beside is None:
+        offset_beside = offset_after + 0.67e-3 * (neighbour - code)
     if ramps:
-        ramp_starts, static_starts, cal_start, total = (8, 140), (106, 246), 116, 252
+        ramp_starts, static_starts, cal_start, total = (8, 140), (106, 246, 260), 116, 266
     else:
-        ramp_starts, static_starts, cal_start, total = (), (4, 26), 10, 32
+        ramp_starts, static_starts, cal_start, total = (), (4, 26, 40), 10, 46
     time = np.arange(total * 80) * STEP
     slope = 24e-3 / (32 * PERIOD)
     direction = np.zeros_like(time)
@@ -56,11 +61,13 @@ def cal_columns(offset_before, offset_after, code, planted=0.0, ramps=False, lag
         ramp_up += level(time, first + 16, first + 48) + level(time, first + 80, first + 96)
         ramp_down += level(time, first, first + 16) + level(time, first + 48, first + 80)
     ramp = np.cumsum(direction) * STEP * slope
-    # the code is held for eight clocks in the closed loop before the clock stops for the last read
-    first, last = static_starts
-    feedback = (level(time, first, first + 4) + level(time, last - 8, last + 4)) / SUPPLY
+    # the code is held for eight clocks in the closed loop before the clock stops for the later reads
+    first, last, beside = static_starts
+    feedback = (level(time, first, first + 4) + level(time, last - 8, last + 4)
+                + level(time, beside - 8, beside + 4)) / SUPPLY
     running = 1 - sum(level(time, start + 0.5, start + 4.5) for start in static_starts) / SUPPLY
-    offset = np.where(time < (cal_start + 6.1) * PERIOD, offset_before, offset_after)
+    offset = np.where(time < (cal_start + 6.1) * PERIOD, offset_before,
+                      np.where(time < (beside - 9) * PERIOD, offset_after, offset_beside))
     # The closed loop settles in 0.1 us. Its samples alternate by 20 uV, as trapezoidal steps do,
     # and with the clock running its periods alternate by 30 uV.
     chatter = 20e-6 * (-1.0) ** np.arange(len(time)) + 30e-6 * running * (-1.0) ** np.floor(time / PERIOD)
@@ -75,7 +82,9 @@ def cal_columns(offset_before, offset_after, code, planted=0.0, ramps=False, lag
                "outdiff": outdiff, "ramp": ramp, "window": window, "ramp_up": ramp_up / SUPPLY,
                "ramp_down": ramp_down / SUPPLY, "feedback": feedback, "cal_start": level(time, cal_start),
                "cal_done": level(time, cal_start + 6.1), "read_only": np.zeros_like(time)}
-    columns.update(code_bits(time, cal_start + 2.1, code))
+    held = code_bits(time, cal_start + 2.1, code, beside - 9)
+    loaded = code_bits(time, beside - 9, neighbour)
+    columns.update({name: held[name] + loaded[name] for name in held})
     return columns
 
 
@@ -96,6 +105,9 @@ def test_cal_reads_static_offsets(tmp_path):
     assert figures["offset_after_signed_mv"] == pytest.approx(-0.15, abs=0.002)
     assert figures["offset_after_mv"] == pytest.approx(0.15, abs=0.002)
     assert figures["cal_code"] == -5
+    assert figures["neighbour_code"] == -4
+    assert figures["step_mv"] == pytest.approx(0.67, abs=0.002)
+    assert figures["residual_steps"] == pytest.approx(0.15 / 0.67, abs=0.005)
     assert figures["lsb_mv"] == pytest.approx(0.67, abs=0.001)
     assert figures["range_margin_mv"] == pytest.approx(31 * 0.67 - 3.2, abs=0.03)
     assert figures["cal_clocks"] == pytest.approx(6.1, abs=0.02)
@@ -143,9 +155,27 @@ def test_cal_fails_when_the_code_moves_after_cal_done(tmp_path):
         cal_figures(tmp_path, columns)
 
 
+def test_cal_takes_the_step_from_code_zero_to_its_neighbour(tmp_path):
+    figures = cal_figures(tmp_path, cal_columns(0.2e-3, 0.2e-3, 0, neighbour=-1, offset_beside=-0.15e-3))
+    assert figures["cal_code"] == 0
+    assert figures["step_mv"] == pytest.approx(0.35, abs=0.002)
+    assert figures["residual_steps"] == pytest.approx(0.2 / 0.35, abs=0.01)
+    assert figures["lsb_mv"] == pytest.approx(0.35, abs=0.002)
+
+
+def test_cal_fails_on_a_neighbour_away_from_the_residual(tmp_path):
+    with pytest.raises(MeasureError, match="not on the residual's side"):
+        cal_figures(tmp_path, cal_columns(3.2e-3, -0.15e-3, -5, neighbour=-6, offset_beside=-0.82e-3))
+
+
+def test_cal_fails_on_a_last_read_that_is_not_a_neighbour(tmp_path):
+    with pytest.raises(MeasureError, match="not next to the held code"):
+        cal_figures(tmp_path, cal_columns(3.2e-3, -0.15e-3, -5, neighbour=-3, offset_beside=1.19e-3))
+
+
 def test_cal_fails_on_a_short_static_read(tmp_path):
     columns = cal_columns(3.2e-3, -0.15e-3, 5)
-    columns["feedback"] = np.where(columns["time"] > 27.5 * PERIOD, 0.0, columns["feedback"])
+    columns["feedback"] = np.where(np.abs(columns["time"] - 29 * PERIOD) < 1.5 * PERIOD, 0.0, columns["feedback"])
     with pytest.raises(MeasureError, match="holds the clock for less than"):
         cal_figures(tmp_path, columns)
 
@@ -176,7 +206,8 @@ def mod_columns(ones, kick=0.0, low_node=None, low_value=None, fraction=0.5):
                "dvdd": np.full_like(time, SUPPLY), "iavdd": np.full_like(time, 300e-6),
                "idvdd": np.full_like(time, 40e-6),
                "bitstream": bit_now * SUPPLY, "cal_start": level(time, 2), "cal_done": level(time, 10.2),
-               "int_reset": level(time, 10.2, release), "input_fraction": np.clip(time / 1e-6, 0, 1) * fraction}
+               "int_reset": level(time, 10.2, release), "input_fraction": np.clip(time / 1e-6, 0, 1) * fraction,
+               "band": np.zeros_like(time)}
     for name in mod.OUTPUTS:
         columns[name] = np.full_like(time, 0.9)
     if kick:
@@ -198,6 +229,21 @@ def test_mod_ones_density_and_current(tmp_path):
     assert figures["cal_clocks"] == pytest.approx(8.2, abs=0.01)
     assert figures["code_moves"] == 0
     assert figures["cal_code"] == 3
+    assert figures["band_mode"] == 0
+
+
+def test_mod_reads_the_band_mode(tmp_path):
+    columns = mod_columns(72)
+    columns["band"] = level(columns["time"], 3)
+    figures = mod.figures(read_waves(write_waves(tmp_path / "mod_waves.txt", columns), mod.COLUMNS))
+    assert figures["band_mode"] == 1
+
+
+def test_mod_fails_on_a_band_change_while_counting(tmp_path):
+    columns = mod_columns(72)
+    columns["band"] = level(columns["time"], 60)
+    with pytest.raises(MeasureError, match="band changes"):
+        mod.figures(read_waves(write_waves(tmp_path / "mod_waves.txt", columns), mod.COLUMNS))
 
 
 def test_mod_ones_error_off_target(tmp_path):

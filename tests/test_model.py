@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from measure import blocks, model
@@ -50,3 +51,15 @@ def test_failed_deck_fails(tmp_path):
     deck.write_text("broken deck\nR1 a 0 1k\n.control\nop\nprint v(nowhere)\n.endc\n.end\n")
     with pytest.raises(MeasureError):
         blocks.run_deck(str(deck), str(tmp_path / "run"), str(header), str(netlist))
+
+
+# 23 bins near DC scatter by about a fifth, so the mean of eight seeds is compared.
+def test_noise_density_near_dc_of_white_bits():
+    densities = [model.near_dc_density(np.random.default_rng(seed).choice([-1.0, 1.0], size=2 ** 16))
+                 for seed in range(8)]
+    assert np.mean(densities) == pytest.approx(2 / model.CLOCK_HZ, rel=0.25)
+
+
+def test_noise_density_needs_bins_near_dc():
+    with pytest.raises(MeasureError, match="too few bins"):
+        model.near_dc_density(np.ones(2 ** 8))

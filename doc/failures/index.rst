@@ -27,6 +27,14 @@ Each note below records one failure found while the design was built, with its c
      - benches
      - ``benches/controller.spice``, bridge thresholds at 0.9 V
      - ``cal`` at ss_cold and ff_cold and ``mod`` at ff_cold in the CI run
+   * - :doc:`calibration_clocked_offset`
+     - clkgen
+     - reference driver enables, now a NOR of the decision and ``cal_mode``
+     - ``cal`` at every corner (residual_half_step rows) in the CI run
+   * - :doc:`calibration_dither`
+     - ota1, controller
+     - DAC half units and the search in ``rtl/pucdsm_ctrl.sv``
+     - ``cal`` at every corner and with 6 mV planted (residual_half_step rows) in the CI run
    * - :doc:`calibration_strobe_runt`
      - clkgen
      - calibration strobe flip-flop, clocked by early phase 1
@@ -59,6 +67,10 @@ Each note below records one failure found while the design was built, with its c
      - comp
      - input pair, now W = 8 um, L = 0.5 um, lvt
      - the eight-seed runs of the design were not kept, and no bench of the CI run measures the comparator's offset alone
+   * - :doc:`cosim_output_width`
+     - benches
+     - ``benches/bench_cosim.sv`` and ``benches/controller.spice``, cal_code kept inside the wrapper
+     - every ``cal`` and ``mod`` run in the CI run
    * - :doc:`cosim_one_icarus`
      - benches
      - ``benches/bench_cosim.sv``, one wrapper for the controller and the sequencer
@@ -131,6 +143,8 @@ Each note below records one failure found while the design was built, with its c
    bias_dac_ratio
    bias_startup_stuck
    bridge_unknown_state
+   calibration_clocked_offset
+   calibration_dither
    calibration_strobe_runt
    capacitor_substrate
    capacitor_wiring_ratio
@@ -140,6 +154,7 @@ Each note below records one failure found while the design was built, with its c
    comparator_memory
    comparator_offset
    cosim_one_icarus
+   cosim_output_width
    cosim_vector_order
    dac_step
    model_bench_race

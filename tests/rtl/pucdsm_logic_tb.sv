@@ -4,6 +4,11 @@ module pucdsm_logic_tb;
 
     localparam real    PERIOD = 390.625;
     localparam real    STEP = 0.35e-3;
+    // A shortfall of the largest group far beyond the drawn DAC's, so that one step is plainly unlike the others.
+    localparam real    CARRY_SHORTFALL = 0.3;
+    localparam real    HALF = 0.5;
+    // The model forms its sum in another order, so an offset on a threshold may round either way.
+    localparam real    THRESHOLD_TOLERANCE = 1e-3;
     localparam real    TOLERANCE = 1e-9;
     localparam real    PAST_RANGE = 40.0 * STEP;
     localparam integer CLOCK_LIMIT = 300;
@@ -17,14 +22,17 @@ module pucdsm_logic_tb;
     logic       cal_start = 1'b0;
     logic       ovr_en = 1'b0;
     logic [5:0] ovr_code = 6'd0;
+    logic       band_mode = 1'b0;
+    logic       band;
     logic       comp_cal, cal_mode, cal_strobe, cal_short, int_reset, cal_done, bitstream;
     logic [4:0] dac_p, dac_n;
+    logic       dac_p_half, dac_n_half;
     logic [5:0] cal_code;
     real        vin = 0.0;
 
-    logic [20:0] outputs;
-    logic [20:0] trace [2 * TRACE_CLOCKS];
-    logic [20:0] reference_trace [2 * TRACE_CLOCKS];
+    logic [23:0] outputs;
+    logic [23:0] trace [2 * TRACE_CLOCKS];
+    logic [23:0] reference_trace [2 * TRACE_CLOCKS];
 
     integer passed = 0;
     integer failures = 0;
@@ -33,17 +41,18 @@ module pucdsm_logic_tb;
     bit     monitoring = 1'b0;
     string  case_name = "power-up";
 
-    pucdsm_model #(.PERIOD(PERIOD), .DAC_STEP(STEP), .NOISE(1'b0)) analog (
-        .clk, .vin, .cal_mode, .cal_strobe, .cal_short, .int_reset, .dac_p, .dac_n,
+    pucdsm_model #(.PERIOD(PERIOD), .DAC_STEP(STEP), .DAC_CARRY_SHORTFALL(CARRY_SHORTFALL), .NOISE(1'b0)) analog (
+        .clk, .vin, .cal_mode, .cal_strobe, .cal_short, .int_reset, .band, .dac_p, .dac_n, .dac_p_half, .dac_n_half,
         .bitstream, .comp_cal
     );
 
     pucdsm_ctrl controller (
-        .clk, .reset, .cal_start, .ovr_en, .ovr_code, .comp_cal, .cal_mode, .cal_strobe,
-        .cal_short, .int_reset, .dac_p, .dac_n, .cal_done, .cal_code
+        .clk, .reset, .cal_start, .ovr_en, .ovr_code, .band_mode, .comp_cal, .cal_mode, .cal_strobe,
+        .cal_short, .int_reset, .dac_p, .dac_n, .cal_done, .cal_code, .band, .dac_p_half, .dac_n_half
     );
 
-    assign outputs = {cal_mode, cal_strobe, cal_short, int_reset, dac_p, dac_n, cal_done, cal_code};
+    assign outputs = {band, dac_p_half, dac_n_half, cal_mode, cal_strobe, cal_short, int_reset, dac_p, dac_n, cal_done,
+                      cal_code};
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -82,23 +91,51 @@ module pucdsm_logic_tb;
         magnitude = value < 0.0 ? -value : value;
     endfunction
 
-    // Form the sum as the model does, so that a residual of exactly zero comes out the same.
-    function automatic real residual(input real offset, input logic [5:0] code);
-        residual = offset + STEP * (code[5] ? 0.0 - real'(code[4:0]) : real'(code[4:0]) - 0.0);
+    // correction of a code in steps, with the model's shortfall at the largest group
+    function automatic real correction(input integer code);
+        correction = real'(code) - (code >= 16 ? CARRY_SHORTFALL : 0.0);
     endfunction
 
-    // The comparator answers x1 > 0, so a residual of exactly zero reads as negative.
+    function automatic real residual(input real offset, input logic [5:0] code);
+        residual = offset + STEP * (code[5] ? 0.0 - correction(code[4:0]) : correction(code[4:0]));
+    endfunction
+
+    // The search holds the first code whose correction with the half unit reaches the offset.
     function automatic logic [5:0] expected_code(input real offset);
         logic first;
+        real  steps;
         first = offset > 0.0;
+        steps = magnitude(offset) / STEP;
         expected_code = {first, 5'd31};
-        for (int code = 31; code >= 1; code--)
-            if ((residual(offset, {first, 5'(code)}) > 0.0) != first) expected_code = {first, 5'(code)};
+        for (int code = 30; code >= 0; code--)
+            if (steps < correction(code) + HALF) expected_code = {first, 5'(code)};
+    endfunction
+
+    // An offset within the tolerance of a threshold may take either code beside it.
+    function automatic bit near_threshold(input real offset);
+        real steps;
+        steps = magnitude(offset) / STEP;
+        near_threshold = 1'b0;
+        for (int code = 0; code <= 30; code++)
+            if (magnitude(steps - correction(code) - HALF) < THRESHOLD_TOLERANCE) near_threshold = 1'b1;
+    endfunction
+
+    function automatic bit code_accepted(input real offset, input logic [5:0] code, input logic [5:0] expected);
+        integer distance;
+        distance = int'(code[4:0]) - int'(expected[4:0]);
+        code_accepted = code === expected
+                        || (near_threshold(offset) && code[5] === expected[5] && (distance == 1 || distance == -1));
+    endfunction
+
+    // divided periods from cal_mode to cal_done for a held code, the sign period and one for each code searched
+    function automatic integer periods_for(input logic [5:0] code);
+        periods_for = code[4:0] == 5'd31 ? 33 : int'(code[4:0]) + 2;
     endfunction
 
     function automatic bit cleared;
         cleared = cal_mode === 1'b0 && cal_done === 1'b0 && cal_code === 6'd0 && dac_p === 5'd0
-                  && dac_n === 5'd0 && int_reset === 1'b1 && cal_strobe === 1'b0 && cal_short === 1'b0;
+                  && dac_n === 5'd0 && int_reset === 1'b1 && cal_strobe === 1'b0 && cal_short === 1'b0
+                  && dac_p_half === 1'b0 && dac_n_half === 1'b0;
     endfunction
 
     function automatic bit dacs_follow(input logic [5:0] code);
@@ -129,9 +166,12 @@ module pucdsm_logic_tb;
         if (monitoring && !$isunknown(outputs)) begin
             if (dac_p != 5'd0 && dac_n != 5'd0) fail({"Both DACs are on in ", case_name, "."});
             if (!dacs_follow(cal_code)) fail({"The DACs do not follow cal_code in ", case_name, "."});
+            if (dac_p_half && dac_n_half) fail({"Both half units are on in ", case_name, "."});
             if (reset && !int_reset) fail({"int_reset is low during reset in ", case_name, "."});
             if (cal_mode && int_reset) fail({"int_reset is high during calibration in ", case_name, "."});
             if (cal_mode && cal_done) fail({"cal_mode and cal_done are high together in ", case_name, "."});
+            if (cal_mode && band) fail({"band is high during calibration in ", case_name, "."});
+            if (!cal_mode && (dac_p_half || dac_n_half)) fail({"A half unit is on outside calibration in ", case_name, "."});
             if (!cal_mode && (cal_strobe || cal_short))
                 fail({"cal_strobe or cal_short is high outside calibration in ", case_name, "."});
 
@@ -142,9 +182,13 @@ module pucdsm_logic_tb;
                     fail({"cal_short is not in the first clock of a divided period in ", case_name, "."});
                 if (cal_strobe != (position % 8 == 6))
                     fail({"cal_strobe is not in the seventh clock of a divided period in ", case_name, "."});
-                if (position / 8 > 31) fail({"Calibration runs past code 31 in ", case_name, "."});
-                else if (cal_code[4:0] != position / 8)
+                if (position / 8 > 32) fail({"Calibration runs past code 31 in ", case_name, "."});
+                else if (cal_code[4:0] != (position < 8 ? 0 : position / 8 - 1))
                     fail({"The code does not step once a divided period in ", case_name, "."});
+                if (position < 8 && (dac_p_half || dac_n_half))
+                    fail({"A half unit is on in the sign period in ", case_name, "."});
+                if (position >= 8 && (dac_p_half !== !cal_code[5] || dac_n_half !== cal_code[5]))
+                    fail({"The half unit is off or on the wrong side in a search period in ", case_name, "."});
                 if (position == 8) first_sign = cal_code[5];
                 if (position > 8 && cal_code[5] !== first_sign)
                     fail({"The DAC changed sides during calibration in ", case_name, "."});
@@ -210,17 +254,18 @@ module pucdsm_logic_tb;
         left = residual(offset, cal_code);
         check(cal_done === 1'b1 && cal_mode === 1'b0,
               $sformatf("%s gave no cal_done within %0d clocks.", name, WAIT_LIMIT));
-        check(cal_code === expected,
+        check(code_accepted(offset, cal_code, expected),
               $sformatf("%s ended at code %0d instead of %0d.", name, signed_code(cal_code), signed_code(expected)));
         check(clocks <= CLOCK_LIMIT, $sformatf("%s took %0d clocks.", name, clocks));
         check(mode_clock >= 1 && mode_clock <= 4,
               $sformatf("%s raised cal_mode %0d clocks after cal_start.", name, mode_clock));
-        check(clocks - mode_clock == 8 * (cal_code[4:0] + 1),
+        check(clocks - mode_clock == 8 * periods_for(cal_code),
               $sformatf("%s took %0d clocks from cal_mode to cal_done at code %0d.", name, clocks - mode_clock,
                         signed_code(cal_code)));
         check(dac_p === 5'd0 || dac_n === 5'd0, $sformatf("%s turned both DACs on.", name));
-        if (magnitude(offset) <= 32.0 * STEP + TOLERANCE)
-            check(magnitude(left) <= STEP + TOLERANCE, $sformatf("%s left %0.3f mV.", name, left * 1e3));
+        if (magnitude(offset) <= STEP * (correction(31) + HALF) + TOLERANCE)
+            check(magnitude(left) <= STEP * (HALF + THRESHOLD_TOLERANCE) + TOLERANCE,
+                  $sformatf("%s left %0.3f mV, more than half a step.", name, left * 1e3));
         check(int_reset === 1'b1, $sformatf("%s gave no int_reset with cal_done.", name));
         @(posedge clk);
         #1 check(int_reset === 1'b1, $sformatf("%s dropped int_reset after one clock.", name));
@@ -293,6 +338,13 @@ module pucdsm_logic_tb;
             if (trace[half] !== reference_trace[half]) trace_differences++;
     endfunction
 
+    // differences in every output but band, the trace's top bit
+    function automatic integer calibration_differences;
+        calibration_differences = 0;
+        for (int half = 0; half < 2 * TRACE_CLOCKS; half++)
+            if (trace[half][22:0] !== reference_trace[half][22:0]) calibration_differences++;
+    endfunction
+
     // cases
     task automatic power_up_case;
         integer clocks, mode_clock;
@@ -301,7 +353,7 @@ module pucdsm_logic_tb;
         restart(1'b0, 6'd0);
         check(analog.comp_cal === 1'bx, "The comparator decided before the first strobe.");
         run_calibration(clocks, mode_clock);
-        judge(-2.6e-3, {1'b0, 5'd8}, clocks, mode_clock);
+        judge(-2.6e-3, expected_code(-2.6e-3), clocks, mode_clock);
     endtask
 
     task automatic ported_cases;
@@ -309,10 +361,12 @@ module pucdsm_logic_tb;
         integer strobes;
 
         // stale latch against first decision
-        calibrate("the positive offset with the latch low", 5.0e-3, 1'b0, {1'b1, 5'd15}, clocks);
+        calibrate("the positive offset with the latch low", 5.0e-3, 1'b0, {1'b1, 5'd14}, clocks);
         hold_after_done(64);
-        calibrate("the negative offset with the latch high", -5.0e-3, 1'b1, {1'b0, 5'd15}, clocks);
+        calibrate("the negative offset with the latch high", -5.0e-3, 1'b1, {1'b0, 5'd14}, clocks);
         calibrate("the small offset", 0.2e-3, 1'b0, {1'b1, 5'd1}, clocks);
+        calibrate("the offset under half a step", 0.15e-3, 1'b0, {1'b1, 5'd0}, clocks);
+        calibrate("the negative offset under half a step", -0.15e-3, 1'b1, {1'b0, 5'd0}, clocks);
         calibrate("the offset at the edge of the range", -10.6e-3, 1'b1, {1'b0, 5'd31}, clocks);
         calibrate("the offset beyond the range", 20.0e-3, 1'b0, {1'b1, 5'd31}, clocks);
 
@@ -325,13 +379,13 @@ module pucdsm_logic_tb;
         repeat (40) @(posedge clk);
         pulse_start;
         wait_done(clocks);
-        check(cal_code === {1'b1, 5'd9}, "A second cal_start during calibration changed the code.");
+        check(cal_code === expected_code(3.0e-3), "A second cal_start during calibration changed the code.");
         check(clocks < 60, "A second cal_start during calibration started it again.");
 
         // cal_start after cal_done
         pulse_start;
         repeat (20) @(posedge clk);
-        check(cal_mode === 1'b0 && cal_code === {1'b1, 5'd9} && cal_done === 1'b1,
+        check(cal_mode === 1'b0 && cal_code === expected_code(3.0e-3) && cal_done === 1'b1,
               "A cal_start after cal_done moved the code.");
 
         // override at reset release
@@ -377,7 +431,7 @@ module pucdsm_logic_tb;
 
     // Leave the latch opposite to the first decision in every case, as design review R1 asks.
     task automatic planted_offsets;
-        real    fractions [3] = '{0.0, 0.3, 0.7};
+        real    fractions [5] = '{0.0, 0.3, 0.45, 0.55, 0.7};
         real    steps, offset;
         integer clocks;
         for (int whole = 0; whole <= 32; whole++) begin
@@ -548,6 +602,55 @@ module pucdsm_logic_tb;
         check(cal_done === 1'b1 && cal_code === stored && dacs_follow(stored), "The stored code did not load back.");
     endtask
 
+    // The pin is taken once at reset release, and band is low while calibrating.
+    task automatic mode_pin_cases;
+        integer clocks, mode_clock;
+        integer changed;
+        for (int mode = 0; mode <= 1; mode++) begin
+            case_name = $sformatf("the mode pin at %0d", mode);
+            band_mode = mode;
+            reset = 1'b1;
+            ovr_en = 1'b0;
+            ovr_code = 6'd0;
+            repeat (3) @(posedge clk);
+            #1 check(band === 1'b0, {capital(case_name), " drove band during reset."});
+            #9 reset = 1'b0;
+            repeat (4) @(posedge clk);
+            #1 check(band === 1'(mode), {capital(case_name), " was not taken at reset release."});
+
+            // pin toggled while calibrating and converting
+            analog.offset_raw1 = -4.4e-3;
+            analog.comp_cal = 1'b0;
+            changed = 0;
+            fork
+                begin
+                    run_calibration(clocks, mode_clock);
+                    judge(-4.4e-3, expected_code(-4.4e-3), clocks, mode_clock);
+                end
+                repeat (400) begin
+                    @(negedge clk);
+                    band_mode = ~band_mode;
+                    #2 if (band !== (1'(mode) && !cal_mode)) changed++;
+                end
+            join
+            check(changed == 0, $sformatf("%s let band follow the pin while calibrating or converting.", capital(case_name)));
+            band_mode = ~band_mode;
+            repeat (2) @(posedge clk);
+            #1 check(band === 1'(mode), {capital(case_name), " changed band after calibration."});
+        end
+
+        // calibration alike in both modes
+        case_name = "the calibration in both modes";
+        band_mode = 1'b0;
+        record(-9.1 * STEP, -100, -100);
+        keep_reference;
+        band_mode = 1'b1;
+        record(-9.1 * STEP, -100, -100);
+        check(calibration_differences() == 0, "The band mode changed the calibration's outputs.");
+        check(trace[2 * TRACE_CLOCKS - 1][23] === 1'b1, "The band mode's record did not drive band.");
+        band_mode = 1'b0;
+    endtask
+
     task automatic long_hold;
         integer clocks;
         calibrate("the long hold", 7.7e-3, 1'b0, expected_code(7.7e-3), clocks);
@@ -573,6 +676,7 @@ module pucdsm_logic_tb;
         reset_at_every_point;
         start_at_every_point;
         override_cases;
+        mode_pin_cases;
         long_hold;
         report;
         $finish;

@@ -1,16 +1,19 @@
 # pucdsm
 
-pucdsm is the telemetry modulator of a power-management chip. It is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 (sky130A) that samples a differential sense voltage at 2.56 MHz and delivers a bitstream for a 10 kHz band at an oversampling ratio of 128. The first integrator's OTA carries two 5-bit current DACs in its folded loads, and an on-chip controller trims them after reset until the OTA's input offset is below 1.0 mV.
+pucdsm is the telemetry modulator of a power-management chip. It is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 (sky130A) that samples a differential sense voltage at 2.56 MHz and delivers a bitstream for a 10 kHz band at an oversampling ratio of 128. The first integrator's OTA carries two 5-bit current DACs in its folded loads, and an on-chip controller trims them after reset to the code nearest the OTA's input offset, with a half-size unit that sets the midpoint between codes. A static pin selects the DC mode, with both noise-transfer zeros at DC, or the band mode, with the zeros moved to about 6.3 kHz by a small capacitor Cg from the second integrator's output into the first integrator's summing node.
 
 ## Block diagram
 
 ```
               +--------------------- integ1 ---------------------+    +------------ integ2 ------------+
  vinp --1k--> | Cs1 1.5 pF --> ota1 (folded cascode, SC CMFB,     | x1 | Cs2, Cd2 --> ota2 (folded      |  x2
- vinn --1k--> |                 5-bit DAC each side) --Ci1 7.5 pF|--->|               cascode) --Ci2 1 pF|----+
+ vinn --1k--> |                 5-bit DAC and half unit each side)|--->|               cascode) --Ci2 1 pF|----+
+              |                                    --Ci1 7.5 pF   |    |                                |    |
+              | Cg 7.5 fF from x2 in the band mode <--------------|----|--------------------------------|----+
  vrefp, vrefn | reference switches gated by v                     |    | reference switches gated by v  |    |
  vcm -------> +---------------------------------------------------+    +--------------------------------+    |
-                  ^ dac_p, dac_n, cal_mode, cal_short, int_reset         |                                 |
+                  ^ dac_p, dac_n, halves, band, cal_mode, cal_short,     |                                 |
+                  | int_reset                                            |                                 |
                   |                                        x1 --> comp (calibration) -- comp_cal      comp (quantizer) --> v
         +---------+-----------+                                         |                                 |
         | pucdsm_ctrl (RTL)   | <---------------------------------------+          clkgen <---------------+--> bitstream
@@ -19,7 +22,7 @@ pucdsm is the telemetry modulator of a power-management chip. It is a second-ord
         +---------------------+                         bias (constant gm) --> ota1, ota2, DAC unit current
 ```
 
-The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 0.2, a2 = 0.25 and b2 = 0.1, so NTF = (1 - z^-1)^2. Full scale is set by VREFP = 1.4 V and VREFN = 0.4 V, and the ones density is (1 + vin_diff / 1.0 V) / 2.
+The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 0.2, a2 = 0.25 and b2 = 0.1, so NTF = (1 - z^-1)^2 in the DC mode. The band mode adds -g x2 to the first integrator with g = Cg / Ci1 = 9.5e-4, which puts the zeros at 1 +- j sqrt(g a2). [doc/plan_band_mode.rst](doc/plan_band_mode.rst) gives the design of both changes and [doc/datasheet.md](doc/datasheet.md) which mode suits which use. Full scale is set by VREFP = 1.4 V and VREFN = 0.4 V, and the ones density is (1 + vin_diff / 1.0 V) / 2.
 
 ## Results
 
@@ -129,6 +132,7 @@ The capacitors configuration's deck ran for 0.2 s at each corner. The ngspice ru
 | reset | in | active high, asynchronous assert; must stay high, with clk running, until 10 us after avdd reaches 1.7 V |
 | cal_start | in | a rising edge starts calibration, accepted once after each reset while ovr_en is low |
 | ovr_en, ovr_code[5:0] | in | static override loaded at the release of reset; ovr_code[5] selects the DAC that raises outn |
+| band_mode | in | static, high for the band mode, taken at the release of reset |
 | bitstream | out | modulator output v |
 | cal_done | out | high while a valid code is held |
 | cal_code[5:0] | out | the held code, to be stored and loaded back through the override |
@@ -159,10 +163,11 @@ Pass the tests (the logic bench in Icarus, the measurement, model and netlist te
 | `make ron` | sweeps the on-resistance of every transmission-gate type at ss_cold and the crossings |
 | `make mismatch` | runs 200 offset samples at tt, ss_cold and ff_cold and 10 `cal` samples at ss_cold |
 | `make stored-code` | calibrates two mismatch samples at 27 C and loads each code through the override at -20 C and 85 C |
+| `make dac-steps` | prints the DAC's input-referred step at every code and its half unit, at tt and ss_hot |
 | `make ramp-read` | reads the offsets of the `cal` deck from ramps beside its static reads, with 0 mV and 6 mV of each sign planted at every corner, the planted case of `tests/cases` and 10 mismatch samples at tt |
 | `make plots RUN=FOLDER` | draws the datasheet's plots into `doc/plots/` from a whole signoff run of `signoff/pucdsm.toml` |
 
-The six targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) records their figures with their runs.
+The seven targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) records their figures with their runs.
 
 ## Contents
 

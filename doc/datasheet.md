@@ -1,8 +1,8 @@
 # pucdsm datasheet
 
-pucdsm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 (sky130A). It samples a differential sense voltage at 2.56 MHz and delivers a bitstream whose 10 kHz band, at an oversampling ratio of 128, carries the signal. The first integrator's OTA has two 5-bit current DACs in its folded loads, and an on-chip controller trims them after reset until the OTA's input offset is below one DAC step. A calibrated code can be read out, stored and loaded back through an override.
+pucdsm is a second-order, single-bit, fully differential switched-capacitor delta-sigma modulator on SKY130 (sky130A). It samples a differential sense voltage at 2.56 MHz and delivers a bitstream whose 10 kHz band, at an oversampling ratio of 128, carries the signal. The first integrator's OTA has two 5-bit current DACs in its folded loads, and an on-chip controller trims them after reset to the code nearest the OTA's input offset. A static pin selects one of two noise-shaping modes. A calibrated code can be read out, stored and loaded back through an override.
 
-The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 0.2, a2 = 0.25 and b2 = 0.1, so that the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. The references VREFP = 1.4 V and VREFN = 0.4 V set a differential full scale of 1.0 V, and the ones density is (1 + vin_diff / 1.0 V) / 2.
+The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 0.2, a2 = 0.25 and b2 = 0.1, so that in the DC mode the noise transfer function is (1 - z^-1)^2 and the signal transfer function is z^-2. In the band mode a capacitor Cg of about 7.5 fF a side feeds the second integrator's output back into the first integrator's summing node, with g = Cg / Ci1 = 9.5e-4, which moves both zeros of the noise transfer function from DC to about 6.3 kHz. The references VREFP = 1.4 V and VREFN = 0.4 V set a differential full scale of 1.0 V, and the ones density is (1 + vin_diff / 1.0 V) / 2.
 
 ## Block diagram
 
@@ -33,19 +33,31 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 | cal_start | in | dvdd | 0 V | | dvdd | a rising edge starts calibration, once after each reset |
 | ovr_en | in | dvdd | 0 V | | dvdd | loads ovr_code at the release of reset |
 | ovr_code[5:0] | in | dvdd | 0 V | | dvdd | code to load, bit 5 selects the DAC that raises outn |
+| band_mode | in | dvdd | 0 V | | dvdd | high for the band mode, taken at the release of reset, steady from two clocks before it |
 | bitstream | out | dvdd | 0 V | | dvdd | modulator output, changes within 10 ns of the rising clk edge |
 | cal_done | out | dvdd | 0 V | | dvdd | high while a valid code is held |
 | cal_code[5:0] | out | dvdd | 0 V | | dvdd | the held code, to be stored |
 
 ## Operation
 
-After reset the integrators are shorted and the DAC code is zero. A rising edge on cal_start puts OTA1 in its open-loop calibration configuration. Every eight clocks the controller shorts OTA1's outputs for one clock and applies the next code, the outputs integrate the residual offset for six clocks, and the calibration comparator decides its sign. The sign of the first decision picks the DAC that opposes the offset, and the code then rises by one every eight clocks until a decision differs from the first. The code is then held, the integrators are shorted for two clocks, cal_done rises, and conversion starts. A code of 31 without a change of sign is held too. No later cal_start changes the code before the next reset.
+After reset the integrators are shorted and the DAC code is zero. A rising edge on cal_start puts OTA1 in its open-loop calibration configuration. Every eight clocks the controller shorts OTA1's outputs for one clock and applies the next code, the outputs integrate the residual offset for six clocks, and the calibration comparator decides its sign. The sign of the first decision picks the DAC that opposes the offset. The search then starts at code 0 with that DAC's half unit on, so each period weighs the code and a half step against the offset, and the code rises by one every eight clocks until a decision differs from the first. The code of that period is held with the half unit off, which is the code nearest the offset. The integrators are shorted for two clocks, cal_done rises, and conversion starts. A code of 31 without a change of sign is held too. No later cal_start changes the code before the next reset.
 
 With ovr_en high at the release of reset, ovr_code is loaded once, cal_done rises at once and cal_start is ignored. A code read from cal_code can therefore be stored and loaded later without a calibration.
 
+## Modes
+
+| mode | band_mode | noise transfer function | suits |
+|---|---|---|---|
+| DC (default) | low | (1 - z^-1)^2, both zeros at DC | slow quantities such as temperature and supply voltages, read by averaging, where the quantization noise must vanish at DC |
+| band | high | zeros at about 6.3 kHz | signals spread over the 10 kHz band, for the highest peak SNDR |
+
+The controller takes band_mode at the release of reset, as it takes the override, and a change while converting has no effect until the next reset. Reset also clears the integrators and the held code, so a change of mode costs a calibration or a load of the stored code. The band capacitor is off during calibration in both modes, and calibration is the same in both.
+
+The band mode trades noise at DC for noise in the band. Its loop has a DC gain of only b1 / g, so its mean output depends on the input a little and its distortion rises at the largest inputs with low tones. The figures of both modes are in the table below.
+
 ## Calibration
 
-Calibration takes 8 clocks for the sign and 8 for each code step, plus three clocks of synchronisation, so a code of k is held after about 8 (k + 1) + 3 clocks. The longest, at code 31, took 259 clocks in the logic bench around the model. The DAC step is a fixed fraction of the tail current, so it rises with absolute temperature, and the residual after calibration stays within one step plus the comparator's input-referred error. The residual is read with OTA1 closed around its feedback, as in conversion. Calibration runs OTA1 open loop with the clock running, which adds an offset of its own from the extracted layout's parasitics, up to 0.2 mV at ss_hot in `make ramp-read` ([sweeps](sweeps.rst)), so the code that calibration holds can leave that much more.
+Calibration takes 8 clocks for the sign and 8 for each code searched, plus three clocks of synchronisation, so a code of k is held after about 8 (k + 2) + 3 clocks, and a code of 31 after at most 267. The DAC step is a fixed fraction of the tail current, so it rises with absolute temperature. The residual after calibration stays within half of the step on its side of the held code, plus the error of the half unit against half a step (at most 0.8 % of a step over the corners on the schematic) and the decision's error. The residual is read with OTA1 closed around its feedback, as in conversion. Calibration runs OTA1 open loop with the clock running, with the reference phases held off so that the sampling capacitors do not swing, and the extracted OTA1 then adds an offset of its own of up to 0.045 mV at ss_hot ([calibration clocked offset](failures/calibration_clocked_offset.rst)), which the decision carries.
 
 ![Calibration on transistors](plots/calibration.png)
 
@@ -54,6 +66,8 @@ The plot is the `cal` deck of `signoff/calibration.toml` in the CI run at tt wit
 ### Stored code
 
 A code stored at one temperature can leave more than a step at another, because the step follows absolute temperature while threshold mismatch does not. `make stored-code` calibrated two mismatch samples at tt and 27 C with the `cal` deck and loaded each code through the override at -20 C and 85 C, where the deck read the offset statically with the code held. Every leaf is extracted in every run.
+
+These runs were made before the half-step search and the reference gating of calibration, and were not run again.
 
 | sample | offset before calibration | code | offset after calibration at 27 C | code loaded at -20 C | code loaded at 85 C |
 |---|---|---|---|---|---|

@@ -120,7 +120,7 @@ The plan was reviewed before design work by reading it against the specification
      - serious
      - The ``cal`` deck reads the neighbouring code on the residual's own side, chosen from the sign of OTA1's output at the ends of the static reads, and divides by that step. The bit switches are sized by group, so the step at 16 is no longer small. The clock generator holds the reference phases off in calibration, which removes most of the clocked offset (:doc:`failures/calibration_clocked_offset`).
      - Rows residual_half_step, residual_half_step_samples and residual_half_step_planted, from the ``cal`` runs at every corner, in ten samples and with 6 mV planted in each sign.
-     - present
+     - present (met except at ss_cold with -6 mV planted, 0.576 of a step, pending)
    * - B2
      - In the band mode during calibration, the series gate on the band side conducts while p2ei is off, so Cg's top plate floats against the open-loop summing node while its bottom plate follows x2. An off-current of 100 pA would shift OTA1's offset by about 58 uV in the band mode only.
      - moderate

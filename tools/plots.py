@@ -17,7 +17,7 @@ from measure.waves import first_rise, read_waves  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SIZE = (5.0, 3.2)
 DPI = 110
-POINT = re.compile(r"^sndr_minus(\d+)_dbfs_db = (\S+)$", re.MULTILINE)
+POINT = re.compile(r"^sndr_(dc|band)_minus(\d+)_dbfs_db = (\S+)$", re.MULTILINE)
 PEAK = re.compile(r"^peak_amplitude_dbfs = (\S+)$", re.MULTILINE)
 
 
@@ -35,40 +35,45 @@ def save(figure, folder, name):
 
 def sndr_against_amplitude(run, folder):
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        points = sorted((-float(amplitude), float(value)) for amplitude, value in POINT.findall(
-            command_log(run, "model", corner)))
-        if not points:
-            raise SystemExit(f"the model run at {corner} printed no SNDR points")
-        axes.plot(*zip(*points), marker="o", markersize=3, label=corner)
+    for corner, colour in zip(CORNERS, ["C0", "C1", "C2", "C3"]):
+        found = POINT.findall(command_log(run, "model", corner))
+        for mode, style in (("band", "-"), ("dc", "--")):
+            points = sorted((-float(amplitude), float(value)) for name, amplitude, value in found if name == mode)
+            if not points:
+                raise SystemExit(f"the model run at {corner} printed no SNDR points in the {mode} mode")
+            axes.plot(*zip(*points), marker="o", markersize=3, linestyle=style, color=colour,
+                      label=f"{corner}, {mode} mode")
     axes.axhline(78, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("input amplitude (dBFS)")
     axes.set_ylabel("SNDR in 10 kHz (dB)")
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=6, ncol=2)
     save(figure, folder, "sndr_amplitude.png")
 
 
+# Both modes at the band mode's peak amplitude, so that the zeros' positions show side by side.
 def spectrum_at_peak(run, folder, corner):
     peak = PEAK.search(command_log(run, "model", corner))
     if not peak:
         raise SystemExit(f"the model run at {corner} printed no peak amplitude")
     amplitude = int(float(peak.group(1)))
-    path = model.bitstream_path(os.path.join(run, "spec", "model", corner), amplitude, model.SEEDS[0])
-    bits = sndr.read_bitstream(path, model.POINTS)
-    window = np.hanning(len(bits) + 1)[:-1]
-    power = np.abs(np.fft.rfft(bits * window)) ** 2
-    power /= power.max()
-    frequency = np.arange(len(power)) * model.CLOCK_HZ / len(bits)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), linewidth=0.5)
+    for mode, width in (("dc", 0.4), ("band", 0.4)):
+        path = model.bitstream_path(os.path.join(run, "spec", "model", corner), mode, amplitude, model.SEEDS[0])
+        bits = sndr.read_bitstream(path, model.POINTS)
+        window = np.hanning(len(bits) + 1)[:-1]
+        power = np.abs(np.fft.rfft(bits * window)) ** 2
+        power /= power.max()
+        frequency = np.arange(len(power)) * model.CLOCK_HZ / len(bits)
+        axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), linewidth=width, label=f"{mode} mode")
     axes.axvline(model.BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlim(model.CLOCK_HZ / len(bits), model.CLOCK_HZ / 2)
+    axes.set_xlim(model.CLOCK_HZ / model.POINTS, model.CLOCK_HZ / 2)
     axes.set_ylim(-160, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("power (dB below the tone)")
     axes.set_title(f"model at {corner}, {amplitude} dBFS, seed {model.SEEDS[0]}, 2^16 points, Hann", fontsize=9)
     axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
     save(figure, folder, "spectrum_peak.png")
 
 

@@ -61,7 +61,7 @@ Calibration takes 8 clocks for the sign and 8 for each code searched, plus three
 
 ![Calibration on transistors](plots/calibration.png)
 
-The plot is the `cal` deck of `signoff/calibration.toml` in the CI run at tt with 6 mV planted in series with one calibration input (run `tt_planted_mv_6`, every leaf extracted). Each divided period starts with the outputs shorted, after which they run towards the rail that the residual offset points to, and the code stops at 18 when the residual changes sign. The flat stretches before cal_start and at the end are the deck's offset reads, with the clock stopped and OTA1 closed around the bench's feedback through its calibration inputs.
+The plot is the `cal` deck of `signoff/calibration.toml` in the CI run at tt with 6 mV planted in series with one calibration input (run `tt_planted_mv_6`, every leaf extracted). Each divided period starts with the outputs shorted, after which they run towards the rail that the residual offset points to, and the code stops at 17, where the residual with the half unit on changes sign. The flat stretches before cal_start and at the end are the deck's offset reads, with the clock stopped and OTA1 closed around the bench's feedback through its calibration inputs, the last with code 18 loaded through the override for the local step.
 
 ### Stored code
 
@@ -78,100 +78,113 @@ A stored code held the offset within 0.34 mV over the temperature range in both 
 
 ## Electrical characteristics
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 49da531 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low), and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit ca1ae3a with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low). Every row of the specification was met there, and every configuration ended SIGNOFF PASS except `signoff/calibration.toml`, whose own row residual_half_step_planted missed at ss_cold with -6 mV planted and stays pending. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
 
 | parameter | condition | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| peak SNDR in 10 kHz | tone 2.38 kHz, 2^16 clocks, 4 seeds | 82.37 (ss_hot) | 82.46 | 82.86 (ss_cold) | dB | at least 78 | model, `model` bench |
-| input at peak SNDR | | -4 | -4 | -4 | dBFS | | model, `model` bench |
+| peak SNDR in 10 kHz, band mode | tone 2.38 kHz, 2^16 clocks, 4 seeds | 84.93 (ss_hot) | 85.04 | 85.12 (ss_cold) | dB | at least 78, stretch 84 | model, `model` bench |
+| peak SNDR in 10 kHz, DC mode | the same | 82.24 (ss_hot) | 82.51 | 82.76 (ff_cold) | dB | at least 78 (own) | model, `model` bench |
+| input at peak SNDR | band mode and DC mode | -3 and -4 | -3 and -4 | -3 and -4 | dBFS | | model, `model` bench |
+| SNDR at 0.85 of full scale, tone 1.02 kHz | band mode | 79.18 (ss_hot) | 79.87 | 80.42 (ff_cold) | dB | | model, `model` bench |
+| SNDR at 0.85 of full scale, tone 1.02 kHz | DC mode | 82.36 | 82.36 | 83.24 (ff_cold) | dB | | model, `model` bench |
+| noise density near DC, 117 Hz to 1 kHz | band mode, -60 dBFS | 241.8 (ff_cold) | 297.8 | 316.9 (ss_hot) | nV/rtHz | | model, `model` bench |
+| noise density near DC, 117 Hz to 1 kHz | DC mode, -60 dBFS | 162.3 (ss_cold) | 176.4 | 192.4 (ss_hot) | nV/rtHz | | model, `model` bench |
+| band capacitor Cg | extracted caps1, p side | | 7.50 | | fF | | extracted, `capacitors` bench of `signoff/capacitors.toml` |
 | in-band SNR estimate, thermal noise alone | -3 dBFS, tt | | 91.3 | | dB | stretch, at least 86 | `.noise` of extracted OTA1 and kT/C, `noise` bench |
-| figure of merit SNDR + 10 log10(10 kHz / P) | ss_hot, the lowest SNDR | | 156.1 | | dB | | model SNDR and extracted power |
-| ones density error | +0.5 of full scale, 96 clocks | 0 | 0 | 0 | | at most 0.015 at tt, 0.025 | extracted, `mod` bench |
-| model against transistors | same window | 0 | 0 | 0 | | at most 0.02 | `mod` bench |
-| avdd current | converting | 174.7 (ss_cold) | 250.7 | 278.5 (ff_cold) | uA | at most 550 at tt | extracted, `mod` bench |
-| dvdd current | converting, controller logic not included | 12.2 | 13.5 | 14.5 | uA | | extracted, `mod` bench |
-| power | avdd and dvdd | 317.7 | 475.7 | 556.6 | uW | | extracted, `mod` bench |
-| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 102.8 (ss_cold) | 288.8 | 288.8 | mV | at least 0 | extracted, `mod` bench |
-| OTA1 phase-2 kick | largest excursion in phase 2 | 264.6 | 273.6 | 301.4 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
-| offset after calibration | no mismatch | 0.280 | 0.344 | 0.374 (ss_hot) | mV | at most 1.0 | extracted, `cal` bench |
-| offset after calibration | 6 mV planted, each sign | 0.026 (ss_hot) | 0.167 and 0.167 | 0.167 | mV | at most 1.0 | extracted, `cal` bench of `signoff/calibration.toml` |
-| offset after calibration | 10 mismatch samples, tt | 0.094 | | 0.323 | mV | at most 1.0 | extracted, `cal` bench |
+| figure of merit SNDR + 10 log10(10 kHz / P) | band mode | 157.6 (ff_cold) | 158.3 | 158.6 (ss_hot) | dB | | model SNDR and extracted power |
+| ones density error | +0.5 of full scale, 96 clocks, DC mode | 0 | 0 | 0.0104 (ff_cold) | | at most 0.015 at tt, 0.025 | extracted, `mod` bench |
+| ones density error | the same, band mode, tt | | 0 | | | at most 0.015 (own) | extracted, `mod` bench |
+| model against transistors | same window, DC mode | 0 | 0 | 0.0104 (ff_cold) | | at most 0.02 | `mod` bench |
+| model against transistors | same window, band mode, tt | | 0 | | | at most 0.02 (own) | `mod` bench |
+| avdd current | converting | 174.5 (ss_cold) | 250.5 | 278.2 (ff_cold) | uA | at most 550 at tt | extracted, `mod` bench |
+| dvdd current | converting, controller logic not included | 13.3 | 14.8 | 15.9 | uA | | extracted, `mod` bench |
+| power | avdd and dvdd | 319.3 (ss_cold) | 477.4 | 558.8 (ff_cold) | uW | | extracted, `mod` bench |
+| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 198.2 (ss_hot) | 289.5 | 289.5 | mV | at least 0 | extracted, `mod` bench |
+| OTA1 phase-2 kick | largest excursion in phase 2 | 256.4 | 267.4 | 290.5 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
+| offset after calibration | no mismatch | 0.000 | 0.000 | 0.000 | mV | at most 1.0 | extracted, `cal` bench |
+| offset after calibration | 6 mV planted, each sign | 0.011 (ss_hot) | 0.162 and 0.162 | 0.162 (tt, ss_cold) | mV | at most 1.0 | extracted, `cal` bench of `signoff/calibration.toml` |
+| offset after calibration | 10 mismatch samples, tt | 0.011 | | 0.179 | mV | at most 1.0 | extracted, `cal` bench |
+| residual in local steps | no mismatch | 0.000 | 0.000 | 0.000 | | at most 0.5 (own) | extracted, `cal` bench |
+| residual in local steps | 6 mV planted, each sign | 0.031 (ss_hot) | 0.474 and 0.474 | 0.576 (ss_cold, -6 mV) | | at most 0.5 (own), missed and pending | extracted, `cal` bench of `signoff/calibration.toml` |
+| residual in local steps | 10 mismatch samples, tt | 0.032 | | 0.477 | | at most 0.5 (own) | extracted, `cal` bench |
 | calibration time | no mismatch | 19 | 19 | 19 | clocks | at most 300 | extracted, `cal` bench |
-| calibration time | 6 mV planted | 139 (ss_hot) | 155 | 187 (ss_cold) | clocks | at most 300 | extracted, `cal` bench of `signoff/calibration.toml` |
-| DAC step, input-referred | 6 mV planted, code 16 to 22 | 0.279 (ss_cold) | 0.343 | 0.373 (ss_hot) | mV | | extracted, `cal` bench of `signoff/calibration.toml` |
-| DAC step, input-referred, dac_lsb row | no mismatch, code 1 | | 0.344 | | mV | 0.30 to 0.40 at tt | extracted, `cal` bench |
-| DAC range left after the offset | 10 mismatch samples, tt | 8.61 | | 10.73 | mV | at least 0 | extracted, `cal` bench |
+| calibration time | 6 mV planted | 147 (ss_hot) | 155 | 195 (ss_cold) | clocks | at most 300 | extracted, `cal` bench of `signoff/calibration.toml` |
+| DAC step, input-referred | 6 mV planted, code 0 to the held code | 0.280 (ss_cold) | 0.343 | 0.374 (ss_hot) | mV | | extracted, `cal` bench of `signoff/calibration.toml` |
+| DAC step, input-referred, dac_lsb row | no mismatch, code 0 to 1 | | 0.344 | | mV | 0.30 to 0.40 at tt | extracted, `cal` bench |
+| DAC range left after the offset | 10 mismatch samples, tt | 8.56 | | 11.03 | mV | at least 0 | extracted, `cal` bench |
 | OTA1 DC gain, code zero | -20 C and 85 C | 69.75 | 69.75 and 70.47 | 70.52 | dB | at least 60 | extracted, `ota1_ac` bench |
-| OTA1 DC gain, full code | -20 C and 85 C | 68.45 | 68.45 and 69.26 | 69.44 | dB | at least 60 | extracted, `ota1_ac` bench |
-| gain lost at full code | | 1.07 | 1.20 | 1.41 (ff_cold) | dB | at most 3 | extracted, `ota1_ac` bench |
-| OTA1 phase margin | phases 1 and 2 | 65.16 (ss_cold) | 65.76 | 65.97 | deg | at least 55 | extracted, `ota1_ac` bench |
-| OTA1 CMFB phase margin | phases 1 and 2 and calibration | 83.49 (ss_cold) | 83.81 | 83.98 | deg | at least 50 | extracted, `ota1_ac` bench |
+| OTA1 DC gain, full code | -20 C and 85 C | 68.53 (ff_cold) | 68.53 and 69.30 | 69.49 | dB | at least 60 | extracted, `ota1_ac` bench |
+| gain lost at full code | | 1.02 | 1.14 | 1.35 (ff_cold) | dB | at most 3 | extracted, `ota1_ac` bench |
+| OTA1 phase margin | phases 1 and 2 | 64.56 (ss_cold) | 65.22 | 65.34 | deg | at least 55 | extracted, `ota1_ac` bench |
+| OTA1 CMFB phase margin | phases 1 and 2 and calibration | 83.48 (ss_cold) | 83.81 | 83.98 | deg | at least 50 | extracted, `ota1_ac` bench |
 | OTA2 phase margin | | 69.66 (ff_cold) | 70.50 | 71.72 | deg | at least 55 | extracted, `ota2_ac` bench |
 | OTA2 CMFB phase margin | | 86.79 (ss_cold) | 87.06 | 87.39 | deg | at least 50 | extracted, `ota2_ac` bench |
 | bias start-up | 1.7 V, -20 C, from all nodes at zero | 0.20 | 0.29 | 0.29 | us | at most 20 | extracted, `startup` bench |
 | clock non-overlap gap | both ways, Magic's full extraction | 3.88 (ff_cold) | 5.20 | 6.99 | ns | at least 1.0 (own) | extracted, `signoff/clkgen.toml` |
 | comparator decision time | 1 mV, after the opposite decision, Magic's full extraction | 0.99 | 1.31 | 2.19 (ss_cold) | ns | at most 10 (own) | extracted, `signoff/comp.toml` |
 
-The SNR estimate adds the sampled kT/C of Cs1 to the `.noise` spectrum of OTA1, both referred to the input, and holds thermal noise alone. ngspice has no periodic noise analysis, so it is an estimate. The model adds flicker and quantization noise, and its peak SNDR misses the 84 dB stretch row at every corner, by 1.63 dB at ss_hot. The power counts avdd and dvdd as the `mod` bench measured them, where dvdd feeds the clock generator, the switch drivers and the controller's output buffers while the controller's logic runs in Icarus. Its lowest figure of merit over the corners is 155.1 dB at ff_cold, where the power is highest.
+The SNR estimate adds the sampled kT/C of Cs1 to the `.noise` spectrum of OTA1, both referred to the input, and holds thermal noise alone. ngspice has no periodic noise analysis, so it is an estimate. The model adds flicker and quantization noise. In the band mode its peak SNDR meets the 84 dB stretch row at every corner, by 0.93 dB at ss_hot, and the DC mode's peak lies 2.3 dB to 2.7 dB below it. Near DC the DC mode's noise density is 1.5 to 1.9 times lower than the band mode's, since the band mode's quantization noise no longer vanishes there, so the DC mode suits slow quantities read by averaging. At 0.85 of full scale with a tone of 1.02 kHz the band mode loses 2.5 dB to 3.6 dB of SNDR against the DC mode, the distortion of its finite DC loop gain. The power counts avdd and dvdd as the `mod` bench measured them, where dvdd feeds the clock generator, the switch drivers and the controller's output buffers while the controller's logic runs in Icarus. Its lowest figure of merit over the corners, in the band mode, is 157.6 dB at ff_cold, where the power is highest.
 
 ## Plots
 
 ![Spectrum at the peak](plots/spectrum_peak.png)
 
-The model's bitstream at ss_hot, the corner of the lowest peak SNDR, at -4 dBFS with seed 1, from the CI run's `model` bench. The dashed line is the band edge.
+The model's bitstream in both modes at ss_hot, the corner of the lowest peak SNDR, at -3 dBFS (the band mode's peak) with seed 1, from the CI run's `model` bench. The band mode's noise has its notch near 6 kHz and the DC mode's falls towards DC. The dashed line is the band edge.
 
 ![SNDR against amplitude](plots/sndr_amplitude.png)
 
-Peak SNDR against input amplitude at each corner, from the model in the CI run. The dashed line is the 78 dB limit.
+SNDR against input amplitude at each corner in both modes, from the model in the CI run. The dashed line is the 78 dB limit.
 
 ![OTA1 loop gain](plots/ota1_loop_gain.png)
 
-The loop gain of the extracted OTA1 in the phase-2 configuration with its load, from the `ota1_ac` bench at each corner of the CI run. It crosses unity between 21.3 MHz and 33.7 MHz.
+The loop gain of the extracted OTA1 in the phase-2 configuration with its load, from the `ota1_ac` bench at each corner of the CI run. It crosses unity between 20.8 MHz and 33.0 MHz.
 
 ![OTA1 layout](ota1_layout.png)
 
-OTA1 as drawn by `layout/ota1.tcl`, 104,956 um2. `signoff run signoff/ota1.toml` in the CI run found no DRC error with Magic or the kit's KLayout deck, matched it by LVS, and met ota1_pm on Magic's full extraction.
+OTA1 as drawn by `layout/ota1.tcl`, with Cg's switches in its switch row and the DAC's half units in the top row of its unit array. `signoff run signoff/ota1.toml` in the CI run found no DRC error with Magic or the kit's KLayout deck, matched it by LVS, and met ota1_pm on Magic's full extraction.
 
 `make plots RUN=build/signoff/pucdsm` draws the first four plots from a whole signoff run, and `make layout-plot` draws the layout.
 
 ## Model
 
-The real-number model `model/pucdsm_model.sv` computes both integrators once a clock. At the falling edge it takes the charge that Cs1, Cs2 and Cd2 bring to each summing node, with the references selected by the last decision, and solves the summing node with finite DC gain for the settled output. The output then moves from its old value towards that target with slew-limited single-pole settling over 180 ns, and is clipped at the measured output levels. In calibration OTA1 integrates its residual offset in open loop towards A0 times it, and a short sets it to zero. Both comparators decide at the rising edge.
+The real-number model `model/pucdsm_model.sv` computes both integrators once a clock. At the falling edge it takes the charge that Cs1, Cs2 and Cd2 bring to each summing node, with the references selected by the last decision, and in the band mode the charge -Cg x2 that Cg brings from the second integrator's output, and solves the summing node with finite DC gain for the settled output. The output then moves from its old value towards that target with slew-limited single-pole settling over 180 ns, and is clipped at the measured output levels. In calibration OTA1 integrates its residual offset in open loop towards A0 times it, and a short sets it to zero. Both comparators decide at the rising edge.
 
 Noise comes from two seeded generators, so a run repeats exactly. The white one carries the sampled kT/C of Cs1 in both phases and sides with OTA1's thermal noise over its closed-loop noise bandwidth, and the kT/C of Cs2 and Cd2. The other gives OTA1's flicker noise as nine first-order processes, two for every decade from 10 Hz. OTA2's noise and the common-mode capacitors' noise are left out, since the first integrator's gain suppresses the former and the latter are common mode.
 
-The `model` bench runs the `ota1_ac`, `ota2_ac`, `noise` and `benches/large_signal.sp` decks on the corner's netlists, derives the parameters below, builds the model with the controller once in Verilator, runs it through reset and calibration and then over nine amplitudes of 2^16 clocks with four noise seeds each, and reads SNDR with `measure/sndr.py` (Hann window, coherent tone in bin 61, tone and one bin each side as signal, bins 0 and 1 left out, band up to and including the bin at 10 kHz, harmonics counted as distortion). Each amplitude's SNDR is the ratio of its four mean signal and noise powers, and the peak is the largest of the nine, so 36 records of 2^16 points stand behind each corner's figure. The quantizer's offset is three sigma of the comparator's recorded offset, 7.05 mV, since no bench of the model draws mismatch.
+The `model` bench runs the `ota1_ac`, `ota2_ac`, `noise`, `benches/large_signal.sp` and `capacitors` decks on the corner's netlists, derives the parameters below, builds the model with the controller once in Verilator, runs it through reset and calibration and then, in each mode, over nine amplitudes of 2^16 clocks with four noise seeds each and at 0.85 of full scale with a tone in bin 26, and reads SNDR with `measure/sndr.py` (Hann window, coherent tone in bin 61, tone and one bin each side as signal, bins 0 and 1 left out, band up to and including the bin at 10 kHz, harmonics counted as distortion). Each amplitude's SNDR is the ratio of its four mean signal and noise powers, and the peak is the largest of the nine, so 36 records of 2^16 points stand behind each mode's figure at each corner. The noise density near DC is the mean of the four records at -60 dBFS from 117 Hz to 1 kHz. Cg is the ratio of each side's Cg to the Ci1 that it feeds in the extracted caps1, times the Ci1 of the unit counts. The quantizer's offset is three sigma of the comparator's recorded offset, 7.05 mV, since no bench of the model draws mismatch.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
 | OTA1 DC gain, code zero (dB) | 70.63 | 69.83 | 70.52 | 69.94 | `ota1_ac` |
-| OTA1 phase-2 loop crossover (MHz) | 26.8 | 21.3 | 22.0 | 33.7 | `ota1_ac` |
-| DAC step (mV) | 0.343 | 0.279 | 0.374 | 0.322 | `ota1_ac`, code 0 and 31 |
-| OTA1 slew, steepest slope of a 1.2 V step (V/us) | 315 | 328 | 341 | 282 | `large_signal` |
+| OTA1 phase-2 loop crossover (MHz) | 26.3 | 20.8 | 21.5 | 33.0 | `ota1_ac` |
+| DAC step (mV) | 0.344 | 0.280 | 0.374 | 0.322 | `ota1_ac`, code 0 and 31 |
+| OTA1 slew, steepest slope of a 1.2 V step (V/us) | 307 | 326 | 338 | 276 | `large_signal` |
 | OTA1 output limit, differential (V) | 1.74 | 1.68 | 1.66 | 1.81 | `large_signal` |
 | OTA1 thermal noise, input-referred (nV/rtHz) | 15.0 | 15.5 | 18.5 | 12.2 | `noise` |
-| OTA1 noise bandwidth (MHz) | 45.0 | 40.9 | 41.9 | 49.3 | `noise` |
+| OTA1 noise bandwidth (MHz) | 44.2 | 40.2 | 41.2 | 48.4 | `noise` |
 | OTA1 flicker coefficient (V2) | 4.1e-12 | 3.5e-12 | 4.6e-12 | 3.7e-12 | `noise` |
 | Cs1 (pF) | 1.50 | 1.70 | 1.70 | 1.32 | `noise`, kT/C of its replica |
 | OTA2 DC gain (dB) | 65.62 | 65.30 | 65.04 | 65.71 | `ota2_ac` |
 | OTA2 phase-2 loop crossover (MHz) | 29.9 | 23.6 | 23.4 | 38.9 | `ota2_ac` |
-| OTA2 slew (V/us) | 100 | 118 | 137 | 64 | `large_signal` |
-| peak SNDR (dB) | 82.46 | 82.86 | 82.37 | 82.60 | model |
+| OTA2 slew (V/us) | 99 | 118 | 137 | 64 | `large_signal` |
+| Cg (fF) | 7.16 | 8.73 | 8.73 | 5.82 | `capacitors`, ratio to Ci1 of the extracted caps1 |
+| peak SNDR, band mode (dB) | 85.04 | 85.12 | 84.93 | 85.06 | model |
+| peak SNDR, DC mode (dB) | 82.51 | 82.68 | 82.24 | 82.76 | model |
 
-The slew is the steepest slope that the largest step inside the swing reached, which is a lower bound of the slew limit. The output limits lie far outside the swing row's 0.4 V to avdd - 0.4 V, which the transistor runs hold. The `mod` bench runs the same model without noise and with the quantizer's offset at zero, as the comparator has none without mismatch, from the same int_reset release as the transistors, with OTA1's offset at the transistors' calibrated code. The planted fault `tests/faults/caps1_cs1_wrong_unit.patch`, which builds Cs1 from caps2's 50 fF unit, lowers the model's peak SNDR to 74.68 dB at tt, below 78 dB, and the CI run caught it.
+The slew is the steepest slope that the largest step inside the swing reached, which is a lower bound of the slew limit. The output limits lie far outside the swing row's 0.4 V to avdd - 0.4 V, which the transistor runs hold. The `mod` bench runs the same model without noise and with the quantizer's offset at zero, as the comparator has none without mismatch, from the same int_reset release as the transistors, with OTA1's offset at the transistors' calibrated code. The planted fault `tests/faults/caps1_cs1_wrong_unit.patch`, which builds Cs1 from caps2's 50 fF unit, lowers the DC mode's peak SNDR to 74.77 dB at tt, below 78 dB, and `tests/faults/caps1_cg_wrong_unit.patch`, which builds Cg from the same unit, lowers the band mode's to 69.88 dB. The CI run caught both.
 
 ## Controller
 
-`rtl/pucdsm_ctrl.sv` runs on clk with a divide-by-8 enable. `tests/rtl/pucdsm_logic_tb.sv` puts it around the model's analog part and checks 9319 conditions, with 787 calibrations over offsets from -32 to +32 steps and past the range in both signs, comparator answers up to 380 ns late, reset and cal_start at every point of a calibration, the override and the code held after cal_done. In the CI run it reported no failure and no unknown output, and with the planted fault `tests/faults/ctrl_sign_every_decision.patch` it reported failures.
+`rtl/pucdsm_ctrl.sv` runs on clk with a divide-by-8 enable. `tests/rtl/pucdsm_logic_tb.sv` puts it around the model's analog part and checks 10673 conditions, with calibrations over offsets from -32 to +32 steps in fifths and at 0.45 and 0.55 of a step, with a shortfall planted at code 16, and past the range in both signs, the half unit and the code in every clock of every calibration, the mode pin at and after the release of reset, comparator answers up to 380 ns late, reset and cal_start at every point of a calibration, the override and the code held after cal_done. In the CI run it reported no failure and no unknown output, and with the planted fault `tests/faults/ctrl_sign_every_decision.patch` it reported failures.
 
 `flow/run.py` runs the stock OpenROAD flow on sky130_fd_sc_hd and times the routed design one corner at a time with the SPEF that the flow writes, with the ss 100 C 1.60 V and ff -40 C 1.95 V Liberty and a 5 % derate.
 
 | figure | CI run | limit |
 |---|---|---|
 | routing DRC and antenna violations | 0 | 0 |
-| setup slack, slow | 309.22 ns | at least 0 |
-| hold slack, slow | 0.220 ns | at least 0 |
-| setup slack, fast | 311.35 ns | at least 0 |
-| hold slack, fast | 0.104 ns | at least 0 |
+| setup slack, slow | 309.32 ns | at least 0 |
+| hold slack, slow | 0.396 ns | at least 0 |
+| setup slack, fast | 311.30 ns | at least 0 |
+| hold slack, fast | 0.141 ns | at least 0 |
 
 Two behaviours are not specified and not checked. A cal_start held high across the release of reset starts a calibration, because the edge detector starts from low. A cal_start pulse of one clock within two clocks of the release is lost in the synchroniser.

@@ -4,8 +4,9 @@
 // after calibration with the device clock stopped and OTA1 closed around the bench's
 // feedback, and with ramp_read also from ramps with the clock running. A last static read
 // takes the code next to the held one on the residual's side, loaded through the override,
-// which gives the local step. In the mod deck it powers up, calibrates and converts. The sequencer runs on the source clock, and the
-// device clock stops and starts on its falling edge, so that no phase is cut short.
+// which gives the local step. In the mod deck it powers up, calibrates and converts. The
+// sequencer runs on the source clock, and the device clock stops and starts on its falling
+// edge, so that no phase is cut short.
 // Outside the window the ramp runs four times faster to reach its start and to return to zero.
 module bench_sequencer (
     input  wire [0:5] in,

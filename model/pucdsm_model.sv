@@ -107,6 +107,11 @@ module pucdsm_model #(
         end
     endfunction
 
+    // Cg reaches the first summing node only in the band mode
+    function automatic real band_capacitance;
+        band_capacitance = band ? C_G : 0.0;
+    endfunction
+
     // code in steps, with the half unit of the search and a shortfall of the largest group that a
     // bench may plant
     function automatic real dac_code;
@@ -140,7 +145,7 @@ module pucdsm_model #(
     // node, so one draw carries them all.
     function automatic real integrator1_noise_charge;
         real variance;
-        variance = 4.0 * BOLTZMANN * KELVIN * (C_S1 + (band ? C_G : 0.0)) + C_S1 ** 2 * THERMAL1 * NOISE_BANDWIDTH1;
+        variance = 4.0 * BOLTZMANN * KELVIN * (C_S1 + band_capacitance()) + C_S1 ** 2 * THERMAL1 * NOISE_BANDWIDTH1;
         integrator1_noise_charge = NOISE ? $sqrt(variance) * gaussian(SAMPLING) + C_S1 * flicker_sample() : 0.0;
     endfunction
 
@@ -190,8 +195,8 @@ module pucdsm_model #(
         end else begin
             // first integrator, charge on the summing node with finite gain, and in the band mode
             // the resonator's charge from x2 as phase 1 held it
-            input_charge1 = C_S1 * (vin + offset1() - reference) - (band ? C_G * x2 : 0.0) + integrator1_noise_charge();
-            target1 = (input_charge1 + x1 * (C_I1 + C_I1 / gain1())) / (C_I1 + (C_S1 + (band ? C_G : 0.0) + C_I1) / gain1());
+            input_charge1 = C_S1 * (vin + offset1() - reference) - band_capacitance() * x2 + integrator1_noise_charge();
+            target1 = (input_charge1 + x1 * (C_I1 + C_I1 / gain1())) / (C_I1 + (C_S1 + band_capacitance() + C_I1) / gain1());
             // second integrator on x1 from phase 1 and the reference on Cd2
             input_charge2 = C_S2 * (x1 + OFFSET2) - C_D2 * (reference - OFFSET2) + integrator2_noise_charge();
             target2 = (input_charge2 + x2 * (C_I2 + C_I2 / GAIN2)) / (C_I2 + (C_S2 + C_D2 + C_I2) / GAIN2);

@@ -147,7 +147,9 @@ alter vacn acmag = 0
 * taking the rest of the network as reciprocal (capacitors, switches, servo)
 set pmmin = 1e30
 set cmpmmin = 1e30
-foreach k 1 2 3 4
+* In calibration the clock generator holds every phase off, so the CMFB runs on its Cc alone; the
+* two clocked calibration configurations stay, since they hold for a clock while cal_mode changes.
+foreach k 1 2 3 4 5
   if $k = 1
     alter vp1 dc = 0
     alter vp1b dc = $dv
@@ -216,6 +218,23 @@ foreach k 1 2 3 4
     alter ccs2p c = 1e-18
     alter ccs2n c = 1e-18
   end
+  if $k = 5
+    alter vp1 dc = 0
+    alter vp1b dc = $dv
+    alter vp1e dc = 0
+    alter vp1eb dc = $dv
+    alter vp2 dc = 0
+    alter vp2b dc = $dv
+    alter vp2ei dc = 0
+    alter vp2eib dc = $dv
+    alter vrp dc = 0
+    alter vrpb dc = $dv
+    alter vrn dc = 0
+    alter vrnb dc = $dv
+    alter vcal dc = $dv
+    alter ccs2p c = 1e-18
+    alter ccs2n c = 1e-18
+  end
   set cfgname = phase2
   if $k = 2
     set cfgname = phase1
@@ -225,6 +244,9 @@ foreach k 1 2 3 4
   end
   if $k = 4
     set cfgname = cal_phase1
+  end
+  if $k = 5
+    set cfgname = cal_held
   end
   op
   let outcm = 0.5*(v(outp)+v(outn))

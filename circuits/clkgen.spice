@@ -6,15 +6,21 @@ XMclock_input_inverter_p clock_n clk dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=
 XMclock_input_buffer_n clock_buffered clock_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMclock_input_buffer_p clock_buffered clock_n dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* non-overlap core, each side released by the other side's last (late) output
+* non-overlap core, each side released by the other side's last (late) output. In calibration both
+* nors are held low, so that every phase stays off and no switch moves while OTA1 runs open loop;
+* the pmos stack of three is 1.5 times as wide as the stack of two was, for the same rise.
 XMnonoverlap_nor_phase1_clock_n phase1_nor clock_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMnonoverlap_nor_phase1_feedback_n phase1_nor p2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMnonoverlap_nor_phase1_clock_p no1_stack clock_n dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMnonoverlap_nor_phase1_feedback_p phase1_nor p2 no1_stack dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMnonoverlap_nor_phase1_calibration_n phase1_nor cal_mode vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnonoverlap_nor_phase1_calibration_p no1_calibration_stack cal_mode dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMnonoverlap_nor_phase1_clock_p no1_stack clock_n no1_calibration_stack dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMnonoverlap_nor_phase1_feedback_p phase1_nor p2 no1_stack dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
 XMnonoverlap_nor_phase2_clock_n phase2_nor clock_buffered vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMnonoverlap_nor_phase2_feedback_n phase2_nor p1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMnonoverlap_nor_phase2_clock_p no2_stack clock_buffered dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XMnonoverlap_nor_phase2_feedback_p phase2_nor p1 no2_stack dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMnonoverlap_nor_phase2_calibration_n phase2_nor cal_mode vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnonoverlap_nor_phase2_calibration_p no2_calibration_stack cal_mode dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMnonoverlap_nor_phase2_clock_p no2_stack clock_buffered no2_calibration_stack dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
+XMnonoverlap_nor_phase2_feedback_p phase2_nor p1 no2_stack dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.52 nf=1 ad=0.731 as=0.731 pd=5.62 ps=5.62
 
 * non-overlap delay on the rising edge only, four L=1.2 inverters for about 2.5 ns at tt: the early phase falls two gates after its nor and rises after the chain
 XMdelay_phase1_rise_stage1_n phase1_rise_delay_1 phase1_nor vss vss sky130_fd_pr__nfet_01v8 L=1.2 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -199,9 +205,10 @@ XMquantizer_strobe_inverter_p strq_n phase1_nor dvdd dvdd sky130_fd_pr__pfet_01v
 XMquantizer_strobe_driver_n strq strq_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMquantizer_strobe_driver_p strq strq_n dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* calibration strobe flip-flop, static master-slave on the falling edge of early phase 1; it changes just after the falling CLK edge has taken the nor that gates strc low, so strc cannot glitch
-XMflop_clock_inverter_n flop_clock_n phase1_early vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMflop_clock_inverter_p flop_clock_n phase1_early dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* calibration strobe flip-flop, static master-slave on the falling edge of the buffered clock, which runs while the
+* phases are held; it changes two gates after that edge has taken the nand that gates strc low, so strc cannot glitch
+XMflop_clock_inverter_n flop_clock_n clock_buffered vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMflop_clock_inverter_p flop_clock_n clock_buffered dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMflop_clock_buffer_n flop_clock flop_clock_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMflop_clock_buffer_p flop_clock flop_clock_n dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMflop_master_switch_n cal_strobe flop_clock master vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -221,9 +228,9 @@ XMflop_slave_feedback_inverter_p slave_feedback strobe_retimed dvdd dvdd sky130_
 XMflop_slave_feedback_switch_n slave_feedback flop_clock slave vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMflop_slave_feedback_switch_p slave_feedback flop_clock_n slave dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMcalibration_strobe_nand_retimed_n strc_n strobe_retimed sc1_stack vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMcalibration_strobe_nand_nor_n sc1_stack phase1_nor vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMcalibration_strobe_nand_clock_n sc1_stack clock_buffered vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMcalibration_strobe_nand_retimed_p strc_n strobe_retimed dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMcalibration_strobe_nand_nor_p strc_n phase1_nor dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMcalibration_strobe_nand_clock_p strc_n clock_buffered dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMcalibration_strobe_driver_n strc strc_n vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMcalibration_strobe_driver_p strc strc_n dvdd dvdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The cases B1 to B6 come from a review of the band mode and half-step calibration (:doc:`plan_band_mode`) by reading it against the specification, with numpy runs of the loop equations, and the failures found in runs while that change was built are in :doc:`failures/index`. The status column says whether that test or run is present in the project now.
+The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The cases B1 to B6 come from a review of the band mode and half-step calibration (:doc:`plan_band_mode`) by reading it against the specification, with numpy runs of the loop equations, and the failures found in runs while that change was built are in :doc:`failures/index`. The cases H1 to H3 were found by reading the clock generator against the controller's timing when the clock generator came to hold every phase off in calibration. The status column says whether that test or run is present in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -118,9 +118,9 @@ The plan was reviewed before design work by reading it against the specification
    * - B1
      - A residual divided by the step on the other side of the held code reads 0.515 for a correct decision at code 15, where the step to 16 is 3 % small. Any decision error puts offsets within that error of a midpoint over half a step, and at ss_hot an open-loop clocked offset of 0.18 mV made an offset of +0.010 mV hold code 1 and leave 0.97 of a step.
      - serious
-     - The ``cal`` deck reads the neighbouring code on the residual's own side, chosen from the sign of OTA1's output at the ends of the static reads, and divides by that step. The bit switches are sized by group, so the step at 16 is no longer small. The clock generator holds the reference phases off in calibration, which removes most of the clocked offset (:doc:`failures/calibration_clocked_offset`).
+     - The ``cal`` deck reads the neighbouring code on the residual's own side, chosen from the sign of OTA1's output at the ends of the static reads, and divides by that step. The bit switches are sized by group, so the step at 16 is no longer small. The clock generator holds every phase off in calibration, which removes the clocked offset (:doc:`failures/calibration_clocked_offset`).
      - Rows residual_half_step, residual_half_step_samples and residual_half_step_planted, from the ``cal`` runs at every corner, in ten samples and with 6 mV planted in each sign.
-     - present (met except at ss_cold with -6 mV planted, 0.576 of a step, pending)
+     - present
    * - B2
      - In the band mode during calibration, the series gate on the band side conducts while p2ei is off, so Cg's top plate floats against the open-loop summing node while its bottom plate follows x2. An off-current of 100 pA would shift OTA1's offset by about 58 uV in the band mode only.
      - moderate
@@ -150,6 +150,24 @@ The plan was reviewed before design work by reading it against the specification
      - minor
      - Reset clears the register. ``band_mode`` is static like the override pins and must be steady from two clocks before the release, which the datasheet states with what reset clears.
      - The logic bench checks ``band`` low during reset, taken at release in both modes, and steady while the pin toggles every clock.
+     - present
+   * - H1
+     - With every phase held in calibration, OTA1's SC CMFB is not refreshed, so its control node floats on Cc through the search, for up to 267 clocks. A ``cal_start`` in the first clocks after power-up would start the search with the CMFB still settling.
+     - moderate
+     - The phases run through reset and until ``cal_mode`` rises, and the datasheet asks for at least 16 clocks with reset low or high before ``cal_start``. Between refreshes the CMFB already runs on Cc alone, and the ``ota1_ac`` deck adds that configuration with the calibration inputs closed (``cal_held``).
+     - Row ota1_cmfb_pm over the ``cal_held`` configuration at every corner; the ``mod`` runs, which reset for 28 clocks and then calibrate and convert; the ``cal`` runs with 6 mV planted, which hold the CMFB for 155 to 195 clocks before the static read.
+     - present
+   * - H2
+     - ``cal_mode`` rises and falls about a nanosecond after a rising CLK edge, while phase 1's nor is high, so the first phase 1 of calibration is cut short and the first after it starts late.
+     - minor
+     - None in the circuit. A cut phase 1 shorter than the rising-edge delay of 2.5 ns never reaches a driver. OTA1's outputs are shorted in the first clock of every divided period, and ``int_reset`` holds both integrators for two clocks after ``cal_done``.
+     - The ``mod`` runs at every corner, which convert after calibration with every swing and ones row met.
+     - present
+   * - H3
+     - The calibration strobe flip-flop was clocked by early phase 1, which no longer runs in calibration.
+     - serious
+     - The flip-flop and the strobe gate both take the buffered clock, and the gate closes three gates before the flip-flop can move (:doc:`failures/calibration_strobe_runt`).
+     - Row cal_time and every ``cal`` run, which end only when the comparator is strobed and toggles.
      - present
 
 Recorded runs

@@ -168,8 +168,8 @@ row rise_delay mos {
 
 # calibration strobe flip-flop and its nand
 row strobe mos {
-    nmos XMflop_clock_inverter_n 0.42 0.15 flop_clock_n phase1_early vss
-    pmos XMflop_clock_inverter_p 0.84 0.15 flop_clock_n phase1_early dvdd
+    nmos XMflop_clock_inverter_n 0.42 0.15 flop_clock_n clock_buffered vss
+    pmos XMflop_clock_inverter_p 0.84 0.15 flop_clock_n clock_buffered dvdd
     pmos XMflop_clock_buffer_p 0.84 0.15 flop_clock flop_clock_n dvdd
     nmos XMflop_clock_buffer_n 0.42 0.15 flop_clock flop_clock_n vss
     nmos XMflop_master_switch_n 0.42 0.15 cal_strobe flop_clock master
@@ -189,8 +189,8 @@ row strobe mos {
     pmos XMflop_slave_inverter_p 0.84 0.15 strobe_retimed slave dvdd
     nmos XMflop_slave_inverter_n 0.42 0.15 strobe_retimed slave vss
     nmos XMcalibration_strobe_nand_retimed_n 0.84 0.15 strc_n strobe_retimed sc1_stack
-    nmos XMcalibration_strobe_nand_nor_n 0.84 0.15 sc1_stack phase1_nor vss
-    pmos XMcalibration_strobe_nand_nor_p 0.84 0.15 strc_n phase1_nor dvdd
+    nmos XMcalibration_strobe_nand_clock_n 0.84 0.15 sc1_stack clock_buffered vss
+    pmos XMcalibration_strobe_nand_clock_p 0.84 0.15 strc_n clock_buffered dvdd
     pmos XMcalibration_strobe_nand_retimed_p 0.84 0.15 strc_n strobe_retimed dvdd
     pmos XMcalibration_strobe_driver_p 2 0.15 strc strc_n dvdd
     nmos XMcalibration_strobe_driver_n 1 0.15 strc strc_n vss
@@ -204,14 +204,18 @@ row input mos {
     nmos XMquantizer_strobe_inverter_n 0.42 0.15 strq_n phase1_nor vss
     nmos XMnonoverlap_nor_phase1_feedback_n 0.42 0.15 phase1_nor p2 vss
     nmos XMnonoverlap_nor_phase1_clock_n 0.42 0.15 phase1_nor clock_n vss
-    pmos XMnonoverlap_nor_phase1_clock_p 1.68 0.15 no1_stack clock_n dvdd
-    pmos XMnonoverlap_nor_phase1_feedback_p 1.68 0.15 phase1_nor p2 no1_stack
+    nmos XMnonoverlap_nor_phase1_calibration_n 0.42 0.15 phase1_nor cal_mode vss
+    pmos XMnonoverlap_nor_phase1_calibration_p 2.52 0.15 no1_calibration_stack cal_mode dvdd
+    pmos XMnonoverlap_nor_phase1_clock_p 2.52 0.15 no1_stack clock_n no1_calibration_stack
+    pmos XMnonoverlap_nor_phase1_feedback_p 2.52 0.15 phase1_nor p2 no1_stack
     pmos XMclock_input_inverter_p 0.84 0.15 clock_n clk dvdd
     nmos XMclock_input_inverter_n 0.42 0.15 clock_n clk vss
     nmos XMclock_input_buffer_n 0.42 0.15 clock_buffered clock_n vss
     pmos XMclock_input_buffer_p 0.84 0.15 clock_buffered clock_n dvdd
-    pmos XMnonoverlap_nor_phase2_feedback_p 1.68 0.15 phase2_nor p1 no2_stack
-    pmos XMnonoverlap_nor_phase2_clock_p 1.68 0.15 no2_stack clock_buffered dvdd
+    pmos XMnonoverlap_nor_phase2_feedback_p 2.52 0.15 phase2_nor p1 no2_stack
+    pmos XMnonoverlap_nor_phase2_clock_p 2.52 0.15 no2_stack clock_buffered no2_calibration_stack
+    pmos XMnonoverlap_nor_phase2_calibration_p 2.52 0.15 no2_calibration_stack cal_mode dvdd
+    nmos XMnonoverlap_nor_phase2_calibration_n 0.42 0.15 phase2_nor cal_mode vss
     nmos XMnonoverlap_nor_phase2_clock_n 0.42 0.15 phase2_nor clock_buffered vss
     nmos XMnonoverlap_nor_phase2_feedback_n 0.42 0.15 phase2_nor p1 vss
 }

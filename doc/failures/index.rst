@@ -29,15 +29,15 @@ Each note below records one failure found while the design was built, with its c
      - ``cal`` at ss_cold and ff_cold and ``mod`` at ff_cold in the CI run
    * - :doc:`calibration_clocked_offset`
      - clkgen
-     - reference driver enables, now a NOR of the decision and ``cal_mode``
-     - ``cal`` at every corner (residual_half_step rows) in the CI run
+     - reference driver enables, now a NOR of the decision and ``cal_mode``, and the non-overlap nors, which hold every phase off in calibration
+     - ``cal`` at every corner, in ten samples and with 6 mV planted (residual_half_step rows) in the CI run
    * - :doc:`calibration_dither`
      - ota1, controller
      - DAC half units and the search in ``rtl/pucdsm_ctrl.sv``
      - ``cal`` at every corner and with 6 mV planted (residual_half_step rows) in the CI run
    * - :doc:`calibration_strobe_runt`
      - clkgen
-     - calibration strobe flip-flop, clocked by early phase 1
+     - calibration strobe flip-flop and gate, both on the buffered clock
      - ``cal`` at every corner (cal_time and offset_after rows) in the CI run
    * - :doc:`capacitor_substrate`
      - caps1, caps2

@@ -40,7 +40,7 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Operation
 
-After reset the integrators are shorted and the DAC code is zero. A rising edge on cal_start puts OTA1 in its open-loop calibration configuration. Every eight clocks the controller shorts OTA1's outputs for one clock and applies the next code, the outputs integrate the residual offset for six clocks, and the calibration comparator decides its sign. The sign of the first decision picks the DAC that opposes the offset. The search then starts at code 0 with that DAC's half unit on, so each period weighs the code and a half step against the offset, and the code rises by one every eight clocks until a decision differs from the first. The code of that period is held with the half unit off, which is the code nearest the offset. The integrators are shorted for two clocks, cal_done rises, and conversion starts. A code of 31 without a change of sign is held too. No later cal_start changes the code before the next reset.
+After reset the integrators are shorted and the DAC code is zero. A rising edge on cal_start puts OTA1 in its open-loop calibration configuration. The clock generator then holds every phase off, so that no switch moves while OTA1 runs open loop, and OTA1's SC CMFB holds its charge on its capacitors until conversion starts. The clock must run for at least 16 clocks after power-up, with reset high or low, before cal_start, so that the CMFB has settled. Every eight clocks the controller shorts OTA1's outputs for one clock and applies the next code, the outputs integrate the residual offset for six clocks, and the calibration comparator decides its sign. The sign of the first decision picks the DAC that opposes the offset. The search then starts at code 0 with that DAC's half unit on, so each period weighs the code and a half step against the offset, and the code rises by one every eight clocks until a decision differs from the first. The code of that period is held with the half unit off, which is the code nearest the offset. The integrators are shorted for two clocks, cal_done rises, and conversion starts. A code of 31 without a change of sign is held too. No later cal_start changes the code before the next reset.
 
 With ovr_en high at the release of reset, ovr_code is loaded once, cal_done rises at once and cal_start is ignored. A code read from cal_code can therefore be stored and loaded later without a calibration.
 

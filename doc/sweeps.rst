@@ -3,7 +3,7 @@ Sweeps outside CI
 
 Seven sweeps check the design beyond the corners that CI runs, and the crossings include four corners with split supplies. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml``, ``sweeps/mismatch.toml`` and ``sweeps/dac_steps.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
 
-The crossings, split-supply and full-scale runs below simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator as redrawn with local trunks (:doc:`failures/clkgen_wiring`) and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. They ran with ngspice's default sparse solver and the options ``xtrtol=7`` alone (:doc:`failures/transient_time`). The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and their ``cal`` runs read the offsets from ramps. They were not run again. The stored-code and offset-read runs simulate every leaf extracted, with the static offset reads of the ``cal`` deck. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'. Only the DAC steps were run with the design as it stands, with the band capacitor Cg and its switches, the DAC half units with the bit switches sized by group, and the reference phases held off in calibration. The other sweeps were run before those changes and were not run again.
+The crossings, split-supply and full-scale runs below simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator as redrawn with local trunks (:doc:`failures/clkgen_wiring`) and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. They ran with ngspice's default sparse solver and the options ``xtrtol=7`` alone (:doc:`failures/transient_time`). The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and their ``cal`` runs read the offsets from ramps. They were not run again. The stored-code and offset-read runs simulate every leaf extracted, with the static offset reads of the ``cal`` deck. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'. Only the DAC steps were run with the design as it stands, with the band capacitor Cg and its switches, the DAC half units with the bit switches sized by group, and the reference phases held off in calibration. The other sweeps were run before those changes and were not run again. Every sweep here, the DAC steps included, was run before the clock generator came to hold every phase off in calibration, so the ramp reads below ran with the phases switching. That change moves no figure of the DAC steps deck, whose phases are static, and it was not run again for the other sweeps.
 
 Crossings
 ---------

@@ -71,3 +71,7 @@ The offsets are now read statically (:doc:`static_read_cosim`), which took the 8
 ngspice's CPU time depends on how busy the machine is. Eight copies of the ``cal`` run at tt without an offset, started at once, took 84 s to 103 s each, and one alone 76 s to 81 s. The ``mod`` run at tt took 340 s beside three other runs, and 530 s and 513 s in the two CI runs below, which keep every core busy.
 
 The first CI run with the static reads (commit c818263) ran the leaf configurations beside eight runs of ``signoff/pucdsm.toml`` at a lower priority. It took 26.1 minutes on eight cores and 148.0 CPU minutes, and its last minutes were the four ``cal`` runs with 6 mV planted at ss_hot and ff_cold, which the order of the rows starts last. The planted-offset row then moved into ``signoff/calibration.toml``, which CI starts at once on three cores beside ``signoff/pucdsm.toml`` on five, so that no more simulations run than there are cores. That run (commit 49da531) took 25.2 minutes and 149.0 CPU minutes, so splitting the cores moved the wall time and not the CPU time. Both runs are within the 30 minutes and 150 CPU minutes that CI must keep, and over the 25 minutes and 120 CPU minutes that ``ci:budget`` in ``signoff/pending`` asks for. What is left is the CPU time of each clock of the ``cal`` and ``mod`` runs, about 5.4 Newton iterations a time point and 22 % of the time points rejected in a ``cal`` run at tt, and the count of clocks that the linear search of the calibration code and the ``mod`` window need.
+
+A profile of the ``cal`` deck's first 6 us at tt with 6 mV planted (plain ngspice under ``perf record``, the deck that ``signoff sim`` wrote) put 92 % of the time in ngspice itself and 0.2 % in the XSPICE code models, the Icarus bridge and Icarus together, so the controller's co-simulation costs little. The run took 2490 time points and 14006 Newton iterations for about 15 clocks, and 70 % of its analysis time went to loading the devices. The same 6 us with the clock generator's clock input held low took 828 time points and 7.2 s of analysis time against 24.4 s, so the edges of the phases and their delay chains set the cost of every clock.
+
+The clock generator now holds every phase off in calibration (:doc:`calibration_clocked_offset`), which the design wants for the comparator's decision as well. ``signoff sim signoff/calibration.toml cal --corner tt --at planted_mv=6 -j 1`` then took 141 s of CPU against 657 s before, with the same code of 17, each beside one other job on the machine. ``signoff run -j 3 signoff/calibration.toml`` took 8.8 minutes and 23.1 CPU minutes for its eight runs, against 5344 s of ngspice CPU for the same runs in the CI run of ca1ae3a, and the ten mismatch samples and the run at tt of ``signoff/pucdsm.toml`` took 15.1 CPU minutes against 3222 s.

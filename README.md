@@ -26,7 +26,7 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit ca1ae3a with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`, and SIGNOFF OPEN on `calibration`, whose residual_half_step_planted row missed at ss_cold with -6 mV planted and stands in `signoff/pending` with the project's own row `ci:budget` (see [Run time](#run-time)). The run took 34.1 minutes and 233.8 CPU minutes, over the 30 minutes and 150 CPU minutes that CI must keep. The run of ec23610 before it gave the same figures in every row, and judged the planted Cs1 fault by the band mode's SNDR row, which that fault does not move below 78 dB. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 4dc8392 with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`, with only the project's own row `ci:budget` in `signoff/pending`, which the run met and which is now removed (see [Run time](#run-time)). The run took 22.7 minutes and 114.2 CPU minutes. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
 | row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|
@@ -39,16 +39,16 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit ca
 | model_agreement | mod.ones_agreement, DC mode | at most 0.02 | 0 | 0.0104 (ff_cold) | model and transistors, every leaf extracted |
 | model_agreement_band (own) | mod.ones_agreement, band mode at tt | at most 0.02 | 0 | | model and transistors, every leaf extracted |
 | supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.5 uA | 278.2 uA at ff_cold, where no limit applies | every leaf extracted |
-| swing | mod.swing_margin_mv | at least 0 mV | 289.5 mV | 198.2 mV (ss_hot) | every leaf extracted |
+| swing | mod.swing_margin_mv | at least 0 mV | 291.4 mV | 152.8 mV (ss_hot) | every leaf extracted |
 | code_hold | mod.code_moves | 0 | 0 | 0 (all four) | every leaf extracted |
 | phase-2 kick (no row) | mod.kick_mv | plan's budget 400 mV | 267.4 mV | 290.5 mV (ss_cold) | every leaf extracted |
 | offset_after | cal.offset_after_mv | at most 1.0 mV | 0.000 mV | 0.000 mV (all four, code 0) | every leaf extracted |
-| offset_after_planted (own, `signoff/calibration.toml`) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.162 mV | 0.162 mV (tt, ss_cold) | every leaf extracted |
+| offset_after_planted (own, `signoff/calibration.toml`) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.169 mV | 0.169 mV (tt, 6 mV) | every leaf extracted |
 | offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.179 mV | | every leaf extracted |
 | residual_half_step (own) | cal.residual_steps | at most 0.5 | 0.000 | 0.000 (all four) | every leaf extracted |
-| residual_half_step_samples (own) | cal.residual_steps, 10 mismatch samples at tt | at most 0.5 | largest 0.477 | | every leaf extracted |
-| residual_half_step_planted (own, `signoff/calibration.toml`) | cal.residual_steps with 6 mV planted, each sign | at most 0.5 | 0.474 | 0.576 (ss_cold, -6 mV), missed and pending | every leaf extracted |
-| cal_time | cal.cal_clocks | at most 300 | 19 (155 with 6 mV planted) | 19 (195 at ss_cold with 6 mV planted) | every leaf extracted |
+| residual_half_step_samples (own) | cal.residual_steps, 10 mismatch samples at tt | at most 0.5 | largest 0.475 | | every leaf extracted |
+| residual_half_step_planted (own, `signoff/calibration.toml`) | cal.residual_steps with 6 mV planted, each sign | at most 0.5 | 0.498 | 0.498 (tt, 6 mV), 0.488 at ss_cold with -6 mV | every leaf extracted |
+| cal_time | cal.cal_clocks | at most 300 | 19 (155 with 6 mV planted) | 19 (187 at ss_cold with 6 mV planted) | every leaf extracted |
 | dac_lsb | cal.lsb_mv | 0.30 mV to 0.40 mV at tt | 0.344 mV | | every leaf extracted |
 | cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.56 mV | | every leaf extracted |
 | ota1_gain_code0 | ota1_ac.gain_code0_db at -20 C and 85 C | at least 60 dB | 69.75 dB | 69.75 dB (tt, -20 C) | OTA1, bias and caps1 extracted |
@@ -65,7 +65,7 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit ca
 | flow_setup_slow, flow_hold_slow | flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | at least 0 ns | 309.32 ns, 0.396 ns | | OpenROAD flow |
 | flow_setup_fast, flow_hold_fast | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | at least 0 ns | 311.30 ns, 0.141 ns | | OpenROAD flow |
 
-The `cal` deck reads OTA1's offset statically, before and after calibration in the same run. The bench sequencer stops the device clock and closes the calibration inputs around OTA1's outputs, so the outputs settle to the offset, and the read costs no clocks of ramps. [doc/sweeps.rst](doc/sweeps.rst) compares it with the ramp read of earlier runs, which `make ramp-read` keeps. The two find a planted offset alike, and in those runs the ramp read lay up to 0.2 mV higher at ss_hot, an offset of the open-loop configuration with the clock running that the extracted layout added. The clock generator now holds the reference phases off in calibration, which removes most of it ([doc/failures/calibration_clocked_offset.rst](doc/failures/calibration_clocked_offset.rst)). After the reads at the held code, the deck loads the code next to it on the residual's side through the override and reads again, which gives the local step and the residual in steps.
+The `cal` deck reads OTA1's offset statically, before and after calibration in the same run. The bench sequencer stops the device clock and closes the calibration inputs around OTA1's outputs, so the outputs settle to the offset, and the read costs no clocks of ramps. [doc/sweeps.rst](doc/sweeps.rst) compares it with the ramp read of earlier runs, which `make ramp-read` keeps. The two find a planted offset alike, and in those runs the ramp read lay up to 0.2 mV higher at ss_hot, an offset of the open-loop configuration with the clock running that the extracted layout added. The clock generator now holds every phase off in calibration, so that no switch moves while OTA1 runs open loop and the comparator decides on the offset that the static read sees ([doc/failures/calibration_clocked_offset.rst](doc/failures/calibration_clocked_offset.rst)). That also cut the CPU time of a `cal` run by about four fifths ([doc/failures/transient_time.rst](doc/failures/transient_time.rst)). After the reads at the held code, the deck loads the code next to it on the residual's side through the override and reads again, which gives the local step and the residual in steps.
 
 The noise row is an estimate from `.noise` of the first integrator and the kT/C of its capacitors, and holds thermal noise alone. The model adds flicker and quantization noise. In the band mode its peak SNDR meets the 84 dB stretch row at every corner, by 0.93 dB at ss_hot, and the DC mode's lies 2.3 dB to 2.7 dB lower, above its own 78 dB row.
 
@@ -85,7 +85,7 @@ Each leaf is signed off on Magic's full extraction by a configuration of kind an
 | ota2 | `signoff/ota2.toml` | 20,293 um2 | 1051 fF | 107 devices, 34 ports | ota2_pm 69.81 deg at ff_cold, at least 55 |
 | bias | `signoff/bias.toml` | 4972 um2 | 188 fF | 24 devices, 5 ports | bias_startup 0.286 us at 1.7 V and -20 C, at most 20 |
 | comp | `signoff/comp.toml` | 2373 um2 | 193 fF | 38 devices, 7 ports | decision time at 1 mV 2.19 ns at ss_cold, at most 10 (own) |
-| clkgen | `signoff/clkgen.toml` | 7630 um2 | 922 fF | 210 devices, 25 ports | non-overlap gap 3.89 ns at ff_cold, at least 1.0 (own) |
+| clkgen | `signoff/clkgen.toml` | 7815 um2 | 954 fF | 214 devices, 25 ports | non-overlap gap 3.89 ns at ff_cold, at least 1.0 (own) |
 | caps1 | `signoff/capacitors.toml` | 71,584 um2 | 1577 fF | 74 devices, 13 ports | largest ratio error 0.96 % at ff_cold, at most 1 (own), Cg's p to n match included |
 | caps2 | `signoff/capacitors.toml` | 24,884 um2 | 488 fF | 54 devices, 13 ports | the same row as caps1 |
 
@@ -99,33 +99,34 @@ Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each 
 
 ## Run time
 
-The CI run took 34.1 minutes on eight cores and 233.8 CPU minutes (231.1 user and 2.6 system, as `time bash .ci/run` printed). That is over the 30 minutes and 150 CPU minutes that CI must keep, and over the 25 minutes and 120 CPU minutes that leave room for the blocks still to come, and it stays open in `signoff/pending` under the project's own key `ci:budget`. The run of 49da531 before the band mode and the half-step calibration took 25.2 minutes and 149.0 CPU minutes. On a machine with two cores the same work would take about 117 minutes, an estimate from the CPU time that was not run, which leaves almost nothing of CI's 120.
+The CI run took 22.7 minutes on eight cores and 114.2 CPU minutes (112.1 user and 2.1 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep and the 25 minutes and 120 CPU minutes that leave room for the blocks still to come. The run of ca1ae3a before it took 34.1 minutes and 233.8 CPU minutes. The clock generator now holds every phase off in calibration, and each `cal` run costs about a fifth of the CPU time that it did ([doc/failures/transient_time.rst](doc/failures/transient_time.rst)). On a machine with two cores the same work would take about 57 minutes, an estimate from the CPU time that was not run.
 
-`.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on three of the eight cores and `signoff/pucdsm.toml` on five, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first, so the planted-offset runs, which are the longest, have a configuration of their own that starts at once.
+`.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on three of the eight cores and `signoff/pucdsm.toml` on five, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first. In the CI run the planted-offset configuration and the leaves ended within the first half of the run, and the last minutes were the `mod` runs and the planted faults of `signoff/pucdsm.toml`.
 
 The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement (and the `capacitors` deck in the band mode), and the `model` runs its characterisation decks. The model's Verilator builds and runs, the logic bench and the flow are not in the table.
 
 | configuration | bench | tt | ss_cold | ss_hot | ff_cold | runs at each corner |
 |---|---|---|---|---|---|---|
-| tests | `cal` with `read_only=1` | 73.5 | | | | 2 (planted 0 mV and 3 mV) |
-| tests | `offset` | 2.5 | | | | 3 (planted -6, 0 and 6 mV) |
-| bias | `startup` | 10.8 | 9.7 | 13.3 | 12.6 | 1 |
-| clkgen | `clkgen` | 6.1 | 8.7 | 5.9 | 7.1 | 1 |
-| comp | `comp` | 3.2 | 3.1 | 3.0 | 3.3 | 1 |
-| ota1 | `ota1_ac` | 6.6 | 13.3 | 12.6 | 11.9 | 1 |
-| ota2 | `ota2_ac` | 6.6 | 7.6 | 7.3 | 6.5 | 1 |
-| calibration | `cal` | 1156.8 | 1469.7 | 764.0 | 1954.2 | 2 (planted -6 mV and 6 mV) |
-| pucdsm | `startup` | 4.1 | 4.4 | 3.6 | 2.5 | 1 |
-| pucdsm | `ota1_ac` | 12.2 | 18.9 | 15.0 | 11.9 | 3 (-20 C, 85 C and the corner's own) |
-| pucdsm | `ota2_ac` | 4.8 | 6.7 | 5.1 | 5.3 | 1 |
-| pucdsm | `noise` | 1.5 | | | | 1 |
-| pucdsm | `cal` | 3221.8 | 229.4 | 255.6 | 323.2 | 1, and 10 mismatch samples at tt |
-| pucdsm | `mod` | 1206.5 | 644.4 | 612.8 | 779.6 | 1, and 2 AC decks; at tt also the band mode |
-| pucdsm | `model` | 26.4 | 32.7 | 25.4 | 30.2 | its decks |
-| pucdsm | `model` under the two caps1 patches | 29.0 | 47.8 | 34.9 | 38.4 | its decks, twice |
-| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 14.3 | 15.8 | 13.9 | 12.9 | 2, one in each configuration |
+| tests | `cal` with `read_only=1` | 51.4 |  |  |  | 2 (planted 0 mV and 3 mV) |
+| tests | `offset` | 2.6 |  |  |  | 3 (planted -6, 0 and 6 mV) |
+| bias | `startup` | 7.2 | 7.4 | 8.1 | 9.3 | 1 |
+| capacitors | `capacitors` | 0.2 | 0.1 | 0.3 | 0.3 | 1 |
+| clkgen | `clkgen` | 6.6 | 8.7 | 6.6 | 7.9 | 1 |
+| comp | `comp` | 3.6 | 3.6 | 4.0 | 2.8 | 1 |
+| ota1 | `ota1_ac` | 8.9 | 16.8 | 11.1 | 9.4 | 1 |
+| ota2 | `ota2_ac` | 4.8 | 5.5 | 6.0 | 5.9 | 1 |
+| calibration | `cal` | 386.0 | 425.4 | 308.2 | 427.1 | 2 (planted -6 mV and 6 mV) |
+| pucdsm | `startup` | 4.3 | 4.8 | 4.0 | 4.6 | 1 |
+| pucdsm | `ota1_ac` | 17.9 | 29.6 | 25.9 | 19.0 | 3 (-20 C, 85 C and the corner's own) |
+| pucdsm | `ota2_ac` | 5.8 | 6.1 | 5.5 | 4.5 | 1 |
+| pucdsm | `noise` | 1.2 |  |  |  | 1 |
+| pucdsm | `cal` | 1029.0 | 71.8 | 67.0 | 109.9 | 1, and 10 mismatch samples at tt |
+| pucdsm | `mod` | 878.4 | 490.2 | 473.1 | 702.6 | 1, and 2 AC decks; at tt also the band mode |
+| pucdsm | `model` | 24.9 | 29.2 | 23.7 | 26.4 | its decks |
+| pucdsm | `model` under the two caps1 patches | 48.4 | 59.6 | 43.9 | 49.4 | its decks, twice |
+| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 14.6 | 15.2 | 15.6 | 12.8 | 2, one in each configuration |
 
-The ngspice runs took 13272 s of CPU in all, 9375 s of them in the 22 `cal` runs (5473 s before) and 3243 s in the five `mod` runs (2279 s for four before), and the rest of the 233.8 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. Each `cal` run now reads the neighbouring code after calibration, about 17 clocks, and searches one period more. Plain ngspice runs of the first 4 us of the same `cal` deck, one at a time, took 15.5 s for the design before and 29.4 s now at the same number of time points; the added devices of OTA1, the clock generator and caps1 account for about a third of that, and the rest was not isolated ([doc/failures/cosim_output_width.rst](doc/failures/cosim_output_width.rst)). [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried earlier to bring the run time down.
+The ngspice runs took 6065 s of CPU in all, against 13272 s in the run of ca1ae3a, and the rest of the 114.2 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
 
 ## Ports
 

@@ -78,7 +78,7 @@ A stored code held the offset within 0.34 mV over the temperature range in both 
 
 ## Electrical characteristics
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit ca1ae3a with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low). Every row of the specification was met there, and every configuration ended SIGNOFF PASS except `signoff/calibration.toml`, whose own row residual_half_step_planted missed at ss_cold with -6 mV planted and stays pending. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 4dc8392 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low). Every row of the specification and every row of the project's own was met there, and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
 
 | parameter | condition | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -98,17 +98,17 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit ca
 | model against transistors | same window, band mode, tt | | 0 | | | at most 0.02 (own) | `mod` bench |
 | avdd current | converting | 174.5 (ss_cold) | 250.5 | 278.2 (ff_cold) | uA | at most 550 at tt | extracted, `mod` bench |
 | dvdd current | converting, controller logic not included | 13.3 | 14.8 | 15.9 | uA | | extracted, `mod` bench |
-| power | avdd and dvdd | 319.3 (ss_cold) | 477.4 | 558.8 (ff_cold) | uW | | extracted, `mod` bench |
-| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 198.2 (ss_hot) | 289.5 | 289.5 | mV | at least 0 | extracted, `mod` bench |
-| OTA1 phase-2 kick | largest excursion in phase 2 | 256.4 | 267.4 | 290.5 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
+| power | avdd and dvdd | 319.3 (ss_cold) | 477.5 | 558.8 (ff_cold) | uW | | extracted, `mod` bench |
+| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 152.8 (ss_hot) | 291.4 | 291.4 | mV | at least 0 | extracted, `mod` bench |
+| OTA1 phase-2 kick | largest excursion in phase 2 | 258.8 | 268.8 | 293.4 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
 | offset after calibration | no mismatch | 0.000 | 0.000 | 0.000 | mV | at most 1.0 | extracted, `cal` bench |
-| offset after calibration | 6 mV planted, each sign | 0.011 (ss_hot) | 0.162 and 0.162 | 0.162 (tt, ss_cold) | mV | at most 1.0 | extracted, `cal` bench of `signoff/calibration.toml` |
+| offset after calibration | 6 mV planted, each sign | 0.008 (ss_hot) | 0.164 and 0.169 | 0.169 (tt, 6 mV) | mV | at most 1.0 | extracted, `cal` bench of `signoff/calibration.toml` |
 | offset after calibration | 10 mismatch samples, tt | 0.011 | | 0.179 | mV | at most 1.0 | extracted, `cal` bench |
 | residual in local steps | no mismatch | 0.000 | 0.000 | 0.000 | | at most 0.5 (own) | extracted, `cal` bench |
-| residual in local steps | 6 mV planted, each sign | 0.031 (ss_hot) | 0.474 and 0.474 | 0.576 (ss_cold, -6 mV) | | at most 0.5 (own), missed and pending | extracted, `cal` bench of `signoff/calibration.toml` |
-| residual in local steps | 10 mismatch samples, tt | 0.032 | | 0.477 | | at most 0.5 (own) | extracted, `cal` bench |
+| residual in local steps | 6 mV planted, each sign | 0.022 (ss_hot) | 0.484 and 0.498 | 0.498 (tt, 6 mV) | | at most 0.5 (own) | extracted, `cal` bench of `signoff/calibration.toml` |
+| residual in local steps | 10 mismatch samples, tt | 0.031 | | 0.475 | | at most 0.5 (own) | extracted, `cal` bench |
 | calibration time | no mismatch | 19 | 19 | 19 | clocks | at most 300 | extracted, `cal` bench |
-| calibration time | 6 mV planted | 147 (ss_hot) | 155 | 195 (ss_cold) | clocks | at most 300 | extracted, `cal` bench of `signoff/calibration.toml` |
+| calibration time | 6 mV planted | 147 (ss_hot) | 155 | 187 (ss_cold) | clocks | at most 300 | extracted, `cal` bench of `signoff/calibration.toml` |
 | DAC step, input-referred | 6 mV planted, code 0 to the held code | 0.280 (ss_cold) | 0.343 | 0.374 (ss_hot) | mV | | extracted, `cal` bench of `signoff/calibration.toml` |
 | DAC step, input-referred, dac_lsb row | no mismatch, code 0 to 1 | | 0.344 | | mV | 0.30 to 0.40 at tt | extracted, `cal` bench |
 | DAC range left after the offset | 10 mismatch samples, tt | 8.56 | | 11.03 | mV | at least 0 | extracted, `cal` bench |

@@ -155,7 +155,7 @@ The plan was reviewed before design work by reading it against the specification
      - With every phase held in calibration, OTA1's SC CMFB is not refreshed, so its control node floats on Cc through the search, for up to 267 clocks. A ``cal_start`` in the first clocks after power-up would start the search with the CMFB still settling.
      - moderate
      - The phases run through reset and until ``cal_mode`` rises, and the datasheet asks for at least 16 clocks with reset low or high before ``cal_start``. Between refreshes the CMFB already runs on Cc alone, and the ``ota1_ac`` deck adds that configuration with the calibration inputs closed (``cal_held``).
-     - Row ota1_cmfb_pm over the ``cal_held`` configuration at every corner; the ``mod`` runs, which reset for 28 clocks and then calibrate and convert; the ``cal`` runs with 6 mV planted, which hold the CMFB for 155 to 195 clocks before the static read.
+     - Row ota1_cmfb_pm over the ``cal_held`` configuration at every corner; the ``mod`` runs, which reset for 28 clocks and then calibrate and convert; the ``cal`` runs with 6 mV planted, which in the CI run of 4dc8392 held the CMFB for 147 to 187 clocks before the static read.
      - present
    * - H2
      - ``cal_mode`` rises and falls about a nanosecond after a rising CLK edge, while phase 1's nor is high, so the first phase 1 of calibration is cut short and the first after it starts late.

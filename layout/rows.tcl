@@ -32,6 +32,8 @@ set channel_tracks [dict create]
 set strict_mirror 0
 set local_trunks 0
 set track_gap 200
+set packed_channels 0
+set fitted_spine 0
 
 proc start_cell {name} {
     set ::cell $name
@@ -172,6 +174,80 @@ proc twin {net} {
         if {[string first $from $net] == 0} { return $to[string range $net [string length $from] end] }
     }
     return ""
+}
+
+# the twin of a net from either side
+proc twin_of {net} {
+    foreach {from to} $::twins {
+        foreach {own other} [list $from $to $to $from] {
+            if {[string first $own $net] == 0} { return $other[string range $net [string length $own] end] }
+        }
+    }
+    return ""
+}
+
+# the metal3 track of a net from its pins' and trunks' x, at least 200 long
+proc track_extent {xs} {
+    set x0 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 200)}]
+    set x1 [tcl::mathfunc::max {*}$xs]
+    # with strict_mirror a short track right of the spine grows to the right,
+    # as the mirror of its twin on the left
+    if {$::strict_mirror && [tcl::mathfunc::min {*}$xs] > 0} {
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [expr {max($x1, $x0 + 200)}]
+    }
+    return [list $x0 $x1]
+}
+
+proc spans_apart {spans span} {
+    lassign $span x0 x1
+    foreach other $spans {
+        lassign $other y0 y1
+        if {$x1 + $::track_gap > $y0 && $y1 + $::track_gap > $x0} { return 0 }
+    }
+    return 1
+}
+
+# With packed_channels the nets of a channel share tracks where their spans leave room,
+# each on the first track from the row that takes it. A net and its twin take one track
+# together where both fit, so that the halves stay mirror images. Channels listed in
+# channel_tracks keep their tracks as given.
+proc pack_channel {name side pins} {
+    if {[dict exists $::channel_tracks "$name $side"]} { return $::channel($name,$side) }
+    set xs_of [dict create]
+    foreach pin $pins { dict lappend xs_of [lindex $pin 0] [lindex $pin 1] }
+    set spans [dict create]
+    foreach net [concat {*}$::channel($name,$side)] {
+        set xs [dict get $xs_of $net]
+        if {[info exists ::trunk_x($net)]} { lappend xs $::trunk_x($net) }
+        if {[info exists ::mirror_x($net)]} { lappend xs $::mirror_x($net) }
+        dict set spans $net [track_extent $xs]
+    }
+    set tracks {}
+    set done {}
+    dict for {net span} $spans {
+        if {$net in $done} continue
+        set group [list $net]
+        set other [twin_of $net]
+        if {$other ne "" && $other ni $done && [dict exists $spans $other] && [spans_apart [list $span] [dict get $spans $other]]} {
+            lappend group $other
+        }
+        set index 0
+        foreach track $tracks {
+            lassign $track nets taken
+            if {[lsearch -exact -not [lmap member $group { spans_apart $taken [dict get $spans $member] }] 1] < 0} break
+            incr index
+        }
+        if {$index == [llength $tracks]} { lappend tracks [list {} {}] }
+        lassign [lindex $tracks $index] nets taken
+        foreach member $group {
+            lappend nets $member
+            lappend taken [dict get $spans $member]
+        }
+        lset tracks $index [list $nets $taken]
+        lappend done {*}$group
+    }
+    return [lmap track $tracks { lindex $track 0 }]
 }
 
 # placement of one device; returns its pins as {net x y direction}
@@ -548,6 +624,33 @@ proc finish_cell {} {
             }
         }
         set spine_half [expr {max($left_slots, $right_slots) * $trunk_pitch + 400}]
+
+        # with fitted_spine a row's spine gap holds only the trunks that reach its channels
+        set row_index 0
+        foreach row_spec $rows {
+            set name [dict get $row_spec name]
+            set spine_of($name) $spine_half
+            set position($name,below) [expr {3 * $row_index}]
+            set position($name,above) [expr {3 * $row_index + 2}]
+            incr row_index
+        }
+        if {$fitted_spine} {
+            foreach row_spec $rows {
+                set name [dict get $row_spec name]
+                set reach 0
+                foreach net $ordered {
+                    set places [lmap place [dict get $net_channels $net] { set position([join $place ,]) }]
+                    if {[tcl::mathfunc::min {*}$places] > $position($name,above)} continue
+                    if {[tcl::mathfunc::max {*}$places] < $position($name,below)} continue
+                    foreach xs [list trunk_x mirror_x] {
+                        if {[info exists ${xs}($net)]} {
+                            set reach [expr {max($reach, abs([set ${xs}($net)]) + $trunk_pitch / 2)}]
+                        }
+                    }
+                }
+                set spine_of($name) [expr {$reach + 400}]
+            }
+        }
         if {$local_trunks} {
             set flat_pins [place_rows_flat]
             place_trunks $flat_pins
@@ -565,8 +668,7 @@ proc finish_cell {} {
             set above [llength $channel($name,above)]
             set margin($name) [expr {[string match cap* $kind] ? $cap_margin : $channel_margin}]
             if {$kind eq "cap_upper"} { set y [expr {$y + $cap_margin}] }
-            if {$below > 0} { set y [expr {$y + $below * $track_pitch + 2 * $margin($name)}] }
-            set channel_edge($name,below) $y
+            if {$below > 0 && !$packed_channels} { set y [expr {$y + $below * $track_pitch + 2 * $margin($name)}] }
 
             # capacitors stand at the pitch of the row's largest unit
             set pitch_size 0
@@ -583,7 +685,7 @@ proc finish_cell {} {
             foreach device [dict get $row_spec devices] {
                 if {$device eq "spine"} {
                     lappend placed [list spine $x]
-                    set x [expr {$x + 2 * $spine_half + $cap_mirror_offset}]
+                    set x [expr {$x + 2 * $spine_of($name) + $cap_mirror_offset}]
                     set mirrored 1
                     continue
                 }
@@ -606,8 +708,35 @@ proc finish_cell {} {
             # centre the row, or the spine gap of a capacitor row
             set shift [expr {-($x - $device_gap) / 2}]
             foreach item $placed {
-                if {[lindex $item 0] eq "spine"} { set shift [expr {-[lindex $item 1] - $spine_half}] }
+                if {[lindex $item 0] eq "spine"} { set shift [expr {-[lindex $item 1] - $spine_of($name)}] }
             }
+
+            # with packed_channels the row is placed first and raised over its packed channel
+            set lift 0
+            if {$packed_channels} {
+                set early {}
+                set mirrored 0
+                foreach item $placed {
+                    lassign $item device abutment
+                    if {$device eq "spine"} {
+                        set mirrored 1
+                        continue
+                    }
+                    lassign $abutment x0 y0 x1 y1
+                    set abutment [list [expr {$x0 + $shift}] $y0 [expr {$x1 + $shift}] $y1]
+                    switch [dict get $device kind] {
+                        cap { set early [concat $early [cap_pins $device $abutment [expr {$kind eq "cap_lower" ? "down" : "up"}] $mirrored]] }
+                        mos { set early [concat $early [mos_pins $device $abutment 0]] }
+                        res { set early [concat $early [res_pins $device $abutment]] }
+                    }
+                }
+                set down [lmap pin $early { expr {[lindex $pin 3] in {down capdown} ? $pin : [continue]} }]
+                set channel($name,below) [pack_channel $name below $down]
+                set below [llength $channel($name,below)]
+                if {$below > 0} { set lift [expr {$below * $track_pitch + 2 * $margin($name)}] }
+                set y [expr {$y + $lift}]
+            }
+            set channel_edge($name,below) $y
             set top $y
             set pins {}
             set wells {}
@@ -621,6 +750,7 @@ proc finish_cell {} {
                 set instance [dict get $device name]
                 select cell $instance
                 if {$shift < 0} { move w [expr {-$shift}] } else { move e $shift }
+                if {$lift > 0} { move n $lift }
                 select clear
                 set abutment [instance list abutment $instance]
                 set top [expr {max($top, [lindex $abutment 3])}]
@@ -649,6 +779,11 @@ proc finish_cell {} {
             }
 
             set channel_edge($name,above) $top
+            if {$packed_channels} {
+                set up [lmap pin $pins { expr {[lindex $pin 3] in {up capup} ? $pin : [continue]} }]
+                set channel($name,above) [pack_channel $name above $up]
+                set above [llength $channel($name,above)]
+            }
             foreach pin $pins {
                 set side [expr {[lindex $pin 3] in {up capup} ? "above" : "below"}]
                 dict lappend pins_of_channel "$name $side" $pin
@@ -693,14 +828,7 @@ proc finish_cell {} {
             lassign $key name side net
             if {[info exists trunk_x($net)]} { lappend xs $trunk_x($net) }
             if {[info exists mirror_x($net)]} { lappend xs $mirror_x($net) }
-            set x0 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 200)}]
-            set x1 [tcl::mathfunc::max {*}$xs]
-            # with strict_mirror a short track right of the spine grows to the right,
-            # as the mirror of its twin on the left
-            if {$strict_mirror && [tcl::mathfunc::min {*}$xs] > 0} {
-                set x0 [tcl::mathfunc::min {*}$xs]
-                set x1 [expr {max($x1, $x0 + 200)}]
-            }
+            lassign [track_extent $xs] x0 x1
             set track [track_y $name $side $net]
             rect metal3 [expr {$x0 - 40}] [expr {$track - 40}] [expr {$x1 + 40}] [expr {$track + 40}]
             lappend track_of($net) [list $x0 $x1 $track]

@@ -50,9 +50,10 @@ XMload_n6 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2 ad=3.48 as=6
 XMload_n7 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XMload_n8 foldn vbp avdd avdd sky130_fd_pr__pfet_01v8 L=2 W=24 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 
-* PMOS cascodes, lvt to leave vbpc headroom at 1.7 V, L=1 for ro
-XMcascode_p outp vbpc foldp avdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
-XMcascode_n outn vbpc foldn avdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+* PMOS cascodes, lvt to leave vbpc headroom at 1.7 V, L=1 for ro, 4 fingers to sit in a row
+* of the input units' height
+XMcascode_p outp vbpc foldp avdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=10.44 as=6.96 pd=73.74 ps=49.16
+XMcascode_n outn vbpc foldn avdd sky130_fd_pr__pfet_01v8_lvt L=1 W=48 nf=4 ad=10.44 as=6.96 pd=73.74 ps=49.16
 
 * NMOS cascodes
 XMcascode_sink_p outp vbnc srcp vss sky130_fd_pr__nfet_01v8 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -98,7 +99,7 @@ XMcmfb_out_n_p cmbotn p2b outn avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 
 XMcmfb_ctrl_n_n cmtopn p2 vctrl vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcmfb_ctrl_n_p cmtopn p2b vctrl avdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output load, about 0.85 pF on each output with the CMFB capacitors
+* output load, about 0.9 pF on each output with the CMFB capacitors and the wiring
 XCload_p1 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_p2 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_p3 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
@@ -108,6 +109,10 @@ XCload_p6 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_p7 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_p8 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_p9 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+* two more units a side for the output wiring that the compact layout no longer has, so that
+* the phase-2 kick does not grow with the lighter summing nodes
+XCload_p10 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+XCload_p11 outp vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_n1 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_n2 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_n3 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
@@ -117,6 +122,8 @@ XCload_n6 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_n7 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_n8 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 XCload_n9 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+XCload_n10 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
+XCload_n11 outn vss sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1
 
 * DAC unit sources, 1/8 of the 2 uA diode each for 0.35 mV at the input; L=4 for ratio
 XMdac_diode1 idac idac avdd avdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -18,8 +18,9 @@ module model_bench;
     logic [5:0] cal_code;
     real        vin = 0.0;
 
-    real    amplitude_dbfs, amplitude, frequency, dc_input;
+    real    amplitude_dbfs, amplitude, dc_input;
     integer tone_bin, points, settling, counted_from, counted, code, file, ones, clocks;
+    integer clock_count = 0;
     string  path;
     bit     override, sine;
 
@@ -39,10 +40,13 @@ module model_bench;
     always #(PERIOD / 2) clk = ~clk;
 
     // input, a whole number of cycles in the record
-    // It changes on the rising edge so that the model's falling-edge sample never races it.
+    // It changes on the rising edge so that the model's falling-edge sample never races it. The
+    // phase comes from the count of clocks, not from the time, because each half period is rounded
+    // to the picosecond and a tone on the time would drift off its bin.
     always @(posedge clk) begin
-        if (sine) vin = amplitude * $sin(2.0 * PI * frequency * $realtime * 1e-9);
+        if (sine) vin = amplitude * $sin(2.0 * PI * real'((tone_bin * clock_count) % points) / points);
         else vin = dc_input;
+        clock_count = clock_count + 1;
     end
 
     initial begin
@@ -57,7 +61,6 @@ module model_bench;
         if (!$value$plusargs("counted=%d", counted)) counted = 96;
         band_mode = $test$plusargs("band_mode");
         amplitude = 10.0 ** (amplitude_dbfs / 20.0);
-        frequency = tone_bin * 1e9 / (PERIOD * points);
 
         // reset, then either the override or a calibration from cal_start
         ovr_en = override;

@@ -133,7 +133,11 @@ def figures(columns):
     if abs(neighbour - code) != 1:
         raise MeasureError(f"the last read is at code {neighbour}, not next to the held code {code}")
     # The neighbour on the residual's side leaves a residual of the other sign or a smaller one.
-    if abs(after) > SIDE_TOLERANCE and np.sign(beside) == np.sign(after) and abs(beside) >= abs(after):
+    on_side = abs(after) <= SIDE_TOLERANCE or np.sign(beside) != np.sign(after) or abs(beside) < abs(after)
+    # At the end of the DAC's range no code lies on the residual's side, so the bench reads the code
+    # inside it. Every other figure still holds there, and the residual in steps is left out.
+    saturated = abs(code) == DAC_STEPS
+    if not on_side and not saturated:
         raise MeasureError(f"the read at code {neighbour} ({beside * 1e3:.3f} mV) is not on the residual's side "
                            f"of code {code} ({after * 1e3:.3f} mV)")
     step = abs(after - beside)
@@ -142,7 +146,12 @@ def figures(columns):
     if ramps:
         result |= signed_pair("ramp_offset_after", ramps[1])
     result |= {"cal_clocks": (done - start) / period, "cal_code": code, "neighbour_code": neighbour,
-               "step_mv": step * 1e3, "residual_steps": abs(after) / step}
+               "step_mv": step * 1e3}
+    if on_side:
+        result["residual_steps"] = abs(after) / step
+    else:
+        print(f"cal: no residual_steps: code {code} ends the DAC's range and the offset after it "
+              f"({after * 1e3:.3f} mV) lies beyond, where no code is on the residual's side", file=sys.stderr)
     # the mean step from code 0 to the held code, or to the neighbour at a held code of 0
     far_code, far_offset = (code, after) if code != 0 else (neighbour, beside)
     lsb = abs(before - far_offset) / abs(far_code)

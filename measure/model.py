@@ -247,11 +247,10 @@ def main():
     print(f"sndr_seeds = {len(SEEDS)}")
     print(f"sndr_amplitudes = {len(AMPLITUDES_DBFS)}")
     print(f"sndr_points = {POINTS}")
-    # The band mode gives the specification's peak SNDR, and the DC mode has a row of its own.
-    print(f"peak_amplitude_dbfs = {band_amplitude}")
-    print(f"sndr_peak_db = {band_peak:.2f}")
     print(f"peak_amplitude_dc_dbfs = {dc_amplitude}")
     print(f"sndr_peak_dc_db = {dc_peak:.2f}")
+    print(f"peak_amplitude_band_dbfs = {band_amplitude}")
+    print(f"sndr_peak_band_db = {band_peak:.2f}")
     print(f"noise_near_dc_band_nv = {band_density * 1e9:.1f}")
     print(f"noise_near_dc_dc_nv = {dc_density * 1e9:.1f}")
     return 0

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import blocks, model
+from measure import blocks, model, sndr
 from measure.waves import MeasureError
 
 
@@ -63,3 +63,18 @@ def test_noise_density_near_dc_of_white_bits():
 def test_noise_density_needs_bins_near_dc():
     with pytest.raises(MeasureError, match="too few bins"):
         model.near_dc_density(np.ones(2 ** 8))
+
+
+# A tone off its bin leaks through the Hann window into the bins two away, which sndr.py counts as
+# noise. Without noise those bins hold only shaped quantisation noise, far below the tone.
+def test_model_bench_tone_is_coherent(tmp_path):
+    executable = model.compile_model(str(tmp_path), {}, noise=False)
+    path = str(tmp_path / "bitstream.txt")
+    model.run_model(executable, str(tmp_path), ["+override_code=0", "+amplitude_dbfs=-3",
+                                                f"+tone_bin={model.TONE_BIN}", f"+points={model.POINTS}",
+                                                f"+settling={model.SETTLING_CLOCKS}", f"+bitstream={path}"])
+    bits = sndr.read_bitstream(path, model.POINTS)
+    power = np.abs(np.fft.rfft(bits * sndr.hann(len(bits)))) ** 2
+    tone = power[model.TONE_BIN]
+    neighbours = power[[model.TONE_BIN - 2, model.TONE_BIN + 2]]
+    assert 10 * np.log10(tone / neighbours.max()) > 110

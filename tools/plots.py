@@ -18,7 +18,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SIZE = (5.0, 3.2)
 DPI = 110
 POINT = re.compile(r"^sndr_(dc|band)_minus(\d+)_dbfs_db = (\S+)$", re.MULTILINE)
-PEAK = re.compile(r"^peak_amplitude_dbfs = (\S+)$", re.MULTILINE)
+PEAK = re.compile(r"^peak_amplitude_dc_dbfs = (\S+)$", re.MULTILINE)
 
 
 def command_log(run, bench, corner):
@@ -51,7 +51,7 @@ def sndr_against_amplitude(run, folder):
     save(figure, folder, "sndr_amplitude.png")
 
 
-# Both modes at the band mode's peak amplitude, so that the zeros' positions show side by side.
+# Both modes at the DC mode's peak amplitude, so that the zeros' positions show side by side.
 def spectrum_at_peak(run, folder, corner):
     peak = PEAK.search(command_log(run, "model", corner))
     if not peak:

@@ -57,7 +57,7 @@ The band mode trades noise at DC for noise in the band. Its loop has a DC gain o
 
 ## Calibration
 
-Calibration takes 8 clocks for the sign and 8 for each code searched, plus three clocks of synchronisation, so a code of k is held after about 8 (k + 2) + 3 clocks, and a code of 31 after at most 267. The DAC step is a fixed fraction of the tail current, so it rises with absolute temperature. The residual after calibration stays within half of the step on its side of the held code, plus the error of the half unit against half a step (at most 0.8 % of a step over the corners on the schematic) and the decision's error. The residual is read with OTA1 closed around its feedback, as in conversion. Calibration runs OTA1 open loop with the clock running, with the reference phases held off so that the sampling capacitors do not swing, and the extracted OTA1 then adds an offset of its own of up to 0.045 mV at ss_hot ([calibration clocked offset](failures/calibration_clocked_offset.rst)), which the decision carries.
+Calibration takes 8 clocks for the sign and 8 for each code searched, plus three clocks of synchronisation, so a code of k is held after about 8 (k + 2) + 3 clocks, and a code of 31 after at most 267. The DAC step is a fixed fraction of the tail current, so it rises with absolute temperature. The residual after calibration stays within half of the step on its side of the held code, plus the error of the half unit against half a step (at most 0.8 % of a step over the corners on the schematic) and the decision's error. The residual is read with OTA1 closed around its feedback, as in conversion. Since no switch moves while OTA1 integrates open loop, the comparator decides on the same offset that the static read sees ([calibration clocked offset](failures/calibration_clocked_offset.rst)).
 
 ![Calibration on transistors](plots/calibration.png)
 

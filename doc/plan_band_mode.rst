@@ -48,7 +48,7 @@ Each Cg has four transmission gates, placed in OTA1's cell with the other switch
 
 p2ei is off in ``cal_mode``, so Cg never reaches the summing node during calibration in either mode. The controller also holds ``band`` low while ``cal_mode`` is high, so that in calibration both series gates are open in both modes and Cg's plates do not float against the open-loop summing node (finding B2). In the DC mode the two series gates are open, Cg's plates are held at vcm by the other two switches, and no charge reaches OTA1. The switches are of minimum size (nfet_01v8_lvt W = 0.42 um, pfet_01v8_lvt W = 0.84 um, L = 0.35 um), since Cg settles in picoseconds and a larger gate only adds charge injection at the summing node. OTA1 inverts ``band`` locally for the gates' complements.
 
-The topology is insensitive to Cg's parasitic capacitances, but a wiring coupling between Cg's bottom-plate net and the summing node that it feeds adds to Cg directly, because that net swings by x2 while the summing node is held. caps1's track order keeps these nets apart, and the extracted caps1 gives Cg as the model reads it.
+The topology is insensitive to Cg's parasitic capacitances, but a wiring coupling between Cg's bottom-plate net and the summing node that it feeds adds to Cg directly, because that net swings by x2 while the summing node is held. caps1 draws Cg in its own ring of dummies beyond the outer columns, far from the summing nodes' tracks, and the extracted caps1 gives Cg as the model reads it.
 
 Mode pin
 --------

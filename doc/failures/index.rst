@@ -39,6 +39,10 @@ Each note below records one failure found while the design was built, with its c
      - clkgen
      - calibration strobe flip-flop and gate, both on the buffered clock
      - ``cal`` at every corner (cal_time and offset_after rows) in the CI run
+   * - :doc:`capacitor_array_drawing`
+     - caps1, caps2
+     - ``layout/arrays.tcl``, units made at heights of their own, 0.4 um between the tracks of a shared gap, metal1 lines spread
+     - ``signoff run -j 2 signoff/capacitors.toml`` (DRC, LVS, wiring and capacitor_ratios row)
    * - :doc:`capacitor_substrate`
      - caps1, caps2
      - substrate tap in ``layout/caps1.tcl`` and ``layout/caps2.tcl``
@@ -146,6 +150,7 @@ Each note below records one failure found while the design was built, with its c
    calibration_clocked_offset
    calibration_dither
    calibration_strobe_runt
+   capacitor_array_drawing
    capacitor_substrate
    capacitor_wiring_ratio
    clkgen_wiring

@@ -75,7 +75,7 @@ At typical the whole modulator, with every analog leaf extracted and the control
 
 ## Drawn leaves
 
-Every analog leaf is drawn by its own Magic script (`layout/CELL.tcl`) on the row placer `layout/rows.tcl`, which places the kit's device generators in rows and wires them with boxes and vias. The input pairs are common-centroid arrays with dummies, the folded loads and sinks are interdigitated, both DACs of OTA1 share one unit array with their binary groups spread, and the capacitor cells caps1 and caps2 are common-centroid arrays of one cap_mim_m3_1 unit with dummies around them, so each ratio holds by unit count. caps1 also holds the band capacitor Cg, one 1.70 um unit a side in its own ring of dummies, whose ratio to Ci1 the `capacitors` deck reads from the extraction. The clock generator uses the placer's local trunks, so that each net is wired near its pins ([doc/failures/clkgen_wiring.rst](doc/failures/clkgen_wiring.rst)). `make layout` writes `build/layout/CELL.gds` and the project's extraction of each leaf, and `make layout-plot` draws `doc/CELL_layout.png`.
+Every analog leaf is drawn by its own Magic script (`layout/CELL.tcl`) on the row placer `layout/rows.tcl`, which places the kit's device generators in rows and wires them with boxes and vias. The input pairs are common-centroid arrays with dummies, the folded loads and sinks are interdigitated, and both DACs of OTA1 share one unit array with their binary groups spread. The capacitor cells caps1 and caps2 are drawn by `layout/arrays.tcl` as common-centroid arrays of one cap_mim_m3_1 unit with a ring of dummies around each half, so each ratio holds by unit count. Their top plates run on metal4 tracks between the columns and their bottom plates on metal1 under the rows, and every unit has exactly one track of its own top plate beside it, so that the wiring adds the same to each unit ([doc/failures/capacitor_array_drawing.rst](doc/failures/capacitor_array_drawing.rst)). caps1 also holds the band capacitor Cg, one 1.70 um unit a side in its own ring of dummies beyond the outer columns, whose ratio to Ci1 the `capacitors` deck reads from the extraction. The clock generator uses the placer's local trunks, so that each net is wired near its pins ([doc/failures/clkgen_wiring.rst](doc/failures/clkgen_wiring.rst)). `make layout` writes `build/layout/CELL.gds` and the project's extraction of each leaf, and `make layout-plot` draws `doc/CELL_layout.png`.
 
 Each leaf is signed off on Magic's full extraction by a configuration of kind analog, which also carries the leaves that its decks hold. In the CI run every one of them ended SIGNOFF PASS, with zero DRC errors in Magic and in the kit's KLayout deck and LVS matched for every cell.
 
@@ -181,7 +181,7 @@ The seven targets before the last are sweeps outside CI, and [doc/sweeps.rst](do
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `bias`, `ota1`, `ota2`, `comp`, `clkgen`, `caps1`, `caps2` (the leaf cells), and `integ1`, `integ2`, `pucdsm` (the levels above) |
-| `layout/` | the row placer and router `rows.tcl`, one Magic script a leaf that draws it with them, the extraction script, the netlist step after the extraction, and the plot script |
+| `layout/` | the row placer and router `rows.tcl`, the capacitor array drawer `arrays.tcl`, one Magic script a leaf that draws it with them, the extraction script, the netlist step after the extraction, and the plot script |
 | `rtl/` | the controller `pucdsm_ctrl.sv` |
 | `model/` | the real-number model of the analog part, `pucdsm_model.sv` |
 | `flow/` | the OpenROAD flow configuration, constraints and script of the controller |

@@ -182,6 +182,7 @@ proc plan_array {array} {
     # units, their stubs and the nets of each row's lines
     set units {}
     set row_nets {}
+    set track_top [dict create]
     for {set r 0} {$r < $rows} {incr r} {
         set line [lindex $map $r]
         set nets {}
@@ -207,13 +208,18 @@ proc plan_array {array} {
                 set net [dict get $unit top_p]
                 set gap [expr {$net in [lindex $gaps $k] ? $k : $k + 1}]
                 dict set entry track [dict get $track_at [list $gap $net]]
+                # each track ends level with the top of the highest unit that it serves
+                set unit_top [expr {[lindex $centres $r] + $body / 2 + ($r % 2 ? $::plate_rim : $::strip_reach)}]
+                if {![dict exists $track_top [list $gap $net]] || [dict get $track_top [list $gap $net]] < $unit_top} {
+                    dict set track_top [list $gap $net] $unit_top
+                }
             }
             lappend units $entry
         }
         lappend row_nets [lsort -unique $nets]
     }
     return [dict create rows $rows columns $columns size $size body $body cell_width $cell_width \
-        gaps $gaps track_at $track_at column_inner $column_inner outer_edge $outer_edge \
+        gaps $gaps track_at $track_at track_top $track_top column_inner $column_inner outer_edge $outer_edge \
         centres $centres top $top units $units row_nets $row_nets]
 }
 
@@ -396,25 +402,26 @@ proc draw_half {plan side trunk_outer} {
     # metal4 tracks in the gaps, down to metal3 collectors below the array
     set track_nets [dict create]
     dict for {key u} [dict get $plan track_at] {
-        dict lappend track_nets [lindex $key 1] $u
+        dict lappend track_nets [lindex $key 1] [list $u [dict get $plan track_top $key]]
     }
-    set top [dict get $plan top]
     set first [expr {$::plate_rim - $::capm_clearance - $::collector_width / 2}]
     set index 0
-    dict for {net places} $track_nets {
-        if {[llength $places] > 1} {
+    dict for {net tracks} $track_nets {
+        set places [lmap track $tracks { lindex $track 0 }]
+        if {[llength $tracks] > 1} {
             set y [expr {$first - $index * $::collector_pitch}]
             set u0 [tcl::mathfunc::min {*}$places]
             set u1 [tcl::mathfunc::max {*}$places]
             half_rect metal3 [expr {$u0 - 42}] [expr {$y - $::collector_width / 2}] [expr {$u1 + 42}] [expr {$y + $::collector_width / 2}]
-            foreach u $places {
+            foreach track $tracks {
+                lassign $track u top
                 half_rect metal4 [expr {$u - $::track_width / 2}] [expr {$y - 33}] [expr {$u + $::track_width / 2}] $top
                 half_via via3 $u $y
             }
             half_label [dict get $net_name $net] metal3 $u0 $y
             incr index
         } else {
-            set u [lindex $places 0]
+            lassign [lindex $tracks 0] u top
             half_rect metal4 [expr {$u - $::track_width / 2}] 0 [expr {$u + $::track_width / 2}] $top
             half_label [dict get $net_name $net] metal4 $u [expr {$top / 2}]
         }

@@ -9,4 +9,4 @@ The first caps2 that extracted whole failed met4.2 in Magic and m4.2 in the kit'
 
 The metal1 lines of one row first stood 0.6 um apart, and caps1's Ci1 bottom plates carried 580 fF of wiring, 36 fF more than the array drawn with channels, 47.5 fF of it to Cs1's bottom plates. The lines now spread over the units' height, up to 2 um apart, and are 0.2 um wide, which brought the same nets to 572 fF and 32.7 fF.
 
-``signoff run -j 2 signoff/capacitors.toml`` gives zero DRC errors and matched LVS in both cells. The largest error of the capacitor_ratios row is 0.015 % at ff_cold (0.96 % with the channels), and every p to n match is zero. The units fill 65.7 % of caps1 (24,524 um2) and 46.5 % of caps2 (5561 um2), and each summing node carries 429.9 fF in caps1 (461.4 fF with the channels) and 92.9 fF in caps2 (107.6 fF).
+``signoff run -j 2 signoff/capacitors.toml`` gives zero DRC errors and matched LVS in both cells. The largest error of the capacitor_ratios row is 0.020 % at ff_cold (0.96 % with the channels), and every p to n match is zero. The units fill 65.7 % of caps1 (24,524 um2) and 46.5 % of caps2 (5561 um2), and each summing node carries 415.6 fF in caps1 (461.4 fF with the channels) and 85.4 fF in caps2 (107.6 fF).

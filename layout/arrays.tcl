@@ -2,13 +2,19 @@
 
 source [file join [file dirname [info script]] rows.tcl]
 
+# the kit generator's unit, from the edge of its capacitor
 set plate_rim [um 0.2]
 set strip_reach [um 1.66]
 set strip_inner [um 1.16]
 set plate_inset [um 0.195]
+
+# The wide gap keeps other metal3 1.34 um from a capacitor (capm.11), and the narrow one
+# is the spacing of wide metal3.
 set plate_gap [um 1.14]
 set strip_gap [um 0.4]
 set capm_clearance [um 1.34]
+
+# wires
 set track_width 60
 set track_spacing 80
 set stub_width 100

@@ -311,6 +311,15 @@ The ones density is compared with (1 + F) / 2, and one count in the 96 counted c
 
 The modulator converts at both ends of the accepted input range at both slow corners, within one count of the ideal density, and neither integrator leaves its swing. The largest kick, 381.5 mV at ss_cold and +0.85, stays under the plan's budget of 400 mV, and OTA1's outputs stay at least 64.5 mV inside the swing limits at every time point of that run, so a kick recovery time of 0 ns means that no output left the swing at all. The smallest settled swing margin is 65.9 mV, in the same run. The ones_typ and ones_corners rows are printed as missed in these runs because they compare the density with 0.75, which holds at +0.5 of full scale only.
 
+Swing margin at ss_hot
+----------------------
+
+The swing row's figure at ss_hot fell from 198.2 mV in the CI run of ca1ae3a to 152.8 mV in the CI run of 4dc8392, when the clock generator came to hold every phase off in calibration. ``signoff sim signoff/pucdsm.toml mod --corner ss_hot --samples 0 -j 1`` on each of the two commits gave the same figures again, 198.16 mV and 152.82 mV, and their waveforms place the change. Every leaf is the project's extraction in both runs.
+
+The two runs release ``int_reset`` at the same instant and follow the same trajectory. At the end of each clock from the release, OTA1's and OTA2's differential outputs agree within 1 mV for 62 clocks. Both reach 0.499 V of differential output on OTA1 at the third clock after the release, before the counted window starts 16 clocks after it. The common modes differ a little, since the CMFB of OTA1 held its charge through the search in the later run. OTA1's output common mode lies about 4 mV lower and OTA2's about 8 mV lower at the release, and OTA2's differential output drifts apart by up to 0.9 mV in those 62 clocks.
+
+At the 62nd clock OTA2's differential output was -2.3 mV in the later run and -1.4 mV in the earlier one, both within a few millivolts of the quantizer's decision level, and the quantizer decided 0 in the first and 1 in the second. From there the two runs follow different patterns of the same loop at +0.5 of full scale. The later run's pattern brings OTA1's differential output back to 0.497 V inside the counted window, where x1p reaches 1.147 V, 152.8 mV below avdd less the 0.4 V limit. The earlier run's window held excursions up to 0.399 V only. The swing that the loop needs was the same in both runs, and the earlier window did not include its largest step. The full-scale runs hold OTA1's outputs at +-0.85 of full scale, where the excursions are largest.
+
 Switch on-resistance
 --------------------
 

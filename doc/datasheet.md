@@ -141,7 +141,7 @@ The loop gain of the extracted OTA1 in the phase-2 configuration with its load, 
 
 ![OTA1 layout](ota1_layout.png)
 
-OTA1 as drawn by `layout/ota1.tcl`, with Cg's switches in its switch row and the DAC's half units in the top row of its unit array. `signoff run signoff/ota1.toml` in the CI run found no DRC error with Magic or the kit's KLayout deck, matched it by LVS, and met ota1_pm on Magic's full extraction.
+OTA1 as drawn by `layout/ota1.tcl`, with its capacitors at the bottom, Cg's switches in its two switch rows and the DAC's half units in the top row of its unit array. `signoff run signoff/ota1.toml` in the CI run found no DRC error with Magic or the kit's KLayout deck, matched it by LVS, and met ota1_pm on Magic's full extraction.
 
 `make plots RUN=build/signoff/pucdsm` draws the first four plots from a whole signoff run, and `make layout-plot` draws the layout.
 

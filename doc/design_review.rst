@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The cases B1 to B6 come from a review of the band mode and half-step calibration (:doc:`plan_band_mode`) by reading it against the specification, with numpy runs of the loop equations, and the failures found in runs while that change was built are in :doc:`failures/index`. The cases H1 to H3 were found by reading the clock generator against the controller's timing when the clock generator came to hold every phase off in calibration. The status column says whether that test or run is present in the project now.
+The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The cases B1 to B6 come from a review of the band mode and half-step calibration (:doc:`plan_band_mode`) by reading it against the specification, with numpy runs of the loop equations, and the failures found in runs while that change was built are in :doc:`failures/index`. The cases H1 to H3 were found by reading the clock generator against the controller's timing when the clock generator came to hold every phase off in calibration. The cases C1 to C5 were found by reading the model bench, ``measure/cal.py``, the datasheet and the layouts when OTA1 and the capacitor arrays were compacted. The status column says whether that test or run is present in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -58,9 +58,9 @@ The plan was reviewed before design work by reading it against the specification
    * - R8
      - The step of Cs1's bottom plate at the start of phase 2 kicked OTA1's outputs past the swing limits with 0.1 pF on the output node.
      - moderate
-     - The output node carries about 0.85 pF.
-     - The ``mod`` bench prints the largest phase-2 kick (kick_mv) beside the swing row, with the least distance of OTA1's outputs to the swing limits at any time point (x1_transient_margin_mv) and the time that they take to return inside (kick_recovery_ns).
-     - present (largest kick 401.2 mV at ss_cold and +0.85, with the outputs 68.0 mV inside the swing limits, extracted OTA1)
+     - The output node carries about 0.85 pF, and about 0.91 pF since OTA1 was compacted (C4).
+     - The ``mod`` bench prints the largest phase-2 kick (kick_mv) beside the swing row, with the least distance of OTA1's outputs to the swing limits at any time point (x1_transient_margin_mv), which the row x1_transient_margin holds to at least 0 mV at every corner, and the time that they take to return inside (kick_recovery_ns).
+     - present (on the final leaves, largest kick 375.9 mV at ss_cold and -0.85 of full scale, with the outputs at least 53.3 mV inside the swing limits in every full-scale run, every leaf extracted)
    * - R9
      - An offset read from an open-loop ramp lags by the ramp rate times the output time constant.
      - moderate
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reading it against the specification
    * - L1
      - With avdd at 1.7 V and dvdd at 1.9 V, at ff and 85 C, the switch drivers' edges are fastest against the slowest analog supply. A run of that case with every leaf but OTA1 on its schematic left OTA1's outputs 16.9 mV inside the swing limits during a phase-2 kick, although every row was met.
      - moderate
-     - Four split-supply corners (each supply at each end, at ff and 85 C and at ss and -20 C) join the crossings. No circuit was changed, since with every leaf extracted, the clock generator as redrawn, the lowest transient margin of the four is 127.2 mV.
+     - Four split-supply corners (each supply at each end, at ff and 85 C and at ss and -20 C) join the crossings. No circuit was changed, since with every leaf extracted, the clock generator as redrawn, the lowest transient margin of the four was 127.2 mV, and on the final leaves it is 64.5 mV (band mode at ff_hot_avdd_low).
      - ``make crossings``, the ``mod`` runs at ff_hot_avdd_low, ff_hot_dvdd_low, ss_cold_avdd_low and ss_cold_dvdd_low, recorded in :doc:`sweeps`.
      - recorded, met
    * - L2
@@ -169,11 +169,41 @@ The plan was reviewed before design work by reading it against the specification
      - The flip-flop and the strobe gate both take the buffered clock, and the gate closes three gates before the flip-flop can move (:doc:`failures/calibration_strobe_runt`).
      - Row cal_time and every ``cal`` run, which end only when the comparator is strobed and toggles.
      - present
+   * - C1
+     - The model bench toggled its clock every 195.3125 ns under a 1 ps time precision, so the clock period was 390.626 ns and the tone lay 1.6e-4 of a bin off bin 61. With the Hann window the leak reached the bins two away from the tone at about -93 dBc, against an in-band floor near -112 dBc a bin, and ``measure/sndr.py`` counted it as noise, about 1.9 dB of the band mode's SNDR and 0.7 dB of the DC mode's at tt and -3 dBFS.
+     - moderate
+     - The tone's phase comes from the count of clocks, not from the simulated time, so the record is coherent however the half period is rounded.
+     - ``tests/test_model.py::test_model_bench_tone_is_coherent``, which runs a record without noise and fails when the bins two away from the tone are within 110 dB of it, and the rows sndr_peak, sndr_peak_stretch and sndr_peak_band.
+     - present
+   * - C2
+     - With 14 mV planted at tt, beyond the DAC's range, calibration holds code 31 as designed, but ``measure/cal.py`` stopped at the residual's side test and printed no figure, not even the offset after calibration or the range margin.
+     - moderate
+     - At a saturated code ``measure/cal.py`` prints the offset after calibration, the negative range margin and the clocks, and fails only the residual step figures, with the reason that the neighbouring code lies outside the range.
+     - ``tests/cases/saturated_code.toml`` and ``tests/test_cal_saturated.py``, which also fail a neighbour on the wrong side inside the range.
+     - present
+   * - C3
+     - The datasheet's calibration section said that calibration runs OTA1 with the clock running, while its operation section said that every phase is held.
+     - minor
+     - The operation section states the phase hold, and the calibration section now says only that no switch moves while OTA1 integrates open loop.
+     - Reading the two sections of the datasheet against each other.
+     - present
+   * - C4
+     - Compacting OTA1 shortened the wires on its output and summing nodes. At tt the output node fell from 857 fF to 801 fF and the summing node from 464 fF to 437 fF, which raises the first-order phase-2 kick Ci1 Cs1 / (Ci1 (Cs1 + Cp) + Co (Cs1 + Cp + Ci1)) by 3.0 % to 3.5 %, toward the 400 mV budget of R8.
+     - serious
+     - Two more load units of 4.85 um by 4.85 um on each output, in the schematic and the layout alike, bring the output node to 909 fF and 911 fF (:doc:`failures/ota1_compact_layout`).
+     - Row x1_transient_margin, which holds ``mod.x1_transient_margin_mv`` to at least 0 mV at every corner, and the ``full-scale`` run, which records the kick at plus and minus 0.85 of full scale.
+     - present
+   * - C5
+     - The ``capacitor_ratios`` row had 0.04 % left, 0.96 % at ff_cold against 1 %, which is 0.1 fF of Cs2. Metal 2 under a metal 3 bottom plate couples about five times as much per area as metal 2 over the substrate, so a micrometre or two of a top-plate route under a unit of its own capacitor in a compacted array would fail the row.
+     - serious
+     - ``layout/arrays.tcl`` keeps every top-plate route from under the units of its own capacitor and routes the plates under the array in place of channels between rows.
+     - Row capacitor_ratios in ``signoff/capacitors.toml`` at every corner, whose worst figure is now 0.0204 % at ff_cold.
+     - present
 
 Recorded runs
 -------------
 
-The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. The crossings and full-scale runs simulate every analog leaf from its layout. The on-resistance and mismatch runs had Magic's full extraction of OTA1 and every other block on its schematic, and read the offsets in the ``cal`` runs from ramps. The stored-code and offset-read runs simulate every analog leaf from its layout with the static reads.
+The runs below check the design beyond CI's corners and are not part of ``.ci/run``. :doc:`sweeps` gives every figure with its command. The crossings and full-scale runs were made on the final leaves, with OTA1 and the capacitor arrays compacted and every phase held in calibration, and simulate every analog leaf from its layout. The on-resistance and mismatch runs had Magic's full extraction of OTA1 and every other block on its schematic, and read the offsets in the ``cal`` runs from ramps. The stored-code and offset-read runs simulate every analog leaf from its layout with the static reads.
 
 .. list-table::
    :header-rows: 1
@@ -185,11 +215,11 @@ The runs below check the design beyond CI's corners and are not part of ``.ci/ru
      - Status
    * - Crossings
      - ``crossings``
-     - Every block works at ff_hot_low, ff_passive_high and ss_passive_low, and every row that applies there is met. The lowest figure against its limit is ota1_pm, 61.99 deg at ss_passive_low. At the four split-supply corners every ``mod`` row is met and OTA1's outputs stay at least 127.2 mV inside the swing limits (L1).
+     - On the final leaves, every block works at ff_hot_low, ff_passive_high and ss_passive_low, and every row that applies there is met. The lowest figure against its limit is ota1_pm, 62.28 deg at ss_passive_low. At the four split-supply corners every ``mod`` row is met in both modes and OTA1's outputs stay at least 64.5 mV inside the swing limits (L1).
      - recorded, met
    * - R4, full scale
      - ``full-scale``
-     - At plus and minus 0.85 of full scale at ss_cold and ss_hot the ones density is within one count of (1 +- 0.85) / 2, the swing margin is at least 65.9 mV, and OTA1's outputs never leave the swing limits (at least 64.5 mV inside them).
+     - On the final leaves, at plus and minus 0.85 of full scale at ss_cold and ss_hot in both modes, the ones density is within one count of (1 +- 0.85) / 2, the swing margin is at least 74.2 mV, the largest phase-2 kick is 375.9 mV against the budget of 400 mV, and OTA1's outputs never leave the swing limits (at least 53.3 mV inside them).
      - recorded, met
    * - R6, on-resistance
      - ``ron``

@@ -3,7 +3,7 @@ Sweeps outside CI
 
 Seven sweeps check the design beyond the corners that CI runs, and the crossings include four corners with split supplies. Each is a make target that runs ``signoff sim`` on one bench at a time with ``--samples 0`` unless it is a mismatch sweep, one ngspice thread a run. The configurations ``sweeps/crossings.toml``, ``sweeps/mismatch.toml`` and ``sweeps/dac_steps.toml`` include ``signoff/pucdsm.toml`` and add nothing to CI.
 
-The crossings, split-supply and full-scale runs below simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator as redrawn with local trunks (:doc:`failures/clkgen_wiring`) and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. They ran with ngspice's default sparse solver and the options ``xtrtol=7`` alone (:doc:`failures/transient_time`). The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and their ``cal`` runs read the offsets from ramps. They were not run again. The stored-code and offset-read runs simulate every leaf extracted, with the static offset reads of the ``cal`` deck. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'. Only the DAC steps were run with the design as it stands, with the band capacitor Cg and its switches, the DAC half units with the bit switches sized by group, and the reference phases held off in calibration. The other sweeps were run before those changes and were not run again. Every sweep here, the DAC steps included, was run before the clock generator came to hold every phase off in calibration, so the ramp reads below ran with the phases switching. That change moves no figure of the DAC steps deck, whose phases are static, and it was not run again for the other sweeps.
+The crossings, split-supply and full-scale runs below were made on the design as it stands, with OTA1 and the capacitor arrays compacted and every phase held in calibration. They simulate every analog leaf from its layout, in the project's extraction (``make layout``) that ``signoff/pucdsm.toml`` names: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs stay schematic, which each run's log names in its line ``Not a sign-off. Schematic of ...``. They ran with ngspice's default sparse solver and the options ``xtrtol=7`` alone (:doc:`failures/transient_time`), and each ``mod`` run converts in the DC mode and again in the band mode. The on-resistance and mismatch sweeps were run earlier with Magic's full extraction of OTA1 and every other block on its schematic, and their ``cal`` runs read the offsets from ramps. They were not run again. The stored-code and offset-read runs simulate every leaf extracted, with the static offset reads of the ``cal`` deck. The DAC steps were run with the band capacitor Cg and its switches, the DAC half units with the bit switches sized by group, and the reference phases held off in calibration. The on-resistance, mismatch, stored-code, offset-read and DAC-step sweeps were all run before the clock generator came to hold every phase off in calibration and before OTA1 and the arrays were compacted, so their ramp reads ran with the phases switching. The phase hold moves no figure of the DAC steps deck, whose phases are static, and those sweeps were not run again. No figure comes from the model, except the model's density that the ``mod`` runs print beside the transistors'.
 
 Crossings
 ---------
@@ -52,34 +52,34 @@ The rows bias_startup, ota1_gain_code0 and ota1_gain_full carry their own supply
      - ss_passive_low
    * - ``startup`` startup_us
      - bias_startup, at most 20 us
-     - 0.184
+     - 0.190
      - 0.030
      - 0.310
    * - ``ota1_ac`` gain_code0_db
      - ota1_gain_code0, at least 60 dB
-     - 66.80
+     - 66.77
      - 67.85
      - 68.65
    * - ``ota1_ac`` gain_full_db
      - ota1_gain_full, at least 60 dB
-     - 65.13
-     - 66.28
-     - 67.33
+     - 65.18
+     - 66.33
+     - 67.42
    * - ``ota1_ac`` gain_cost_db
      - dac_gain_cost, at most 3 dB
-     - 1.67
-     - 1.58
-     - 1.32
+     - 1.59
+     - 1.53
+     - 1.23
    * - ``ota1_ac`` pm_deg
      - ota1_pm, at least 55 deg
-     - 63.48
-     - 68.44
-     - 61.99
+     - 63.84
+     - 68.97
+     - 62.28
    * - ``ota1_ac`` cmfb_pm_deg
      - ota1_cmfb_pm, at least 50 deg
-     - 84.34
-     - 83.68
-     - 83.98
+     - 85.13
+     - 84.54
+     - 84.90
    * - ``ota2_ac`` gain_code0_db
      -
      - 65.00
@@ -97,19 +97,19 @@ The rows bias_startup, ota1_gain_code0 and ota1_gain_full carry their own supply
      - 89.13
    * - ``noise`` snr_estimate_db
      - snr_noise_stretch, at least 86 dB at tt (stretch), an estimate from ``.noise`` and kT/C without quantization noise
-     - 89.93
-     - 92.74
-     - 89.49
+     - 89.95
+     - 92.77
+     - 89.52
    * - ``cal`` offset_before_mv
      -
-     - 0.023
-     - 0.110
-     - 0.125
+     - 0.001
+     - 0.000
+     - 0.000
    * - ``cal`` offset_after_mv
      - offset_after, at most 1.0 mV
-     - 0.490
-     - 0.170
-     - 0.397
+     - 0.001
+     - 0.000
+     - 0.000
    * - ``cal`` cal_clocks
      - cal_time, at most 300
      - 19
@@ -117,21 +117,21 @@ The rows bias_startup, ota1_gain_code0 and ota1_gain_full carry their own supply
      - 19
    * - ``cal`` cal_code
      -
-     - -1
-     - -1
-     - +1
+     - 0
+     - 0
+     - 0
    * - ``cal`` lsb_mv
      - dac_lsb, 0.30 mV to 0.40 mV at tt only
-     - 0.513
-     - 0.281
-     - 0.272
+     - 0.432
+     - 0.293
+     - 0.432
    * - ``cal`` range_margin_mv
      - cal_range, at least 0 mV
-     - 15.89
-     - 8.59
-     - 8.31
+     - 13.38
+     - 9.09
+     - 13.39
 
-Every block works at the three crossings and every row that applies there is met. The lowest figure against its limit is OTA1's phase margin of 61.99 deg at ss_passive_low, where the low capacitors leave the load lightest. The run prints dac_lsb as missed at all three crossings, because ``signoff sim --corner`` judges a row at the corner that it is given, but the row holds the DAC step at tt alone. Without mismatch the offset before calibration is only the systematic 0.02 mV to 0.13 mV, so calibration ends after 19 clocks at code -1 or +1, and the step printed is the change that one code made between the two reads. At ff_hot_low and ss_passive_low that code moved the offset away from zero, because a decision on an offset of 0.02 mV or 0.13 mV is not resolved, and the residual is one step plus the offset before, 0.490 mV and 0.397 mV against the 1.0 mV of offset_after. No block was changed for the crossings, so no case was added as a row.
+Every block works at the three crossings and every row that applies there is met. The lowest figure against its limit is OTA1's phase margin of 62.28 deg at ss_passive_low, where the low capacitors leave the load lightest. The run prints dac_lsb as missed at all three crossings, because ``signoff sim --corner`` judges a row at the corner that it is given, but the row holds the DAC step at tt alone. Without mismatch the static read finds less than 1 uV of offset before calibration, so calibration holds code 0 after 19 clocks, and the step printed is the change that the neighbouring code makes when the deck loads it through the override. No block was changed for the crossings, so no case was added as a row.
 
 Split supplies
 --------------
@@ -178,54 +178,84 @@ avdd and dvdd come from separate pins, and nothing in the specification ties the
      - ff_hot_dvdd_low
      - ss_cold_avdd_low
      - ss_cold_dvdd_low
-   * - ones_density
+   * - ones_density, DC mode
      -
      - 0.7500
+     - 0.7604
      - 0.7396
-     - 0.7500
-     - 0.7500
-   * - ones_density_model
+     - 0.7396
+   * - ones_density_model, DC mode
      -
      - 0.7500
      - 0.7500
      - 0.7500
      - 0.7500
-   * - ones_agreement
+   * - ones_agreement, DC mode
      - model_agreement, at most 0.02
      - 0.0000
      - 0.0104
+     - 0.0104
+     - 0.0104
+   * - ones_density, band mode
+     -
+     - 0.7500
+     - 0.7500
+     - 0.7396
+     - 0.7500
+   * - ones_agreement, band mode
+     - model_agreement_band, at most 0.02
      - 0.0000
+     - 0.0000
+     - 0.0104
      - 0.0000
    * - iavdd_ua
      -
-     - 363.8
-     - 376.6
-     - 174.7
-     - 181.9
+     - 363.5
+     - 376.7
+     - 174.5
+     - 181.7
    * - idvdd_ua
      -
-     - 20.0
-     - 15.9
-     - 13.9
-     - 12.1
-   * - swing_margin_mv
+     - 20.9
+     - 16.4
+     - 14.2
+     - 12.4
+   * - swing_margin_mv, DC mode
      - swing, at least 0 mV
-     - 176.8
-     - 161.5
-     - 199.5
-     - 230.1
-   * - x1_transient_margin_mv
-     -
-     - 138.4
-     - 136.2
-     - 127.2
      - 152.1
-   * - kick_mv
+     - 109.8
+     - 173.2
+     - 221.7
+   * - swing_margin_mv, band mode
+     - swing, at least 0 mV
+     - 105.3
+     - 207.5
+     - 173.5
+     - 172.7
+   * - x1_transient_margin_mv, DC mode
+     - x1_transient_margin, at least 0 mV
+     - 106.8
+     - 65.3
+     - 92.8
+     - 139.3
+   * - x1_transient_margin_mv, band mode
+     - x1_transient_margin, at least 0 mV
+     - 64.5
+     - 160.8
+     - 95.2
+     - 93.7
+   * - kick_mv, DC mode
+     - plan's budget 400 mV
+     - 245.3
+     - 240.5
+     - 304.4
+     - 295.2
+   * - kick_mv, band mode
      - plan's budget 400 mV
      - 244.4
-     - 240.9
-     - 307.6
-     - 296.8
+     - 232.0
+     - 301.1
+     - 290.8
    * - code_moves
      - code_hold, 0
      - 0
@@ -233,12 +263,12 @@ avdd and dvdd come from separate pins, and nothing in the specification ties the
      - 0
      - 0
 
-Every row that applies is met at each split. The case to watch was ff, 85 C, avdd at 1.7 V and dvdd at 1.9 V, where the switch drivers' edges are fastest against the slowest analog supply. An earlier run of that case, with every leaf but OTA1 on its schematic, left OTA1's outputs 16.9 mV inside the swing limits during a phase-2 kick. With every leaf extracted the same case leaves 138.4 mV, and the lowest transient margin of the four splits is 127.2 mV at ss_cold_avdd_low, so no circuit was changed. One count of the 96 counted clocks is 0.0104, which is the largest difference from the ideal density and from the model.
+Every row that applies is met at each split, in both modes. The case to watch was ff, 85 C, avdd at 1.7 V and dvdd at 1.9 V, where the switch drivers' edges are fastest against the slowest analog supply. An early run of that case, with every leaf but OTA1 on its schematic, left OTA1's outputs 16.9 mV inside the swing limits during a phase-2 kick. Here the least transient margin of the four splits is 64.5 mV, in the band mode at that corner, and 65.3 mV in the DC mode at ff_hot_dvdd_low, so no circuit was changed. The earlier run of these splits, on the design before the phase hold in calibration and the compaction of OTA1 and the arrays, left at least 127.2 mV. Both changes move the trajectory after calibration, as the section on the swing margin at ss_hot shows for the phase hold, so the counted window holds other steps of the loop's pattern. The runs were not repeated one change at a time, so the fall is not split between the two. One count of the 96 counted clocks is 0.0104, which is the largest difference from the ideal density and from the model.
 
 Full scale
 ----------
 
-``make full-scale`` runs the whole modulator (``mod``) at +0.85 and -0.85 of full scale at ss_cold and ss_hot, two at a time::
+``make full-scale`` runs the whole modulator (``mod``) at +0.85 and -0.85 of full scale at ss_cold and ss_hot, in both modes, three at a time::
 
     signoff sim sweeps/crossings.toml mod --corner CORNER --at input_fraction=F --samples 0 -j 1 --out build/full-scale/CORNER/F
 
@@ -254,7 +284,7 @@ The ones density is compared with (1 + F) / 2, and one count in the 96 counted c
      - ss_cold, -0.85
      - ss_hot, +0.85
      - ss_hot, -0.85
-   * - ones_density
+   * - ones_density, DC mode
      -
      - 0.9271
      - 0.0729
@@ -266,50 +296,80 @@ The ones density is compared with (1 + F) / 2, and one count in the 96 counted c
      - 0.075
      - 0.925
      - 0.075
-   * - ones_density_difference
+   * - ones_density_difference, DC mode
      -
      - +0.0021
      - -0.0021
      - +0.0021
      - -0.0021
-   * - ones_density_model
+   * - ones_density_model, DC mode
      -
      - 0.9271
      - 0.0729
      - 0.9271
      - 0.0729
-   * - swing_margin_mv (swing row)
+   * - ones_density, band mode
+     -
+     - 0.9271
+     - 0.0833
+     - 0.9271
+     - 0.0729
+   * - ones_density_model, band mode
+     -
+     - 0.9271
+     - 0.0833
+     - 0.9271
+     - 0.0833
+   * - swing_margin_mv, DC mode (swing row)
      - at least 0 mV
-     - 65.9
-     - 145.2
-     - 98.6
-     - 82.3
-   * - x1_transient_margin_mv
-     -
-     - 64.5
-     - 113.2
-     - 95.9
-     - 79.5
-   * - kick_mv
+     - 74.2
+     - 101.7
+     - 107.7
+     - 104.1
+   * - swing_margin_mv, band mode (swing row)
+     - at least 0 mV
+     - 80.4
+     - 82.5
+     - 114.1
+     - 134.1
+   * - x1_transient_margin_mv, DC mode (x1_transient_margin row)
+     - at least 0 mV
+     - 54.9
+     - 79.2
+     - 104.3
+     - 100.9
+   * - x1_transient_margin_mv, band mode (x1_transient_margin row)
+     - at least 0 mV
+     - 53.3
+     - 54.0
+     - 110.8
+     - 130.9
+   * - kick_mv, DC mode
      - plan's budget 400 mV
-     - 381.4
-     - 372.9
-     - 342.0
-     - 337.7
-   * - kick_recovery_ns
+     - 374.0
+     - 375.9
+     - 336.6
+     - 336.7
+   * - kick_mv, band mode
+     - plan's budget 400 mV
+     - 370.3
+     - 372.5
+     - 333.4
+     - 333.1
+   * - kick_recovery_ns, both modes
      -
      - 0
      - 0
      - 0
      - 0
-   * - code_moves (code_hold row)
+   * - code_moves, both modes (code_hold row)
      - 0
      - 0
      - 0
      - 0
      - 0
 
-The modulator converts at both ends of the accepted input range at both slow corners, within one count of the ideal density, and neither integrator leaves its swing. The largest kick, 381.5 mV at ss_cold and +0.85, stays under the plan's budget of 400 mV, and OTA1's outputs stay at least 64.5 mV inside the swing limits at every time point of that run, so a kick recovery time of 0 ns means that no output left the swing at all. The smallest settled swing margin is 65.9 mV, in the same run. The ones_typ and ones_corners rows are printed as missed in these runs because they compare the density with 0.75, which holds at +0.5 of full scale only.
+The modulator converts at both ends of the accepted input range at both slow corners in both modes, within one count of the ideal density, and neither integrator leaves its swing. The largest kick, 375.9 mV at ss_cold and -0.85 in the DC mode, stays under the plan's budget of 400 mV. OTA1's outputs stay at least 53.3 mV inside the swing limits at every time point of every run, the least at ss_cold and +0.85 in the band mode, so a kick recovery time of 0 ns means that no output left the swing at all. The smallest settled swing margin is 74.2 mV, at ss_cold and +0.85 in the DC mode. The earlier full-scale runs, on the design before the phase hold in calibration and the compaction, converted in the DC mode alone and gave a largest kick of 381.4 mV and a least transient margin of 64.5 mV, both at ss_cold and +0.85. With the tall OTA1 and the phase hold, the same DC-mode run gave a kick of 373.6 mV, and the compacted OTA1 with its two more load units a side gives 374.0 mV (:doc:`failures/ota1_compact_layout`). The ones_typ, ones_corners and ones_band rows are printed as missed in these runs because they compare the density with 0.75, which holds at +0.5 of full scale only.
 
 Swing margin at ss_hot
 ----------------------

@@ -99,6 +99,10 @@ Each note below records one failure found while the design was built, with its c
      - ota1
      - PMOS cascodes, now pfet_01v8_lvt
      - ``ota1_ac`` at ss_cold and ss_hot (ota1_gain rows) in the CI run
+   * - :doc:`ota1_compact_layout`
+     - ota1
+     - top capacitor row with its pins up, inverters below the DAC array, two more load units a side, in ``layout/ota1.tcl`` and ``circuits/ota1.spice``
+     - ``signoff run signoff/ota1.toml`` (drc and pex), and ``mod`` at ss_cold and +0.85 of full scale (kick_mv)
    * - :doc:`ota1_flicker`
      - ota1
      - NMOS sinks, now 40 um by 6 um a side, and Cc of 200 fF
@@ -165,6 +169,7 @@ Each note below records one failure found while the design was built, with its c
    model_bench_race
    noise_bandwidth
    ota1_cascode_headroom
+   ota1_compact_layout
    ota1_flicker
    ota1_gain
    ota2_cascode_bias

@@ -108,6 +108,34 @@ edge_port avdd top 200
 edge_port dvdd top 20
 edge_port vss top 380
 
+# wiring
+source [file join [file dirname [info script]] pucdsm_wires.tcl]
+dict for {net pieces} $wires {
+    foreach piece $pieces {
+        if {[lindex $piece 0] eq "via"} {
+            stack {*}[lrange $piece 1 end]
+        } elseif {[lindex $piece 0] eq "box"} {
+            lassign $piece - layer x0 y0 x1 y1
+            rect $layer [um $x0] [um $y0] [um $x1] [um $y1]
+        } else {
+            set layer [lindex $piece 0]
+            # metal5 at its minimum width, the lower metals with margin over theirs
+            strap $layer [expr {$layer eq "metal5" ? 1.6 : 0.4}] [lrange $piece 1 end]
+        }
+    }
+}
+
+# the benches probe the integrator outputs by these names
+foreach net {x1p x1n x2p x2n} {
+    foreach piece [dict get $wires $net] {
+        if {[lindex $piece 0] in {via box}} continue
+        lassign [lrange $piece 1 2] x y
+        box values [expr {[um $x] - 40}] [expr {[um $y] - 40}] [expr {[um $x] + 40}] [expr {[um $y] + 40}]
+        label $net c [lindex $piece 0]
+        break
+    }
+}
+
 # ports in the schematic's order
 set schematic [open circuits/pucdsm.spice]
 regexp -line {^\.subckt pucdsm (.*)$} [string map {"\n+" " "} [read $schematic]] -> port_list

@@ -34,10 +34,10 @@ proc pin {name net} {
     return [list [expr {$x + $px}] [expr {$y + $py}]]
 }
 
+# Magic's via4 is drawn with its metal4 enclosure, 1.18 um, and writes the 0.8 um cut inside.
 proc via4 {x y} {
-    rect metal4 [expr {$x - 118}] [expr {$y - 118}] [expr {$x + 118}] [expr {$y + 118}]
     rect metal5 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
-    rect via4 [expr {$x - 80}] [expr {$y - 80}] [expr {$x + 80}] [expr {$y + 80}]
+    rect via4 [expr {$x - 118}] [expr {$y - 118}] [expr {$x + 118}] [expr {$y + 118}]
 }
 
 # a strap of width w um along a path of points in um

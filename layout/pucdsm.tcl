@@ -50,10 +50,17 @@ proc strap {layer w points} {
     }
 }
 
+proc via1 {x y} {
+    rect metal1 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    rect metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+}
+
 # vias from one metal up to another at a point in um
 proc stack {x y from to} {
     set x [um $x]
     set y [um $y]
+    if {$from <= 1 && $to >= 2} { via1 $x $y }
     if {$from <= 2 && $to >= 3} { via2 $x $y }
     if {$from <= 3 && $to >= 4} { via3 $x $y }
     if {$from <= 4 && $to >= 5} { via4 $x $y }

@@ -30,32 +30,33 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit 4d
 
 | row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|
-| sndr_peak | model.sndr_peak_db, band mode, 9 amplitudes of 2^16 points, 4 seeds each | at least 78 dB | 85.04 dB | 84.93 dB (ss_hot) | model |
-| sndr_peak_stretch | model.sndr_peak_db, band mode | at least 84 dB, stretch | 85.04 dB | 84.93 dB (ss_hot), met at every corner | model |
-| sndr_peak_dc (own) | model.sndr_peak_dc_db, DC mode, the same records | at least 78 dB | 82.51 dB | 82.24 dB (ss_hot) | model |
+| sndr_peak | model.sndr_peak_dc_db, DC mode, 9 amplitudes of 2^16 points, 4 seeds each | at least 78 dB | 83.40 dB | 83.25 dB (ss_hot) | model |
+| sndr_peak_stretch | model.sndr_peak_band_db, band mode, the same records | at least 84 dB, stretch | 86.72 dB | 86.44 dB (ss_hot), met at every corner | model |
+| sndr_peak_band (own) | model.sndr_peak_band_db, band mode | at least 78 dB | 86.72 dB | 86.44 dB (ss_hot) | model |
 | snr_noise_stretch | noise.snr_estimate_db, an estimate from .noise and kT/C, thermal noise alone | at least 86 dB at tt, stretch | 91.32 dB | | every leaf extracted |
-| ones_typ, ones_corners | mod.ones_error, DC mode | 0.015 at tt, 0.025 at every corner | 0 | 0.0104 (ff_cold) | every leaf extracted |
+| ones_typ, ones_corners | mod.ones_error, DC mode | 0.015 at tt, 0.025 at every corner | 0.0104 | 0.0104 (tt, ss_cold and ff_cold) | every leaf extracted |
 | ones_band (own) | mod.ones_error, band mode at tt | at most 0.015 | 0 | | every leaf extracted |
-| model_agreement | mod.ones_agreement, DC mode | at most 0.02 | 0 | 0.0104 (ff_cold) | model and transistors, every leaf extracted |
+| model_agreement | mod.ones_agreement, DC mode | at most 0.02 | 0.0104 | 0.0104 (tt, ss_cold and ff_cold) | model and transistors, every leaf extracted |
 | model_agreement_band (own) | mod.ones_agreement, band mode at tt | at most 0.02 | 0 | | model and transistors, every leaf extracted |
 | supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.5 uA | 278.2 uA at ff_cold, where no limit applies | every leaf extracted |
-| swing | mod.swing_margin_mv | at least 0 mV | 291.4 mV | 152.8 mV (ss_hot) | every leaf extracted |
+| swing | mod.swing_margin_mv, DC mode | at least 0 mV | 232.6 mV | 159.0 mV (ss_hot) | every leaf extracted |
+| x1_transient_margin (own) | mod.x1_transient_margin_mv, DC mode | at least 0 mV | 170.8 mV | 90.8 mV (ss_cold) | every leaf extracted |
 | code_hold | mod.code_moves | 0 | 0 | 0 (all four) | every leaf extracted |
-| phase-2 kick (no row) | mod.kick_mv | plan's budget 400 mV | 267.4 mV | 290.5 mV (ss_cold) | every leaf extracted |
+| phase-2 kick (no row) | mod.kick_mv, DC mode | plan's budget 400 mV | 272.7 mV | 295.3 mV (ss_cold) | every leaf extracted |
 | offset_after | cal.offset_after_mv | at most 1.0 mV | 0.000 mV | 0.000 mV (all four, code 0) | every leaf extracted |
-| offset_after_planted (own, `signoff/calibration.toml`) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.169 mV | 0.169 mV (tt, 6 mV) | every leaf extracted |
-| offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.179 mV | | every leaf extracted |
+| offset_after_planted (own, `signoff/calibration.toml`) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.165 mV | 0.165 mV (tt, 6 mV) | every leaf extracted |
+| offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.166 mV | | every leaf extracted |
 | residual_half_step (own) | cal.residual_steps | at most 0.5 | 0.000 | 0.000 (all four) | every leaf extracted |
-| residual_half_step_samples (own) | cal.residual_steps, 10 mismatch samples at tt | at most 0.5 | largest 0.475 | | every leaf extracted |
-| residual_half_step_planted (own, `signoff/calibration.toml`) | cal.residual_steps with 6 mV planted, each sign | at most 0.5 | 0.498 | 0.498 (tt, 6 mV), 0.488 at ss_cold with -6 mV | every leaf extracted |
+| residual_half_step_samples (own) | cal.residual_steps, 10 mismatch samples at tt | at most 0.5 | largest 0.493 | | every leaf extracted |
+| residual_half_step_planted (own, `signoff/calibration.toml`) | cal.residual_steps with 6 mV planted, each sign | at most 0.5 | 0.489 | 0.493 (ss_cold, 6 mV) | every leaf extracted |
 | cal_time | cal.cal_clocks | at most 300 | 19 (155 with 6 mV planted) | 19 (187 at ss_cold with 6 mV planted) | every leaf extracted |
 | dac_lsb | cal.lsb_mv | 0.30 mV to 0.40 mV at tt | 0.344 mV | | every leaf extracted |
-| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.56 mV | | every leaf extracted |
-| ota1_gain_code0 | ota1_ac.gain_code0_db at -20 C and 85 C | at least 60 dB | 69.75 dB | 69.75 dB (tt, -20 C) | OTA1, bias and caps1 extracted |
-| ota1_gain_full | ota1_ac.gain_full_db at -20 C and 85 C | at least 60 dB | 68.53 dB | 68.53 dB (ff_cold, 85 C) | OTA1, bias and caps1 extracted |
+| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.70 mV | | every leaf extracted |
+| ota1_gain_code0 | ota1_ac.gain_code0_db at -20 C and 85 C | at least 60 dB | 69.71 dB | 69.71 dB (tt, -20 C) | OTA1, bias and caps1 extracted |
+| ota1_gain_full | ota1_ac.gain_full_db at -20 C and 85 C | at least 60 dB | 68.50 dB | 68.50 dB (tt, -20 C) | OTA1, bias and caps1 extracted |
 | dac_gain_cost | ota1_ac.gain_cost_db | at most 3 dB | 1.14 dB | 1.35 dB (ff_cold) | OTA1, bias and caps1 extracted |
-| ota1_pm | ota1_ac.pm_deg | at least 55 deg | 65.22 deg | 64.56 deg (ss_cold) | OTA1, bias and caps1 extracted |
-| ota1_cmfb_pm | ota1_ac.cmfb_pm_deg | at least 50 deg | 83.81 deg | 83.48 deg (ss_cold) | OTA1, bias and caps1 extracted |
+| ota1_pm | ota1_ac.pm_deg | at least 55 deg | 66.19 deg | 65.59 deg (ss_cold) | OTA1, bias and caps1 extracted |
+| ota1_cmfb_pm | ota1_ac.cmfb_pm_deg | at least 50 deg | 84.68 deg | 84.49 deg (ss_hot) | OTA1, bias and caps1 extracted |
 | ota2_pm | ota2_ac.pm_deg | at least 55 deg | 70.50 deg | 69.66 deg (ff_cold) | OTA2 and bias extracted |
 | ota2_cmfb_pm | ota2_ac.cmfb_pm_deg | at least 50 deg | 87.06 deg | 86.79 deg (ss_cold) | OTA2 and bias extracted |
 | bias_startup | startup.startup_us at 1.7 V and -20 C | at most 20 us | 0.285 us | 0.285 us (tt) | bias, OTA1 and caps1 extracted |
@@ -67,11 +68,13 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit 4d
 
 The `cal` deck reads OTA1's offset statically, before and after calibration in the same run. The bench sequencer stops the device clock and closes the calibration inputs around OTA1's outputs, so the outputs settle to the offset, and the read costs no clocks of ramps. [doc/sweeps.rst](doc/sweeps.rst) compares it with the ramp read of earlier runs, which `make ramp-read` keeps. The two find a planted offset alike, and in those runs the ramp read lay up to 0.2 mV higher at ss_hot, an offset of the open-loop configuration with the clock running that the extracted layout added. The clock generator now holds every phase off in calibration, so that no switch moves while OTA1 runs open loop and the comparator decides on the offset that the static read sees ([doc/failures/calibration_clocked_offset.rst](doc/failures/calibration_clocked_offset.rst)). That also cut the CPU time of a `cal` run by about four fifths ([doc/failures/transient_time.rst](doc/failures/transient_time.rst)). After the reads at the held code, the deck loads the code next to it on the residual's side through the override and reads again, which gives the local step and the residual in steps.
 
-The noise row is an estimate from `.noise` of the first integrator and the kT/C of its capacitors, and holds thermal noise alone. The model adds flicker and quantization noise. In the band mode its peak SNDR meets the 84 dB stretch row at every corner, by 0.93 dB at ss_hot, and the DC mode's lies 2.3 dB to 2.7 dB lower, above its own 78 dB row.
+The noise row is an estimate from `.noise` of the first integrator and the kT/C of its capacitors, and holds thermal noise alone. The model adds flicker and quantization noise. In the band mode its peak SNDR meets the 84 dB stretch row at every corner, by 2.44 dB at ss_hot, and the DC mode's lies 3.2 dB to 3.5 dB lower, above the specification's 78 dB row.
 
-The CI run caught all five planted faults. `tests/faults/bias_startup_dead.patch` failed bias_startup, `tests/faults/caps1_cs1_wrong_unit.patch` (Cs1 built from caps2's 50 fF unit) failed sndr_peak_dc with 74.77 dB at tt (74.40 dB to 74.77 dB over the corners, while the band mode kept 79.10 dB to 80.22 dB), `tests/faults/caps1_cg_wrong_unit.patch` (Cg built from the same 50 fF unit) failed sndr_peak with 69.88 dB at tt (69.60 dB to 70.14 dB), `tests/faults/ctrl_sign_every_decision.patch` (the calibration sign rewritten by every decision) failed logic_bench with 1771 failures, and `tests/faults/ota1_dac_switch_fold.patch` in the layout failed LVS in `signoff/ota1.toml`.
+The model bench's tone now takes its phase from the count of clocks. Before, the clock toggled every 195.3125 ns under a 1 ps time precision, so the period was 390.626 ns, the tone lay 1.6e-4 of a bin off its bin, and its leak into the bins two away, at about -93 dBc, counted as noise. On the netlists of the CI run of 4dc8392 at tt, the same bench gave a peak SNDR of 82.51 dB in the DC mode and 85.04 dB in the band mode with the old tone, and 83.47 dB and 86.35 dB with the coherent one. In the CI run the compacted leaves give 83.40 dB and 86.72 dB at tt. `tests/test_model.py::test_model_bench_tone_is_coherent` runs a record without noise and fails when the bins two away from the tone lie within 110 dB of it.
 
-At typical the whole modulator, with every analog leaf extracted and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 20 clocks to code 0 and gives 72 ones in the 96 counted clocks at +0.5 of full scale in both modes, where the model without noise gives the same count from the same int_reset release.
+The CI run caught all five planted faults. `tests/faults/bias_startup_dead.patch` failed bias_startup, `tests/faults/caps1_cs1_wrong_unit.patch` (Cs1 built from caps2's 50 fF unit) failed sndr_peak, the DC mode, with 74.99 dB at tt (74.83 dB to 75.13 dB over the corners, while the band mode kept 79.20 dB to 80.33 dB), `tests/faults/caps1_cg_wrong_unit.patch` (Cg built from the same 50 fF unit) failed sndr_peak_band with 70.02 dB at tt (69.82 dB to 70.02 dB, while the DC mode kept 83.24 dB to 83.42 dB), `tests/faults/ctrl_sign_every_decision.patch` (the calibration sign rewritten by every decision) failed logic_bench with 1771 failures, and `tests/faults/ota1_dac_switch_fold.patch` in the layout failed LVS in `signoff/ota1.toml`.
+
+At typical the whole modulator, with every analog leaf extracted and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 20 clocks to code 0 and gives 71 ones in the 96 counted clocks at +0.5 of full scale in the DC mode and 72 in the band mode, where the model without noise gives 72 in both from the same int_reset release.
 
 ## Drawn leaves
 
@@ -81,13 +84,37 @@ Each leaf is signed off on Magic's full extraction by a configuration of kind an
 
 | leaf | configuration | area | wiring capacitance | LVS | row on the extracted leaf, worst corner |
 |---|---|---|---|---|---|
-| ota1 | `signoff/ota1.toml` | 120,530 um2 | 5008 fF | 280 devices, 56 ports | ota1_pm 64.59 deg at ss_cold, at least 55 |
+| ota1 | `signoff/ota1.toml` | 45,739 um2 | 3593 fF | 280 devices, 56 ports | ota1_pm 65.58 deg at ss_cold, at least 55 |
 | ota2 | `signoff/ota2.toml` | 20,293 um2 | 1051 fF | 107 devices, 34 ports | ota2_pm 69.81 deg at ff_cold, at least 55 |
 | bias | `signoff/bias.toml` | 4972 um2 | 188 fF | 24 devices, 5 ports | bias_startup 0.286 us at 1.7 V and -20 C, at most 20 |
 | comp | `signoff/comp.toml` | 2373 um2 | 193 fF | 38 devices, 7 ports | decision time at 1 mV 2.19 ns at ss_cold, at most 10 (own) |
 | clkgen | `signoff/clkgen.toml` | 7815 um2 | 954 fF | 214 devices, 25 ports | non-overlap gap 3.89 ns at ff_cold, at least 1.0 (own) |
-| caps1 | `signoff/capacitors.toml` | 71,584 um2 | 1577 fF | 74 devices, 13 ports | largest ratio error 0.96 % at ff_cold, at most 1 (own), Cg's p to n match included |
-| caps2 | `signoff/capacitors.toml` | 24,884 um2 | 488 fF | 54 devices, 13 ports | the same row as caps1 |
+| caps1 | `signoff/capacitors.toml` | 24,524 um2 | 1534 fF | 74 devices, 13 ports | largest ratio error 0.0204 % at ff_cold, at most 1 (own), Cg's p to n match included |
+| caps2 | `signoff/capacitors.toml` | 5561 um2 | 424 fF | 54 devices, 13 ports | the same row as caps1 |
+
+OTA1, caps1 and caps2 were redrawn compact. OTA1 is now one narrow column of rows with packed channels, its capacitor rows at the bottom, and two more load units of 4.85 um by 4.85 um on each output, in the schematic and the layout alike, so that its output node keeps the capacitance that holds the phase-2 kick ([doc/failures/ota1_compact_layout.rst](doc/failures/ota1_compact_layout.rst)). The arrays keep one ring of dummies, and every top-plate route stays off the units of its own capacitor. The table compares the CI run of 4dc8392, the last before the redrawing, with the CI run. Areas and total wiring are signoff's figures on Magic's full extraction in each run. The wiring of single nets sums the capacitances that touch each net in the same extraction, which `signoff extract` wrote for 4dc8392, and which the CI run's `build/signoff/ota1/netlists` and `build/signoff/capacitors/netlists` hold. The share of the area counts each unit of caps1 and caps2, dummies included, as its capacitor's square.
+
+| leaf | figure | CI run of 4dc8392 | CI run |
+|---|---|---|---|
+| ota1 | area | 120,530 um2 | 45,739 um2 |
+| ota1 | wiring capacitance | 5008 fF | 3593 fF |
+| ota1 | vss and avdd | 2346 fF and 1538 fF | 1872 fF and 1387 fF |
+| ota1 | largest other net | 313 fF (idac) | 307 fF (idac) |
+| ota1 | ota1_pm, worst corner | 64.56 deg (ss_cold) | 65.59 deg (ss_cold) |
+| ota1 | ota1_cmfb_pm, worst corner | 83.48 deg (ss_cold) | 84.49 deg (ss_hot) |
+| caps1 | area | 71,584 um2 | 24,524 um2 |
+| caps1 | units' share of the area | 22.5 % | 65.7 % |
+| caps1 | wiring capacitance | 1577 fF | 1534 fF |
+| caps1 | sump and sumn | 461 fF and 466 fF | 416 fF and 416 fF |
+| caps1 | largest net other than vss | 547 fF (cin) | 571 fF (cip and cin) |
+| caps2 | area | 24,884 um2 | 5561 um2 |
+| caps2 | units' share of the area | 10.4 % | 46.5 % |
+| caps2 | wiring capacitance | 488 fF | 424 fF |
+| caps2 | sump and sumn | 108 fF and 111 fF | 85 fF and 85 fF |
+| caps2 | largest net other than vss | 132 fF (outn) | 125 fF (outp and outn) |
+| caps1 and caps2 | capacitor_ratios, worst corner | 0.96 % (ff_cold) | 0.0204 % (ff_cold) |
+
+The ota1_pm and ota1_cmfb_pm figures are those of `signoff/pucdsm.toml`, on the project's extraction of OTA1, the bias generator and caps1. The bottom plates of Ci1, cip and cin, gained 24 fF, which loads OTA1's outputs through the series switches and lowers the kick. Every row that was met before the redrawing is met in the CI run.
 
 The layout fault `tests/faults/ota1_dac_switch_fold.patch` failed LVS in `signoff/ota1.toml`, and `tests/faults/bias_startup_dead.patch` failed bias_startup in `signoff/bias.toml`.
 

@@ -78,58 +78,59 @@ A stored code held the offset within 0.34 mV over the temperature range in both 
 
 ## Electrical characteristics
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 4dc8392 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low). Every row of the specification and every row of the project's own was met there, and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 87d1976 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low). Every row of the specification and every row of the project's own was met there, and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
 
 | parameter | condition | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| peak SNDR in 10 kHz, band mode | tone 2.38 kHz, 2^16 clocks, 4 seeds | 84.93 (ss_hot) | 85.04 | 85.12 (ss_cold) | dB | at least 78, stretch 84 | model, `model` bench |
-| peak SNDR in 10 kHz, DC mode | the same | 82.24 (ss_hot) | 82.51 | 82.76 (ff_cold) | dB | at least 78 (own) | model, `model` bench |
-| input at peak SNDR | band mode and DC mode | -3 and -4 | -3 and -4 | -3 and -4 | dBFS | | model, `model` bench |
-| SNDR at 0.85 of full scale, tone 1.02 kHz | band mode | 79.18 (ss_hot) | 79.87 | 80.42 (ff_cold) | dB | | model, `model` bench |
-| SNDR at 0.85 of full scale, tone 1.02 kHz | DC mode | 82.36 | 82.36 | 83.24 (ff_cold) | dB | | model, `model` bench |
-| noise density near DC, 117 Hz to 1 kHz | band mode, -60 dBFS | 241.8 (ff_cold) | 297.8 | 316.9 (ss_hot) | nV/rtHz | | model, `model` bench |
-| noise density near DC, 117 Hz to 1 kHz | DC mode, -60 dBFS | 162.3 (ss_cold) | 176.4 | 192.4 (ss_hot) | nV/rtHz | | model, `model` bench |
-| band capacitor Cg | extracted caps1, p side | | 7.50 | | fF | | extracted, `capacitors` bench of `signoff/capacitors.toml` |
+| peak SNDR in 10 kHz, DC mode, sndr_peak row | tone 2.38 kHz, 2^16 clocks, 4 seeds | 83.25 (ss_hot) | 83.40 | 83.40 (tt and ss_cold) | dB | at least 78 | model, `model` bench |
+| peak SNDR in 10 kHz, band mode, sndr_peak_stretch and sndr_peak_band rows | the same | 86.44 (ss_hot) | 86.72 | 86.89 (ss_cold) | dB | stretch 84, and at least 78 (own) | model, `model` bench |
+| input at peak SNDR | DC mode and band mode | -4 and -4 | -4 and -4 | -4 and -3 (ss_cold) | dBFS | | model, `model` bench |
+| SNDR at 0.85 of full scale, tone 1.02 kHz | DC mode | 82.28 (ss_hot) | 82.90 | 82.90 | dB | | model, `model` bench |
+| SNDR at 0.85 of full scale, tone 1.02 kHz | band mode | 79.35 (ss_hot) | 79.99 | 80.78 (ff_cold) | dB | | model, `model` bench |
+| noise density near DC, 117 Hz to 1 kHz | DC mode, -60 dBFS | 161.8 (ss_cold) | 176.1 | 192.1 (ss_hot) | nV/rtHz | | model, `model` bench |
+| noise density near DC, 117 Hz to 1 kHz | band mode, -60 dBFS | 251.7 (ff_cold) | 283.7 | 314.4 (ss_cold) | nV/rtHz | | model, `model` bench |
+| band capacitor Cg | extracted caps1, p side | | 7.43 | | fF | | extracted, `capacitors` bench of `signoff/capacitors.toml` |
 | in-band SNR estimate, thermal noise alone | -3 dBFS, tt | | 91.3 | | dB | stretch, at least 86 | `.noise` of extracted OTA1 and kT/C, `noise` bench |
-| figure of merit SNDR + 10 log10(10 kHz / P) | band mode | 157.6 (ff_cold) | 158.3 | 158.6 (ss_hot) | dB | | model SNDR and extracted power |
-| ones density error | +0.5 of full scale, 96 clocks, DC mode | 0 | 0 | 0.0104 (ff_cold) | | at most 0.015 at tt, 0.025 | extracted, `mod` bench |
+| figure of merit SNDR + 10 log10(10 kHz / P) | band mode | 159.3 (ff_cold) | 159.9 | 161.9 (ss_cold) | dB | | model SNDR and extracted power |
+| ones density error | +0.5 of full scale, 96 clocks, DC mode | 0 (ss_hot) | 0.0104 | 0.0104 | | at most 0.015 at tt, 0.025 | extracted, `mod` bench |
 | ones density error | the same, band mode, tt | | 0 | | | at most 0.015 (own) | extracted, `mod` bench |
-| model against transistors | same window, DC mode | 0 | 0 | 0.0104 (ff_cold) | | at most 0.02 | `mod` bench |
+| model against transistors | same window, DC mode | 0 (ss_hot) | 0.0104 | 0.0104 | | at most 0.02 | `mod` bench |
 | model against transistors | same window, band mode, tt | | 0 | | | at most 0.02 (own) | `mod` bench |
 | avdd current | converting | 174.5 (ss_cold) | 250.5 | 278.2 (ff_cold) | uA | at most 550 at tt | extracted, `mod` bench |
-| dvdd current | converting, controller logic not included | 13.3 | 14.8 | 15.9 | uA | | extracted, `mod` bench |
-| power | avdd and dvdd | 319.3 (ss_cold) | 477.5 | 558.8 (ff_cold) | uW | | extracted, `mod` bench |
-| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V | 152.8 (ss_hot) | 291.4 | 291.4 | mV | at least 0 | extracted, `mod` bench |
-| OTA1 phase-2 kick | largest excursion in phase 2 | 258.8 | 268.8 | 293.4 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
+| dvdd current | converting, controller logic not included | 12.5 (ss_cold) | 13.9 | 14.9 (ff_cold) | uA | | extracted, `mod` bench |
+| power | avdd and dvdd | 317.9 (ss_cold) | 475.9 | 556.9 (ff_cold) | uW | | extracted, `mod` bench |
+| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V, DC mode | 159.0 (ss_hot) | 232.6 | 232.6 | mV | at least 0 | extracted, `mod` bench |
+| OTA1 transient margin | OTA1's outputs against the same limits at every time point, DC mode | 90.8 (ss_cold) | 170.8 | 170.8 | mV | at least 0 (own) | extracted, `mod` bench |
+| OTA1 phase-2 kick | largest excursion in phase 2, DC mode | 261.4 (ss_hot) | 272.7 | 295.3 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
 | offset after calibration | no mismatch | 0.000 | 0.000 | 0.000 | mV | at most 1.0 | extracted, `cal` bench |
-| offset after calibration | 6 mV planted, each sign | 0.008 (ss_hot) | 0.164 and 0.169 | 0.169 (tt, 6 mV) | mV | at most 1.0 | extracted, `cal` bench of `signoff/calibration.toml` |
-| offset after calibration | 10 mismatch samples, tt | 0.011 | | 0.179 | mV | at most 1.0 | extracted, `cal` bench |
+| offset after calibration | 6 mV planted, each sign | 0.001 (ss_hot) | 0.161 and 0.165 | 0.165 (tt, 6 mV) | mV | at most 1.0 | extracted, `cal` bench of `signoff/calibration.toml` |
+| offset after calibration | 10 mismatch samples, tt | 0.014 | | 0.166 | mV | at most 1.0 | extracted, `cal` bench |
 | residual in local steps | no mismatch | 0.000 | 0.000 | 0.000 | | at most 0.5 (own) | extracted, `cal` bench |
-| residual in local steps | 6 mV planted, each sign | 0.022 (ss_hot) | 0.484 and 0.498 | 0.498 (tt, 6 mV) | | at most 0.5 (own) | extracted, `cal` bench of `signoff/calibration.toml` |
-| residual in local steps | 10 mismatch samples, tt | 0.031 | | 0.475 | | at most 0.5 (own) | extracted, `cal` bench |
+| residual in local steps | 6 mV planted, each sign | 0.001 (ss_hot) | 0.476 and 0.489 | 0.493 (ss_cold, 6 mV) | | at most 0.5 (own) | extracted, `cal` bench of `signoff/calibration.toml` |
+| residual in local steps | 10 mismatch samples, tt | 0.044 | | 0.493 | | at most 0.5 (own) | extracted, `cal` bench |
 | calibration time | no mismatch | 19 | 19 | 19 | clocks | at most 300 | extracted, `cal` bench |
 | calibration time | 6 mV planted | 147 (ss_hot) | 155 | 187 (ss_cold) | clocks | at most 300 | extracted, `cal` bench of `signoff/calibration.toml` |
-| DAC step, input-referred | 6 mV planted, code 0 to the held code | 0.280 (ss_cold) | 0.343 | 0.374 (ss_hot) | mV | | extracted, `cal` bench of `signoff/calibration.toml` |
+| DAC step, input-referred | 6 mV planted, code 0 to the held code | 0.279 (ss_cold) | 0.343 | 0.375 (ss_hot) | mV | | extracted, `cal` bench of `signoff/calibration.toml` |
 | DAC step, input-referred, dac_lsb row | no mismatch, code 0 to 1 | | 0.344 | | mV | 0.30 to 0.40 at tt | extracted, `cal` bench |
-| DAC range left after the offset | 10 mismatch samples, tt | 8.56 | | 11.03 | mV | at least 0 | extracted, `cal` bench |
-| OTA1 DC gain, code zero | -20 C and 85 C | 69.75 | 69.75 and 70.47 | 70.52 | dB | at least 60 | extracted, `ota1_ac` bench |
-| OTA1 DC gain, full code | -20 C and 85 C | 68.53 (ff_cold) | 68.53 and 69.30 | 69.49 | dB | at least 60 | extracted, `ota1_ac` bench |
-| gain lost at full code | | 1.02 | 1.14 | 1.35 (ff_cold) | dB | at most 3 | extracted, `ota1_ac` bench |
-| OTA1 phase margin | phases 1 and 2 | 64.56 (ss_cold) | 65.22 | 65.34 | deg | at least 55 | extracted, `ota1_ac` bench |
-| OTA1 CMFB phase margin | phases 1 and 2 and calibration | 83.48 (ss_cold) | 83.81 | 83.98 | deg | at least 50 | extracted, `ota1_ac` bench |
+| DAC range left after the offset | 10 mismatch samples, tt | 8.70 | | 10.78 | mV | at least 0 | extracted, `cal` bench |
+| OTA1 DC gain, code zero | -20 C and 85 C | 69.71 (tt, -20 C) | 69.71 and 70.46 | 70.49 | dB | at least 60 | extracted, `ota1_ac` bench |
+| OTA1 DC gain, full code | -20 C and 85 C | 68.50 (tt, -20 C) | 68.50 and 69.29 | 69.47 | dB | at least 60 | extracted, `ota1_ac` bench |
+| gain lost at full code | | 1.02 (ss_hot) | 1.14 | 1.35 (ff_cold) | dB | at most 3 | extracted, `ota1_ac` bench |
+| OTA1 phase margin | phases 1 and 2 | 65.59 (ss_cold) | 66.19 | 66.38 | deg | at least 55 | extracted, `ota1_ac` bench |
+| OTA1 CMFB phase margin | phases 1 and 2 and calibration | 84.49 (ss_hot) | 84.68 | 84.90 | deg | at least 50 | extracted, `ota1_ac` bench |
 | OTA2 phase margin | | 69.66 (ff_cold) | 70.50 | 71.72 | deg | at least 55 | extracted, `ota2_ac` bench |
 | OTA2 CMFB phase margin | | 86.79 (ss_cold) | 87.06 | 87.39 | deg | at least 50 | extracted, `ota2_ac` bench |
 | bias start-up | 1.7 V, -20 C, from all nodes at zero | 0.20 | 0.29 | 0.29 | us | at most 20 | extracted, `startup` bench |
-| clock non-overlap gap | both ways, Magic's full extraction | 3.88 (ff_cold) | 5.20 | 6.99 | ns | at least 1.0 (own) | extracted, `signoff/clkgen.toml` |
+| clock non-overlap gap | both ways, Magic's full extraction | 3.89 (ff_cold) | 5.20 | 6.99 | ns | at least 1.0 (own) | extracted, `signoff/clkgen.toml` |
 | comparator decision time | 1 mV, after the opposite decision, Magic's full extraction | 0.99 | 1.31 | 2.19 (ss_cold) | ns | at most 10 (own) | extracted, `signoff/comp.toml` |
 
-The SNR estimate adds the sampled kT/C of Cs1 to the `.noise` spectrum of OTA1, both referred to the input, and holds thermal noise alone. ngspice has no periodic noise analysis, so it is an estimate. The model adds flicker and quantization noise. In the band mode its peak SNDR meets the 84 dB stretch row at every corner, by 0.93 dB at ss_hot, and the DC mode's peak lies 2.3 dB to 2.7 dB below it. Near DC the DC mode's noise density is 1.5 to 1.9 times lower than the band mode's, since the band mode's quantization noise no longer vanishes there, so the DC mode suits slow quantities read by averaging. At 0.85 of full scale with a tone of 1.02 kHz the band mode loses 2.5 dB to 3.6 dB of SNDR against the DC mode, the distortion of its finite DC loop gain. The power counts avdd and dvdd as the `mod` bench measured them, where dvdd feeds the clock generator, the switch drivers and the controller's output buffers while the controller's logic runs in Icarus. Its lowest figure of merit over the corners, in the band mode, is 157.6 dB at ff_cold, where the power is highest.
+The SNR estimate adds the sampled kT/C of Cs1 to the `.noise` spectrum of OTA1, both referred to the input, and holds thermal noise alone. ngspice has no periodic noise analysis, so it is an estimate. The model adds flicker and quantization noise. In the band mode its peak SNDR meets the 84 dB stretch row at every corner, by 2.44 dB at ss_hot, and the DC mode's peak lies 3.2 dB to 3.5 dB below it. Near DC the DC mode's noise density is 1.5 to 1.9 times lower than the band mode's, since the band mode's quantization noise no longer vanishes there, so the DC mode suits slow quantities read by averaging. At 0.85 of full scale with a tone of 1.02 kHz the band mode loses 2.0 dB to 3.4 dB of SNDR against the DC mode, the distortion of its finite DC loop gain. The power counts avdd and dvdd as the `mod` bench measured them, where dvdd feeds the clock generator, the switch drivers and the controller's output buffers while the controller's logic runs in Icarus. Its lowest figure of merit over the corners, in the band mode, is 159.3 dB at ff_cold, where the power is highest.
 
 ## Plots
 
 ![Spectrum at the peak](plots/spectrum_peak.png)
 
-The model's bitstream in both modes at ss_hot, the corner of the lowest peak SNDR, at -3 dBFS (the band mode's peak) with seed 1, from the CI run's `model` bench. The band mode's noise has its notch near 6 kHz and the DC mode's falls towards DC. The dashed line is the band edge.
+The model's bitstream in both modes at ss_hot, the corner of the lowest peak SNDR, at -4 dBFS (the peak of both modes at that corner) with seed 1, from the CI run's `model` bench. The band mode's noise has its notch near 6 kHz and the DC mode's falls towards DC. The dashed line is the band edge.
 
 ![SNDR against amplitude](plots/sndr_amplitude.png)
 
@@ -137,7 +138,7 @@ SNDR against input amplitude at each corner in both modes, from the model in the
 
 ![OTA1 loop gain](plots/ota1_loop_gain.png)
 
-The loop gain of the extracted OTA1 in the phase-2 configuration with its load, from the `ota1_ac` bench at each corner of the CI run. It crosses unity between 20.8 MHz and 33.0 MHz.
+The loop gain of the extracted OTA1 in the phase-2 configuration with its load, from the `ota1_ac` bench at each corner of the CI run. It crosses unity between 20.9 MHz and 33.5 MHz.
 
 ![OTA1 layout](ota1_layout.png)
 
@@ -155,23 +156,23 @@ The `model` bench runs the `ota1_ac`, `ota2_ac`, `noise`, `benches/large_signal.
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
-| OTA1 DC gain, code zero (dB) | 70.63 | 69.83 | 70.52 | 69.94 | `ota1_ac` |
-| OTA1 phase-2 loop crossover (MHz) | 26.3 | 20.8 | 21.5 | 33.0 | `ota1_ac` |
+| OTA1 DC gain, code zero (dB) | 70.61 | 69.75 | 70.49 | 69.94 | `ota1_ac` |
+| OTA1 phase-2 loop crossover (MHz) | 26.5 | 20.9 | 21.7 | 33.5 | `ota1_ac` |
 | DAC step (mV) | 0.344 | 0.280 | 0.374 | 0.322 | `ota1_ac`, code 0 and 31 |
-| OTA1 slew, steepest slope of a 1.2 V step (V/us) | 307 | 326 | 338 | 276 | `large_signal` |
+| OTA1 slew, steepest slope of a 1.2 V step (V/us) | 326 | 339 | 339 | 298 | `large_signal` |
 | OTA1 output limit, differential (V) | 1.74 | 1.68 | 1.66 | 1.81 | `large_signal` |
 | OTA1 thermal noise, input-referred (nV/rtHz) | 15.0 | 15.5 | 18.5 | 12.2 | `noise` |
-| OTA1 noise bandwidth (MHz) | 44.2 | 40.2 | 41.2 | 48.4 | `noise` |
+| OTA1 noise bandwidth (MHz) | 44.2 | 39.7 | 40.8 | 48.9 | `noise` |
 | OTA1 flicker coefficient (V2) | 4.1e-12 | 3.5e-12 | 4.6e-12 | 3.7e-12 | `noise` |
 | Cs1 (pF) | 1.50 | 1.70 | 1.70 | 1.32 | `noise`, kT/C of its replica |
 | OTA2 DC gain (dB) | 65.62 | 65.30 | 65.04 | 65.71 | `ota2_ac` |
 | OTA2 phase-2 loop crossover (MHz) | 29.9 | 23.6 | 23.4 | 38.9 | `ota2_ac` |
-| OTA2 slew (V/us) | 99 | 118 | 137 | 64 | `large_signal` |
-| Cg (fF) | 7.16 | 8.73 | 8.73 | 5.82 | `capacitors`, ratio to Ci1 of the extracted caps1 |
-| peak SNDR, band mode (dB) | 85.04 | 85.12 | 84.93 | 85.06 | model |
-| peak SNDR, DC mode (dB) | 82.51 | 82.68 | 82.24 | 82.76 | model |
+| OTA2 slew (V/us) | 101 | 122 | 138 | 64 | `large_signal` |
+| Cg (fF) | 7.11 | 8.68 | 8.68 | 5.77 | `capacitors`, ratio to Ci1 of the extracted caps1 |
+| peak SNDR, DC mode (dB) | 83.40 | 83.40 | 83.25 | 83.30 | model |
+| peak SNDR, band mode (dB) | 86.72 | 86.89 | 86.44 | 86.71 | model |
 
-The slew is the steepest slope that the largest step inside the swing reached, which is a lower bound of the slew limit. The output limits lie far outside the swing row's 0.4 V to avdd - 0.4 V, which the transistor runs hold. The `mod` bench runs the same model without noise and with the quantizer's offset at zero, as the comparator has none without mismatch, from the same int_reset release as the transistors, with OTA1's offset at the transistors' calibrated code. The planted fault `tests/faults/caps1_cs1_wrong_unit.patch`, which builds Cs1 from caps2's 50 fF unit, lowers the DC mode's peak SNDR to 74.77 dB at tt, below 78 dB, and `tests/faults/caps1_cg_wrong_unit.patch`, which builds Cg from the same unit, lowers the band mode's to 69.88 dB. The CI run caught both.
+The slew is the steepest slope that the largest step inside the swing reached, which is a lower bound of the slew limit. The output limits lie far outside the swing row's 0.4 V to avdd - 0.4 V, which the transistor runs hold. The `mod` bench runs the same model without noise and with the quantizer's offset at zero, as the comparator has none without mismatch, from the same int_reset release as the transistors, with OTA1's offset at the transistors' calibrated code. The planted fault `tests/faults/caps1_cs1_wrong_unit.patch`, which builds Cs1 from caps2's 50 fF unit, lowers the DC mode's peak SNDR to 74.99 dB at tt, below the 78 dB of sndr_peak, and `tests/faults/caps1_cg_wrong_unit.patch`, which builds Cg from the same unit, lowers the band mode's to 70.02 dB, below the 78 dB of sndr_peak_band. The CI run caught both.
 
 ## Controller
 

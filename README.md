@@ -208,12 +208,12 @@ The seven targets before the last are sweeps outside CI, and [doc/sweeps.rst](do
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `bias`, `ota1`, `ota2`, `comp`, `clkgen`, `caps1`, `caps2` (the leaf cells), and `integ1`, `integ2`, `pucdsm` (the levels above) |
-| `layout/` | the row placer and router `rows.tcl`, the capacitor array drawer `arrays.tcl`, one Magic script a leaf that draws it with them, the extraction script, the netlist step after the extraction, and the plot script |
+| `layout/` | the row placer and router `rows.tcl`, the capacitor array drawer `arrays.tcl`, one Magic script a leaf that draws it with them, the extraction script, the netlist step after the extraction, the plot script, and `coupling.py`, which lists the coupling from the clock nets into chosen pairs of nets of a flat extraction |
 | `rtl/` | the controller `pucdsm_ctrl.sv` |
 | `model/` | the real-number model of the analog part, `pucdsm_model.sv` |
 | `flow/` | the OpenROAD flow configuration, constraints and script of the controller |
 | `benches/` | the ngspice decks (among them `comp`, `clkgen` and `capacitors` for the leaves' own rows), the controller's transistor-level output buffers, the bench sequencer that runs with the controller under d_cosim, and the model's conversion bench |
-| `measure/` | the figure extractors of the `cal` and `mod` decks, the model bench, the SNDR measurement, and the summaries of the mismatch and stored-code runs |
+| `measure/` | the figure extractors of the `cal` and `mod` decks, the command that runs the `mod` deck on the netlist of the leaves that it and the model's agreement need (`mod_command.py`), the model bench, the SNDR measurement, and the summaries of the mismatch and stored-code runs |
 | `signoff/` | the sign-off configurations (`pucdsm.toml` for the specification's rows, `calibration.toml` for the planted-offset row, and one of kind analog for each drawn leaf), the cells and the `cal` bench that both of the first two include (`parts/leaves.toml`), the locked limits and the pending list |
 | `sweeps/` | the configurations of the sweeps outside CI |
 | `tests/` | the logic bench, the measurement, model and netlist tests, the test cases and the planted faults |

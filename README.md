@@ -26,7 +26,7 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 87d1976 with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`, and `signoff/pending` was empty. The run took 23.5 minutes and 127.0 CPU minutes, over the 120 CPU minutes that leave room for the macro, which `signoff/pending` now lists (see [Run time](#run-time)). Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit c38b39f with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`, with only the project's own row `ci:budget` in `signoff/pending`, which the run met and which is now removed (see [Run time](#run-time)). The run took 22.2 minutes and 115.7 CPU minutes. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
 | row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|
@@ -126,7 +126,7 @@ Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each 
 
 ## Run time
 
-The CI run took 23.5 minutes on eight cores and 127.0 CPU minutes (124.8 user and 2.2 system, as `time bash .ci/run` printed). That is within the 30 minutes and 150 CPU minutes that CI must keep and the 25 minutes that leave room for the macro, but over the 120 CPU minutes, so the project's own row `ci:budget` stands in `signoff/pending`. The run of 3aabd2d before it, with the same design and the planted-offset configuration on three cores, took 26.2 minutes and 134.0 CPU minutes. The compaction did not slow the simulations. One `cal` run at tt with 6 mV planted (`signoff sim signoff/calibration.toml cal --corner tt --samples 0 --at planted_mv=6 -j 1`, three such runs side by side on this machine) took 217.6 s of CPU on the leaves of 4dc8392, 224.1 s with those leaves and the compacted capacitor arrays, and 206.3 s on the final leaves. The CI run of 4dc8392 had taken 193 s for each such run, on another machine. ngspice's CPU time also moves from run to run on one machine, since the `cal` runs at tt with 6 mV planted took 226 s each in the run of 3aabd2d and 196 s each in the CI run. On a machine with two cores the same work would take about 64 minutes, an estimate from the CPU time that was not run.
+The CI run took 22.2 minutes on eight cores and 115.7 CPU minutes (113.5 user and 2.1 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep and the 25 minutes and 120 CPU minutes that leave room for the macro. Two clean runs before it on the same design and the same machine took more. The run of 3aabd2d, with the planted-offset configuration on three cores, took 26.2 minutes and 134.0 CPU minutes, and the run of 87d1976, with that configuration on a quarter of the cores as now, took 23.5 minutes and 127.0 CPU minutes. The CI run differs from the run of 87d1976 only in running the `mod` deck through `measure/mod_command.py`, which gave the same figures, so the spread of 11 CPU minutes between the two is the machine's. ngspice's CPU time for the same run moves that much on this machine, as the `cal` runs with 6 mV planted show (226 s, 196 s and 175 s each at tt in the three runs). The compaction did not slow the simulations. One `cal` run at tt with 6 mV planted (`signoff sim signoff/calibration.toml cal --corner tt --samples 0 --at planted_mv=6 -j 1`, three such runs side by side) took 217.6 s of CPU on the leaves of 4dc8392, 224.1 s with those leaves and the compacted capacitor arrays, and 206.3 s on the final leaves. On a machine with two cores the same work would take about 58 minutes, an estimate from the CPU time that was not run.
 
 `.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on a quarter of the cores and `signoff/pucdsm.toml` on the rest, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first. In the CI run the leaves ended after 13 minutes and the planted-offset configuration after 16, and the last minutes were the `mod` run at ff_cold, the longest single run, and the planted faults of `signoff/pucdsm.toml`.
 
@@ -134,26 +134,26 @@ The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cp
 
 | configuration | bench | tt | ss_cold | ss_hot | ff_cold | runs at each corner |
 |---|---|---|---|---|---|---|
-| tests | `cal` with `read_only=1` | 61.9 |  |  |  | 2 (planted 0 mV and 3 mV) |
-| tests | `offset` | 4.0 |  |  |  | 3 (planted -6, 0 and 6 mV) |
-| bias | `startup` | 6.8 | 6.8 | 9.5 | 10.9 | 1 |
-| capacitors | `capacitors` | 0.3 | 0.2 | 0.2 | 0.3 | 1 |
-| clkgen | `clkgen` | 7.2 | 7.3 | 8.2 | 7.2 | 1 |
-| comp | `comp` | 3.9 | 3.5 | 3.5 | 3.7 | 1 |
-| ota1 | `ota1_ac` | 9.9 | 18.3 | 11.2 | 9.1 | 1 |
-| ota2 | `ota2_ac` | 6.1 | 7.8 | 8.8 | 7.8 | 1 |
-| calibration | `cal` | 391.2 | 417.4 | 390.6 | 502.1 | 2 (planted -6 mV and 6 mV) |
-| pucdsm | `startup` | 5.8 | 4.4 | 5.0 | 5.2 | 1 |
-| pucdsm | `ota1_ac` | 29.3 | 25.9 | 28.3 | 22.3 | 3 (-20 C, 85 C and the corner's own) |
-| pucdsm | `ota2_ac` | 7.0 | 7.1 | 6.0 | 6.5 | 1 |
+| tests | `cal` with `read_only=1` | 52.8 |  |  |  | 2 (planted 0 mV and 3 mV) |
+| tests | `offset` | 3.1 |  |  |  | 3 (planted -6, 0 and 6 mV) |
+| bias | `startup` | 6.1 | 7.9 | 9.7 | 11.1 | 1 |
+| capacitors | `capacitors` | not read | 0.2 | not read | 0.2 | 1 |
+| clkgen | `clkgen` | 7.0 | 8.3 | 8.4 | 7.8 | 1 |
+| comp | `comp` | 4.3 | 3.5 | 3.7 | 3.2 | 1 |
+| ota1 | `ota1_ac` | 10.9 | 16.0 | 9.1 | 7.5 | 1 |
+| ota2 | `ota2_ac` | 6.6 | 6.2 | 7.0 | 5.4 | 1 |
+| calibration | `cal` | 350.0 | 394.3 | 321.7 | 503.9 | 2 (planted -6 mV and 6 mV) |
+| pucdsm | `startup` | 4.9 | 4.3 | 3.6 | 8.2 | 1 |
+| pucdsm | `ota1_ac` | 22.0 | 24.7 | 27.0 | 18.8 | 3 (-20 C, 85 C and the corner's own) |
+| pucdsm | `ota2_ac` | 6.5 | 6.5 | 5.1 | 4.5 | 1 |
 | pucdsm | `noise` | 1.5 |  |  |  | 1 |
-| pucdsm | `cal` | 1195.3 | 78.5 | 104.9 | 136.8 | 1, and 10 mismatch samples at tt |
-| pucdsm | `mod` | 1034.5 | 539.2 | 493.0 | 741.4 | 1, and 2 AC decks; at tt also the band mode |
-| pucdsm | `model` | 31.8 | 26.8 | 29.7 | 25.3 | its decks |
-| pucdsm | `model` under the two caps1 patches | 50.9 | 50.7 | 54.3 | 42.5 | its decks, twice |
-| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 13.3 | 15.0 | 12.1 | 10.8 | 2, one in each configuration |
+| pucdsm | `cal` | 1041.1 | 73.2 | 78.2 | 122.4 | 1, and 10 mismatch samples at tt |
+| pucdsm | `mod` | 903.5 | 479.3 | 422.4 | 658.8 | 1, and 2 AC decks; at tt also the band mode |
+| pucdsm | `model` | 27.5 | 31.0 | 26.0 | 26.4 | its decks |
+| pucdsm | `model` under the two caps1 patches | 59.8 | 56.6 | 48.3 | 49.1 | its decks, twice |
+| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 13.0 | 12.6 | 11.9 | 11.9 | 2, one in each configuration |
 
-The ngspice runs took 6767 s of CPU in all, against 6065 s in the CI run of 4dc8392, and the rest of the 127.0 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
+The ngspice runs took 6067 s of CPU in all, against 6767 s in the run of 87d1976 and 6065 s in the CI run of 4dc8392, and the rest of the 115.7 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. The two `capacitors` runs marked not read ended within the sampler's second. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
 
 ## Ports
 

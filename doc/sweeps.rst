@@ -830,3 +830,55 @@ The first column of each corner comes from a run with every bit switch of minimu
      - 0.508
 
 The p and n DACs give the same steps to 0.0001 mV. With minimum switches every step lay within 0.6 % of the mean except at the carries into the larger groups, which fell short by 0.5 % at 8 and 24 and by 3.0 % (tt) and 2.4 % (ss_hot) at 16. A schematic run of the same deck during design, with a configuration that was not kept, gave the same steps, so the shortfall was the circuit's and not the layout's. The units run with little drain voltage, since the folding nodes sit near avdd, so their current follows the drop across their group's switch, and the 16 units of the largest group shared one switch of the size that bit 0 has. With each switch as wide as its group, every step lies within 0.3 % of the mean. The half unit, two units in series each 10 % wider than a unit, gives 0.501 of the mean step at tt and 0.508 at ss_hot, and the schematic gives 0.494 at ss_cold and at ff_cold.
+
+Clock coupling in the leaves
+----------------------------
+
+The macro's wiring will run the clock phases past the summing nodes and the integrator outputs. Before it is drawn, ``layout/coupling.py`` lists the coupling that the leaves hold themselves, from Magic's full extraction of OTA1 and OTA2 that ``signoff run`` wrote in the CI run (``build/signoff/ota1/netlists/ota1.spice`` and ``build/signoff/ota2/netlists/ota2.spice``)::
+
+    python3 layout/coupling.py build/signoff/ota1/netlists/ota1.spice sump,sumn outp,outn --phases p1,p1b,p1e,p1eb,p2,p2b,p2ei,p2eib,rp,rpb,rn,rnb
+    python3 layout/coupling.py build/signoff/ota2/netlists/ota2.spice sump,sumn outp,outn --phases p1s,p1sb,p1e,p1eb,p2,p2b,p2e,p2eb,rp,rpb,rn,rnb
+
+Each figure sums every capacitance between the two nets, and the difference is the p side less the n side. The table gives the largest of each leaf. The capacitor arrays hold no phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - Leaf and pair
+     - Phase
+     - p side (fF)
+     - n side (fF)
+     - Difference (fF)
+   * - OTA1, sump and sumn
+     - p2eib
+     - 0.533
+     - 0.533
+     - -0.000
+   * - OTA1, sump and sumn, largest difference
+     - p2ei
+     - 0.318
+     - 0.325
+     - -0.006
+   * - OTA1, outp and outn
+     - p2b
+     - 0.207
+     - 0.207
+     - +0.000
+   * - OTA2, sump and sumn
+     - p2eb
+     - 0.410
+     - 0.493
+     - -0.083
+   * - OTA2, sump and sumn
+     - p1eb
+     - 0.147
+     - 0.234
+     - -0.086
+   * - OTA2, outp and outn
+     - p1eb
+     - 0.154
+     - 0.296
+     - -0.142
+
+OTA1's summing nodes see every phase alike to 0.006 fF. OTA2's see the early phases up to 0.086 fF apart, but each phase and its complement differ by nearly the same amount with opposite signs (p1e +0.082 fF and p1eb -0.086 fF, p2e +0.080 fF and p2eb -0.083 fF), so a complementary pair's edges inject at most 0.004 fF times the phase swing differentially, and the second integrator's errors are shaped by the first. The macro's figures will be listed the same way from its own extraction, which is not drawn yet.

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The cases B1 to B6 come from a review of the band mode and half-step calibration (:doc:`plan_band_mode`) by reading it against the specification, with numpy runs of the loop equations, and the failures found in runs while that change was built are in :doc:`failures/index`. The cases H1 to H3 were found by reading the clock generator against the controller's timing when the clock generator came to hold every phase off in calibration. The cases C1 to C5 were found by reading the model bench, ``measure/cal.py``, the datasheet and the layouts when OTA1 and the capacitor arrays were compacted. The status column says whether that test or run is present in the project now.
+The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The cases B1 to B6 come from a review of the band mode and half-step calibration (:doc:`plan_band_mode`) by reading it against the specification, with numpy runs of the loop equations, and the failures found in runs while that change was built are in :doc:`failures/index`. The cases H1 to H3 were found by reading the clock generator against the controller's timing when the clock generator came to hold every phase off in calibration. The cases C1 to C5 were found by reading the model bench, ``measure/cal.py``, the datasheet and the layouts when OTA1 and the capacitor arrays were compacted. The cases M1 to M4 were found by reading the plan of the analog macro against the benches and against the way signoff builds a run's cells. The status column says whether that test or run is present in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -199,6 +199,30 @@ The plan was reviewed before design work by reading it against the specification
      - ``layout/arrays.tcl`` keeps every top-plate route from under the units of its own capacitor and routes the plates under the array in place of channels between rows.
      - Row capacitor_ratios in ``signoff/capacitors.toml`` at every corner, whose worst figure is now 0.0204 % at ff_cold.
      - present
+   * - M1
+     - The wire loads between the blocks in ``circuits/pucdsm.spice`` are estimates to ground, 40 fF on each phase and 20 fF on each strobe. No run shows what the phases couple into the summing nodes and the integrator outputs, where a difference between the p and n sides becomes an offset or a signal-dependent error.
+     - moderate
+     - The macro keeps the phases away from those nets and lays a grounded shield where they cross. ``layout/coupling.py`` lists the coupling from every phase into each pair of a flat extraction, and a ``cal`` run on the macro's extraction with 6 mV planted in each sign compares the offset after calibration with the leaves'.
+     - The leaves' own coupling, listed in :doc:`sweeps` from the CI run (OTA1's summing nodes within 0.006 fF of each other for every phase). The macro's wiring is not drawn yet, so its coupling and its ``cal`` run are open.
+     - open
+   * - M2
+     - Once the macro is a listed cell, signoff builds the ``mod`` run's cells from what its deck reaches and drops the deck's copies, and the macro's flat extraction holds no ota1, ota2, bias, caps1 or caps2. The AC decks of the model's agreement, which run after the transient on the same cells, would find none of them, and every ``mod`` row would go unmeasured.
+     - serious
+     - ``mod`` is a command, ``measure/mod_command.py``, whose cell list names the leaves of the agreement beside those of the modulator. It drops the deck's own copies of the listed cells as signoff does, and writes out the controller's co-simulation path.
+     - The CI run of c38b39f, whose ``mod`` figures equal those of the deck's run of 87d1976 at every corner and in the band mode. The macro is not yet in the cell list.
+     - present
+   * - M3
+     - The ``cal`` deck plants and reads the offset through OTA1's calibration inputs, which ``circuits/pucdsm.spice`` ties to vcm inside the modulator, so no ``cal`` run on the macro could plant or read an offset.
+     - moderate
+     - The macro brings the calibration inputs out as two pins, vcalp and vcaln, which the chip ties to vcm and the ``mod`` deck too.
+     - The macro's LVS against ``circuits/pucdsm.spice`` with the two pins, once its wiring is drawn.
+     - open
+   * - M4
+     - The macro adds to CI a conversion run on its full extraction, two extractions of about 700 transistors and 260 capacitor units, and a slower ``mod`` at every corner, on top of the five ``mod`` runs that took about 2,500 CPU seconds in the CI run.
+     - moderate
+     - Time one extraction and one ``mod`` run on the macro before its floorplan is fixed. The conversion row starts from a code loaded through the override, and the extraction that ``signoff/pucdsm.toml`` simulates leaves out the couplings under a stated size, as the leaves' do.
+     - One Magic extraction of the placed macro before its wiring took 5.7 s. The ``mod`` run on the macro is open.
+     - open
 
 Recorded runs
 -------------

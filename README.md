@@ -26,36 +26,37 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 4dc8392 with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`, with only the project's own row `ci:budget` in `signoff/pending`, which the run met and which is now removed (see [Run time](#run-time)). The run took 22.7 minutes and 114.2 CPU minutes. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit c38b39f with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`, with only the project's own row `ci:budget` in `signoff/pending`, which the run met and which is now removed (see [Run time](#run-time)). The run took 22.2 minutes and 115.7 CPU minutes. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
 | row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|
-| sndr_peak | model.sndr_peak_db, band mode, 9 amplitudes of 2^16 points, 4 seeds each | at least 78 dB | 85.04 dB | 84.93 dB (ss_hot) | model |
-| sndr_peak_stretch | model.sndr_peak_db, band mode | at least 84 dB, stretch | 85.04 dB | 84.93 dB (ss_hot), met at every corner | model |
-| sndr_peak_dc (own) | model.sndr_peak_dc_db, DC mode, the same records | at least 78 dB | 82.51 dB | 82.24 dB (ss_hot) | model |
+| sndr_peak | model.sndr_peak_dc_db, DC mode, 9 amplitudes of 2^16 points, 4 seeds each | at least 78 dB | 83.40 dB | 83.25 dB (ss_hot) | model |
+| sndr_peak_stretch | model.sndr_peak_band_db, band mode, the same records | at least 84 dB, stretch | 86.72 dB | 86.44 dB (ss_hot), met at every corner | model |
+| sndr_peak_band (own) | model.sndr_peak_band_db, band mode | at least 78 dB | 86.72 dB | 86.44 dB (ss_hot) | model |
 | snr_noise_stretch | noise.snr_estimate_db, an estimate from .noise and kT/C, thermal noise alone | at least 86 dB at tt, stretch | 91.32 dB | | every leaf extracted |
-| ones_typ, ones_corners | mod.ones_error, DC mode | 0.015 at tt, 0.025 at every corner | 0 | 0.0104 (ff_cold) | every leaf extracted |
+| ones_typ, ones_corners | mod.ones_error, DC mode | 0.015 at tt, 0.025 at every corner | 0.0104 | 0.0104 (tt, ss_cold and ff_cold) | every leaf extracted |
 | ones_band (own) | mod.ones_error, band mode at tt | at most 0.015 | 0 | | every leaf extracted |
-| model_agreement | mod.ones_agreement, DC mode | at most 0.02 | 0 | 0.0104 (ff_cold) | model and transistors, every leaf extracted |
+| model_agreement | mod.ones_agreement, DC mode | at most 0.02 | 0.0104 | 0.0104 (tt, ss_cold and ff_cold) | model and transistors, every leaf extracted |
 | model_agreement_band (own) | mod.ones_agreement, band mode at tt | at most 0.02 | 0 | | model and transistors, every leaf extracted |
 | supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.5 uA | 278.2 uA at ff_cold, where no limit applies | every leaf extracted |
-| swing | mod.swing_margin_mv | at least 0 mV | 291.4 mV | 152.8 mV (ss_hot) | every leaf extracted |
+| swing | mod.swing_margin_mv, DC mode | at least 0 mV | 232.6 mV | 159.0 mV (ss_hot) | every leaf extracted |
+| x1_transient_margin (own) | mod.x1_transient_margin_mv, DC mode | at least 0 mV | 170.8 mV | 90.8 mV (ss_cold) | every leaf extracted |
 | code_hold | mod.code_moves | 0 | 0 | 0 (all four) | every leaf extracted |
-| phase-2 kick (no row) | mod.kick_mv | plan's budget 400 mV | 267.4 mV | 290.5 mV (ss_cold) | every leaf extracted |
+| phase-2 kick (no row) | mod.kick_mv, DC mode | plan's budget 400 mV | 272.7 mV | 295.3 mV (ss_cold) | every leaf extracted |
 | offset_after | cal.offset_after_mv | at most 1.0 mV | 0.000 mV | 0.000 mV (all four, code 0) | every leaf extracted |
-| offset_after_planted (own, `signoff/calibration.toml`) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.169 mV | 0.169 mV (tt, 6 mV) | every leaf extracted |
-| offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.179 mV | | every leaf extracted |
+| offset_after_planted (own, `signoff/calibration.toml`) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.165 mV | 0.165 mV (tt, 6 mV) | every leaf extracted |
+| offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.166 mV | | every leaf extracted |
 | residual_half_step (own) | cal.residual_steps | at most 0.5 | 0.000 | 0.000 (all four) | every leaf extracted |
-| residual_half_step_samples (own) | cal.residual_steps, 10 mismatch samples at tt | at most 0.5 | largest 0.475 | | every leaf extracted |
-| residual_half_step_planted (own, `signoff/calibration.toml`) | cal.residual_steps with 6 mV planted, each sign | at most 0.5 | 0.498 | 0.498 (tt, 6 mV), 0.488 at ss_cold with -6 mV | every leaf extracted |
+| residual_half_step_samples (own) | cal.residual_steps, 10 mismatch samples at tt | at most 0.5 | largest 0.493 | | every leaf extracted |
+| residual_half_step_planted (own, `signoff/calibration.toml`) | cal.residual_steps with 6 mV planted, each sign | at most 0.5 | 0.489 | 0.493 (ss_cold, 6 mV) | every leaf extracted |
 | cal_time | cal.cal_clocks | at most 300 | 19 (155 with 6 mV planted) | 19 (187 at ss_cold with 6 mV planted) | every leaf extracted |
 | dac_lsb | cal.lsb_mv | 0.30 mV to 0.40 mV at tt | 0.344 mV | | every leaf extracted |
-| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.56 mV | | every leaf extracted |
-| ota1_gain_code0 | ota1_ac.gain_code0_db at -20 C and 85 C | at least 60 dB | 69.75 dB | 69.75 dB (tt, -20 C) | OTA1, bias and caps1 extracted |
-| ota1_gain_full | ota1_ac.gain_full_db at -20 C and 85 C | at least 60 dB | 68.53 dB | 68.53 dB (ff_cold, 85 C) | OTA1, bias and caps1 extracted |
+| cal_range | cal.range_margin_mv, 10 mismatch samples at tt | at least 0 mV | smallest 8.70 mV | | every leaf extracted |
+| ota1_gain_code0 | ota1_ac.gain_code0_db at -20 C and 85 C | at least 60 dB | 69.71 dB | 69.71 dB (tt, -20 C) | OTA1, bias and caps1 extracted |
+| ota1_gain_full | ota1_ac.gain_full_db at -20 C and 85 C | at least 60 dB | 68.50 dB | 68.50 dB (tt, -20 C) | OTA1, bias and caps1 extracted |
 | dac_gain_cost | ota1_ac.gain_cost_db | at most 3 dB | 1.14 dB | 1.35 dB (ff_cold) | OTA1, bias and caps1 extracted |
-| ota1_pm | ota1_ac.pm_deg | at least 55 deg | 65.22 deg | 64.56 deg (ss_cold) | OTA1, bias and caps1 extracted |
-| ota1_cmfb_pm | ota1_ac.cmfb_pm_deg | at least 50 deg | 83.81 deg | 83.48 deg (ss_cold) | OTA1, bias and caps1 extracted |
+| ota1_pm | ota1_ac.pm_deg | at least 55 deg | 66.19 deg | 65.59 deg (ss_cold) | OTA1, bias and caps1 extracted |
+| ota1_cmfb_pm | ota1_ac.cmfb_pm_deg | at least 50 deg | 84.68 deg | 84.49 deg (ss_hot) | OTA1, bias and caps1 extracted |
 | ota2_pm | ota2_ac.pm_deg | at least 55 deg | 70.50 deg | 69.66 deg (ff_cold) | OTA2 and bias extracted |
 | ota2_cmfb_pm | ota2_ac.cmfb_pm_deg | at least 50 deg | 87.06 deg | 86.79 deg (ss_cold) | OTA2 and bias extracted |
 | bias_startup | startup.startup_us at 1.7 V and -20 C | at most 20 us | 0.285 us | 0.285 us (tt) | bias, OTA1 and caps1 extracted |
@@ -67,11 +68,13 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit 4d
 
 The `cal` deck reads OTA1's offset statically, before and after calibration in the same run. The bench sequencer stops the device clock and closes the calibration inputs around OTA1's outputs, so the outputs settle to the offset, and the read costs no clocks of ramps. [doc/sweeps.rst](doc/sweeps.rst) compares it with the ramp read of earlier runs, which `make ramp-read` keeps. The two find a planted offset alike, and in those runs the ramp read lay up to 0.2 mV higher at ss_hot, an offset of the open-loop configuration with the clock running that the extracted layout added. The clock generator now holds every phase off in calibration, so that no switch moves while OTA1 runs open loop and the comparator decides on the offset that the static read sees ([doc/failures/calibration_clocked_offset.rst](doc/failures/calibration_clocked_offset.rst)). That also cut the CPU time of a `cal` run by about four fifths ([doc/failures/transient_time.rst](doc/failures/transient_time.rst)). After the reads at the held code, the deck loads the code next to it on the residual's side through the override and reads again, which gives the local step and the residual in steps.
 
-The noise row is an estimate from `.noise` of the first integrator and the kT/C of its capacitors, and holds thermal noise alone. The model adds flicker and quantization noise. In the band mode its peak SNDR meets the 84 dB stretch row at every corner, by 0.93 dB at ss_hot, and the DC mode's lies 2.3 dB to 2.7 dB lower, above its own 78 dB row.
+The noise row is an estimate from `.noise` of the first integrator and the kT/C of its capacitors, and holds thermal noise alone. The model adds flicker and quantization noise. In the band mode its peak SNDR meets the 84 dB stretch row at every corner, by 2.44 dB at ss_hot, and the DC mode's lies 3.2 dB to 3.5 dB lower, above the specification's 78 dB row.
 
-The CI run caught all five planted faults. `tests/faults/bias_startup_dead.patch` failed bias_startup, `tests/faults/caps1_cs1_wrong_unit.patch` (Cs1 built from caps2's 50 fF unit) failed sndr_peak_dc with 74.77 dB at tt (74.40 dB to 74.77 dB over the corners, while the band mode kept 79.10 dB to 80.22 dB), `tests/faults/caps1_cg_wrong_unit.patch` (Cg built from the same 50 fF unit) failed sndr_peak with 69.88 dB at tt (69.60 dB to 70.14 dB), `tests/faults/ctrl_sign_every_decision.patch` (the calibration sign rewritten by every decision) failed logic_bench with 1771 failures, and `tests/faults/ota1_dac_switch_fold.patch` in the layout failed LVS in `signoff/ota1.toml`.
+The model bench's tone now takes its phase from the count of clocks. Before, the clock toggled every 195.3125 ns under a 1 ps time precision, so the period was 390.626 ns, the tone lay 1.6e-4 of a bin off its bin, and its leak into the bins two away, at about -93 dBc, counted as noise. On the netlists of the CI run of 4dc8392 at tt, the same bench gave a peak SNDR of 82.51 dB in the DC mode and 85.04 dB in the band mode with the old tone, and 83.47 dB and 86.35 dB with the coherent one. In the CI run the compacted leaves give 83.40 dB and 86.72 dB at tt. `tests/test_model.py::test_model_bench_tone_is_coherent` runs a record without noise and fails when the bins two away from the tone lie within 110 dB of it.
 
-At typical the whole modulator, with every analog leaf extracted and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 20 clocks to code 0 and gives 72 ones in the 96 counted clocks at +0.5 of full scale in both modes, where the model without noise gives the same count from the same int_reset release.
+The CI run caught all five planted faults. `tests/faults/bias_startup_dead.patch` failed bias_startup, `tests/faults/caps1_cs1_wrong_unit.patch` (Cs1 built from caps2's 50 fF unit) failed sndr_peak, the DC mode, with 74.99 dB at tt (74.83 dB to 75.13 dB over the corners, while the band mode kept 79.20 dB to 80.33 dB), `tests/faults/caps1_cg_wrong_unit.patch` (Cg built from the same 50 fF unit) failed sndr_peak_band with 70.02 dB at tt (69.82 dB to 70.02 dB, while the DC mode kept 83.24 dB to 83.42 dB), `tests/faults/ctrl_sign_every_decision.patch` (the calibration sign rewritten by every decision) failed logic_bench with 1771 failures, and `tests/faults/ota1_dac_switch_fold.patch` in the layout failed LVS in `signoff/ota1.toml`.
+
+At typical the whole modulator, with every analog leaf extracted and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 20 clocks to code 0 and gives 71 ones in the 96 counted clocks at +0.5 of full scale in the DC mode and 72 in the band mode, where the model without noise gives 72 in both from the same int_reset release.
 
 ## Drawn leaves
 
@@ -81,13 +84,37 @@ Each leaf is signed off on Magic's full extraction by a configuration of kind an
 
 | leaf | configuration | area | wiring capacitance | LVS | row on the extracted leaf, worst corner |
 |---|---|---|---|---|---|
-| ota1 | `signoff/ota1.toml` | 120,530 um2 | 5008 fF | 280 devices, 56 ports | ota1_pm 64.59 deg at ss_cold, at least 55 |
+| ota1 | `signoff/ota1.toml` | 45,739 um2 | 3593 fF | 280 devices, 56 ports | ota1_pm 65.58 deg at ss_cold, at least 55 |
 | ota2 | `signoff/ota2.toml` | 20,293 um2 | 1051 fF | 107 devices, 34 ports | ota2_pm 69.81 deg at ff_cold, at least 55 |
 | bias | `signoff/bias.toml` | 4972 um2 | 188 fF | 24 devices, 5 ports | bias_startup 0.286 us at 1.7 V and -20 C, at most 20 |
 | comp | `signoff/comp.toml` | 2373 um2 | 193 fF | 38 devices, 7 ports | decision time at 1 mV 2.19 ns at ss_cold, at most 10 (own) |
 | clkgen | `signoff/clkgen.toml` | 7815 um2 | 954 fF | 214 devices, 25 ports | non-overlap gap 3.89 ns at ff_cold, at least 1.0 (own) |
-| caps1 | `signoff/capacitors.toml` | 71,584 um2 | 1577 fF | 74 devices, 13 ports | largest ratio error 0.96 % at ff_cold, at most 1 (own), Cg's p to n match included |
-| caps2 | `signoff/capacitors.toml` | 24,884 um2 | 488 fF | 54 devices, 13 ports | the same row as caps1 |
+| caps1 | `signoff/capacitors.toml` | 24,524 um2 | 1534 fF | 74 devices, 13 ports | largest ratio error 0.0204 % at ff_cold, at most 1 (own), Cg's p to n match included |
+| caps2 | `signoff/capacitors.toml` | 5561 um2 | 424 fF | 54 devices, 13 ports | the same row as caps1 |
+
+OTA1, caps1 and caps2 were redrawn compact. OTA1 is now one narrow column of rows with packed channels, its capacitor rows at the bottom, and two more load units of 4.85 um by 4.85 um on each output, in the schematic and the layout alike, so that its output node keeps the capacitance that holds the phase-2 kick ([doc/failures/ota1_compact_layout.rst](doc/failures/ota1_compact_layout.rst)). The arrays keep one ring of dummies, and every top-plate route stays off the units of its own capacitor. The table compares the CI run of 4dc8392, the last before the redrawing, with the CI run. Areas and total wiring are signoff's figures on Magic's full extraction in each run. The wiring of single nets sums the capacitances that touch each net in the same extraction, which `signoff extract` wrote for 4dc8392, and which the CI run's `build/signoff/ota1/netlists` and `build/signoff/capacitors/netlists` hold. The share of the area counts each unit of caps1 and caps2, dummies included, as its capacitor's square.
+
+| leaf | figure | CI run of 4dc8392 | CI run |
+|---|---|---|---|
+| ota1 | area | 120,530 um2 | 45,739 um2 |
+| ota1 | wiring capacitance | 5008 fF | 3593 fF |
+| ota1 | vss and avdd | 2346 fF and 1538 fF | 1872 fF and 1387 fF |
+| ota1 | largest other net | 313 fF (idac) | 307 fF (idac) |
+| ota1 | ota1_pm, worst corner | 64.56 deg (ss_cold) | 65.59 deg (ss_cold) |
+| ota1 | ota1_cmfb_pm, worst corner | 83.48 deg (ss_cold) | 84.49 deg (ss_hot) |
+| caps1 | area | 71,584 um2 | 24,524 um2 |
+| caps1 | units' share of the area | 22.5 % | 65.7 % |
+| caps1 | wiring capacitance | 1577 fF | 1534 fF |
+| caps1 | sump and sumn | 461 fF and 466 fF | 416 fF and 416 fF |
+| caps1 | largest net other than vss | 547 fF (cin) | 571 fF (cip and cin) |
+| caps2 | area | 24,884 um2 | 5561 um2 |
+| caps2 | units' share of the area | 10.4 % | 46.5 % |
+| caps2 | wiring capacitance | 488 fF | 424 fF |
+| caps2 | sump and sumn | 108 fF and 111 fF | 85 fF and 85 fF |
+| caps2 | largest net other than vss | 132 fF (outn) | 125 fF (outp and outn) |
+| caps1 and caps2 | capacitor_ratios, worst corner | 0.96 % (ff_cold) | 0.0204 % (ff_cold) |
+
+The ota1_pm and ota1_cmfb_pm figures are those of `signoff/pucdsm.toml`, on the project's extraction of OTA1, the bias generator and caps1. The bottom plates of Ci1, cip and cin, gained 24 fF, which loads OTA1's outputs through the series switches and lowers the kick. Every row that was met before the redrawing is met in the CI run.
 
 The layout fault `tests/faults/ota1_dac_switch_fold.patch` failed LVS in `signoff/ota1.toml`, and `tests/faults/bias_startup_dead.patch` failed bias_startup in `signoff/bias.toml`.
 
@@ -99,34 +126,34 @@ Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each 
 
 ## Run time
 
-The CI run took 22.7 minutes on eight cores and 114.2 CPU minutes (112.1 user and 2.1 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep and the 25 minutes and 120 CPU minutes that leave room for the blocks still to come. The run of ca1ae3a before it took 34.1 minutes and 233.8 CPU minutes. The clock generator now holds every phase off in calibration, and each `cal` run costs about a fifth of the CPU time that it did ([doc/failures/transient_time.rst](doc/failures/transient_time.rst)). On a machine with two cores the same work would take about 57 minutes, an estimate from the CPU time that was not run.
+The CI run took 22.2 minutes on eight cores and 115.7 CPU minutes (113.5 user and 2.1 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep and the 25 minutes and 120 CPU minutes that leave room for the macro. Two clean runs before it on the same design and the same machine took more. The run of 3aabd2d, with the planted-offset configuration on three cores, took 26.2 minutes and 134.0 CPU minutes, and the run of 87d1976, with that configuration on a quarter of the cores as now, took 23.5 minutes and 127.0 CPU minutes. The CI run differs from the run of 87d1976 only in running the `mod` deck through `measure/mod_command.py`, which gave the same figures, so the spread of 11 CPU minutes between the two is the machine's. ngspice's CPU time for the same run moves that much on this machine, as the `cal` runs with 6 mV planted show (226 s, 196 s and 175 s each at tt in the three runs). The compaction did not slow the simulations. One `cal` run at tt with 6 mV planted (`signoff sim signoff/calibration.toml cal --corner tt --samples 0 --at planted_mv=6 -j 1`, three such runs side by side) took 217.6 s of CPU on the leaves of 4dc8392, 224.1 s with those leaves and the compacted capacitor arrays, and 206.3 s on the final leaves. On a machine with two cores the same work would take about 58 minutes, an estimate from the CPU time that was not run.
 
-`.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on three of the eight cores and `signoff/pucdsm.toml` on five, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first. In the CI run the planted-offset configuration and the leaves ended within the first half of the run, and the last minutes were the `mod` runs and the planted faults of `signoff/pucdsm.toml`.
+`.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on a quarter of the cores and `signoff/pucdsm.toml` on the rest, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first. In the CI run the leaves ended after 13 minutes and the planted-offset configuration after 16, and the last minutes were the `mod` run at ff_cold, the longest single run, and the planted faults of `signoff/pucdsm.toml`.
 
 The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement (and the `capacitors` deck in the band mode), and the `model` runs its characterisation decks. The model's Verilator builds and runs, the logic bench and the flow are not in the table.
 
 | configuration | bench | tt | ss_cold | ss_hot | ff_cold | runs at each corner |
 |---|---|---|---|---|---|---|
-| tests | `cal` with `read_only=1` | 51.4 |  |  |  | 2 (planted 0 mV and 3 mV) |
-| tests | `offset` | 2.6 |  |  |  | 3 (planted -6, 0 and 6 mV) |
-| bias | `startup` | 7.2 | 7.4 | 8.1 | 9.3 | 1 |
-| capacitors | `capacitors` | 0.2 | 0.1 | 0.3 | 0.3 | 1 |
-| clkgen | `clkgen` | 6.6 | 8.7 | 6.6 | 7.9 | 1 |
-| comp | `comp` | 3.6 | 3.6 | 4.0 | 2.8 | 1 |
-| ota1 | `ota1_ac` | 8.9 | 16.8 | 11.1 | 9.4 | 1 |
-| ota2 | `ota2_ac` | 4.8 | 5.5 | 6.0 | 5.9 | 1 |
-| calibration | `cal` | 386.0 | 425.4 | 308.2 | 427.1 | 2 (planted -6 mV and 6 mV) |
-| pucdsm | `startup` | 4.3 | 4.8 | 4.0 | 4.6 | 1 |
-| pucdsm | `ota1_ac` | 17.9 | 29.6 | 25.9 | 19.0 | 3 (-20 C, 85 C and the corner's own) |
-| pucdsm | `ota2_ac` | 5.8 | 6.1 | 5.5 | 4.5 | 1 |
-| pucdsm | `noise` | 1.2 |  |  |  | 1 |
-| pucdsm | `cal` | 1029.0 | 71.8 | 67.0 | 109.9 | 1, and 10 mismatch samples at tt |
-| pucdsm | `mod` | 878.4 | 490.2 | 473.1 | 702.6 | 1, and 2 AC decks; at tt also the band mode |
-| pucdsm | `model` | 24.9 | 29.2 | 23.7 | 26.4 | its decks |
-| pucdsm | `model` under the two caps1 patches | 48.4 | 59.6 | 43.9 | 49.4 | its decks, twice |
-| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 14.6 | 15.2 | 15.6 | 12.8 | 2, one in each configuration |
+| tests | `cal` with `read_only=1` | 52.8 |  |  |  | 2 (planted 0 mV and 3 mV) |
+| tests | `offset` | 3.1 |  |  |  | 3 (planted -6, 0 and 6 mV) |
+| bias | `startup` | 6.1 | 7.9 | 9.7 | 11.1 | 1 |
+| capacitors | `capacitors` | not read | 0.2 | not read | 0.2 | 1 |
+| clkgen | `clkgen` | 7.0 | 8.3 | 8.4 | 7.8 | 1 |
+| comp | `comp` | 4.3 | 3.5 | 3.7 | 3.2 | 1 |
+| ota1 | `ota1_ac` | 10.9 | 16.0 | 9.1 | 7.5 | 1 |
+| ota2 | `ota2_ac` | 6.6 | 6.2 | 7.0 | 5.4 | 1 |
+| calibration | `cal` | 350.0 | 394.3 | 321.7 | 503.9 | 2 (planted -6 mV and 6 mV) |
+| pucdsm | `startup` | 4.9 | 4.3 | 3.6 | 8.2 | 1 |
+| pucdsm | `ota1_ac` | 22.0 | 24.7 | 27.0 | 18.8 | 3 (-20 C, 85 C and the corner's own) |
+| pucdsm | `ota2_ac` | 6.5 | 6.5 | 5.1 | 4.5 | 1 |
+| pucdsm | `noise` | 1.5 |  |  |  | 1 |
+| pucdsm | `cal` | 1041.1 | 73.2 | 78.2 | 122.4 | 1, and 10 mismatch samples at tt |
+| pucdsm | `mod` | 903.5 | 479.3 | 422.4 | 658.8 | 1, and 2 AC decks; at tt also the band mode |
+| pucdsm | `model` | 27.5 | 31.0 | 26.0 | 26.4 | its decks |
+| pucdsm | `model` under the two caps1 patches | 59.8 | 56.6 | 48.3 | 49.1 | its decks, twice |
+| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 13.0 | 12.6 | 11.9 | 11.9 | 2, one in each configuration |
 
-The ngspice runs took 6065 s of CPU in all, against 13272 s in the run of ca1ae3a, and the rest of the 114.2 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
+The ngspice runs took 6067 s of CPU in all, against 6767 s in the run of 87d1976 and 6065 s in the CI run of 4dc8392, and the rest of the 115.7 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. The two `capacitors` runs marked not read ended within the sampler's second. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
 
 ## Ports
 
@@ -181,12 +208,12 @@ The seven targets before the last are sweeps outside CI, and [doc/sweeps.rst](do
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `bias`, `ota1`, `ota2`, `comp`, `clkgen`, `caps1`, `caps2` (the leaf cells), and `integ1`, `integ2`, `pucdsm` (the levels above) |
-| `layout/` | the row placer and router `rows.tcl`, the capacitor array drawer `arrays.tcl`, one Magic script a leaf that draws it with them, the extraction script, the netlist step after the extraction, and the plot script |
+| `layout/` | the row placer and router `rows.tcl`, the capacitor array drawer `arrays.tcl`, one Magic script a leaf that draws it with them, the extraction script, the netlist step after the extraction, the plot script, and `coupling.py`, which lists the coupling from the clock nets into chosen pairs of nets of a flat extraction |
 | `rtl/` | the controller `pucdsm_ctrl.sv` |
 | `model/` | the real-number model of the analog part, `pucdsm_model.sv` |
 | `flow/` | the OpenROAD flow configuration, constraints and script of the controller |
 | `benches/` | the ngspice decks (among them `comp`, `clkgen` and `capacitors` for the leaves' own rows), the controller's transistor-level output buffers, the bench sequencer that runs with the controller under d_cosim, and the model's conversion bench |
-| `measure/` | the figure extractors of the `cal` and `mod` decks, the model bench, the SNDR measurement, and the summaries of the mismatch and stored-code runs |
+| `measure/` | the figure extractors of the `cal` and `mod` decks, the command that runs the `mod` deck on the netlist of the leaves that it and the model's agreement need (`mod_command.py`), the model bench, the SNDR measurement, and the summaries of the mismatch and stored-code runs |
 | `signoff/` | the sign-off configurations (`pucdsm.toml` for the specification's rows, `calibration.toml` for the planted-offset row, and one of kind analog for each drawn leaf), the cells and the `cal` bench that both of the first two include (`parts/leaves.toml`), the locked limits and the pending list |
 | `sweeps/` | the configurations of the sweeps outside CI |
 | `tests/` | the logic bench, the measurement, model and netlist tests, the test cases and the planted faults |

@@ -203,7 +203,7 @@ The plan was reviewed before design work by reading it against the specification
      - The wire loads between the blocks in ``circuits/pucdsm.spice`` are estimates to ground, 40 fF on each phase and 20 fF on each strobe. No run shows what the phases couple into the summing nodes and the integrator outputs, where a difference between the p and n sides becomes an offset or a signal-dependent error.
      - moderate
      - The macro keeps the phases away from those nets and lays a grounded shield where they cross. ``layout/coupling.py`` lists the coupling from every phase into each pair of a flat extraction, and a ``cal`` run on the macro's extraction with 6 mV planted in each sign compares the offset after calibration with the leaves'.
-     - The leaves' own coupling, listed in :doc:`sweeps` from the CI run (OTA1's summing nodes within 0.006 fF of each other for every phase). The macro's wiring is not drawn yet, so its coupling and its ``cal`` run are open.
+     - The leaves' own coupling, listed in :doc:`sweeps` from the CI run (OTA1's summing nodes within 0.006 fF of each other for every phase). The first cut of the macro, taken out again, coupled rpb 5.06 fF into x1n against 0.39 fF into x1p (:doc:`failures/macro_first_cut`). The macro's coupling and its ``cal`` run are open.
      - open
    * - M2
      - Once the macro is a listed cell, signoff builds the ``mod`` run's cells from what its deck reaches and drops the deck's copies, and the macro's flat extraction holds no ota1, ota2, bias, caps1 or caps2. The AC decks of the model's agreement, which run after the transient on the same cells, would find none of them, and every ``mod`` row would go unmeasured.
@@ -215,13 +215,13 @@ The plan was reviewed before design work by reading it against the specification
      - The ``cal`` deck plants and reads the offset through OTA1's calibration inputs, which ``circuits/pucdsm.spice`` ties to vcm inside the modulator, so no ``cal`` run on the macro could plant or read an offset.
      - moderate
      - The macro brings the calibration inputs out as two pins, vcalp and vcaln, which the chip ties to vcm and the ``mod`` deck too.
-     - The macro's LVS against ``circuits/pucdsm.spice`` with the two pins, once its wiring is drawn.
+     - The first cut of the macro matched ``circuits/pucdsm.spice`` with the two pins by LVS and was taken out again (:doc:`failures/macro_first_cut`). The pins return with the second drawing.
      - open
    * - M4
      - The macro adds to CI a conversion run on its full extraction, two extractions of about 700 transistors and 260 capacitor units, and a slower ``mod`` at every corner, on top of the five ``mod`` runs that took about 2,500 CPU seconds in the CI run.
      - moderate
      - Time one extraction and one ``mod`` run on the macro before its floorplan is fixed. The conversion row starts from a code loaded through the override, and the extraction that ``signoff/pucdsm.toml`` simulates leaves out the couplings under a stated size, as the leaves' do.
-     - One Magic extraction of the placed macro before its wiring took 5.7 s. The ``mod`` run on the macro is open.
+     - One Magic extraction of the placed macro before its wiring took 5.7 s, and the ``mod`` command at tt on the first cut took 19.1 CPU minutes for both modes against 16.7 minutes on the leaves (:doc:`failures/macro_first_cut`). The budget with the macro in CI is open.
      - open
 
 Recorded runs

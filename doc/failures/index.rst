@@ -87,6 +87,10 @@ Each note below records one failure found while the design was built, with its c
      - ota1
      - DAC diode of eight units, wider input devices
      - ``cal`` at tt (dac_lsb row) in the CI run
+   * - :doc:`macro_first_cut`
+     - pucdsm
+     - the first drawing of the macro, taken out again
+     - none yet, the second drawing is open
    * - :doc:`model_bench_race`
      - model bench
      - input on the rising edge, bits read a quarter clock after it, in ``benches/model_bench.sv``
@@ -166,6 +170,7 @@ Each note below records one failure found while the design was built, with its c
    cosim_output_width
    cosim_vector_order
    dac_step
+   macro_first_cut
    model_bench_race
    noise_bandwidth
    ota1_cascode_headroom

@@ -67,7 +67,14 @@ flow:
 LAYOUT_CELLS := ota1 ota2 comp bias clkgen caps1 caps2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell)_extracted.spice)
+LEAF_GDS := $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
+
+layout: $(foreach cell,$(LAYOUT_CELLS) pucdsm,build/layout/$(cell)_extracted.spice)
+
+$(LEAF_GDS): build/layout/%.gds: build/layout/%_extracted.spice
+
+# the macro reads the leaves' GDS, so it is drawn after them
+build/layout/pucdsm_extracted.spice: $(LEAF_GDS)
 
 build/layout/%_extracted.spice: FORCE
 	mkdir -p build/layout
@@ -80,7 +87,7 @@ build/layout/%_extracted.spice: FORCE
 	python3 layout/netlist.py $* build/layout/$*_magic.spice $@
 
 layout-plot: layout
-	for cell in $(LAYOUT_CELLS); do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+	for cell in $(LAYOUT_CELLS) pucdsm; do $(PYTHON_EXE) layout/plot.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ Rreset reset_source reset 1k
 Rcal_start cal_start_source cal_start 1k
 
 * device under test
-xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm clk bitstream comp_cal cal_mode cal_strobe cal_short
+xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm vcm vcm clk bitstream comp_cal cal_mode cal_strobe cal_short
 + int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 band dac_p_half
 + dac_n_half pucdsm
 Cbitstream bitstream 0 50f

@@ -1,10 +1,10 @@
-.subckt pucdsm avdd dvdd vss vinp vinn vrefp vrefn vcm clk bitstream comp_cal
+.subckt pucdsm avdd dvdd vss vinp vinn vrefp vrefn vcm vcalp vcaln clk bitstream comp_cal
 + cal_mode cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4
 + dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 band dac_p_half dac_n_half
 
 xbias avdd vss ib_ota1 ib_ota2 ib_dac bias
 
-xintegrator1 avdd dvdd vss ib_ota1 ib_dac vcm vcm vcm vinp vinn vrefp vrefn x1p x1n
+xintegrator1 avdd dvdd vss ib_ota1 ib_dac vcm vcalp vcaln vinp vinn vrefp vrefn x1p x1n
 + p1 p1b p1e p1eb p2 p2b p2ei p2eib rp rpb rn rnb cal_mode cal_short int_reset
 + dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 x2p x2n band dac_p_half
 + dac_n_half integ1
@@ -18,26 +18,4 @@ xcalcomp avdd vss x1p x1n strc comp_cal comp_calb comp
 
 xclock dvdd vss clk v cal_mode cal_strobe p1 p1b p1e p1eb p2 p2b p2e p2eb p2ei p2eib
 + p1s p1sb rp rpb rn rnb strq strc bitstream clkgen
-
-* wire estimates between the blocks, until the macro is drawn; each phase runs to about 20 switches
-* across the integrators
-Cwire_p1 p1 vss 40f
-Cwire_p1b p1b vss 40f
-Cwire_p1e p1e vss 40f
-Cwire_p1eb p1eb vss 40f
-Cwire_p2 p2 vss 40f
-Cwire_p2b p2b vss 40f
-Cwire_p2e p2e vss 40f
-Cwire_p2eb p2eb vss 40f
-Cwire_p2ei p2ei vss 40f
-Cwire_p2eib p2eib vss 40f
-Cwire_p1s p1s vss 40f
-Cwire_p1sb p1sb vss 40f
-Cwire_rp rp vss 40f
-Cwire_rpb rpb vss 40f
-Cwire_rn rn vss 40f
-Cwire_rnb rnb vss 40f
-Cwire_strq strq vss 20f
-Cwire_strc strc vss 20f
-Cwire_bitstream bitstream vss 20f
 .ends

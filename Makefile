@@ -9,7 +9,7 @@ CAL_CORNERS := ss_cold
 CAL_SAMPLES := 10
 
 .PHONY: all cosim test test-python test-rtl logic flow ci signoff layout layout-plot mismatch crossings full-scale ron stored-code dac-steps plots \
-	ramp-read \
+	ramp-read cal-macro \
 	sweep-runs FORCE $(BENCHES) clean
 
 all: cosim
@@ -176,6 +176,10 @@ ramp-read: cosim layout
 DAC_STEP_CORNERS := tt,ss_hot
 dac-steps: cosim layout
 	signoff sim sweeps/dac_steps.toml dac_steps --corner $(DAC_STEP_CORNERS) --samples 0 -j 2 --out build/dac-steps
+
+# design review M1: calibration on the macro's extraction with 6 mV planted in each sign
+cal-macro: cosim layout
+	signoff sim sweeps/macro.toml cal_macro --corner tt --samples 0 --at planted_mv=-6,6 -j 2 --out build/cal-macro
 
 # design review R10: calibrate two mismatch samples at 27 C, then load each code at -20 C and 85 C
 stored-code: cosim layout

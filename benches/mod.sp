@@ -7,6 +7,7 @@ pucdsm whole modulator bench
 .param period=390.625n
 .param input_fraction=0.5
 .param band_mode=0
+.param override=0
 
 * supplies ramp from zero in 1 us
 Vavdd avdd 0 pwl(0 0 1u {vdd})
@@ -40,9 +41,11 @@ xdut avdd dvdd 0 vinp vinn vrefp vrefn vcm vcm vcm clk bitstream comp_cal cal_mo
 + int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 band dac_p_half
 + dac_n_half pucdsm
 Cbitstream bitstream 0 50f
+* The override loads code 0 at reset in place of the search, for the macro's short conversion run.
+Vovr_en ovr_en 0 {dvdd*override}
 Vovr ovr 0 0
 Vband_mode band_mode 0 pwl(0 0 1u {dvdd*band_mode})
-xcontroller dvdd 0 clk reset cal_start ovr ovr ovr ovr ovr ovr ovr comp_cal cal_mode
+xcontroller dvdd 0 clk reset cal_start ovr_en ovr ovr ovr ovr ovr ovr comp_cal cal_mode
 + cal_strobe cal_short int_reset dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_n0 dac_n1 dac_n2
 + dac_n3 dac_n4 cal_done d_clk d_cal_done d_mode d_ramp_read d_read_only d_reset d_cal_start
 + d_read d_ramp_up d_ramp_down d_window d_finished d_clock_run d_feedback d_reads_positive

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import cal, mod
+from measure import cal, conversion, mod
 from measure.waves import MeasureError, read_waves
 
 PERIOD = 390.625e-9
@@ -358,6 +358,44 @@ def test_mod_needs_a_full_window(tmp_path):
     path = write_waves(tmp_path / "mod_waves.txt", columns)
     with pytest.raises(MeasureError, match="clocks after the int_reset release"):
         mod.figures(read_waves(path, mod.COLUMNS))
+
+
+def override_columns(ones):
+    # The override loads its code at the reset release, so cal_done rises after int_reset falls.
+    columns = mod_columns(ones)
+    time = columns["time"]
+    columns["int_reset"] = level(time, 0, 12.2)
+    columns["cal_done"] = level(time, 13)
+    columns["cal_start"] = level(time, 14, 18)
+    return columns
+
+
+def test_conversion_counts_from_the_reset_release(tmp_path):
+    path = write_waves(tmp_path / "mod_waves.txt", override_columns(72))
+    figures = conversion.figures(read_waves(path, mod.COLUMNS))
+    assert figures["ones_density"] == pytest.approx(0.75)
+    assert figures["ones_error"] == pytest.approx(0.0)
+    assert figures["x1_transient_margin_mv"] == pytest.approx(500.0, abs=1e-6)
+
+
+def test_conversion_ones_error_off_target(tmp_path):
+    path = write_waves(tmp_path / "mod_waves.txt", override_columns(69))
+    assert conversion.figures(read_waves(path, mod.COLUMNS))["ones_error"] == pytest.approx(3 / 96)
+
+
+def test_conversion_needs_a_reset_release(tmp_path):
+    columns = override_columns(72)
+    columns["int_reset"] = np.full_like(columns["time"], SUPPLY)
+    path = write_waves(tmp_path / "mod_waves.txt", columns)
+    with pytest.raises(MeasureError, match="int_reset is never released"):
+        conversion.figures(read_waves(path, mod.COLUMNS))
+
+
+def test_conversion_needs_a_full_window(tmp_path):
+    columns = {name: values[: len(values) // 2] for name, values in override_columns(72).items()}
+    path = write_waves(tmp_path / "mod_waves.txt", columns)
+    with pytest.raises(MeasureError, match="clocks after the int_reset release"):
+        conversion.figures(read_waves(path, mod.COLUMNS))
 
 
 def test_missing_file_fails(tmp_path):

@@ -149,15 +149,17 @@ edge_port dvdd left 150 metal5 3
 strap metal5 3 {1.5 150 56 150}
 stack 56 150 4 5
 # dvdd of the two OTAs feeds a few switch drivers, so a 0.6 um branch drops well under 1 mV.
+# Its run up channel a lies nearest ota1, where it screens the phases in the channel from
+# x1p's output plates at ota1's left edge.
 wire metal4 {56 191.6 56 193}
 stack 56 193 3 4
-strap metal3 0.6 {56 193 100.6 193}
-stack 100.6 193 3 4
-strap metal4 0.8 {100.6 168.2 100.6 385.9}
-stack 100.6 385.9 3 4
-strap metal3 0.6 {100.6 385.9 127 385.9}
-stack 100.6 168.2 3 4
-strap metal3 0.6 {100.6 168.2 281 168.2}
+strap metal3 0.6 {56 193 108.8 193}
+stack 108.8 193 3 4
+strap metal4 0.8 {108.8 109 108.8 385.9}
+stack 108.8 385.9 3 4
+strap metal3 0.6 {108.8 385.9 127 385.9}
+stack 108.8 168.2 3 4
+strap metal3 0.6 {108.8 168.2 281 168.2}
 stack 281 168.2 3 4
 wire metal4 {281 168.2 281 161.9}
 stack 281 161.9 3 4
@@ -273,17 +275,26 @@ stack 326.39 145 4 5
 wire metal5 {326.39 145 326.39 160.4 320.6 160.4}
 stack 320.6 160.4 4 5
 
-# ota1's phases from clkgen, across channel a to the left ends of ota1's tracks
+# ota1's phases from clkgen
+# Each comes in on the row of its own ota1 track and joins the track's left end, since
+# ota1's left half is crossed by x1p's tracks.
 stack 65.6 179.4 4 5
 wire metal5 {65.6 179.4 115.4 179.4}
 stack 115.4 179.7 3 5
-stack 44.2 137.32 3 4
-wire metal4 {44.2 137.32 44.2 145.8}
-stack 44.2 145.8 3 4
-wire metal3 {44.2 145.8 118.6 145.8}
-stack 118.6 145.8 3 4
-wire metal4 {118.6 145.8 118.6 180.9}
-stack 118.6 180.91 3 4
+foreach {net pin_x pin_y feeder_y column track_y track_x} {
+    p1b 44.2 137.32 145.8 106.8 180.91 117.73
+    p2ei 63.4 111.2 158.6 105.8 235.77 130.45
+    rp 33.8 111.2 113.8 107.8 240.57 111.37
+} {
+    stack $pin_x $pin_y 3 4
+    wire metal4 [list $pin_x $pin_y $pin_x $feeder_y]
+    stack $pin_x $feeder_y 3 4
+    wire metal3 [list $pin_x $feeder_y $column $feeder_y]
+    stack $column $feeder_y 3 4
+    wire metal4 [list $column $feeder_y $column $track_y]
+    stack $column $track_y 3 4
+    wire metal3 [list $column $track_y [expr {$track_x + 0.4}] $track_y]
+}
 wire metal4 {57.2 197.36 57.2 198.6 56.2 198.6 56.2 196.2}
 stack 56.2 196.2 3 4
 wire metal3 {56.2 196.2 128.2 196.2}
@@ -294,32 +305,10 @@ stack 69 137.32 3 4
 wire metal4 {69 137.32 69 184.2}
 stack 69 184.2 3 4
 wire metal3 {69 184.2 126.6 184.2 126.6 185.8 130.6 185.8}
-stack 27.4 136.52 3 4
-wire metal4 {27.4 136.52 27.4 148.2}
-stack 27.4 148.2 3 4
-wire metal3 {27.4 148.2 117 148.2}
-stack 117 148.2 3 4
-wire metal4 {117 148.2 117 181 116.6 181}
-box_um metal4 116.38 180.8 116.82 181.91
-stack 63.4 111.2 3 4
-wire metal4 {63.4 111.2 63.4 158.6}
-stack 63.4 158.6 3 4
-wire metal3 {63.4 158.6 126.6 158.6 126.6 159.4 131.4 159.4}
-stack 131.4 159.4 3 4
-wire metal4 {131.4 159.4 131.4 235.8}
-stack 131.4 235.77 3 4
 stack 74.6 111.2 3 4
 wire metal4 {74.6 111.2 74.6 136.2 76.2 136.2 76.2 146.6 77 146.6 77 152.2 77.8 152.2 77.8 161 78.6 161 78.6 237}
 stack 78.6 237 3 4
 wire metal3 {78.6 237 133.8 237}
-stack 33.8 111.2 3 4
-wire metal4 {33.8 111.2 33.8 113.8}
-stack 33.8 113.8 3 4
-wire metal3 {33.8 113.8 111.4 113.8}
-stack 111.4 113.8 3 4
-wire metal4 {111.4 113.8 111.4 240.2 112.2 240.2}
-stack 112.2 240.57 3 4
-wire metal4 {112.2 240.2 112.2 240.57}
 stack 41.8 111.2 3 4
 wire metal4 {41.8 111.2 41.8 161 42.6 161 42.6 182.6}
 stack 42.6 182.6 3 4
@@ -360,13 +349,13 @@ foreach {net y x column bottom} {
 }
 
 # ota2's other phases and the strobes cross above everything at the top of ota1: up from
-# clkgen to channel a, over ota1, and down channel b beside the comparators.
+# clkgen beside the bias cell and channel a, over ota1, and down channel b.
 foreach {net x y feeder_y column band_y} {
-    strq 34.6 190.58 212.2 102.8 483.6
-    strc 85 179.72 217.0 103.8 482.6
-    p1eb 38.9 137.32 213.4 104.8 480.6
-    p2eb 75 137.32 215.8 105.8 481.6
-    p1sb 48 111.2 214.6 107.8 470.8
+    strq 34.6 190.58 212.2 90 483.6
+    p1eb 38.9 137.32 213.4 92 480.6
+    p1sb 48 111.2 214.6 94 470.8
+    p2eb 75 137.32 215.8 93 481.6
+    strc 85 179.72 217.0 91 482.6
 } {
     stack $x $y 3 4
     wire metal4 [list $x $y $x $feeder_y]
@@ -381,28 +370,36 @@ wire metal3 {85.85 136.52 87.4 136.52}
 stack 87.4 136.52 3 4
 wire metal4 {87.4 136.52 87.4 218.2}
 stack 87.4 218.2 3 4
-wire metal3 {87.4 218.2 106.8 218.2}
-stack 106.8 218.2 3 4
-wire metal4 {106.8 218.2 106.8 472.8}
-stack 106.8 472.8 3 4
+wire metal3 {87.4 218.2 95 218.2}
+stack 95 218.2 3 4
+wire metal4 {95 218.2 95 472.8}
+stack 95 472.8 3 4
 stack 59.4 110.4 3 4
 wire metal4 {59.4 110.4 59.4 112.2 61 112.2}
 stack 61 112.2 4 5
-wire metal5 {61 112.2 108.8 112.2}
-stack 108.8 112.2 4 5
-wire metal4 {108.8 112.2 108.8 469.8}
-stack 108.8 469.8 3 4
+wire metal5 {61 112.2 100.6 112.2}
+stack 100.6 112.2 4 5
+wire metal4 {100.6 112.2 100.6 469.8}
+stack 100.6 469.8 3 4
+# p1e climbs channel a and reaches ota1's p1e trunk from above
+stack 27.4 136.52 3 4
+wire metal4 {27.4 136.52 27.4 148.2}
+stack 27.4 148.2 3 4
+wire metal3 {27.4 148.2 104.8 148.2}
+stack 104.8 148.2 3 4
+wire metal4 {104.8 148.2 104.8 471.8}
+stack 104.8 471.8 3 4
 wire metal4 {116.6 233.57 116.6 471.8}
 stack 116.6 471.8 3 4
 foreach {net start y end} {
-    strq 102.8 483.6 311
-    strc 103.8 482.6 236
-    p1eb 104.8 480.6 263
-    p2eb 105.8 481.6 264
-    p1sb 107.8 470.8 260
-    p2e 106.8 472.8 262
-    p1s 108.8 469.8 259
-    p1e 116.6 471.8 261
+    strq 90 483.6 311
+    strc 91 482.6 236
+    p1eb 92 480.6 263
+    p2eb 93 481.6 264
+    p1sb 94 470.8 260
+    p2e 95 472.8 262
+    p1s 100.6 469.8 259
+    p1e 104.8 471.8 261
 } {
     wire metal3 [list $start $y $end $y]
     stack $end $y 3 4
@@ -419,18 +416,31 @@ wire metal4 {263 480.6 263 230}
 stack 263 230 3 4
 wire metal3 {263 230 223.4 230}
 stack 223.4 230 3 4
-# The early phases reach ota2's trunks from above, so that ota2's outputs see p1e and p1eb alike.
-foreach {net x y turn_y trunk trunk_top} {
-    p1e 261 471.8 349.4 308.6 218.4
-    p2e 262 472.8 350.6 307.4 225.6
-    p1eb 263 480.6 352.6 331.4 219.6
-    p2eb 264 481.6 353.8 332.6 226.8
+# The early phases enter ota2's trunks from the sides on free rows, since every way in from
+# above crosses a track of one of ota2's outputs. p1eb and p2eb go round over ota2's top.
+foreach {net x y row trunk trunk_top} {
+    p1e 261 471.8 227.7 308.6 218.4
+    p2e 262 472.8 236.8 307.4 225.6
+} {
+    wire metal4 [list $x $y $x $row]
+    stack $x $row 3 4
+    wire metal3 [list $x $row $trunk $row]
+    stack $trunk $row 3 4
+    wire metal4 [list $trunk $row $trunk $trunk_top]
+}
+foreach {net x y turn_y side row trunk trunk_top} {
+    p1eb 263 480.6 352.6 379 227.7 331.4 219.6
+    p2eb 264 481.6 353.8 380 236.8 332.6 226.8
 } {
     wire metal4 [list $x $y $x $turn_y]
     stack $x $turn_y 3 4
-    wire metal3 [list $x $turn_y $trunk $turn_y]
-    stack $trunk $turn_y 3 4
-    wire metal4 [list $trunk $turn_y $trunk $trunk_top]
+    wire metal3 [list $x $turn_y $side $turn_y]
+    stack $side $turn_y 3 4
+    wire metal4 [list $side $turn_y $side $row]
+    stack $side $row 3 4
+    wire metal3 [list $side $row $trunk $row]
+    stack $trunk $row 3 4
+    wire metal4 [list $trunk $row $trunk $trunk_top]
 }
 # vss under the x2 risers where p1eb and p2eb cross them, tied to the quantizer's vss trunk
 box_um metal4 315.2 351.2 324.8 355.2

@@ -336,16 +336,18 @@ foreach {net y x riser top} {p2 184.51 212.6 240 223.02 p2b 185.71 209.4 242 224
     stack $riser $top 3 4
     wire metal3 [list $riser $top [expr {$riser + 39}] $top]
 }
-foreach {net y x column bottom} {
-    rn 238.17 228.4 299.4 182.96
-    rnb 239.37 225.2 302.6 184.16
-    rp 240.57 222 293 185.36
-    rpb 241.77 218.9 296.2 186.56
+# The resets drop left of ota2's summing tracks and enter their own tracks from the left.
+foreach {net y x column bottom track_x} {
+    rn 238.17 228.4 286.2 182.96 298.93
+    rnb 239.37 225.2 287.2 184.16 302.11
+    rp 240.57 222 288.2 185.36 292.57
+    rpb 241.77 218.9 289.2 186.56 295.75
 } {
     wire metal3 [list $x $y $column $y]
     stack $column $y 3 4
     wire metal4 [list $column $y $column $bottom]
     stack $column $bottom 3 4
+    wire metal3 [list $column $bottom [expr {$track_x + 0.4}] $bottom]
 }
 
 # ota2's other phases and the strobes cross above everything at the top of ota1: up from

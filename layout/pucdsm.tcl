@@ -205,10 +205,15 @@ foreach {net x ota1_y ota2_y ota2_x} {
     stack $ota2_x [expr {$ota2_y - 17.1}] 3 4
 }
 
-# x1 to ota2 along the gap under ota1, mirrored about ota2's axis at x 262 and 378
-wire metal4 {169.4 109.8 169.4 98.2}
-stack 169.4 98.2 3 4
-wire metal3 {169.4 98.2 262 98.2}
+# x1 to ota2 along the gap under ota1, mirrored about ota2's axis at x 262 and 378; x1p
+# doubles back under caps2 to match x1n's length.
+wire metal4 {169.4 109.8 169.4 96.6}
+stack 169.4 96.6 3 4
+wire metal3 {169.4 96.6 319 96.6}
+stack 319 96.6 3 4
+wire metal4 {319 96.6 319 98.2}
+stack 319 98.2 3 4
+wire metal3 {319 98.2 262 98.2}
 stack 262 98.2 3 5
 wire metal5 {262 98.2 262 188.8}
 stack 262 188.8 3 5
@@ -223,7 +228,7 @@ wire metal3 {378 190 368.8 190}
 # x1 to the calibration comparator, up from ota1's trunks
 wire metal4 {169.4 287 169.4 325.2}
 stack 169.4 325.2 4 5
-wire metal5 {169.4 325.2 238.4 325.2 238.4 385}
+wire metal5 {169.4 325.2 244.4 325.2 244.4 331.2 238.4 331.2 238.4 385}
 stack 238.4 385 4 5
 wire metal4 {170.6 287 170.6 322}
 stack 170.6 322 4 5

@@ -155,14 +155,14 @@ route {4 281 168.2 4 281 161.9 3 281 161.9}
 
 # integrator 1 summing nodes
 # Each leaves its caps1 tab on metal4 and climbs on metal5 to its ota1 trunk. Where it
-# passes over the phase tracks p1 p1b p2 p2b of ota1 a metal4 vss plate lies under it,
-# tied up through a vss guard beside it to the vss strap.
+# passes over ota1's phase wires a metal4 vss plate lies under it, tied up through a vss
+# guard beside it to the vss strap.
 foreach {net tab x trunk guard shield_x0 shield_x1} {
     sump 157.43 147 163.4 143 142.4 148.8
     sumn 182.57 193 176.6 197 191.2 197.6
 } {
-    route [list 4 $tab 92.3 4 $tab 100.6 4 $x 100.6 5 $x 202 5 $trunk 202 4 $trunk 202]
-    box_um metal4 $shield_x0 178.5 $shield_x1 187
+    route [list 4 $tab 92.3 4 $tab 100.6 4 $x 100.6 5 $x 197 5 $trunk 197 4 $trunk 197]
+    box_um metal4 $shield_x0 166.8 $shield_x1 187
     route [list 4 $guard 183 5 $guard 241]
 }
 
@@ -187,8 +187,9 @@ foreach {net x ota1_y ota2_y ota2_x} {
 route {4 169.4 109.8 4 169.4 96.6 3 319 96.6 4 319 98.2 3 262 98.2 5 262 188.8 3 262 188.8 3 270.6 188.8}
 route {4 170.6 109.8 4 170.6 99.4 3 378 99.4 5 378 190 3 378 190 3 368.8 190}
 # x1 to the calibration comparator, up from ota1's trunks
-route {4 169.4 287 4 169.4 325.2 5 244.4 325.2 5 244.4 331.2 5 238.4 331.2 5 238.4 385 4 238.4 385}
-route {4 170.6 287 4 170.6 322 5 251.6 322 5 251.6 385 4 251.6 385}
+route {4 169.4 287 4 169.4 325.2 5 244.4 325.2 5 244.4 331.2 5 240.6 331.2 5 240.6 376 5 238.4 376
+    5 238.4 385 4 238.4 385}
+route {4 170.6 287 4 170.6 322 5 249.4 322 5 249.4 376 5 251.6 376 5 251.6 385 4 251.6 385}
 
 # x2 from ota2's trunks down to caps2 and across to ota1, and up to the quantizer
 box_um metal2 250.91 121.58 251.25 142
@@ -281,6 +282,12 @@ foreach {net x y turn_y side row trunk trunk_top} {
 # vss under the x2 risers where p1eb and p2eb cross them, tied to the quantizer's vss trunk
 box_um metal4 315.2 351.2 324.8 355.2
 wire metal4 {309.8 362.1 309.8 356.4 317 356.4 317 355}
+# vss under the x1 and x2 risers where they cross the comparators' clock tracks, tied down
+# to each comparator's vss track beside it
+foreach {x0 x1 via_x} {238.6 251.4 245 315.2 324.8 320} {
+    box_um metal4 $x0 366.9 $x1 370.6
+    stack $via_x 370.27 3 4
+}
 
 # integrator 1 capacitors
 # p side from caps1's left corner

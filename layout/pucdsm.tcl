@@ -115,8 +115,11 @@ proc edge_port {net side position {layer metal3} {w 1}} {
 }
 
 # supplies
-# Every supply strap is metal5 4 to 6 um wide: avdd's 0.28 mA over 200 um of 6 um metal5
-# drops 0.3 mV, and each um carries well under its electromigration limit.
+# The supplies run on metal5, which the leaves leave free. From its port to the farthest OTA
+# avdd's 0.28 mA drops under 0.4 mV on 6 um of metal5, and vss, whose port is farther away,
+# is 8 um wide for the same; both carry under 0.05 mA a um, far below metal5's
+# electromigration limit. dvdd's 3 um strap from the left edge to clkgen takes its peaks of
+# a few mA with under 2 mV.
 edge_port avdd top 125 metal5 6
 strap metal5 6 {125 493 125 301}
 strap metal5 6 {54.2 301 314.6 301}
@@ -124,8 +127,8 @@ strap metal5 4 {125 452 308.6 452}
 foreach x {54.2 159.8 314.6} { stack $x 301 4 5 }
 foreach x {159.8 233.6 308.6} { stack $x 452 4 5 }
 
-edge_port vss top 385 metal5 6
-strap metal5 6 {385 493 385 241 57.8 241}
+edge_port vss top 385 metal5 8
+strap metal5 8 {385 492 385 241 57.8 241}
 strap metal5 4 {385 425 234.8 425}
 strap metal5 3 {57.8 241 57.8 191 54.8 191}
 foreach x {59 164.6 336.2} { stack $x 241 4 5 }

@@ -34,6 +34,9 @@ proc pin {name net} {
     return [list [expr {$x + $px}] [expr {$y + $py}]]
 }
 
+proc pin_x {name net} { lindex [pin $name $net] 0 }
+proc pin_y {name net} { lindex [pin $name $net] 1 }
+
 # Magic's via4 is drawn with its metal4 enclosure, 1.18 um, and writes the 0.8 um cut inside.
 proc via4 {x y} {
     rect metal5 [expr {$x - 160}] [expr {$y - 160}] [expr {$x + 160}] [expr {$y + 160}]
@@ -120,31 +123,39 @@ proc edge_port {net side position {layer metal3} {w 1}} {
 # is 8 um wide for the same; both carry under 0.05 mA a um, far below metal5's
 # electromigration limit. dvdd's 3 um strap from the left edge to clkgen takes its peaks of
 # a few mA with under 2 mV.
-edge_port avdd top 125 metal5 6
-strap metal5 6 {125 493 125 301}
-strap metal5 6 {54.2 301 314.6 301}
-strap metal5 4 {125 452 308.6 452}
-foreach x {54.2 159.8 314.6} { stack $x 301 4 5 }
-foreach x {159.8 233.6 308.6} { stack $x 452 4 5 }
+set avdd_x 125
+set avdd_row 301
+set avdd_upper_row 452
+edge_port avdd top $avdd_x metal5 6
+strap metal5 6 [list $avdd_x 493 $avdd_x $avdd_row]
+strap metal5 6 [list [pin_x bias avdd] $avdd_row [pin_x ota2 avdd] $avdd_row]
+strap metal5 4 [list $avdd_x $avdd_upper_row [pin_x xquantizer avdd] $avdd_upper_row]
+foreach leaf {bias ota1 ota2} { stack [pin_x $leaf avdd] $avdd_row 4 5 }
+foreach leaf {ota1 xcalcomp xquantizer} { stack [pin_x $leaf avdd] $avdd_upper_row 4 5 }
 
-edge_port vss top 385 metal5 8
-strap metal5 8 {385 492 385 241 57.8 241}
-strap metal5 4 {385 425 234.8 425}
-strap metal5 3 {57.8 241 57.8 191 54.8 191}
-foreach x {59 164.6 336.2} { stack $x 241 4 5 }
-foreach x {234.8 309.8} { stack $x 425 4 5 }
-stack 54.8 191 4 5
+set vss_x 385
+set vss_row 241
+set vss_upper_row 425
+set clkgen_vss_x [pin_x clkgen vss]
+edge_port vss top $vss_x metal5 8
+strap metal5 8 [list $vss_x 492 $vss_x $vss_row 57.8 $vss_row]
+strap metal5 4 [list $vss_x $vss_upper_row [pin_x xcalcomp vss] $vss_upper_row]
+strap metal5 3 [list 57.8 $vss_row 57.8 191 $clkgen_vss_x 191]
+foreach leaf {bias ota1 ota2} { stack [pin_x $leaf vss] $vss_row 4 5 }
+foreach leaf {xcalcomp xquantizer} { stack [pin_x $leaf vss] $vss_upper_row 4 5 }
+stack $clkgen_vss_x 191 4 5
 # caps1's vss, which carries no current, hangs from the bottom of clkgen's vss trunk
-route {4 54.8 114 5 54.8 32.2 5 29 32.2 4 29 27.4 3 30.6 27.4 3 30.6 24.2}
+route [list 4 $clkgen_vss_x 114 5 $clkgen_vss_x 32.2 5 29 32.2 4 29 27.4 3 30.6 27.4 3 30.6 24.2]
 stack 30.5 24.2 2 3
 box_um metal2 30.33 21.19 30.67 24.4
 # caps2's vss reaches the bottom of ota2's vss trunk
 box_um metal2 249.71 120.23 250.05 142.8
 route {2 249.88 142.6 3 248.2 142.6 4 248.2 147.4 3 335.4 147.4 4 335.4 151.4 4 336.2 151.4}
 
+set clkgen_dvdd_x [pin_x clkgen dvdd]
 edge_port dvdd left 150 metal5 3
-strap metal5 3 {1.5 150 56 150}
-stack 56 150 4 5
+strap metal5 3 [list 1.5 150 $clkgen_dvdd_x 150]
+stack $clkgen_dvdd_x 150 4 5
 # dvdd of the two OTAs feeds a few switch drivers, so a 0.6 um branch drops well under 1 mV.
 # Its run up channel a lies nearest ota1, where it screens the phases in the channel from
 # x1p's output plates at ota1's left edge.
@@ -212,13 +223,14 @@ route {4 326.39 141.3 4 326.39 145 5 326.39 160.4 5 320.6 160.4 4 320.6 160.4}
 # Each comes in on the row of its own ota1 track and joins the track's left end, since
 # ota1's left half is crossed by x1p's tracks.
 route {4 65.6 179.4 5 115.4 179.4 5 115.4 179.7 3 115.4 179.7}
-foreach {net pin_x pin_y feeder_y column track_y track_x} {
-    p1b 44.2 137.32 145.8 106.8 180.91 117.73
-    p2ei 63.4 111.2 158.6 105.8 235.77 130.45
-    rp 33.8 111.2 113.8 107.8 240.57 111.37
+foreach {net x feeder_y column} {
+    p1b 44.2 145.8 106.8
+    p2ei 63.4 158.6 105.8
+    rp 33.8 113.8 107.8
 } {
-    route [list 3 $pin_x $pin_y 4 $pin_x $feeder_y 3 $column $feeder_y 4 $column $track_y \
-        3 [expr {$track_x + 0.4}] $track_y]
+    lassign [pin ota1 $net] track_x track_y
+    route [list 3 $x [pin_y clkgen $net] 4 $x $feeder_y 3 $column $feeder_y 4 $column $track_y \
+        3 $track_x $track_y]
 }
 route {4 57.2 197.36 4 57.2 198.6 4 56.2 198.6 4 56.2 196.2 3 128.2 196.2 4 128.2 184.51 3 128.2 184.51}
 route {3 69 137.32 4 69 184.2 3 126.6 184.2 3 126.6 185.8 3 130.6 185.8}
@@ -230,57 +242,64 @@ route {3 77.8 111.2 4 77.8 145 4 78.6 145 4 78.6 150.6 4 79.4 150.6 4 79.4 159.4
     4 80.2 239.4 3 121.8 239.4}
 
 # ota2's phases that ota1 also takes run on from the right ends of ota1's tracks
-foreach {net y x riser top} {p2 184.51 212.6 240 223.02 p2b 185.71 209.4 242 224.22} {
-    route [list 3 $x $y 3 $riser $y 4 $riser $top 3 [expr {$riser + 39}] $top]
+foreach {net x riser} {p2 212.6 240 p2b 209.4 242} {
+    set y [pin_y ota1 $net]
+    lassign [pin ota2 $net] end_x end_y
+    route [list 3 $x $y 3 $riser $y 4 $riser $end_y 3 $end_x $end_y]
 }
 # The resets drop left of ota2's summing tracks and enter their own tracks from the left.
-foreach {net y x column bottom track_x} {
-    rn 238.17 228.4 286.2 182.96 298.93
-    rnb 239.37 225.2 287.2 184.16 302.11
-    rp 240.57 222 288.2 185.36 292.57
-    rpb 241.77 218.9 289.2 186.56 295.75
-} {
-    route [list 3 $x $y 3 $column $y 4 $column $bottom 3 [expr {$track_x + 0.4}] $bottom]
+foreach {net x column} {rn 228.4 286.2 rnb 225.2 287.2 rp 222 288.2 rpb 218.9 289.2} {
+    set y [pin_y ota1 $net]
+    lassign [pin ota2 $net] end_x end_y
+    route [list 3 $x $y 3 $column $y 4 $column $end_y 3 $end_x $end_y]
 }
 
 # ota2's other phases and the strobes cross above everything at the top of ota1: up from
-# clkgen beside the bias cell and channel a, over ota1, and down channel b.
-foreach {net x y feeder_y column band_y band_end} {
-    strq 34.6 190.58 212.2 90 483.6 311
-    p1eb 38.9 137.32 213.4 92 480.6 263
-    p1sb 48 111.2 214.6 94 470.8 260
-    p2eb 75 137.32 215.8 93 481.6 264
-    strc 85 179.72 217.0 91 482.6 236
+# clkgen beside the bias cell and channel a, along rows over ota1, and down channel b.
+set top_row [dict create p1s 469.8 p1sb 470.8 p1e 471.8 p2e 472.8 p1eb 480.6 p2eb 481.6 \
+    strc 482.6 strq 483.6]
+set channel_b [dict create p1s 259 p1sb 260 p1e 261 p2e 262 p1eb 263 p2eb 264 \
+    strc [pin_x xcalcomp clk] strq [pin_x xquantizer clk]]
+foreach {net x feeder_y column} {
+    strq 34.6 212.2 90
+    p1eb 38.9 213.4 92
+    p1sb 48 214.6 94
+    p2eb 75 215.8 93
+    strc 85 217.0 91
 } {
-    route [list 3 $x $y 4 $x $feeder_y 3 $column $feeder_y 4 $column $band_y 3 $band_end $band_y \
-        4 $band_end $band_y]
+    route [list 3 $x [pin_y clkgen $net] 4 $x $feeder_y 3 $column $feeder_y 4 $column [dict get $top_row $net]]
 }
 # p2e leaves its pad to the right, where its metal4 column is free
-route {3 85.85 136.52 3 87.4 136.52 4 87.4 218.2 3 95 218.2 4 95 472.8 3 262 472.8 4 262 472.8}
-route {3 59.4 110.4 4 59.4 112.2 4 61 112.2 5 100.6 112.2 4 100.6 469.8 3 259 469.8 4 259 469.8}
+route [list 3 85.85 136.52 3 87.4 136.52 4 87.4 218.2 3 95 218.2 4 95 [dict get $top_row p2e]]
+route [list 3 59.4 110.4 4 59.4 112.2 4 61 112.2 5 100.6 112.2 4 100.6 [dict get $top_row p1s]]
 # p1e climbs channel a and reaches ota1's p1e trunk from above
-route {3 27.4 136.52 4 27.4 148.2 3 104.8 148.2 4 104.8 471.8 3 261 471.8 4 261 471.8}
-route {4 116.6 233.57 4 116.6 471.8 3 116.6 471.8}
-wire metal4 {311 483.6 311 427.7}
-wire metal4 {236 482.6 236 427.7}
-foreach {net x y track_y track_x} {p1s 259 469.8 220.62 270.91 p1sb 260 470.8 221.82 274.09} {
-    route [list 4 $x $y 4 $x $track_y 3 $track_x $track_y]
+route [list 3 27.4 136.52 4 27.4 148.2 3 104.8 148.2 4 104.8 [dict get $top_row p1e]]
+route [list 4 116.6 233.57 4 116.6 [dict get $top_row p1e] 3 116.6 [dict get $top_row p1e]]
+foreach {net start} {strq 90 strc 91 p1eb 92 p2eb 93 p1sb 94 p2e 95 p1s 100.6 p1e 104.8} {
+    set row [dict get $top_row $net]
+    set end [dict get $channel_b $net]
+    route [list 4 $start $row 3 $end $row 4 $end $row]
+}
+foreach net {strq strc} { wire metal4 [list [dict get $channel_b $net] [dict get $top_row $net] [pin_x x[expr {$net eq "strq" ? "quantizer" : "calcomp"}] clk] 427.7] }
+foreach net {p1s p1sb} {
+    lassign [pin ota2 $net] end_x end_y
+    set x [dict get $channel_b $net]
+    route [list 4 $x [dict get $top_row $net] 4 $x $end_y 3 $end_x $end_y]
 }
 # p1eb also feeds ota1's own p1eb trunk
-route {4 263 480.6 4 263 230 3 223.4 230 4 223.4 230}
+route [list 4 263 480.6 4 263 230 3 [pin_x ota1 p1eb] 230 4 [pin_x ota1 p1eb] 230]
 # The early phases enter ota2's trunks from the sides on free rows, since every way in from
 # above crosses a track of one of ota2's outputs. p1eb and p2eb go round over ota2's top.
-foreach {net x y row trunk trunk_top} {
-    p1e 261 471.8 227.7 308.6 218.4
-    p2e 262 472.8 236.8 307.4 225.6
-} {
-    route [list 4 $x $y 4 $x $row 3 $trunk $row 4 $trunk $trunk_top]
+foreach {net row trunk_top} {p1e 227.7 218.4 p2e 236.8 225.6} {
+    set x [dict get $channel_b $net]
+    set trunk [pin_x ota2 $net]
+    route [list 4 $x [dict get $top_row $net] 4 $x $row 3 $trunk $row 4 $trunk $trunk_top]
 }
-foreach {net x y turn_y side row trunk trunk_top} {
-    p1eb 263 480.6 352.6 379 227.7 331.4 219.6
-    p2eb 264 481.6 353.8 380 236.8 332.6 226.8
-} {
-    route [list 4 $x $y 4 $x $turn_y 3 $side $turn_y 4 $side $row 3 $trunk $row 4 $trunk $trunk_top]
+foreach {net turn_y side row trunk_top} {p1eb 352.6 379 227.7 219.6 p2eb 353.8 380 236.8 226.8} {
+    set x [dict get $channel_b $net]
+    set trunk [pin_x ota2 $net]
+    route [list 4 $x [dict get $top_row $net] 4 $x $turn_y 3 $side $turn_y 4 $side $row 3 $trunk $row \
+        4 $trunk $trunk_top]
 }
 # vss under the x2 risers where p1eb and p2eb cross them, tied to the quantizer's vss trunk
 box_um metal4 315.2 351.2 324.8 355.2

@@ -148,7 +148,7 @@ stack $clkgen_vss_x 191 4 5
 route [list 4 $clkgen_vss_x 114 5 $clkgen_vss_x 32.2 5 29 32.2 4 29 27.4 3 30.6 27.4 3 30.6 24.2]
 stack 30.5 24.2 2 3
 box_um metal2 30.33 21.19 30.67 24.4
-# caps2's vss reaches the bottom of ota2's vss trunk
+# caps2's vss through ota2's trunk
 box_um metal2 249.71 120.23 250.05 142.8
 route {2 249.88 142.6 3 248.2 142.6 4 248.2 147.4 3 335.4 147.4 4 335.4 151.4 4 336.2 151.4}
 
@@ -180,13 +180,13 @@ foreach {net tab x trunk guard shield_x0 shield_x1} {
     route [list 4 $guard 183 5 $guard 241]
 }
 
-# integrator 1 inputs, straight up from the bottom edge
+# integrator 1 inputs
 foreach {net x} {vinp 167.6 vinn 172.4} {
     edge_port $net bottom $x
     route [list 3 $x 4 5 $x 164.2 3 $x 164.2]
 }
 
-# references: up to ota1's tracks, with a branch to ota2's
+# references
 foreach {net x ota1_y ota2_y ota2_x} {
     vrefp 178.4 189.1 169.4 293.8
     vrefn 181.6 190.3 170.6 300.2
@@ -196,16 +196,17 @@ foreach {net x ota1_y ota2_y ota2_x} {
     route [list 5 $x $ota2_y 3 $x $ota2_y 3 $ota2_x $ota2_y 4 $ota2_x [expr {$ota2_y - 17.1}] 3 $ota2_x [expr {$ota2_y - 17.1}]]
 }
 
-# x1 to ota2 along the gap under ota1, mirrored about ota2's axis at x 262 and 378; x1p
+# x1 to ota2
+# The pair runs along the gap under ota1 and climbs mirrored about ota2's axis, and x1p
 # doubles back under caps2 to match x1n's length.
 route {4 169.4 109.8 4 169.4 96.6 3 319 96.6 4 319 98.2 3 262 98.2 5 262 188.8 3 262 188.8 3 270.6 188.8}
 route {4 170.6 109.8 4 170.6 99.4 3 378 99.4 5 378 190 3 378 190 3 368.8 190}
-# x1 to the calibration comparator, up from ota1's trunks
+# x1 to the calibration comparator
 route {4 169.4 287 4 169.4 325.2 5 244.4 325.2 5 244.4 331.2 5 240.6 331.2 5 240.6 376 5 238.4 376
     5 238.4 385 4 238.4 385}
 route {4 170.6 287 4 170.6 322 5 249.4 322 5 249.4 376 5 251.6 376 5 251.6 385 4 251.6 385}
 
-# x2 from ota2's trunks down to caps2 and across to ota1, and up to the quantizer
+# x2 to caps2, ota1 and the quantizer
 box_um metal2 250.91 121.58 251.25 142
 route {2 251.08 141.8 3 254 141.8 3 254 144.6 3 317 144.6 4 317 158.4}
 box_um metal2 388.75 121.58 389.09 142
@@ -215,7 +216,7 @@ route {3 197.4 164.2 4 197.4 151.8 3 255 151.8 4 255 148.6 3 323 148.6 4 323 148
 route {4 317 331 5 317 371.4 5 313.4 371.4 5 313.4 385 4 313.4 385}
 route {4 323 331 5 323 371.4 5 326.6 371.4 5 326.6 385 4 326.6 385}
 
-# integrator 2 summing nodes, from caps2's plates to ota2's trunks
+# integrator 2 summing nodes
 route {4 313.61 141.3 4 313.61 145 5 313.61 157 5 319.4 157 4 319.4 157}
 route {4 326.39 141.3 4 326.39 145 5 326.39 160.4 5 320.6 160.4 4 320.6 160.4}
 
@@ -241,21 +242,22 @@ route {3 90.6 110.4 4 90.6 185.8 3 118.6 185.8 4 118.6 238.17 3 118.6 238.17}
 route {3 77.8 111.2 4 77.8 145 4 78.6 145 4 78.6 150.6 4 79.4 150.6 4 79.4 159.4 4 80.2 159.4
     4 80.2 239.4 3 121.8 239.4}
 
-# ota2's phases that ota1 also takes run on from the right ends of ota1's tracks
+# ota2's phases through ota1's tracks
 foreach {net x riser} {p2 212.6 240 p2b 209.4 242} {
     set y [pin_y ota1 $net]
     lassign [pin ota2 $net] end_x end_y
     route [list 3 $x $y 3 $riser $y 4 $riser $end_y 3 $end_x $end_y]
 }
-# The resets drop left of ota2's summing tracks and enter their own tracks from the left.
+# The resets enter ota2's tracks from the left, clear of its summing tracks.
 foreach {net x column} {rn 228.4 286.2 rnb 225.2 287.2 rp 222 288.2 rpb 218.9 289.2} {
     set y [pin_y ota1 $net]
     lassign [pin ota2 $net] end_x end_y
     route [list 3 $x $y 3 $column $y 4 $column $end_y 3 $end_x $end_y]
 }
 
-# ota2's other phases and the strobes cross above everything at the top of ota1: up from
-# clkgen beside the bias cell and channel a, along rows over ota1, and down channel b.
+# ota2's other phases and the strobes
+# They climb beside the bias cell and in the channel left of ota1, cross over the top of
+# ota1, clear of every integrator net, and come down the channel right of ota1.
 set top_row [dict create p1s 469.8 p1sb 470.8 p1e 471.8 p2e 472.8 p1eb 480.6 p2eb 481.6 \
     strc 482.6 strq 483.6]
 set channel_b [dict create p1s 259 p1sb 260 p1e 261 p2e 262 p1eb 263 p2eb 264 \
@@ -267,12 +269,13 @@ foreach {net x feeder_y column} {
     p2eb 75 215.8 93
     strc 85 217.0 91
 } {
-    route [list 3 $x [pin_y clkgen $net] 4 $x $feeder_y 3 $column $feeder_y 4 $column [dict get $top_row $net]]
+    route [list 3 $x [pin_y clkgen $net] 4 $x $feeder_y 3 $column $feeder_y \
+        4 $column [dict get $top_row $net]]
 }
 # p2e leaves its pad to the right, where its metal4 column is free
 route [list 3 85.85 136.52 3 87.4 136.52 4 87.4 218.2 3 95 218.2 4 95 [dict get $top_row p2e]]
 route [list 3 59.4 110.4 4 59.4 112.2 4 61 112.2 5 100.6 112.2 4 100.6 [dict get $top_row p1s]]
-# p1e climbs channel a and reaches ota1's p1e trunk from above
+# p1e to both OTAs
 route [list 3 27.4 136.52 4 27.4 148.2 3 104.8 148.2 4 104.8 [dict get $top_row p1e]]
 route [list 4 116.6 233.57 4 116.6 [dict get $top_row p1e] 3 116.6 [dict get $top_row p1e]]
 foreach {net start} {strq 90 strc 91 p1eb 92 p2eb 93 p1sb 94 p2e 95 p1s 100.6 p1e 104.8} {
@@ -280,14 +283,19 @@ foreach {net start} {strq 90 strc 91 p1eb 92 p2eb 93 p1sb 94 p2e 95 p1s 100.6 p1
     set end [dict get $channel_b $net]
     route [list 4 $start $row 3 $end $row 4 $end $row]
 }
-foreach net {strq strc} { wire metal4 [list [dict get $channel_b $net] [dict get $top_row $net] [pin_x x[expr {$net eq "strq" ? "quantizer" : "calcomp"}] clk] 427.7] }
+# strobes onto the comparators' clock trunks
+foreach {net comparator} {strq xquantizer strc xcalcomp} {
+    set x [pin_x $comparator clk]
+    wire metal4 [list $x [dict get $top_row $net] $x 427.7]
+}
 foreach net {p1s p1sb} {
     lassign [pin ota2 $net] end_x end_y
     set x [dict get $channel_b $net]
     route [list 4 $x [dict get $top_row $net] 4 $x $end_y 3 $end_x $end_y]
 }
-# p1eb also feeds ota1's own p1eb trunk
-route [list 4 263 480.6 4 263 230 3 [pin_x ota1 p1eb] 230 4 [pin_x ota1 p1eb] 230]
+# p1eb to ota1's trunk
+set x [dict get $channel_b p1eb]
+route [list 4 $x [dict get $top_row p1eb] 4 $x 230 3 [pin_x ota1 p1eb] 230 4 [pin_x ota1 p1eb] 230]
 # The early phases enter ota2's trunks from the sides on free rows, since every way in from
 # above crosses a track of one of ota2's outputs. p1eb and p2eb go round over ota2's top.
 foreach {net row trunk_top} {p1e 227.7 218.4 p2e 236.8 225.6} {
@@ -301,11 +309,10 @@ foreach {net turn_y side row trunk_top} {p1eb 352.6 379 227.7 219.6 p2eb 353.8 3
     route [list 4 $x [dict get $top_row $net] 4 $x $turn_y 3 $side $turn_y 4 $side $row 3 $trunk $row \
         4 $trunk $trunk_top]
 }
-# vss under the x2 risers where p1eb and p2eb cross them, tied to the quantizer's vss trunk
+# vss shield under the x2 risers
 box_um metal4 315.2 351.2 324.8 355.2
 wire metal4 {309.8 362.1 309.8 356.4 317 356.4 317 355}
-# vss under the x1 and x2 risers where they cross the comparators' clock tracks, tied down
-# to each comparator's vss track beside it
+# vss shields over the comparators' clock tracks
 foreach {x0 x1 via_x} {238.6 251.4 245 315.2 324.8 320} {
     box_um metal4 $x0 366.9 $x1 370.6
     stack $via_x 370.27 3 4
@@ -371,7 +378,7 @@ route {3 77.9 264 3 101.8 264 4 101.8 421 3 221 421 4 221 421}
 edge_port vcm bottom 44
 route {3 43.4 4.2 4 43.4 5.8 3 17 5.8 4 17 157 3 113 157 4 113 173 3 281.8 173 5 303.8 173 4 303.8 173}
 
-# calibration inputs, through free metal3 rows above ota1's input pins
+# calibration inputs
 edge_port vcalp left 205
 route {3 150.6 198.71 4 150.6 205 3 0.5 205}
 edge_port vcaln right 315
@@ -390,12 +397,12 @@ edge_port bitstream left 138
 route {3 4.2 137.8 2 4.2 137.8 2 4.2 136.2 3 4.2 136.2 3 25 136.2 3 25 135.4 3 26.6 135.4 4 26.6 111.2 3 26.6 111.2}
 edge_port comp_cal right 420
 route {3 248.2 454.62 4 248.2 449 3 396.2 449 4 396.2 420 3 396.2 420}
-# the quantizer's decision back to clkgen
+# quantizer decision to clkgen
 box_um metal4 29.38 151.98 29.82 153.2
 route {4 29.6 153 4 29.8 153 4 29.8 158.6 4 30.6 158.6 4 30.6 453.8 3 321.8 453.8 3 321.8 454.6}
-# the integrator reset runs from ota1's trunk to ota2's track
+# integrator reset to ota2
 route {4 117.8 239.4 4 120.2 239.4 4 120.2 219.4 3 283.4 219.4 4 283.4 175.76 3 283.4 175.76}
-# ota1's controls leave up their trunks to the top edge
+# ota1's controls to the top edge
 foreach net {int_reset band cal_short dac_p0 dac_p1 dac_p2 dac_p3 dac_p4 dac_p_half
         dac_n0 dac_n1 dac_n2 dac_n3 dac_n4 dac_n_half} {
     set x [lindex [pin ota1 $net] 0]

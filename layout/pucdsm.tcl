@@ -202,9 +202,9 @@ foreach {net x ota1_y ota2_y ota2_x} {
 route {4 169.4 109.8 4 169.4 96.6 3 319 96.6 4 319 98.2 3 262 98.2 5 262 188.8 3 262 188.8 3 270.6 188.8}
 route {4 170.6 109.8 4 170.6 99.4 3 378 99.4 5 378 190 3 378 190 3 368.8 190}
 # x1 to the calibration comparator
-route {4 169.4 287 4 169.4 325.2 5 244.4 325.2 5 244.4 331.2 5 240.6 331.2 5 240.6 376 5 238.4 376
+route {4 169.4 287 4 169.4 313.2 5 244.4 313.2 5 244.4 319.2 5 240.6 319.2 5 240.6 376 5 238.4 376
     5 238.4 385 4 238.4 385}
-route {4 170.6 287 4 170.6 322 5 249.4 322 5 249.4 376 5 251.6 376 5 251.6 385 4 251.6 385}
+route {4 170.6 287 4 170.6 310 5 249.4 310 5 249.4 376 5 251.6 376 5 251.6 385 4 251.6 385}
 
 # x2 to caps2, ota1 and the quantizer
 box_um metal2 250.91 121.58 251.25 142
@@ -256,12 +256,12 @@ foreach {net x column} {rn 228.4 286.2 rnb 225.2 287.2 rp 222 288.2 rpb 218.9 28
 }
 
 # ota2's other phases and the strobes
-# They climb beside the bias cell and in the channel left of ota1, cross over the top of
-# ota1, clear of every integrator net, and come down the channel right of ota1.
-set top_row [dict create p1s 469.8 p1sb 470.8 p1e 471.8 p2e 472.8 p1eb 480.6 p2eb 481.6 \
-    strc 482.6 strq 483.6]
+# They climb beside the bias cell and in the channel left of ota1, cross ota1 above its
+# integrator nets, and come down the channel right of ota1.
+set top_row [dict create p1s 327.4 p1sb 328.4 p1e 329.4 p2e 330.4 p1eb 331.4 p2eb 332.4 \
+    strc 333.4 strq 334.4]
 set channel_b [dict create p1s 259 p1sb 260 p1e 261 p2e 262 p1eb 263 p2eb 264 \
-    strc [pin_x xcalcomp clk] strq [pin_x xquantizer clk]]
+    strc [pin_x xcalcomp clk] strq 258]
 foreach {net x feeder_y column} {
     strq 34.6 212.2 90
     p1eb 38.9 213.4 92
@@ -283,11 +283,11 @@ foreach {net start} {strq 90 strc 91 p1eb 92 p2eb 93 p1sb 94 p2e 95 p1s 100.6 p1
     set end [dict get $channel_b $net]
     route [list 4 $start $row 3 $end $row 4 $end $row]
 }
-# strobes onto the comparators' clock trunks
-foreach {net comparator} {strq xquantizer strc xcalcomp} {
-    set x [pin_x $comparator clk]
-    wire metal4 [list $x [dict get $top_row $net] $x 427.7]
-}
+# strobes to the comparators' clock trunks
+set x [pin_x xcalcomp clk]
+wire metal4 [list $x [dict get $top_row strc] $x 368.2]
+set x [pin_x xquantizer clk]
+route [list 4 258 [dict get $top_row strq] 4 258 466 3 $x 466 4 $x 466 4 $x 427.5]
 foreach net {p1s p1sb} {
     lassign [pin ota2 $net] end_x end_y
     set x [dict get $channel_b $net]
@@ -303,15 +303,24 @@ foreach {net row trunk_top} {p1e 227.7 218.4 p2e 236.8 225.6} {
     set trunk [pin_x ota2 $net]
     route [list 4 $x [dict get $top_row $net] 4 $x $row 3 $trunk $row 4 $trunk $trunk_top]
 }
-foreach {net turn_y side row trunk_top} {p1eb 352.6 379 227.7 219.6 p2eb 353.8 380 236.8 226.8} {
+foreach {net turn_y side row trunk_top} {p1eb 352.6 382.5 227.7 219.6 p2eb 353.8 383.5 236.8 226.8} {
     set x [dict get $channel_b $net]
     set trunk [pin_x ota2 $net]
     route [list 4 $x [dict get $top_row $net] 4 $x $turn_y 3 $side $turn_y 4 $side $row 3 $trunk $row \
         4 $trunk $trunk_top]
 }
-# vss shield under the x2 risers
+# vss shields under the x1 risers and under the x2 risers
+box_um metal4 238.6 326.2 251.4 335.6
+box_um metal4 250.8 334.8 255.4 336.2
+wire metal4 {255.2 335.2 255.2 362.3}
+# The x1 risers climb between vss strips, which keep strc's climb beside them off x1p, and
+# a vss strip down from the vss strap screens the phases in the right channel from x2p's
+# plates at ota2's top left corner.
+box_um metal4 238.6 335.6 239.2 366.9
+box_um metal4 250.8 335.6 251.4 366.9
+route {5 266.6 244.2 4 266.6 244.2 4 266.6 351}
 box_um metal4 315.2 351.2 324.8 355.2
-wire metal4 {309.8 362.1 309.8 356.4 317 356.4 317 355}
+box_um metal4 319.6 355.2 320.4 366.9
 # vss shields over the comparators' clock tracks
 foreach {x0 x1 via_x} {238.6 251.4 245 315.2 324.8 320} {
     box_um metal4 $x0 366.9 $x1 370.6

@@ -235,6 +235,7 @@ foreach {net x feeder_y column} {
 }
 route {4 57.2 197.36 4 57.2 198.6 4 56.2 198.6 4 56.2 196.2 3 128.2 196.2 4 128.2 184.51 3 128.2 184.51}
 route {3 69 137.32 4 69 184.2 3 126.6 184.2 3 126.6 185.8 3 130.6 185.8}
+# p2eib and rnb wind between clkgen's own metal4
 route {3 74.6 111.2 4 74.6 136.2 4 76.2 136.2 4 76.2 146.6 4 77 146.6 4 77 152.2 4 77.8 152.2 4 77.8 161
     4 78.6 161 4 78.6 237 3 133.8 237}
 route {3 41.8 111.2 4 41.8 161 4 42.6 161 4 42.6 182.6 3 115.4 182.6 4 115.4 241.77 3 115.4 241.77}
@@ -274,6 +275,7 @@ foreach {net x feeder_y column} {
 }
 # p2e leaves its pad to the right, where its metal4 column is free
 route [list 3 85.85 136.52 3 87.4 136.52 4 87.4 218.2 3 95 218.2 4 95 [dict get $top_row p2e]]
+# p1s on metal5 under clkgen's own wires
 route [list 3 59.4 110.4 4 59.4 112.2 4 61 112.2 5 100.6 112.2 4 100.6 [dict get $top_row p1s]]
 # p1e to both OTAs
 route [list 3 27.4 136.52 4 27.4 148.2 3 104.8 148.2 4 104.8 [dict get $top_row p1e]]
@@ -287,7 +289,8 @@ foreach {net start} {strq 90 strc 91 p1eb 92 p2eb 93 p1sb 94 p2e 95 p1s 100.6 p1
 set x [pin_x xcalcomp clk]
 wire metal4 [list $x [dict get $top_row strc] $x 368.2]
 set x [pin_x xquantizer clk]
-route [list 4 258 [dict get $top_row strq] 4 258 466 3 $x 466 4 $x 466 4 $x 427.5]
+set column [dict get $channel_b strq]
+route [list 4 $column [dict get $top_row strq] 4 $column 466 3 $x 466 4 $x 466 4 $x 427.5]
 foreach net {p1s p1sb} {
     lassign [pin ota2 $net] end_x end_y
     set x [dict get $channel_b $net]

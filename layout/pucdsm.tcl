@@ -121,8 +121,8 @@ proc edge_port {net side position {layer metal3} {w 1}} {
 # The supplies run on metal5, which the leaves leave free. From its port to the farthest OTA
 # avdd's 0.28 mA drops under 0.4 mV on 6 um of metal5, and vss, whose port is farther away,
 # is 8 um wide for the same; both carry under 0.05 mA a um, far below metal5's
-# electromigration limit. dvdd's 3 um strap from the left edge to clkgen takes its peaks of
-# a few mA with under 2 mV.
+# electromigration limit. dvdd's 3 um strap from the left edge takes clkgen's peaks of a few
+# mA with under 2 mV.
 set avdd_x 125
 set avdd_row 301
 set avdd_upper_row 452
@@ -152,19 +152,19 @@ box_um metal2 30.33 21.19 30.67 24.4
 box_um metal2 249.71 120.23 250.05 142.8
 route {2 249.88 142.6 3 248.2 142.6 4 248.2 147.4 3 335.4 147.4 4 335.4 151.4 4 336.2 151.4}
 
-set clkgen_dvdd_x [pin_x clkgen dvdd]
-edge_port dvdd left 150 metal5 3
-strap metal5 3 [list 1.5 150 $clkgen_dvdd_x 150]
-stack $clkgen_dvdd_x 150 4 5
-# dvdd of the two OTAs feeds a few switch drivers, so a 0.6 um branch drops well under 1 mV.
-# Its run up channel a lies nearest ota1, where it screens the phases in the channel from
-# x1p's output plates at ota1's left edge.
-route {4 56 191.6 4 56 193 3 56 193}
-strap metal3 0.6 {56 193 108.8 193}
-strap metal4 0.8 {108.8 109 108.8 385.9}
-strap metal3 0.6 {108.8 385.9 127 385.9}
-strap metal3 0.6 {108.8 168.2 281 168.2}
-foreach {x y} {108.8 193 108.8 385.9 108.8 168.2 281 168.2} { stack $x $y 3 4 }
+set dvdd_row 150
+set dvdd_channel_x 108.8
+edge_port dvdd left $dvdd_row metal5 3
+strap metal5 3 [list 1.5 $dvdd_row $dvdd_channel_x $dvdd_row]
+stack [pin_x clkgen dvdd] $dvdd_row 4 5
+stack $dvdd_channel_x $dvdd_row 4 5
+# dvdd of the two OTAs feeds a few switch drivers, so 0.6 um branches drop well under 1 mV.
+# Their run up the channel left of ota1 lies nearest ota1, where it screens the phases in
+# the channel from x1p's output plates at ota1's left edge.
+strap metal4 0.8 [list $dvdd_channel_x 109 $dvdd_channel_x 385.9]
+strap metal3 0.6 [list $dvdd_channel_x 385.9 127 385.9]
+strap metal3 0.6 [list $dvdd_channel_x 168.2 281 168.2]
+foreach {x y} [list $dvdd_channel_x 385.9 $dvdd_channel_x 168.2 281 168.2] { stack $x $y 3 4 }
 route {4 281 168.2 4 281 161.9 3 281 161.9}
 
 # integrator 1 summing nodes
@@ -227,7 +227,7 @@ route {4 65.6 179.4 5 115.4 179.4 5 115.4 179.7 3 115.4 179.7}
 foreach {net x feeder_y column} {
     p1b 44.2 145.8 106.8
     p2ei 63.4 158.6 105.8
-    rp 33.8 113.8 107.8
+    rp 33.8 113.8 102.8
 } {
     lassign [pin ota1 $net] track_x track_y
     route [list 3 $x [pin_y clkgen $net] 4 $x $feeder_y 3 $column $feeder_y 4 $column $track_y \

@@ -76,7 +76,7 @@ xclock dvdd 0 clk v cal_mode cal_strobe p1 p1b p1e p1eb p2 p2b p2e p2eb p2ei p2e
 + p1s p1sb rp rpb rn rnb strq strc bitstream clkgen
 Cbitstream bitstream 0 50f
 
-* wire estimates between the blocks, as in pucdsm until the macro is drawn
+* wire estimates between the blocks, which benches/cal_macro.sp replaces with the macro's wiring
 Cwire_p1 p1 0 40f
 Cwire_p1b p1b 0 40f
 Cwire_p1e p1e 0 40f

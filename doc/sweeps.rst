@@ -881,4 +881,98 @@ Each figure sums every capacitance between the two nets, and the difference is t
      - 0.296
      - -0.142
 
-OTA1's summing nodes see every phase alike to 0.006 fF. OTA2's see the early phases up to 0.086 fF apart, but each phase and its complement differ by nearly the same amount with opposite signs (p1e +0.082 fF and p1eb -0.086 fF, p2e +0.080 fF and p2eb -0.083 fF), so a complementary pair's edges inject at most 0.004 fF times the phase swing differentially, and the second integrator's errors are shaped by the first. The macro's figures will be listed the same way from its own extraction, which is not drawn yet.
+OTA1's summing nodes see every phase alike to 0.006 fF. OTA2's see the early phases up to 0.086 fF apart, but each phase and its complement differ by nearly the same amount with opposite signs (p1e +0.082 fF and p1eb -0.086 fF, p2e +0.080 fF and p2eb -0.083 fF), so a complementary pair's edges inject at most 0.004 fF times the phase swing differentially, and the second integrator's errors are shaped by the first. The macro's figures follow, listed the same way from its own extraction.
+
+Clock coupling in the macro
+---------------------------
+
+The macro's second drawing (``layout/pucdsm.tcl``) was listed from Magic's full extraction of the macro that ``signoff run -j 3 signoff/macro.toml`` wrote on the branch that brought it (``build/signoff/macro/netlists/pucdsm.spice``), where signoff names each inner net by its schematic path::
+
+    python3 layout/coupling.py build/signoff/macro/netlists/pucdsm.spice x1p,x1n x2p,x2n xintegrator1_sump,xintegrator1_sumn xintegrator2_sump,xintegrator2_sumn
+
+Each figure sums every capacitance between the two nets in the flat extraction, so it holds the leaves' own coupling beside the macro's wiring. The table gives the largest figure and the largest differences of each pair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 16 16 16
+
+   * - Pair
+     - Aggressor
+     - p side (fF)
+     - n side (fF)
+     - Difference (fF)
+   * - x1p and x1n
+     - strc
+     - 0.392
+     - 0.309
+     - +0.083
+   * - x1p and x1n
+     - p1e
+     - 0.181
+     - 0.162
+     - +0.019
+   * - x2p and x2n
+     - strq
+     - 0.381
+     - 0.337
+     - +0.044
+   * - x2p and x2n
+     - p1eb
+     - 0.194
+     - 0.337
+     - -0.142
+   * - OTA1's sump and sumn
+     - p2eib
+     - 0.538
+     - 0.537
+     - +0.000
+   * - OTA1's sump and sumn
+     - p1e
+     - 0.090
+     - 0.076
+     - +0.014
+   * - OTA2's sump and sumn
+     - p2eb
+     - 0.410
+     - 0.493
+     - -0.083
+   * - OTA2's sump and sumn
+     - p1e
+     - 0.249
+     - 0.167
+     - +0.082
+   * - OTA2's sump and sumn
+     - rpb
+     - 0.157
+     - 0.079
+     - +0.078
+
+OTA1's summing nodes see p2eib alike to 0.001 fF, and 0.533 fF of it lies inside OTA1, as the leaf's own list above shows. The differences on x2 from p1eb and on OTA2's summing nodes from the early phases are those of OTA2 alone, within 0.003 fF. The largest differences that the lists of OTA1 and OTA2 do not hold are strc into x1 (0.083 fF), where the strobe climbs to the calibration comparator beside x1's risers between vss strips, and rpb into OTA2's summing nodes (0.078 fF). The comparator's own coupling from its strobe into its inputs was not listed apart, so the share of the wiring in the first is not known. The first drawing coupled rpb 5.06 fF into x1n against 0.39 fF into x1p, and p2b 1.48 fF into OTA1's sump against 0.41 fF into sumn (:doc:`failures/macro_first_cut`).
+
+Calibration on the macro
+------------------------
+
+``make cal-macro`` runs the ``cal`` deck's sequence on the macro (``benches/cal_macro.sp`` in ``sweeps/macro.toml``) at tt with 6 mV planted in series with one calibration input in each sign, on the project's extraction of the macro, so that the calibrated offset includes the wiring between the blocks, OTA2's sampling switches on x1 and the quantizer. It was run once on the second drawing (``signoff sim sweeps/macro.toml cal_macro --corner tt --samples 0 --at planted_mv=-6,6 -j 2``), and took 5.5 minutes of CPU for each run. The leaves' figures are those of ``signoff/calibration.toml`` in the CI run of c38b39f, whose leaves the macro places unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Planted
+     - Code, macro
+     - Offset after, macro (mV)
+     - Code, leaves
+     - Offset after, leaves (mV)
+   * - -6 mV
+     - -17
+     - -0.154
+     - -17
+     - -0.161
+   * - +6 mV
+     - 17
+     - 0.153
+     - 17
+     - 0.165
+
+Both calibrations hold the same code after 155 clocks. The residual moves by 0.007 mV and 0.012 mV towards zero on the macro, about a thirtieth of the DAC step of 0.34 mV, so the wiring between the blocks shifts the calibrated offset by far less than the row's 1.0 mV.
+

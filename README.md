@@ -124,6 +124,42 @@ The other leaves are drawn in [doc/ota2_layout.png](doc/ota2_layout.png), [doc/b
 
 Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each leaf rather than Magic's full one, for run time. Magic makes it from the flattened layout without the coupling capacitances under 0.2 fF, and `layout/netlist.py` drops the shorted dummies and writes the capacitances in a fixed order, so that runs repeat. For OTA1 it holds 97.7 % of the full capacitance, and in the CI run signoff matched every project extraction against its schematic with netgen before the benches ran. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) compares the two for OTA1.
 
+## Macro
+
+`layout/pucdsm.tcl` places the seven leaves in the analog macro pucdsm, 400 um by 496 um (198,400 um2), and wires every net of `circuits/pucdsm.spice` with explicit straps and vias through named points on the leaves' pins and on shared rows and channels. caps1 lies at the bottom with OTA1 above it on one centre line. The clock generator sits left of OTA1's lower part with the bias generator above it, caps2 lies under OTA2 right of OTA1, and both comparators sit above OTA2. The supplies run on metal5, which no leaf uses. avdd is 6 um wide and vss 8 um wide, both from the top edge, and dvdd is 3 um wide from the left edge, with no piece shared between avdd and dvdd. The phases leave the clock generator up the channel left of OTA1 and enter each OTA1 track on its own row. OTA2's phases cross OTA1 above its integrator nets and come down the channel right of it. Where a phase or a comparator clock crosses an integrator net, a vss strip on metal4 lies between. The summing nodes, the integrator outputs, the inputs and the references run as pairs, mirrored about their OTA's axis or side by side. The calibration inputs vcalp and vcaln are pins, which the chip ties to vcm, so that the `cal` deck can plant and read an offset on the macro. `make layout` draws the macro after the leaves and writes its LEF to `build/layout/pucdsm.lef`.
+
+![Macro layout](doc/pucdsm_layout.png)
+
+`signoff/macro.toml` signs off the macro on Magic's full extraction. `signoff run -j 3 signoff/macro.toml` on the branch that brought the second drawing ended SIGNOFF PASS with the figures below, and `signoff/pucdsm.toml` simulates the project's extraction of the macro in every `mod` run, at every corner and in the band mode, in place of the leaves and the estimated wire loads that the top level carried before.
+
+| check or row | figure | limit |
+|---|---|---|
+| DRC, Magic and the kit's KLayout deck | no violation | zero |
+| LVS against `circuits/pucdsm.spice` | 833 devices and 30 ports match | matched |
+| LEF, `build/layout/pucdsm.lef` | 30 pins, 400 by 496 um, no metal outside a PIN or OBS | passes |
+| wiring capacitance | 10,400 fF | |
+| ones_macro (own), conversion.ones_error at +0.5 of full scale, tt | 0 | at most 0.015 |
+| x1_transient_margin_macro (own), conversion.x1_transient_margin_mv, tt | 229.3 mV | at least 0 mV |
+
+The conversion run loads code 0 through the override at reset, skips the search, and counts 96 clocks after 16 settling clocks as the `mod` bench does. On Magic's full extraction it gave 72 ones, 250.6 uA from avdd, a swing margin of 273.8 mV and a phase-2 kick of 251.4 mV, and took 11.2 minutes of CPU. `make cal-macro` calibrates the macro at tt with 6 mV planted in each sign, and [doc/sweeps.rst](doc/sweeps.rst) gives its figures beside the leaves' and the coupling from every phase into the summing nodes and the integrator outputs. The first drawing and why it was taken out are in [doc/failures/macro_first_cut.rst](doc/failures/macro_first_cut.rst).
+
+| pin | side | layer | position (um) | width (um) |
+|---|---|---|---|---|
+| avdd | top | metal5 | x = 125.0 | 6.0 |
+| vss | top | metal5 | x = 385.0 | 8.0 |
+| dvdd | left | metal5 | y = 150.0 | 3.0 |
+| vinp, vinn | bottom | metal3 | x = 167.6, 172.4 | 1.0 |
+| vrefp, vrefn | bottom | metal3 | x = 178.4, 181.6 | 1.0 |
+| vcm | bottom | metal3 | x = 44.0 | 1.0 |
+| vcalp | left | metal3 | y = 205.0 | 1.0 |
+| vcaln | right | metal3 | y = 315.0 | 1.0 |
+| clk, cal_strobe, cal_mode, bitstream | left | metal3 | y = 120.0, 126.0, 132.0, 138.0 | 1.0 |
+| comp_cal | right | metal3 | y = 420.0 | 1.0 |
+| dac_p_half, dac_p4, dac_p3, dac_p2, dac_p1, dac_p0 | top | metal4 | x = 132.2, 134.6, 137.0, 139.4, 141.8, 144.2 | 0.4 |
+| int_reset | top | metal4 | x = 117.8 | 0.4 |
+| band, cal_short | top | metal4 | x = 180.2, 182.6 | 0.4 |
+| dac_n0, dac_n1, dac_n2, dac_n3, dac_n4, dac_n_half | top | metal4 | x = 195.8, 198.2, 200.6, 203.0, 205.4, 207.8 | 0.4 |
+
 ## Run time
 
 The CI run took 22.2 minutes on eight cores and 115.7 CPU minutes (113.5 user and 2.1 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep and the 25 minutes and 120 CPU minutes that leave room for the macro. Two clean runs before it on the same design and the same machine took more. The run of 3aabd2d, with the planted-offset configuration on three cores, took 26.2 minutes and 134.0 CPU minutes, and the run of 87d1976, with that configuration on a quarter of the cores as now, took 23.5 minutes and 127.0 CPU minutes. The CI run differs from the run of 87d1976 only in running the `mod` deck through `measure/mod_command.py`, which gave the same figures, so the spread of 11 CPU minutes between the two is the machine's. ngspice's CPU time for the same run moves that much on this machine, as the `cal` runs with 6 mV planted show (226 s, 196 s and 175 s each at tt in the three runs). The compaction did not slow the simulations. One `cal` run at tt with 6 mV planted (`signoff sim signoff/calibration.toml cal --corner tt --samples 0 --at planted_mv=6 -j 1`, three such runs side by side) took 217.6 s of CPU on the leaves of 4dc8392, 224.1 s with those leaves and the compacted capacitor arrays, and 206.3 s on the final leaves. On a machine with two cores the same work would take about 58 minutes, an estimate from the CPU time that was not run.

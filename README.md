@@ -154,9 +154,9 @@ The conversion run loads code 0 through the override at reset, skips the search,
 | vcalp | left | metal3 | y = 205.0 | 1.0 |
 | vcaln | right | metal3 | y = 315.0 | 1.0 |
 | clk, cal_strobe, cal_mode, bitstream | left | metal3 | y = 120.0, 126.0, 132.0, 138.0 | 1.0 |
-| comp_cal | right | metal3 | y = 420.0 | 1.0 |
 | dac_p_half, dac_p4, dac_p3, dac_p2, dac_p1, dac_p0 | top | metal4 | x = 132.2, 134.6, 137.0, 139.4, 141.8, 144.2 | 0.4 |
 | int_reset | top | metal4 | x = 117.8 | 0.4 |
+| comp_cal | top | metal4 | x = 248.2 | 0.4 |
 | band, cal_short | top | metal4 | x = 180.2, 182.6 | 0.4 |
 | dac_n0, dac_n1, dac_n2, dac_n3, dac_n4, dac_n_half | top | metal4 | x = 195.8, 198.2, 200.6, 203.0, 205.4, 207.8 | 0.4 |
 

@@ -28,6 +28,7 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 | vrefp | in | avdd | | 1.4 V | | upper reference |
 | vrefn | in | avdd | | 0.4 V | | lower reference |
 | vcm | in | avdd | | 0.9 V | | input and output common mode, CMFB reference |
+| vcalp, vcaln | in | avdd | | 0.9 V | | OTA1's calibration inputs, pins of the analog macro that the chip ties to vcm |
 | clk | in | dvdd | 0 V | 2.56 MHz | dvdd | clock, high is phase 1 |
 | reset | in | dvdd | 0 V | | dvdd | active high, asynchronous assert, held for 10 us after avdd reaches 1.7 V |
 | cal_start | in | dvdd | 0 V | | dvdd | a rising edge starts calibration, once after each reset |
@@ -189,3 +190,18 @@ The slew is the steepest slope that the largest step inside the swing reached, w
 | hold slack, fast | 0.141 ns | at least 0 |
 
 Two behaviours are not specified and not checked. A cal_start held high across the release of reset starts a calibration, because the edge detector starts from low. A cal_start pulse of one clock within two clocks of the release is lost in the synchroniser.
+
+## Layout
+
+The analog part is one macro, pucdsm, 400 um by 496 um (198,400 um2), which `layout/pucdsm.tcl` draws from the seven leaves and wires with explicit straps. Every pin lies on metal at the macro's edge, and the README's macro table gives each pin's side, layer and position. The analog inputs vinp, vinn, vrefp, vrefn and vcm enter at the bottom edge under OTA1, clk, cal_strobe, cal_mode, bitstream, dvdd and vcalp sit on the left edge, the DAC lines, the halves, band, cal_short and int_reset sit on the top edge above OTA1 beside avdd and vss, comp_cal leaves on the top edge above the calibration comparator, and vcaln sits on the right edge. `signoff/macro.toml` signs it off with DRC zero in both decks, LVS matched against `circuits/pucdsm.spice` and its LEF checked, and every `mod` row of the electrical characteristics simulates its extraction.
+
+| power pin | side | layer | strap width | feeds |
+|---|---|---|---|---|
+| avdd | top | metal5 | 6 um, 4 um to the comparators | bias generator, OTA1, OTA2, both comparators |
+| vss | top | metal5 | 8 um, 4 um to the comparators | every leaf |
+| dvdd | left | metal5 | 3 um, 0.8 um and 0.6 um branches to the OTAs | clock generator, and the switch drivers in OTA1 and OTA2 |
+
+The widths come from the currents of the `mod` bench, 278 uA from avdd at most and 15 uA on average from dvdd with switching peaks of a few mA. By hand from metal5's sheet resistance, not from a run, avdd and vss drop under 0.4 mV from their pins to the farthest OTA, and dvdd under 2 mV at its peaks. avdd and dvdd share no metal up to their pins, and vss is common.
+
+The controller is a separate routed macro from `flow/run.py`, 56.34 um square on sky130_fd_sc_hd, with its supplies on metal5 straps and its pins on metal2 and metal3 on all four sides, placed by the flow. It sits above the analog macro's top edge, left of avdd, where most of its outputs land, and takes dvdd as its VDD and vss as its VSS. The chip's router joins its outputs, each driven by a sky130_fd_sc_hd__buf_2, to the DAC lines, halves, band, cal_short and int_reset on the top edge and to cal_mode and cal_strobe on the left edge, joins comp_cal from the top edge back to its input, and feeds clk to both macros. The flow places the controller's pins without regard to the analog macro, so the wires between the two are the chip's, and no run of this project includes them.
+

@@ -203,8 +203,8 @@ The plan was reviewed before design work by reading it against the specification
      - The wire loads between the blocks in ``circuits/pucdsm.spice`` are estimates to ground, 40 fF on each phase and 20 fF on each strobe. No run shows what the phases couple into the summing nodes and the integrator outputs, where a difference between the p and n sides becomes an offset or a signal-dependent error.
      - moderate
      - The macro keeps the phases away from those nets and lays a grounded shield where they cross. ``layout/coupling.py`` lists the coupling from every phase into each pair of a flat extraction, and a ``cal`` run on the macro's extraction with 6 mV planted in each sign compares the offset after calibration with the leaves'.
-     - The leaves' own coupling, listed in :doc:`sweeps` from the CI run (OTA1's summing nodes within 0.006 fF of each other for every phase). The first cut of the macro, taken out again, coupled rpb 5.06 fF into x1n against 0.39 fF into x1p (:doc:`failures/macro_first_cut`). The macro's coupling and its ``cal`` run are open.
-     - open
+     - The coupling list of the macro's second drawing in :doc:`sweeps`, whose largest p-n difference into a summing node or an integrator output is 0.142 fF, OTA2's own, against 5.06 fF in the first drawing (:doc:`failures/macro_first_cut`), and ``make cal-macro``, which calibrated the macro's extraction at tt to 0.154 mV and 0.153 mV with 6 mV planted in each sign, beside 0.161 mV and 0.165 mV on the leaves.
+     - present
    * - M2
      - Once the macro is a listed cell, signoff builds the ``mod`` run's cells from what its deck reaches and drops the deck's copies, and the macro's flat extraction holds no ota1, ota2, bias, caps1 or caps2. The AC decks of the model's agreement, which run after the transient on the same cells, would find none of them, and every ``mod`` row would go unmeasured.
      - serious
@@ -215,8 +215,8 @@ The plan was reviewed before design work by reading it against the specification
      - The ``cal`` deck plants and reads the offset through OTA1's calibration inputs, which ``circuits/pucdsm.spice`` ties to vcm inside the modulator, so no ``cal`` run on the macro could plant or read an offset.
      - moderate
      - The macro brings the calibration inputs out as two pins, vcalp and vcaln, which the chip ties to vcm and the ``mod`` deck too.
-     - The first cut of the macro matched ``circuits/pucdsm.spice`` with the two pins by LVS and was taken out again (:doc:`failures/macro_first_cut`). The pins return with the second drawing.
-     - open
+     - LVS of ``signoff/macro.toml`` matches the macro against ``circuits/pucdsm.spice`` with vcalp and vcaln as pins, and ``make cal-macro`` plants and reads the offset through them.
+     - present
    * - M4
      - The macro adds to CI a conversion run on its full extraction, two extractions of about 700 transistors and 260 capacitor units, and a slower ``mod`` at every corner, on top of the five ``mod`` runs that took about 2,500 CPU seconds in the CI run.
      - moderate

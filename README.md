@@ -221,8 +221,8 @@ Pass the tests (the logic bench in Icarus, the measurement, model and netlist te
 
 | target | what it does |
 |---|---|
-| `make layout` | draws every analog leaf with Magic into `build/layout/CELL.gds` and writes the project's extraction of each |
-| `make layout-plot` | draws `doc/CELL_layout.png` of every leaf from its GDS with KLayout |
+| `make layout` | draws every analog leaf and then the macro with Magic into `build/layout/CELL.gds`, writes the project's extraction of each and the macro's LEF |
+| `make layout-plot` | draws `doc/CELL_layout.png` of every leaf and of the macro from its GDS with KLayout |
 | `make BENCH CORNER=ss_cold` | runs one bench (`startup`, `ota1_ac`, `ota2_ac`, `noise`, `cal`, `mod`, `model`) at one corner |
 | `make logic` | runs the logic bench around the model and prints its failures and unknown outputs |
 | `make flow` | runs the controller through the stock OpenROAD flow and prints its violations and slacks |
@@ -234,23 +234,24 @@ Pass the tests (the logic bench in Icarus, the measurement, model and netlist te
 | `make mismatch` | runs 200 offset samples at tt, ss_cold and ff_cold and 10 `cal` samples at ss_cold |
 | `make stored-code` | calibrates two mismatch samples at 27 C and loads each code through the override at -20 C and 85 C |
 | `make dac-steps` | prints the DAC's input-referred step at every code and its half unit, at tt and ss_hot |
+| `make cal-macro` | calibrates the macro's extraction at tt with 6 mV planted in each sign |
 | `make ramp-read` | reads the offsets of the `cal` deck from ramps beside its static reads, with 0 mV and 6 mV of each sign planted at every corner, the planted case of `tests/cases` and 10 mismatch samples at tt |
 | `make plots RUN=FOLDER` | draws the datasheet's plots into `doc/plots/` from a whole signoff run of `signoff/pucdsm.toml` |
 
-The seven targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) records their figures with their runs.
+The eight targets before the last are sweeps outside CI, and [doc/sweeps.rst](doc/sweeps.rst) records their figures with their runs.
 
 ## Contents
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `bias`, `ota1`, `ota2`, `comp`, `clkgen`, `caps1`, `caps2` (the leaf cells), and `integ1`, `integ2`, `pucdsm` (the levels above) |
-| `layout/` | the row placer and router `rows.tcl`, the capacitor array drawer `arrays.tcl`, one Magic script a leaf that draws it with them, the extraction script, the netlist step after the extraction, the plot script, and `coupling.py`, which lists the coupling from the clock nets into chosen pairs of nets of a flat extraction |
+| `layout/` | the row placer and router `rows.tcl`, the capacitor array drawer `arrays.tcl`, one Magic script a leaf that draws it with them, the macro's script `pucdsm.tcl`, the extraction script, the netlist step after the extraction, the plot script, and `coupling.py`, which lists the coupling from the clock nets into chosen pairs of nets of a flat extraction |
 | `rtl/` | the controller `pucdsm_ctrl.sv` |
 | `model/` | the real-number model of the analog part, `pucdsm_model.sv` |
 | `flow/` | the OpenROAD flow configuration, constraints and script of the controller |
-| `benches/` | the ngspice decks (among them `comp`, `clkgen` and `capacitors` for the leaves' own rows), the controller's transistor-level output buffers, the bench sequencer that runs with the controller under d_cosim, and the model's conversion bench |
-| `measure/` | the figure extractors of the `cal` and `mod` decks, the command that runs the `mod` deck on the netlist of the leaves that it and the model's agreement need (`mod_command.py`), the model bench, the SNDR measurement, and the summaries of the mismatch and stored-code runs |
-| `signoff/` | the sign-off configurations (`pucdsm.toml` for the specification's rows, `calibration.toml` for the planted-offset row, and one of kind analog for each drawn leaf), the cells and the `cal` bench that both of the first two include (`parts/leaves.toml`), the locked limits and the pending list |
+| `benches/` | the ngspice decks (among them `comp`, `clkgen` and `capacitors` for the leaves' own rows), the calibration deck on the macro `cal_macro.sp`, the controller's transistor-level output buffers, the bench sequencer that runs with the controller under d_cosim, and the model's conversion bench |
+| `measure/` | the figure extractors of the `cal` and `mod` decks and of the macro's conversion run, the command that runs the `mod` deck on the netlist of the leaves that it and the model's agreement need (`mod_command.py`), the model bench, the SNDR measurement, and the summaries of the mismatch and stored-code runs |
+| `signoff/` | the sign-off configurations (`pucdsm.toml` for the specification's rows, `calibration.toml` for the planted-offset row, one of kind analog for each drawn leaf, and `macro.toml` for the macro), the cells and the `cal` bench that both of the first two include (`parts/leaves.toml`), the locked limits and the pending list |
 | `sweeps/` | the configurations of the sweeps outside CI |
 | `tests/` | the logic bench, the measurement, model and netlist tests, the test cases and the planted faults |
 | `tools/` | the sampler of ngspice CPU time per run and the datasheet's plot script |

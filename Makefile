@@ -63,6 +63,10 @@ ci:
 flow:
 	python3 flow/run.py
 
+# the decimation filter's RTL against its reference on the model's bitstreams and fixed patterns
+decimator:
+	python3 -m decimation.bench build/decimator
+
 # every layout is redrawn and extracted, since Magic takes seconds for both
 LAYOUT_CELLS := ota1 ota2 comp bias clkgen caps1 caps2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

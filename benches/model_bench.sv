@@ -20,7 +20,8 @@ module model_bench;
 
     real    amplitude_dbfs, amplitude, dc_input;
     integer tone_bin, points, settling, counted_from, counted, code, file, ones, clocks;
-    integer clock_count = 0;
+    // 64 bits, since the tone's phase count passes 2^31 in a record of two million clocks
+    longint clock_count = 0;
     string  path;
     bit     override, sine;
 
@@ -44,7 +45,7 @@ module model_bench;
     // phase comes from the count of clocks, not from the time, because each half period is rounded
     // to the picosecond and a tone on the time would drift off its bin.
     always @(posedge clk) begin
-        if (sine) vin = amplitude * $sin(2.0 * PI * real'((tone_bin * clock_count) % points) / points);
+        if (sine) vin = amplitude * $sin(2.0 * PI * real'((longint'(tone_bin) * clock_count) % points) / points);
         else vin = dc_input;
         clock_count = clock_count + 1;
     end

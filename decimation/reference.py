@@ -35,13 +35,17 @@ def coefficients(path=TARGET):
 
 def half_band_taps(kept):
     # the centre and the odd taps from the centre out
-    side = np.zeros(2 * (len(kept) - 1), dtype=np.int64)
+    side = np.zeros(2 * len(kept) - 3, dtype=np.int64)
     side[0::2] = kept[1:]
     return np.concatenate([side[::-1], [kept[0]], side])
 
 
 def symmetric_taps(kept):
     return np.concatenate([kept[:0:-1], kept])
+
+
+def full_taps(tables):
+    return half_band_taps(tables["HB1"]), half_band_taps(tables["HB2"]), symmetric_taps(tables["FIR3"])
 
 
 def wrapped(values, bits):
@@ -86,10 +90,11 @@ def decimate_by_two(samples, taps, shift, bits):
 
 def words(bits, tables=None):
     tables = tables or coefficients()
+    hb1, hb2, fir3 = full_taps(tables)
     data = cic(bits_to_levels(bits)) << DATA_SHIFT
-    data = decimate_by_two(data, half_band_taps(tables["HB1"]), COEFFICIENT_BITS, DATA_BITS)
-    data = decimate_by_two(data, half_band_taps(tables["HB2"]), COEFFICIENT_BITS, DATA_BITS)
-    return decimate_by_two(data, symmetric_taps(tables["FIR3"]), WORD_SHIFT, WORD_BITS)
+    data = decimate_by_two(data, hb1, COEFFICIENT_BITS, DATA_BITS)
+    data = decimate_by_two(data, hb2, COEFFICIENT_BITS, DATA_BITS)
+    return decimate_by_two(data, fir3, WORD_SHIFT, WORD_BITS)
 
 
 # The first word whose every tap reaches back no further than the first bit, stage by stage from
@@ -97,9 +102,8 @@ def words(bits, tables=None):
 def first_valid_word(tables=None):
     tables = tables or coefficients()
     first = -(-(CIC_ORDER * (CIC_RATIO - 1) - (CIC_RATIO - 1)) // CIC_RATIO)
-    for taps in (len(half_band_taps(tables["HB1"])), len(half_band_taps(tables["HB2"])),
-                 len(symmetric_taps(tables["FIR3"]))):
-        first = -(-(first + taps - 2) // 2)
+    for taps in full_taps(tables):
+        first = -(-(first + len(taps) - 2) // 2)
     return first
 
 

@@ -6,7 +6,7 @@ This plan adds a decimation filter beside the controller. It turns the bitstream
 Requirements
 ------------
 
-The words carry DC to 9 kHz with a ripple of at most 0.05 dB and reject every input from 11 kHz up to the modulator's clock by at least 90 dB before it aliases into the band. Inputs within 11 kHz of the clock frequency alias to DC in the modulator's own sampling and are not the filter's to reject. The latency is fixed and stated. A valid strobe marks each word. Words start only after cal_done, once the filter has flushed what it held before. The SNDR of the words lies within 0.5 dB of the bitstream's own SNDR in the same band.
+The words carry DC to 9 kHz with a ripple of at most 0.05 dB and reject every input from 11 kHz up to the modulator's clock by at least 90 dB before it aliases into the band. Inputs within 11 kHz of the clock frequency alias to DC in the modulator's own sampling and are not the filter's to reject. The latency is fixed and stated. A valid strobe marks each word. Words start only after cal_done, once the filter has flushed what it held before. The SNDR of the words lies within 0.5 dB of the bitstream's own SNDR in the same band, DC to 9 kHz, the band that the words carry. Above 9 kHz the words' response falls towards the stopband, so over DC to 10 kHz their SNDR would lie up to 0.7 dB above the bitstream's with a correct filter.
 
 Stages
 ------
@@ -43,7 +43,7 @@ Stages
 
 The CIC of order 4 by 16 is chosen over one of order 3 by 32. An input at 80 kHz - 9 kHz folds straight onto 9 kHz at 80 kS/s, and a CIC of order 3 by 32 attenuates it by only 54 dB, where order 5 would be needed for 90 dB. Order 4 by 16 attenuates its nearest folding band, 149 kHz to 171 kHz, by at least 90.6 dB, and its droop at 9 kHz is 0.18 dB against 0.91 dB for order 5 by 32.
 
-Both half-bands hold their passband flat to 11 kHz rather than 9 kHz. A half-band's response at fs/2 - f is one less its response at f, so an input at 29 kHz, which lands on 11 kHz at 40 kS/s where FIR3 is in its transition, is rejected only by HB2's flatness at 11 kHz. The half-bands are designed by a weighted least-squares fit of their odd taps to a flat passband, and FIR3 by a weighted least-squares fit, with iterated weights, to the inverse of the CIC's, HB1's and HB2's response over DC to 9 kHz and to zero from 11 kHz to 20 kHz. The design script writes the coefficients once, and the RTL and the reference read the same integers.
+Both half-bands hold their passband flat to 11 kHz rather than 9 kHz. A half-band's response at fs/2 - f is one less its response at f. An input at 31 kHz lands on 9 kHz at 40 kS/s, in FIR3's passband, and inputs from 29 kHz to 31 kHz land in FIR3's transition, so HB2 alone must reject them, which takes its flatness out to 11 kHz. The half-bands are designed by a weighted least-squares fit of their odd taps to a flat passband, and FIR3 by a weighted least-squares fit, with iterated weights, to the inverse of the CIC's, HB1's and HB2's response over DC to 9 kHz and to zero from 11 kHz to 20 kHz. The design script writes the coefficients once, and the RTL and the reference read the same integers.
 
 With coefficients rounded to 20 fractional bits the whole chain has a passband ripple of 0.022 dB over DC to 9 kHz and a rejection of at least 96.0 dB from 11 kHz to 2.549 MHz, on a grid of 160,000 frequencies (numpy during the design of this plan). Rounded to 18 bits the rejection falls to 91.0 dB and to 16 bits to 79.6 dB.
 
@@ -100,11 +100,11 @@ Ports
    * - cal_done
      - in
      - 1
-     - the controller's output, high while a code is held and the modulator converts
+     - the controller's output, high while a code is held and the modulator converts. It also rises at the release of reset when the override loads a code
    * - bitstream
      - in
      - 1
-     - the modulator's output, which changes within 10 ns of clk's rising edge and is sampled at the next one
+     - the modulator's output, which changes within 10 ns of clk's rising edge and is captured on the falling edge, half a period from either change
    * - word
      - out
      - 24

@@ -77,6 +77,24 @@ def drc_violations(logs):
     return total
 
 
+# The flow's own report of the finished design: standard-cell and die area, and its power estimate
+# with OpenROAD's default switching activity.
+def finish_figures(logs):
+    report = logs / "6_report.json"
+    if not report.is_file():
+        raise FlowError(f"{report} is missing")
+    metrics = json.loads(report.read_text())
+    keys = {"cell_area_um2": "finish__design__instance__area__stdcell", "die_area_um2": "finish__design__die__area",
+            "power_uw": "finish__power__total"}
+    figures = {}
+    for name, key in keys.items():
+        if key not in metrics:
+            raise FlowError(f"{report} has no {key}")
+        figures[name] = number(str(metrics[key]), f"{key} in {report}")
+    figures["power_uw"] *= 1e6
+    return figures
+
+
 def corner_slacks(corner, liberty, results, reports):
     odb = results / "6_final.odb"
     spef = results / "6_final.spef"
@@ -121,6 +139,7 @@ def main():
         raise FlowError(f"the flow's corners are {corners}, not slow and fast")
 
     figures = {"drc_violations": drc_violations(Path(variables["LOG_DIR"]))}
+    figures.update(finish_figures(Path(variables["LOG_DIR"])))
     for corner in corners:
         slacks = corner_slacks(
             corner,

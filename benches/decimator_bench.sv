@@ -130,6 +130,13 @@ module decimator_bench;
         fields = 3'b000;
         if (found) begin
             line_number++;
+            // A line written as "r c b" and a newline is taken directly, for speed.
+            if (line.len() == 6 && line[1] == " " && line[3] == " " && line[5] == "\n"
+                && (line[0] == "0" || line[0] == "1") && (line[2] == "0" || line[2] == "1")
+                && (line[4] == "0" || line[4] == "1")) begin
+                fields = {line[0] == "1", line[2] == "1", line[4] == "1"};
+                return;
+            end
             parse_stimulus(line, parsed, fields);
             if (!parsed)
                 $fatal(1, "error: %s line %0d is not three fields of 0 or 1", stimulus_name, line_number);
@@ -200,12 +207,17 @@ module decimator_bench;
         if (!found) $fatal(1, "error: %s holds no stimulus", stimulus_name);
         {reset, cal_done, bitstream} = fields;
         tail = 0;
+        // The clocks after the last line hold it and only let the run end, so their outputs are not sampled.
         forever begin
             @(negedge clk);
-            sample();
             found = 1'b0;
-            if (tail == 0) next_stimulus(found, fields);
-            if (!found) begin
+            if (tail == 0) begin
+                sample();
+                next_stimulus(found, fields);
+            end
+            if (found) begin
+                {reset, cal_done, bitstream} = fields;
+            end else begin
                 tail++;
                 if (tail > TAIL_CLOCKS) begin
                     $fclose(words_file);
@@ -213,8 +225,6 @@ module decimator_bench;
                     report();
                     $finish;
                 end
-            end else begin
-                {reset, cal_done, bitstream} = fields;
             end
         end
     end

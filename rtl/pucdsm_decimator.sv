@@ -17,27 +17,27 @@ module pucdsm_decimator (
     localparam int HB2_EVENS = 12;
     localparam int HB2_ODDS = 6;
     localparam int HALF_TAPS = 57;
+    localparam int RING_BITS = 21 * HALF_TAPS;
 
     // schedule, as phase counter values
     localparam logic [4:0] HB1_EVEN_LOAD = 5'd16;
     localparam logic [4:0] HB1_START = 5'd17;
-    localparam logic [4:0] HB1_DONE = 5'd21;
-    localparam logic [5:0] HB2_EVEN_LOAD = 6'd21;
-    localparam logic [5:0] HB2_ODD_LOAD = 6'd53;
-    localparam logic [5:0] HB2_START = 6'd22;
-    localparam logic [5:0] HB2_DONE = 6'd29;
-    localparam logic [6:0] FIR3_START = 7'd94;
+    localparam logic [4:0] HB1_DONE = 5'd20;
+    localparam logic [5:0] HB2_EVEN_LOAD = 6'd20;
+    localparam logic [5:0] HB2_ODD_LOAD = 6'd52;
+    localparam logic [5:0] HB2_START = 6'd21;
+    localparam logic [5:0] HB2_DONE = 6'd27;
+    localparam logic [6:0] FIR3_START = 7'd92;
 
-    // fir3 steps, counted from FIR3_START
+    // fir3 steps
     localparam logic [6:0] PAIR_LAST = 7'd56;
     localparam logic [6:0] CENTRE_STEP = 7'd57;
     localparam logic [6:0] WORD_STEP = 7'd58;
     localparam logic [6:0] FRONT_LAST = 7'd59;
     localparam logic [6:0] BACK_LAST = 7'd112;
+    localparam logic [6:0] IDLE_STEP = 7'd113;
 
-    // The pass that ends 24 clocks after bit 0 is the tail of one that began before it, so word 64 is
-    // the 66th word out of the schedule.
-    localparam logic [6:0] FIRST_VALID = 7'd65;
+    localparam logic [6:0] FIRST_VALID = 7'd64;
 
     localparam logic signed [43:0] HALF_DATA_STEP = 44'sd524288;
     localparam logic signed [43:0] HALF_WORD_STEP = 44'sd65536;
@@ -46,7 +46,6 @@ module pucdsm_decimator (
     logic       reset_internal;
     logic       clear;
     logic [6:0] phase;
-    logic [6:0] fir3_step;
     logic [6:0] words_seen;
 
     logic signed [17:0] level;
@@ -60,38 +59,42 @@ module pucdsm_decimator (
     logic signed [20:0] hb1_odd [HB1_ODDS];
     logic               hb1_active;
     logic [1:0]         hb1_step;
-    logic signed [21:0] hb1_operand;
-    logic signed [20:0] hb1_coefficient;
-    logic signed [42:0] hb1_product;
-    logic signed [43:0] hb1_accumulator;
-    logic signed [43:0] hb1_rounded;
+    logic signed [21:0] hb1_pair;
+    logic signed [41:0] hb1_centre;
 
     logic signed [20:0] hb2_even [HB2_EVENS];
     logic signed [20:0] hb2_odd [HB2_ODDS];
     logic               hb2_active;
     logic [2:0]         hb2_step;
-    logic signed [21:0] hb2_operand;
-    logic signed [20:0] hb2_coefficient;
-    logic signed [42:0] hb2_product;
-    logic signed [43:0] hb2_accumulator;
-    logic signed [43:0] hb2_rounded;
+    logic signed [21:0] hb2_pair;
+    logic signed [41:0] hb2_centre;
 
+    logic signed [43:0] hb_accumulator;
+    logic signed [43:0] hb_rounded;
+    logic signed [20:0] hb_result;
+
+    logic [6:0]         fir3_step;
+    logic               fir3_go;
+    logic               front_rotate;
+    logic               back_rotate;
     logic signed [20:0] pending [2];
-    logic signed [20:0] front [HALF_TAPS];
-    logic signed [20:0] back [HALF_TAPS];
+    logic [RING_BITS - 1:0] front;
+    logic [RING_BITS - 1:0] back;
+    logic signed [20:0] front_head;
+    logic signed [20:0] back_head;
     logic signed [20:0] centre;
     logic signed [20:0] leaving_front;
     logic signed [20:0] leaving_centre;
     logic signed [20:0] front_value;
     logic signed [20:0] back_value;
-    logic               front_rotate;
-    logic               back_rotate;
     logic [5:0]         fir3_index;
     logic signed [21:0] fir3_operand;
-    logic signed [20:0] fir3_coefficient;
-    logic signed [42:0] fir3_product;
     logic signed [43:0] fir3_accumulator;
     logic signed [43:0] fir3_rounded;
+
+    logic signed [21:0] operand;
+    logic signed [20:0] coefficient;
+    logic signed [42:0] product;
 
     // reset release synchroniser
     always_ff @(posedge clk or posedge reset) begin
@@ -139,21 +142,20 @@ module pucdsm_decimator (
         end
     end
 
+    // The half-bands' centre taps are added when their accumulator starts, so that each takes the
+    // shared multiplier for its pairs alone and FIR3's pass keeps three clocks of slack in 128.
+
     // hb1 schedule
     assign hb1_active = phase[4:0] >= HB1_START && phase[4:0] < HB1_DONE;
     assign hb1_step = 2'(phase[4:0] - HB1_START);
-    assign hb1_operand = hb1_step == 2'd3 ? hb1_odd[HB1_ODDS - 1]
-                                          : hb1_even[hb1_step] + hb1_even[3'd5 - {1'b0, hb1_step}];
-    assign hb1_coefficient = HB1[2'd3 - hb1_step];
-    assign hb1_product = hb1_operand * hb1_coefficient;
-    assign hb1_rounded = hb1_accumulator + HALF_DATA_STEP;
+    assign hb1_pair = hb1_even[hb1_step] + hb1_even[3'd5 - {1'b0, hb1_step}];
+    assign hb1_centre = hb1_odd[HB1_ODDS - 1] * HB1[0];
 
-    // hb1 lines and accumulator
+    // hb1 lines
     always_ff @(posedge clk) begin
         if (clear) begin
             for (int k = 0; k < HB1_EVENS; k++) hb1_even[k] <= 21'sd0;
             for (int k = 0; k < HB1_ODDS; k++) hb1_odd[k] <= 21'sd0;
-            hb1_accumulator <= 44'sd0;
         end else begin
             if (phase[4:0] == HB1_EVEN_LOAD) begin
                 hb1_even[0] <= cic_sample;
@@ -163,53 +165,63 @@ module pucdsm_decimator (
                 hb1_odd[0] <= cic_sample;
                 for (int k = 1; k < HB1_ODDS; k++) hb1_odd[k] <= hb1_odd[k - 1];
             end
-            if (hb1_active) hb1_accumulator <= (hb1_step == 2'd0 ? 44'sd0 : hb1_accumulator) + hb1_product;
         end
     end
 
     // hb2 schedule
     assign hb2_active = phase[5:0] >= HB2_START && phase[5:0] < HB2_DONE;
     assign hb2_step = 3'(phase[5:0] - HB2_START);
-    assign hb2_operand = hb2_step == 3'd6 ? hb2_odd[HB2_ODDS - 1]
-                                          : hb2_even[hb2_step] + hb2_even[4'd11 - {1'b0, hb2_step}];
-    assign hb2_coefficient = HB2[3'd6 - hb2_step];
-    assign hb2_product = hb2_operand * hb2_coefficient;
-    assign hb2_rounded = hb2_accumulator + HALF_DATA_STEP;
+    assign hb2_pair = hb2_even[hb2_step] + hb2_even[4'd11 - {1'b0, hb2_step}];
+    assign hb2_centre = hb2_odd[HB2_ODDS - 1] * HB2[0];
 
-    // hb2 lines and accumulator
+    // hb2 lines
     always_ff @(posedge clk) begin
         if (clear) begin
             for (int k = 0; k < HB2_EVENS; k++) hb2_even[k] <= 21'sd0;
             for (int k = 0; k < HB2_ODDS; k++) hb2_odd[k] <= 21'sd0;
-            hb2_accumulator <= 44'sd0;
         end else begin
             if (phase[5:0] == HB2_EVEN_LOAD) begin
-                hb2_even[0] <= hb1_rounded[40:20];
+                hb2_even[0] <= hb_result;
                 for (int k = 1; k < HB2_EVENS; k++) hb2_even[k] <= hb2_even[k - 1];
             end
             if (phase[5:0] == HB2_ODD_LOAD) begin
-                hb2_odd[0] <= hb1_rounded[40:20];
+                hb2_odd[0] <= hb_result;
                 for (int k = 1; k < HB2_ODDS; k++) hb2_odd[k] <= hb2_odd[k - 1];
             end
-            if (hb2_active) hb2_accumulator <= (hb2_step == 3'd0 ? 44'sd0 : hb2_accumulator) + hb2_product;
         end
+    end
+
+    // half-band accumulator
+    assign hb_rounded = hb_accumulator + HALF_DATA_STEP;
+    assign hb_result = hb_rounded[40:20];
+
+    always_ff @(posedge clk) begin
+        if (clear)
+            hb_accumulator <= 44'sd0;
+        else if (hb1_active)
+            hb_accumulator <= (hb1_step == 2'd0 ? 44'(hb1_centre) : hb_accumulator) + product;
+        else if (hb2_active)
+            hb_accumulator <= (hb2_step == 3'd0 ? 44'(hb2_centre) : hb_accumulator) + product;
     end
 
     // The FIR3 line is two rings of 57 that only rotate, so that the MAC reads each at a fixed
     // register. The front ring holds the newer half and is read from old to new, the back ring the
-    // older half, read from new to old, so that each clock of a pass presents a symmetric pair.
+    // older half, read from new to old, so that each step of a pass presents a symmetric pair.
     // Each pass starts at the two oldest samples of the front ring and replaces them with the two
-    // pending new ones; these leave through leaving_front and the centre, and replace, two clocks
+    // pending new ones; these leave through leaving_front and the centre, and replace, two steps
     // later, the two oldest of the back ring. Over a pass the front ring's start moves on by two
     // places and the back ring's moves back by two, so the front ring turns 59 places a word and the
-    // back ring 112.
-    assign fir3_step = phase - FIR3_START;
-    assign front_rotate = fir3_step <= PAIR_LAST || (fir3_step >= WORD_STEP && fir3_step <= FRONT_LAST);
-    assign back_rotate = fir3_step <= PAIR_LAST || (fir3_step >= WORD_STEP && fir3_step <= BACK_LAST);
+    // back ring 112. The pass waits while the half-bands hold the multiplier.
+    assign fir3_go = fir3_step <= CENTRE_STEP ? !(hb1_active || hb2_active) : fir3_step != IDLE_STEP;
+    assign front_rotate = fir3_go && (fir3_step <= PAIR_LAST || (fir3_step >= WORD_STEP && fir3_step <= FRONT_LAST));
+    assign back_rotate = fir3_go && (fir3_step <= PAIR_LAST || (fir3_step >= WORD_STEP && fir3_step <= BACK_LAST));
+
+    assign front_head = front[20:0];
+    assign back_head = back[20:0];
 
     always_comb begin
-        front_value = front[0];
-        back_value = back[0];
+        front_value = front_head;
+        back_value = back_head;
         case (fir3_step)
             7'd0: front_value = pending[1];
             7'd1: front_value = pending[0];
@@ -228,45 +240,57 @@ module pucdsm_decimator (
     end
 
     assign fir3_operand = fir3_step == CENTRE_STEP ? centre : front_value + back_value;
-    assign fir3_coefficient = FIR3[fir3_index];
-    assign fir3_product = fir3_operand * fir3_coefficient;
     assign fir3_rounded = fir3_accumulator + HALF_WORD_STEP;
+
+    // fir3 steps
+    always_ff @(posedge clk) begin
+        if (clear)                           fir3_step <= IDLE_STEP;
+        else if (phase == FIR3_START - 7'd1) fir3_step <= 7'd0;
+        else if (fir3_go)                    fir3_step <= fir3_step + 7'd1;
+    end
 
     // fir3 rings and accumulator
     always_ff @(posedge clk) begin
         if (clear) begin
             pending[0] <= 21'sd0;
             pending[1] <= 21'sd0;
-            for (int k = 0; k < HALF_TAPS; k++) begin
-                front[k] <= 21'sd0;
-                back[k] <= 21'sd0;
-            end
+            front <= '0;
+            back <= '0;
             centre <= 21'sd0;
             leaving_front <= 21'sd0;
             leaving_centre <= 21'sd0;
             fir3_accumulator <= 44'sd0;
         end else begin
             if (phase[5:0] == HB2_DONE) begin
-                pending[0] <= hb2_rounded[40:20];
+                pending[0] <= hb_result;
                 pending[1] <= pending[0];
             end
-            if (front_rotate) begin
-                for (int k = 0; k < HALF_TAPS - 1; k++) front[k] <= front[k + 1];
-                front[HALF_TAPS - 1] <= front_value;
-            end
-            if (back_rotate) begin
-                for (int k = 0; k < HALF_TAPS - 1; k++) back[k] <= back[k + 1];
-                back[HALF_TAPS - 1] <= back_value;
-            end
-            if (fir3_step == 7'd0) leaving_front <= front[0];
-            if (fir3_step == 7'd1) begin
-                centre <= front[0];
+            if (front_rotate) front <= {front_value, front[RING_BITS - 1:21]};
+            if (back_rotate) back <= {back_value, back[RING_BITS - 1:21]};
+            if (fir3_go && fir3_step == 7'd0) leaving_front <= front_head;
+            if (fir3_go && fir3_step == 7'd1) begin
+                centre <= front_head;
                 leaving_centre <= centre;
             end
-            if (fir3_step == 7'd0)             fir3_accumulator <= 44'(fir3_product);
-            else if (fir3_step <= CENTRE_STEP) fir3_accumulator <= fir3_accumulator + fir3_product;
+            if (fir3_go && fir3_step == 7'd0)             fir3_accumulator <= 44'(product);
+            else if (fir3_go && fir3_step <= CENTRE_STEP) fir3_accumulator <= fir3_accumulator + product;
         end
     end
+
+    // shared multiplier
+    always_comb begin
+        if (hb1_active) begin
+            operand = hb1_pair;
+            coefficient = HB1[2'd3 - hb1_step];
+        end else if (hb2_active) begin
+            operand = hb2_pair;
+            coefficient = HB2[3'd6 - hb2_step];
+        end else begin
+            operand = fir3_operand;
+            coefficient = FIR3[fir3_index];
+        end
+    end
+    assign product = operand * coefficient;
 
     // word output
     always_ff @(posedge clk or posedge reset_internal) begin
@@ -280,7 +304,7 @@ module pucdsm_decimator (
             words_seen <= 7'd0;
         end else begin
             word_valid <= 1'b0;
-            if (fir3_step == WORD_STEP) begin
+            if (fir3_go && fir3_step == WORD_STEP) begin
                 if (words_seen == FIRST_VALID) begin
                     word       <= fir3_rounded[40:17];
                     word_valid <= 1'b1;

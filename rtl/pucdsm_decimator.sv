@@ -42,59 +42,61 @@ module pucdsm_decimator (
     localparam logic signed [43:0] HALF_DATA_STEP = 44'sd524288;
     localparam logic signed [43:0] HALF_WORD_STEP = 44'sd65536;
 
-    logic [1:0] reset_sync;
-    logic       reset_internal;
-    logic       clear;
-    logic [6:0] phase;
-    logic [6:0] words_seen;
+    logic [1:0]                   reset_sync;
+    logic                         reset_internal;
+    logic                         clear;
+    logic [6:0]                   phase;
+    logic [6:0]                   words_seen;
 
-    logic signed [17:0] level;
-    logic signed [17:0] integrator [CIC_ORDER];
-    logic signed [17:0] integrator_next [CIC_ORDER];
-    logic signed [17:0] comb_delay [CIC_ORDER];
-    logic signed [17:0] comb_value [CIC_ORDER];
-    logic signed [20:0] cic_sample;
+    // Keep the lines as packed arrays, so that every tool reads them as plain registers. Their elements
+    // read as unsigned, which the wrapping integrators and combs do not mind, and the FIR reads sign them.
+    logic signed [17:0]           level;
+    logic [CIC_ORDER - 1:0][17:0] integrator;
+    logic [CIC_ORDER - 1:0][17:0] integrator_next;
+    logic [CIC_ORDER - 1:0][17:0] comb_delay;
+    logic [CIC_ORDER - 1:0][17:0] comb_value;
+    logic signed [20:0]           cic_sample;
 
-    logic signed [20:0] hb1_even [HB1_EVENS];
-    logic signed [20:0] hb1_odd [HB1_ODDS];
-    logic               hb1_active;
-    logic [1:0]         hb1_step;
-    logic signed [21:0] hb1_pair;
-    logic signed [41:0] hb1_centre;
+    logic [HB1_EVENS - 1:0][20:0] hb1_even;
+    logic [HB1_ODDS - 1:0][20:0]  hb1_odd;
+    logic                         hb1_active;
+    logic [1:0]                   hb1_step;
+    logic signed [21:0]           hb1_pair;
+    logic signed [41:0]           hb1_centre;
 
-    logic signed [20:0] hb2_even [HB2_EVENS];
-    logic signed [20:0] hb2_odd [HB2_ODDS];
-    logic               hb2_active;
-    logic [2:0]         hb2_step;
-    logic signed [21:0] hb2_pair;
-    logic signed [41:0] hb2_centre;
+    logic [HB2_EVENS - 1:0][20:0] hb2_even;
+    logic [HB2_ODDS - 1:0][20:0]  hb2_odd;
+    logic                         hb2_active;
+    logic [2:0]                   hb2_step;
+    logic signed [21:0]           hb2_pair;
+    logic signed [41:0]           hb2_centre;
 
-    logic signed [43:0] hb_accumulator;
-    logic signed [43:0] hb_rounded;
-    logic signed [20:0] hb_result;
+    logic signed [43:0]           hb_accumulator;
+    logic signed [43:0]           hb_rounded;
+    logic signed [20:0]           hb_result;
 
-    logic [6:0]         fir3_step;
-    logic               fir3_go;
-    logic               front_rotate;
-    logic               back_rotate;
-    logic signed [20:0] pending [2];
-    logic [RING_BITS - 1:0] front;
-    logic [RING_BITS - 1:0] back;
-    logic signed [20:0] front_head;
-    logic signed [20:0] back_head;
-    logic signed [20:0] centre;
-    logic signed [20:0] leaving_front;
-    logic signed [20:0] leaving_centre;
-    logic signed [20:0] front_value;
-    logic signed [20:0] back_value;
-    logic [5:0]         fir3_index;
-    logic signed [21:0] fir3_operand;
-    logic signed [43:0] fir3_accumulator;
-    logic signed [43:0] fir3_rounded;
+    logic [6:0]                   fir3_step;
+    logic                         fir3_go;
+    logic                         front_rotate;
+    logic                         back_rotate;
+    logic [1:0][20:0]             pending;
+    logic [RING_BITS - 1:0]       front;
+    logic [RING_BITS - 1:0]       back;
+    logic signed [20:0]           front_head;
+    logic signed [20:0]           back_head;
+    logic signed [20:0]           centre;
+    logic signed [20:0]           leaving_front;
+    logic signed [20:0]           leaving_centre;
+    logic signed [20:0]           front_value;
+    logic signed [20:0]           back_value;
+    logic [5:0]                   fir3_index;
+    logic signed [21:0]           fir3_operand;
+    logic signed [43:0]           fir3_accumulator;
+    logic signed [43:0]           fir3_rounded;
 
-    logic signed [21:0] operand;
-    logic signed [20:0] coefficient;
-    logic signed [42:0] product;
+    logic signed [21:0]           operand;
+    logic signed [20:0]           coefficient;
+    logic signed [42:0]           product;
 
     // reset release synchroniser
     always_ff @(posedge clk or posedge reset) begin
@@ -125,69 +127,52 @@ module pucdsm_decimator (
     end
     assign cic_sample = {comb_value[CIC_ORDER - 1][17], comb_value[CIC_ORDER - 1], 2'b00};
 
-    // The combs also run at the first clock after cal_done, on the cleared integrators, which
-    // shifts a zero into the cleared HB1 line and changes nothing.
+    // The combs run at the first clock after cal_done as at any other: they take the cleared
+    // integrators and shift a zero into the cleared HB1 line, which changes nothing.
     always_ff @(posedge clk) begin
         if (clear) begin
-            for (int k = 0; k < CIC_ORDER; k++) begin
-                integrator[k] <= 18'sd0;
-                comb_delay[k] <= 18'sd0;
-            end
+            integrator <= '0;
+            comb_delay <= '0;
         end else begin
-            for (int k = 0; k < CIC_ORDER; k++) integrator[k] <= integrator_next[k];
-            if (phase[3:0] == 4'd0) begin
-                comb_delay[0] <= integrator[CIC_ORDER - 1];
-                for (int k = 1; k < CIC_ORDER; k++) comb_delay[k] <= comb_value[k - 1];
-            end
+            integrator <= integrator_next;
+            if (phase[3:0] == 4'd0) comb_delay <= {comb_value[CIC_ORDER - 2:0], integrator[CIC_ORDER - 1]};
         end
     end
 
-    // The half-bands' centre taps are added when their accumulator starts, so that each takes the
-    // shared multiplier for its pairs alone and FIR3's pass keeps three clocks of slack in 128.
+    // Add each half-band's centre tap as its accumulator starts, so that its pairs alone take the
+    // shared multiplier and the FIR3 pass keeps three clocks of slack in 128.
 
     // hb1 schedule
     assign hb1_active = phase[4:0] >= HB1_START && phase[4:0] < HB1_DONE;
     assign hb1_step = 2'(phase[4:0] - HB1_START);
-    assign hb1_pair = hb1_even[hb1_step] + hb1_even[3'd5 - {1'b0, hb1_step}];
-    assign hb1_centre = hb1_odd[HB1_ODDS - 1] * HB1[0];
+    assign hb1_pair = $signed(hb1_even[hb1_step]) + $signed(hb1_even[3'd5 - {1'b0, hb1_step}]);
+    assign hb1_centre = $signed(hb1_odd[HB1_ODDS - 1]) * HB1[0];
 
     // hb1 lines
     always_ff @(posedge clk) begin
         if (clear) begin
-            for (int k = 0; k < HB1_EVENS; k++) hb1_even[k] <= 21'sd0;
-            for (int k = 0; k < HB1_ODDS; k++) hb1_odd[k] <= 21'sd0;
+            hb1_even <= '0;
+            hb1_odd <= '0;
         end else begin
-            if (phase[4:0] == HB1_EVEN_LOAD) begin
-                hb1_even[0] <= cic_sample;
-                for (int k = 1; k < HB1_EVENS; k++) hb1_even[k] <= hb1_even[k - 1];
-            end
-            if (phase[4:0] == 5'd0) begin
-                hb1_odd[0] <= cic_sample;
-                for (int k = 1; k < HB1_ODDS; k++) hb1_odd[k] <= hb1_odd[k - 1];
-            end
+            if (phase[4:0] == HB1_EVEN_LOAD) hb1_even <= {hb1_even[HB1_EVENS - 2:0], cic_sample};
+            if (phase[4:0] == 5'd0)          hb1_odd <= {hb1_odd[HB1_ODDS - 2:0], cic_sample};
         end
     end
 
     // hb2 schedule
     assign hb2_active = phase[5:0] >= HB2_START && phase[5:0] < HB2_DONE;
     assign hb2_step = 3'(phase[5:0] - HB2_START);
-    assign hb2_pair = hb2_even[hb2_step] + hb2_even[4'd11 - {1'b0, hb2_step}];
-    assign hb2_centre = hb2_odd[HB2_ODDS - 1] * HB2[0];
+    assign hb2_pair = $signed(hb2_even[hb2_step]) + $signed(hb2_even[4'd11 - {1'b0, hb2_step}]);
+    assign hb2_centre = $signed(hb2_odd[HB2_ODDS - 1]) * HB2[0];
 
     // hb2 lines
     always_ff @(posedge clk) begin
         if (clear) begin
-            for (int k = 0; k < HB2_EVENS; k++) hb2_even[k] <= 21'sd0;
-            for (int k = 0; k < HB2_ODDS; k++) hb2_odd[k] <= 21'sd0;
+            hb2_even <= '0;
+            hb2_odd <= '0;
         end else begin
-            if (phase[5:0] == HB2_EVEN_LOAD) begin
-                hb2_even[0] <= hb_result;
-                for (int k = 1; k < HB2_EVENS; k++) hb2_even[k] <= hb2_even[k - 1];
-            end
-            if (phase[5:0] == HB2_ODD_LOAD) begin
-                hb2_odd[0] <= hb_result;
-                for (int k = 1; k < HB2_ODDS; k++) hb2_odd[k] <= hb2_odd[k - 1];
-            end
+            if (phase[5:0] == HB2_EVEN_LOAD) hb2_even <= {hb2_even[HB2_EVENS - 2:0], hb_result};
+            if (phase[5:0] == HB2_ODD_LOAD)  hb2_odd <= {hb2_odd[HB2_ODDS - 2:0], hb_result};
         end
     end
 
@@ -204,32 +189,26 @@ module pucdsm_decimator (
             hb_accumulator <= (hb2_step == 3'd0 ? 44'(hb2_centre) : hb_accumulator) + product;
     end
 
-    // The FIR3 line is two rings of 57 that only rotate, so that the MAC reads each at a fixed
-    // register. The front ring holds the newer half and is read from old to new, the back ring the
-    // older half, read from new to old, so that each step of a pass presents a symmetric pair.
-    // Each pass starts at the two oldest samples of the front ring and replaces them with the two
-    // pending new ones; these leave through leaving_front and the centre, and replace, two steps
-    // later, the two oldest of the back ring. Over a pass the front ring's start moves on by two
-    // places and the back ring's moves back by two, so the front ring turns 59 places a word and the
-    // back ring 112. The pass waits while the half-bands hold the multiplier.
+    // Keep the FIR3 line as two rings of 57 that only rotate, so that the MAC reads both at fixed
+    // registers with no multiplexer across the line. The front ring holds the newer half, read old to
+    // new, and the back ring the older half, read new to old, so that each step meets a symmetric
+    // pair. A pass replaces the front ring's two oldest samples with the two pending ones as it reads
+    // them, and hands them on through leaving_front and the centre to replace the back ring's two
+    // oldest two steps later. The front ring turns 59 places a word and the back ring 112, which
+    // brings each to the start of the next pass, and the pass waits while the half-bands hold the
+    // multiplier.
+
+    // fir3 schedule
     assign fir3_go = fir3_step <= CENTRE_STEP ? !(hb1_active || hb2_active) : fir3_step != IDLE_STEP;
     assign front_rotate = fir3_go && (fir3_step <= PAIR_LAST || (fir3_step >= WORD_STEP && fir3_step <= FRONT_LAST));
     assign back_rotate = fir3_go && (fir3_step <= PAIR_LAST || (fir3_step >= WORD_STEP && fir3_step <= BACK_LAST));
 
+    // fir3 ring heads
     assign front_head = front[20:0];
     assign back_head = back[20:0];
 
-    always_comb begin
-        front_value = front_head;
-        back_value = back_head;
-        case (fir3_step)
-            7'd0: front_value = pending[1];
-            7'd1: front_value = pending[0];
-            7'd2: back_value = leaving_front;
-            7'd3: back_value = leaving_centre;
-            default: ;
-        endcase
-    end
+    assign front_value = fir3_step == 7'd0 ? pending[1] : fir3_step == 7'd1 ? pending[0] : front_head;
+    assign back_value = fir3_step == 7'd2 ? leaving_front : fir3_step == 7'd3 ? leaving_centre : back_head;
 
     // fir3 taps, from the centre out
     always_comb begin
@@ -252,8 +231,7 @@ module pucdsm_decimator (
     // fir3 rings and accumulator
     always_ff @(posedge clk) begin
         if (clear) begin
-            pending[0] <= 21'sd0;
-            pending[1] <= 21'sd0;
+            pending <= '0;
             front <= '0;
             back <= '0;
             centre <= 21'sd0;
@@ -261,10 +239,7 @@ module pucdsm_decimator (
             leaving_centre <= 21'sd0;
             fir3_accumulator <= 44'sd0;
         end else begin
-            if (phase[5:0] == HB2_DONE) begin
-                pending[0] <= hb_result;
-                pending[1] <= pending[0];
-            end
+            if (phase[5:0] == HB2_DONE) pending <= {pending[0], hb_result};
             if (front_rotate) front <= {front_value, front[RING_BITS - 1:21]};
             if (back_rotate) back <= {back_value, back[RING_BITS - 1:21]};
             if (fir3_go && fir3_step == 7'd0) leaving_front <= front_head;

@@ -48,15 +48,11 @@ module pucdsm_decimator (
     logic [6:0]                   phase;
     logic [6:0]                   words_seen;
 
-    // Keep the lines as packed arrays, so that every tool reads them as plain registers. Their elements
-    // read as unsigned, which the wrapping integrators and combs do not mind, and the FIR reads sign them.
     logic signed [17:0]           level;
-    logic [CIC_ORDER - 1:0][17:0] integrator;
-    logic [CIC_ORDER - 1:0][17:0] integrator_next;
-    logic [CIC_ORDER - 1:0][17:0] comb_delay;
-    logic [CIC_ORDER - 1:0][17:0] comb_value;
     logic signed [20:0]           cic_sample;
 
+    // Keep the lines as packed arrays, so that every tool reads them as plain registers. Their
+    // elements read as unsigned, so the FIR stages sign them where they read them.
     logic [HB1_EVENS - 1:0][20:0] hb1_even;
     logic [HB1_ODDS - 1:0][20:0]  hb1_odd;
     logic                         hb1_active;
@@ -113,31 +109,39 @@ module pucdsm_decimator (
         else                 phase <= phase + 7'd1;
     end
 
-    // cic integrators
+    // cic stages, wrapping in 18 bits
     assign level = bitstream ? 18'sd1 : -18'sd1;
-    assign integrator_next[0] = integrator[0] + level;
-    for (genvar k = 1; k < CIC_ORDER; k++) begin : integrator_chain
-        assign integrator_next[k] = integrator[k] + integrator_next[k - 1];
-    end
+    for (genvar k = 0; k < CIC_ORDER; k++) begin : cic
+        logic [17:0] integrator_input;
+        logic [17:0] integrator;
+        logic [17:0] integrator_next;
+        logic [17:0] comb_input;
+        logic [17:0] comb_delay;
+        logic [17:0] comb_value;
 
-    // cic combs
-    assign comb_value[0] = integrator[CIC_ORDER - 1] - comb_delay[0];
-    for (genvar k = 1; k < CIC_ORDER; k++) begin : comb_chain
-        assign comb_value[k] = comb_value[k - 1] - comb_delay[k];
-    end
-    assign cic_sample = {comb_value[CIC_ORDER - 1][17], comb_value[CIC_ORDER - 1], 2'b00};
+        if (k == 0) begin : first
+            assign integrator_input = level;
+            assign comb_input = cic[CIC_ORDER - 1].integrator;
+        end else begin : later
+            assign integrator_input = cic[k - 1].integrator_next;
+            assign comb_input = cic[k - 1].comb_value;
+        end
+        assign integrator_next = integrator + integrator_input;
+        assign comb_value = comb_input - comb_delay;
 
-    // The combs run at the first clock after cal_done as at any other: they take the cleared
-    // integrators and shift a zero into the cleared HB1 line, which changes nothing.
-    always_ff @(posedge clk) begin
-        if (clear) begin
-            integrator <= '0;
-            comb_delay <= '0;
-        end else begin
-            integrator <= integrator_next;
-            if (phase[3:0] == 4'd0) comb_delay <= {comb_value[CIC_ORDER - 2:0], integrator[CIC_ORDER - 1]};
+        // The combs run at the first clock after cal_done as at any other: they take the cleared
+        // integrators and shift a zero into the cleared HB1 line, which changes nothing.
+        always_ff @(posedge clk) begin
+            if (clear) begin
+                integrator <= 18'd0;
+                comb_delay <= 18'd0;
+            end else begin
+                integrator <= integrator_next;
+                if (phase[3:0] == 4'd0) comb_delay <= comb_input;
+            end
         end
     end
+    assign cic_sample = {cic[CIC_ORDER - 1].comb_value[17], cic[CIC_ORDER - 1].comb_value, 2'b00};
 
     // Add each half-band's centre tap as its accumulator starts, so that its pairs alone take the
     // shared multiplier and the FIR3 pass keeps three clocks of slack in 128.

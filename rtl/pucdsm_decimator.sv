@@ -214,7 +214,7 @@ module pucdsm_decimator (
     assign front_value = fir3_step == 7'd0 ? pending[1] : fir3_step == 7'd1 ? pending[0] : front_head;
     assign back_value = fir3_step == 7'd2 ? leaving_front : fir3_step == 7'd3 ? leaving_centre : back_head;
 
-    // fir3 taps, from the centre out
+    // fir3 tap for each step
     always_comb begin
         if (fir3_step == 7'd0)           fir3_index = 6'd56;
         else if (fir3_step == 7'd1)      fir3_index = 6'd57;

@@ -208,8 +208,10 @@ module decimator_bench;
         {reset, cal_done, bitstream} = fields;
         tail = 0;
         // The clocks after the last line hold it and only let the run end, so their outputs are not sampled.
+        // Each line comes 10 ns after a rising edge, where the quantizer's bitstream changes.
         forever begin
-            @(negedge clk);
+            @(posedge clk);
+            #10;
             found = 1'b0;
             if (tail == 0) begin
                 sample();

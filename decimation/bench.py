@@ -28,6 +28,10 @@ DC_BITS = 2 ** 18
 PATTERN_CLOCKS = reference.CLOCKS_PER_WORD * 200
 RESET_CLOCKS = 4
 IDLE_CLOCKS = 40
+SYNCHRONISER_CLOCKS = 2
+# clocks from the edge that takes bit 0 to the strobe of the first valid word, word 64, whose newest
+# bit is bit 8271
+LATENCY_CLOCKS = 8354
 SUMMARY = re.compile(r"^(words|expected|mismatches|unknown_outputs|first_valid_clock|word_period_clocks) = (-?\d+)$",
                      re.MULTILINE)
 
@@ -42,9 +46,19 @@ class Run:
         for bit in generator.integers(0, 2, clocks):
             self.lines.append(f"{reset} 0 {bit}")
 
+    # The override raises cal_done at the release of reset, and the filter's own synchroniser
+    # releases two clocks after the pin, so those two bits are not taken.
+    def release_with_cal_done(self, clocks, generator):
+        for reset in [1] * clocks + [0] * SYNCHRONISER_CLOCKS:
+            self.lines.append(f"{reset} 1 {generator.integers(0, 2)}")
+
+    # The words whose strobe comes while cal_done is still high, the stated latency after bit 0
+    # for the first and a word period apart after it.
     def segment(self, bits, tables):
         self.lines.extend(f"0 1 {bit}" for bit in bits)
-        self.expected.extend(reference.words(bits, tables)[reference.first_valid_word(tables):])
+        count = max(0, (len(bits) - 1 - LATENCY_CLOCKS) // reference.CLOCKS_PER_WORD + 1)
+        first = reference.first_valid_word(tables)
+        self.expected.extend(reference.words(bits, tables)[first:first + count])
 
     def write(self, folder):
         stimulus = os.path.join(folder, f"{self.name}_stimulus.txt")
@@ -66,7 +80,8 @@ def record(name, bits, tables, seed=0):
     return run
 
 
-# cal_done falls in the middle of a word and rises again, and reset comes in the middle of the next
+# cal_done falls in the middle of a word and rises again, reset is released while cal_done is high,
+# and reset comes in the middle of a word
 def restarts(tables):
     generator = np.random.default_rng(11)
     run = Run("restarts")
@@ -76,6 +91,8 @@ def restarts(tables):
         run.segment(patterns.tone(clocks, 0.5, 1e3), tables)
         run.idle(5, 0, generator)
     run.segment(patterns.tone(reference.CLOCKS_PER_WORD * 75 + 64, -0.3, 2e3), tables)
+    run.release_with_cal_done(3, generator)
+    run.segment(patterns.tone(reference.CLOCKS_PER_WORD * 100 + 5, 0.4, 3e3), tables)
     run.idle(3, 1, generator)
     run.idle(IDLE_CLOCKS, 0, generator)
     run.segment(patterns.step(PATTERN_CLOCKS, PATTERN_CLOCKS // 2, 0.2, -0.6), tables)
@@ -151,12 +168,19 @@ def figures(folder):
     executable = compile_bench(folder)
     if not garbled_input_fails(executable, folder):
         raise MeasureError("the decimator bench accepted a garbled stimulus")
+    # The model without noise gives a record whose in-band noise is quantization alone.
+    quiet_folder = os.path.join(folder, "quiet")
+    os.makedirs(quiet_folder, exist_ok=True)
+    quiet_executable = model.compile_model(quiet_folder, {}, noise=False)
     model_executable = model.compile_model(folder, {}, noise=True)
 
     runs, tones = [], {}
-    for name, amplitude, seed in (("minus60_dbfs", -60, 1), ("peak_seed1", PEAK_DBFS, 1), ("peak_seed2", PEAK_DBFS, 2)):
-        bits = model_bits(model_executable, folder, name, [f"+seed={seed}", f"+amplitude_dbfs={amplitude}",
-                                                          f"+tone_bin={MODEL_TONE_BIN}"], RECORD_BITS + FILL_BITS)
+    for name, amplitude, seed, executable_used in (("minus60_dbfs", -60, 1, model_executable),
+                                                   ("peak_seed1", PEAK_DBFS, 1, model_executable),
+                                                   ("peak_seed2", PEAK_DBFS, 2, model_executable),
+                                                   ("peak_quiet", PEAK_DBFS, 1, quiet_executable)):
+        bits = model_bits(executable_used, folder, name, [f"+seed={seed}", f"+amplitude_dbfs={amplitude}",
+                                                         f"+tone_bin={MODEL_TONE_BIN}"], RECORD_BITS + FILL_BITS)
         tones[name] = bits
         runs.append(record(name, bits, tables, seed))
     for name, level in (("plus085", LARGEST_INPUT), ("minus085", -LARGEST_INPUT)):
@@ -167,8 +191,14 @@ def figures(folder):
                        ("tone", patterns.tone(clocks, 0.5, 37 * WORD_RATE_HZ / 128)),
                        ("step", patterns.step(clocks, clocks // 2, -0.5, 0.5)),
                        ("pair_rising", patterns.step(clocks, clocks // 2, -0.7, 0.3)),
-                       ("pair_falling", patterns.step(clocks, clocks // 2, 0.3, -0.7))):
+                       ("pair_falling", patterns.step(clocks, clocks // 2, 0.3, -0.7)),
+                       ("zeros_then_ones", np.where(np.arange(clocks) < clocks // 2, 0, 1))):
         runs.append(record(name, bits, tables))
+    taps = reference.full_taps(tables)
+    for name, polarity in (("worst_positive", 1), ("worst_negative", -1)):
+        bits = patterns.worst_case(taps, design.CIC_ORDER, design.CIC_RATIO, 2 ** design.COEFFICIENT_BITS,
+                                   reference.newest_bit(reference.first_valid_word(tables) + 8), polarity)
+        runs.append(record(name, np.concatenate([bits, np.zeros(reference.CLOCKS_PER_WORD * 4, dtype=int)]), tables))
     runs.append(restarts(tables))
 
     result = {"mismatches": 0, "unknown_outputs": 0}

@@ -38,10 +38,10 @@ def word_response(taps, cic_order, cic_ratio, scale):
 
 
 # Bits that follow the sign of the word's response drive that word to the filter's L1 norm, the
-# largest that any bitstream can give. The word with index first takes the last bit.
-def worst_case(taps, cic_order, cic_ratio, scale, first, clocks_per_word, polarity=1):
+# largest that any bitstream can give. The word whose newest bit is the last one takes it.
+def worst_case(taps, cic_order, cic_ratio, scale, newest, polarity=1):
     response = word_response(taps, cic_order, cic_ratio, scale)
-    clocks = clocks_per_word * (first + 1)
+    clocks = newest + 1
     bits = np.zeros(clocks, dtype=int)
     signs = (polarity * response >= 0).astype(int)
     bits[clocks - len(signs):] = signs[::-1]

@@ -13,6 +13,10 @@ CIC_SCALE = CIC_RATIO ** CIC_ORDER
 DATA_SHIFT = 2
 WORD_SHIFT = COEFFICIENT_BITS - 3
 CLOCKS_PER_WORD = CIC_RATIO * 8
+# Each half-band's word i takes its input samples up to 2i, and FIR3's up to 2i + 1, which is the
+# phase that the RTL's schedule keeps.
+HALF_BAND_NEWEST = 0
+FIR3_NEWEST = 1
 
 
 class ReferenceError(Exception):
@@ -25,8 +29,12 @@ def coefficients(path=TARGET):
     with open(path) as handle:
         text = handle.read()
     tables = {}
-    for name, values in re.findall(r"localparam logic signed \[\d+:0\] (\w+) \[\d+\] = '\{([^}]*)\};", text):
-        tables[name] = np.array([int(value) for value in values.split(",")], dtype=np.int64)
+    for name, body in re.findall(r"function automatic logic signed \[\d+:0\] (\w+)_tap\(.*?\n(.*?)endfunction", text,
+                                 re.DOTALL):
+        entries = re.findall(r"7'd(\d+): \w+ = (-?)\d+'sd(\d+);", body)
+        if not entries or [int(index) for index, _, _ in entries] != list(range(len(entries))):
+            raise ReferenceError(f"{path}: the table {name} is not a run of taps from 0")
+        tables[name.upper()] = np.array([int(sign + value) for _, sign, value in entries], dtype=np.int64)
     missing = [name for name in ("HB1", "HB2", "FIR3") if name not in tables]
     if missing:
         raise ReferenceError(f"{path}: no table for {', '.join(missing)}")
@@ -73,11 +81,11 @@ def cic(levels):
     return combed
 
 
-# y[i] = round(sum_k h[k] x[2i + 1 - k] / 2^shift), x before the start being zero
-def decimate_by_two(samples, taps, shift, bits):
+# y[i] = round(sum_k h[k] x[2i + newest - k] / 2^shift), x before the start being zero
+def decimate_by_two(samples, taps, shift, bits, newest):
     padded = np.concatenate([np.zeros(len(taps) - 1, dtype=np.int64), samples])
     outputs = []
-    for newest in range(1, len(samples), 2):
+    for newest in range(newest, len(samples), 2):
         window = padded[newest:newest + len(taps)][::-1]
         total = int(np.dot(window, taps))
         outputs.append((total + (1 << (shift - 1))) >> shift)
@@ -92,9 +100,9 @@ def words(bits, tables=None):
     tables = tables or coefficients()
     hb1, hb2, fir3 = full_taps(tables)
     data = cic(bits_to_levels(bits)) << DATA_SHIFT
-    data = decimate_by_two(data, hb1, COEFFICIENT_BITS, DATA_BITS)
-    data = decimate_by_two(data, hb2, COEFFICIENT_BITS, DATA_BITS)
-    return decimate_by_two(data, fir3, WORD_SHIFT, WORD_BITS)
+    data = decimate_by_two(data, hb1, COEFFICIENT_BITS, DATA_BITS, HALF_BAND_NEWEST)
+    data = decimate_by_two(data, hb2, COEFFICIENT_BITS, DATA_BITS, HALF_BAND_NEWEST)
+    return decimate_by_two(data, fir3, WORD_SHIFT, WORD_BITS, FIR3_NEWEST)
 
 
 # The first word whose every tap reaches back no further than the first bit, stage by stage from
@@ -102,9 +110,17 @@ def words(bits, tables=None):
 def first_valid_word(tables=None):
     tables = tables or coefficients()
     first = -(-(CIC_ORDER * (CIC_RATIO - 1) - (CIC_RATIO - 1)) // CIC_RATIO)
-    for taps in full_taps(tables):
-        first = -(-(first + len(taps) - 2) // 2)
+    for taps, newest in zip(full_taps(tables), (HALF_BAND_NEWEST, HALF_BAND_NEWEST, FIR3_NEWEST)):
+        first = -(-(first + len(taps) - 1 - newest) // 2)
     return first
+
+
+# the newest bit that word i takes, 128 i + 79
+def newest_bit(word):
+    sample = 2 * word + FIR3_NEWEST
+    for _ in range(2):
+        sample = 2 * sample + HALF_BAND_NEWEST
+    return CIC_RATIO * sample + CIC_RATIO - 1
 
 
 def full_scale():

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The cases B1 to B6 come from a review of the band mode and half-step calibration (:doc:`plan_band_mode`) by reading it against the specification, with numpy runs of the loop equations, and the failures found in runs while that change was built are in :doc:`failures/index`. The cases H1 to H3 were found by reading the clock generator against the controller's timing when the clock generator came to hold every phase off in calibration. The cases C1 to C5 were found by reading the model bench, ``measure/cal.py``, the datasheet and the layouts when OTA1 and the capacitor arrays were compacted. The cases M1 to M4 were found by reading the plan of the analog macro against the benches and against the way signoff builds a run's cells. The status column says whether that test or run is present in the project now.
+The plan was reviewed before design work by reading it against the specification, with hand arithmetic and numpy runs of the loop equations. Each finding below names the case that fails, the fix taken, and the test or run that covers it. A second review of the plan added the cases S1 to S4. The cases L1 and L2 were found in runs of the design once OTA1 was drawn. The cases B1 to B6 come from a review of the band mode and half-step calibration (:doc:`plan_band_mode`) by reading it against the specification, with numpy runs of the loop equations, and the failures found in runs while that change was built are in :doc:`failures/index`. The cases H1 to H3 were found by reading the clock generator against the controller's timing when the clock generator came to hold every phase off in calibration. The cases C1 to C5 were found by reading the model bench, ``measure/cal.py``, the datasheet and the layouts when OTA1 and the capacitor arrays were compacted. The cases M1 to M4 were found by reading the plan of the analog macro against the benches and against the way signoff builds a run's cells. The cases D1 to D10 come from a review of the decimation filter's plan (:doc:`plan_decimation`) by a reviewer who had no part in it and read only the specification and the plan, with numpy runs of a bit-true copy of the chain and of an ideal modulator. The status column says whether that test or run is present in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -223,6 +223,67 @@ The plan was reviewed before design work by reading it against the specification
      - Time one extraction and one ``mod`` run on the macro before its floorplan is fixed. The conversion row starts from a code loaded through the override, and the extraction that ``signoff/pucdsm.toml`` simulates leaves out the couplings under a stated size, as the leaves' do.
      - One Magic extraction of the placed macro before its wiring took 5.7 s, and the ``mod`` command at tt on the first cut took 19.1 CPU minutes for both modes against 16.7 minutes on the leaves (:doc:`failures/macro_first_cut`). The budget with the macro in CI is open.
      - open
+
+   * - D1
+     - The words carry DC to 9 kHz, and above it their response falls, so over DC to 10 kHz a correct filter gives an SNDR up to 0.7 dB above the bitstream's (85.86 dB against 85.18 dB on a quantization-limited record in the reviewer's runs), which a two-sided 0.5 dB check fails, while a one-sided check would hide as much real loss.
+     - moderate
+     - Both SNDRs are read from DC to 9 kHz, the words' band, and the row holds the difference within 0.5 dB either way.
+     - Row decimator_sndr_loss of ``signoff/pucdsm.toml`` on the model's records at -60 dBFS and -4 dBFS, two seeds at -4 dBFS, and a record of the model without noise.
+     - present
+   * - D2
+     - FIR3's multiply-accumulate takes 58 of the 64 clocks between HB2's words, and with a shifting delay line only a few start phases keep HB2's write out of FIR3's read. A write in the middle of the read put an error of 0.11 of full scale on the words in the reviewer's runs.
+     - moderate
+     - The RTL fixes every stage's phases, and each stage reads its line only between the writes of the stage before.
+     - Row decimator_match, bit for bit against the reference on every record.
+     - present
+   * - D3
+     - A bitstream captured on the rising edge races the quantizer's output, which changes within 10 ns of that edge. A slip of one bit in 1e5 clocks lowered the SNDR from 83.8 dB to 61.4 dB in the reviewer's runs.
+     - moderate
+     - The filter captures the bitstream on the falling edge, half a period from either change.
+     - Rows flow_setup_slow to flow_hold_fast, which time the digital top with the filter at the slow and fast corners.
+     - present
+   * - D4
+     - The RTL and the reference read the same coefficients, so a wrong coefficient passes the bit-for-bit check. One FIR3 pair off by 256 steps lowered the rejection from 96.9 dB to 66.6 dB and left the ripple and the SNDR as they were.
+     - moderate
+     - The rows decimator_ripple and decimator_rejection compute the whole filter's response from the committed coefficients, and tones at 31 kHz, 71 kHz and 151 kHz, which fold onto 9 kHz, run through the reference.
+     - Rows decimator_ripple and decimator_rejection, ``tests/test_decimation.py``, and the planted fault ``tests/faults/decimator_coefficient_sign.patch``.
+     - present
+   * - D5
+     - The latency was left to be read from the RTL, so no check could fail it.
+     - minor
+     - The plan states the clocks from cal_done to the first valid word, and the bench compares the RTL with that number.
+     - Row decimator_latency.
+     - present
+   * - D6
+     - A start on the rising edge of cal_done never starts when the override raises cal_done at the release of reset, and a word register left out of the clear is unknown until the first word.
+     - moderate
+     - The filter runs while cal_done is high and its own reset is low, as a level, and every register, the word included, is cleared otherwise.
+     - Row decimator_reset, with a record that releases reset while cal_done is high, drops cal_done inside FIR3's multiply-accumulate and asserts reset in the middle of a word.
+     - present
+   * - D7
+     - The plan's 65 invalid word instants hold only for a schedule that reads FIR3's newest sample within about 100 clocks of the end of its word.
+     - minor
+     - The reference derives the first valid word from the support of each stage, and the RTL marks words from there.
+     - ``tests/test_decimation.py::test_flushed_words_ignore_what_came_before`` and row decimator_match.
+     - present
+   * - D8
+     - No listed pattern uses the guard bits. The worst bitstream drives a word to 2.11 of full scale, which a 23-bit word would not hold, and every listed pattern stays under 1.2.
+     - minor
+     - The bench and the reference tests add the bitstream that follows the sign of the word's response, in both polarities, and the step from all zeros to all ones.
+     - Row decimator_match and ``tests/test_decimation.py::test_worst_case_bits_stay_inside_the_word``.
+     - present
+   * - D9
+     - The plan said that an input at 29 kHz lands where FIR3 is in its transition and that HB2 alone rejects it. It is the input at 31 kHz that lands in FIR3's passband.
+     - minor
+     - The plan's text is corrected.
+     - ``tests/test_decimation.py::test_tones_that_fold_onto_the_band_are_rejected`` at 31 kHz.
+     - present
+   * - D10
+     - The plan did not say whether cal_done rises when the override loads a code, without which the filter would give no words in override mode.
+     - minor
+     - The controller raises cal_done at the release of reset when ovr_en is high, and the plan's port table says so.
+     - Row decimator_reset's record that releases reset while cal_done is high.
+     - present
 
 Recorded runs
 -------------

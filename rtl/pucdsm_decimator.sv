@@ -93,6 +93,7 @@ module pucdsm_decimator (
     logic signed [21:0]           operand;
     logic signed [20:0]           coefficient;
     logic signed [42:0]           product;
+    logic                         bit_sample;
 
     // reset release synchroniser
     always_ff @(posedge clk or posedge reset) begin
@@ -109,8 +110,15 @@ module pucdsm_decimator (
         else                 phase <= phase + 7'd1;
     end
 
+    // The bitstream changes just after the rising edge, so it is captured on the falling edge, half a
+    // period from either change.
+    always_ff @(negedge clk or posedge reset_internal) begin
+        if (reset_internal) bit_sample <= 1'b0;
+        else                bit_sample <= bitstream;
+    end
+
     // cic stages, wrapping in 18 bits
-    assign level = bitstream ? 18'sd1 : -18'sd1;
+    assign level = bit_sample ? 18'sd1 : -18'sd1;
     for (genvar k = 0; k < CIC_ORDER; k++) begin : cic
         logic [17:0] integrator_input;
         logic [17:0] integrator;
@@ -150,7 +158,7 @@ module pucdsm_decimator (
     assign hb1_active = phase[4:0] >= HB1_START && phase[4:0] < HB1_DONE;
     assign hb1_step = 2'(phase[4:0] - HB1_START);
     assign hb1_pair = $signed(hb1_even[hb1_step]) + $signed(hb1_even[3'd5 - {1'b0, hb1_step}]);
-    assign hb1_centre = $signed(hb1_odd[HB1_ODDS - 1]) * HB1[0];
+    assign hb1_centre = $signed(hb1_odd[HB1_ODDS - 1]) * hb1_tap(7'd0);
 
     // hb1 lines
     always_ff @(posedge clk) begin
@@ -167,7 +175,7 @@ module pucdsm_decimator (
     assign hb2_active = phase[5:0] >= HB2_START && phase[5:0] < HB2_DONE;
     assign hb2_step = 3'(phase[5:0] - HB2_START);
     assign hb2_pair = $signed(hb2_even[hb2_step]) + $signed(hb2_even[4'd11 - {1'b0, hb2_step}]);
-    assign hb2_centre = $signed(hb2_odd[HB2_ODDS - 1]) * HB2[0];
+    assign hb2_centre = $signed(hb2_odd[HB2_ODDS - 1]) * hb2_tap(7'd0);
 
     // hb2 lines
     always_ff @(posedge clk) begin
@@ -260,13 +268,13 @@ module pucdsm_decimator (
     always_comb begin
         if (hb1_active) begin
             operand = hb1_pair;
-            coefficient = HB1[2'd3 - hb1_step];
+            coefficient = hb1_tap(7'(2'd3 - hb1_step));
         end else if (hb2_active) begin
             operand = hb2_pair;
-            coefficient = HB2[3'd6 - hb2_step];
+            coefficient = hb2_tap(7'(3'd6 - hb2_step));
         end else begin
             operand = fir3_operand;
-            coefficient = FIR3[fir3_index];
+            coefficient = fir3_tap(7'(fir3_index));
         end
     end
     assign product = operand * coefficient;

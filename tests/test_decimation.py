@@ -45,8 +45,8 @@ def test_step_settles_after_the_group_delay(tables):
     change = reference.CLOCKS_PER_WORD * 80
     bits = modulator(np.where(np.arange(clocks) < change, -0.5, 0.5))
     samples = reference.words(bits, tables) / reference.full_scale()
-    # word i takes bits up to 128 i + 127, and the delay puts the step's middle 4110 clocks later
-    middle = (change + 4110 - (reference.CLOCKS_PER_WORD - 1)) / reference.CLOCKS_PER_WORD
+    # the delay puts the step's middle 4110 clocks after the bit where it changes
+    middle = (change + 4110 - reference.newest_bit(0)) / reference.CLOCKS_PER_WORD
     crossing = np.nonzero(np.diff(np.sign(samples[70:])))[0][0] + 70
     assert abs(crossing - middle) <= 1
     assert samples[-1] == pytest.approx(0.5, abs=2e-3)
@@ -82,8 +82,12 @@ def test_missing_or_garbled_coefficients_fail(tmp_path):
     with pytest.raises(reference.ReferenceError, match="no such coefficient file"):
         reference.coefficients(tmp_path / "absent.svh")
     garbled = tmp_path / "garbled.svh"
-    garbled.write_text("localparam logic signed [20:0] HB1 [2] = '{1, 2};\n")
+    header = "function automatic logic signed [20:0] {0}_tap(input logic [6:0] index);\n    case (index)\n"
+    garbled.write_text(header.format("hb1") + "        7'd0: hb1_tap = 21'sd1;\n    endcase\nendfunction\n")
     with pytest.raises(reference.ReferenceError, match="no table for HB2, FIR3"):
+        reference.coefficients(garbled)
+    garbled.write_text(header.format("hb1") + "        7'd1: hb1_tap = 21'sd1;\n    endcase\nendfunction\n")
+    with pytest.raises(reference.ReferenceError, match="not a run of taps"):
         reference.coefficients(garbled)
 
 
@@ -96,9 +100,10 @@ def test_design_meets_ripple_and_rejection(tables):
 @pytest.mark.parametrize("polarity", [1, -1])
 def test_worst_case_bits_stay_inside_the_word(tables, polarity):
     taps = reference.full_taps(tables)
+    first = reference.first_valid_word(tables)
     bits = patterns.worst_case(taps, design.CIC_ORDER, design.CIC_RATIO, 2 ** design.COEFFICIENT_BITS,
-                               reference.first_valid_word(tables), reference.CLOCKS_PER_WORD, polarity)
-    peak = reference.words(bits, tables)[-1] / reference.full_scale()
+                               reference.newest_bit(first), polarity)
+    peak = reference.words(bits, tables)[first] / reference.full_scale()
     norm = np.abs(patterns.word_response(taps, design.CIC_ORDER, design.CIC_RATIO, 2 ** design.COEFFICIENT_BITS)).sum()
     assert polarity * peak == pytest.approx(norm, rel=1e-5)
     assert 2 < norm < 4

@@ -67,6 +67,10 @@ flow:
 decimator:
 	python3 -m decimation.bench build/decimator
 
+# the whole filter's ripple and rejection from its committed coefficients
+decimator-response:
+	python3 -m decimation.design
+
 # every layout is redrawn and extracted, since Magic takes seconds for both
 LAYOUT_CELLS := ota1 ota2 comp bias clkgen caps1 caps2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -223,7 +223,6 @@ def figures(folder):
     result["sndr_loss_seed_spread_db"] = abs(result["sndr_loss_peak_seed1_db"] - result["sndr_loss_peak_seed2_db"])
     result["first_valid_clock"] = latencies.pop()
     result["word_period_clocks"] = periods.pop()
-    result.update(design.figures(*reference.full_taps(tables)))
     return result
 
 

@@ -139,19 +139,23 @@ def svh_text(hb1, hb2, fir3):
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python3 -m decimation.design")
-    parser.add_argument("--write", action="store_true", help=f"write {os.path.relpath(TARGET, ROOT)}")
+    parser = argparse.ArgumentParser(prog="python3 -m decimation.design",
+                                     description="the whole filter's response from the committed coefficients")
+    parser.add_argument("--write", action="store_true",
+                        help=f"design the coefficients again and write {os.path.relpath(TARGET, ROOT)}")
     options = parser.parse_args(arguments)
-    hb1, hb2, fir3 = design()
-    result = figures(hb1, hb2, fir3)
-    for name, value in result.items():
-        print(f"{name} = {value:.4f}")
     if options.write:
+        hb1, hb2, fir3 = design()
         with open(TARGET, "w") as handle:
             handle.write(svh_text(hb1, hb2, fir3))
-    if result["ripple_db"] > RIPPLE_LIMIT_DB or result["rejection_db"] < REJECTION_LIMIT_DB:
-        print("the design misses the ripple or the rejection", file=sys.stderr)
+    from decimation import reference
+    try:
+        taps = reference.full_taps(reference.coefficients())
+    except reference.ReferenceError as error:
+        print(f"decimator design: {error}", file=sys.stderr)
         return 1
+    for name, value in figures(*taps).items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

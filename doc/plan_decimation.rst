@@ -117,13 +117,36 @@ Ports
 Timing and start
 ----------------
 
-Every register runs on clk. A phase counter of 7 bits, cleared while cal_done is low, sets the enables. The CIC's integrators run every clock and its combs when the low 4 bits of the counter are zero. HB1 starts a word every 32 clocks, HB2 every 64 and FIR3 every 128, each with one multiplier and one accumulator that runs through the stage's symmetric pairs, pre-added, one pair a clock. FIR3 needs 58 of its 128 clocks, and each stage's new word is ready before the next stage's schedule reads it.
+Every register runs on clk. The bitstream is captured on the falling edge, half a period from the quantizer's change after the rising edge. A phase counter of 7 bits, held at zero while the filter is cleared, sets the enables, and one multiplier serves all three FIR stages with the symmetric pairs added before it.
 
-While reset is high or cal_done is low, every delay line, integrator, comb and accumulator is held at zero and word_valid stays low. When cal_done rises, the counter starts from zero and the filter takes the first bit on that clock. The words' support is 8221 clocks long (61 for the CIC, 10 HB1 samples of 16 clocks, 22 HB2 samples of 32 and 114 FIR3 samples of 64), so the first 65 word instants after cal_done are computed and not marked valid, and every word marked valid depends on bits after cal_done alone. cal_done falling, as at a reset, clears the filter again at once.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
 
-The filter is linear in phase. Its group delay is 30 clocks in the CIC, 5 HB1 samples (80 clocks), 11 HB2 samples (352 clocks) and 57 FIR3 samples (3648 clocks), 4110 clocks or 1.606 ms in all, to which the schedule adds a fixed number of clocks that the bench states from the RTL.
+   * - Step
+     - Counter values
+   * - CIC integrators
+     - every clock
+   * - CIC combs and the new CIC sample
+     - low 4 bits at 0
+   * - HB1 line, its even and odd halves
+     - low 5 bits at 16 and at 0
+   * - HB1 pairs through the multiplier, the centre tap added at the first
+     - low 5 bits from 17 to 19
+   * - HB2 line, its even and odd halves
+     - low 6 bits at 20 and at 52
+   * - HB2 pairs through the multiplier
+     - low 6 bits from 21 to 26
+   * - HB2 word into FIR3's two pending samples
+     - low 6 bits at 27
+   * - FIR3 pass of 57 pairs and the centre
+     - from 92, pausing while a half-band holds the multiplier, with three clocks to spare in 128
+
+FIR3's line is two rings of 57 samples that only rotate, the newer half read from old to new and the older half from new to old, so each step meets a symmetric pair at fixed registers, with no multiplexer across the line. A pass takes its two pending samples into the newer ring as it reads them and hands the two that leave it on to the older ring. Each stage reads its line only between the writes of the stage before.
+
+Each half-band's word i takes its input samples up to sample 2i, and FIR3's word i up to sample 2i + 1, so word i takes the bits up to bit 128 i + 79 and its strobe comes 83 clocks after that bit. The filter runs while cal_done is high and its own reset, released two clocks after the pin by a synchroniser like the controller's, is low. Otherwise every register, the word included, is cleared and word_valid is low, so cal_done falling or reset in the middle of a word drops that word. The first bit taken is the one captured before the first rising edge that sees the filter running. Word 64 is the first whose every tap lies after that bit, so the first strobe comes 8354 clocks (3.263 ms) after it, and a word every 128 clocks after that. The filter is linear in phase with a group delay of 4110 clocks, so a word shows its input 4193 clocks (1.638 ms) after the middle of the bits that it weighs.
 
 Reference and checks
 --------------------
 
-A fixed-point reference in numpy computes the same integers stage by stage from the same coefficients. Its tests run a known tone, a step, full-scale ones and full-scale zeros, an unequal pair of bitstreams in both orders, and a missing or garbled input, which must fail. A self-checking bench runs the RTL in Icarus on the model's bitstreams at -60 dBFS, at the peak amplitude and at +0.85 and -0.85 of full scale, and on those patterns, and lists every word that differs from the reference, which must be none. From the same words it gives the SNDR of the decimated output beside the bitstream's own SNDR in the same band, read by ``measure/sndr.py``. A reset test fails on any unknown output. The filter goes through the stock OpenROAD flow on sky130_fd_sc_hd at the slow and fast corners with a 5 % derate.
+``decimation/reference.py`` computes the same integers stage by stage from the same coefficients, and ``decimation/design.py`` designs the coefficients and gives the whole filter's ripple and rejection from the committed ones. The reference's tests run a known tone, a step, full-scale ones and zeros, an unequal pair of levels in both orders, the bitstreams that drive a word to the filter's L1 norm in both polarities, tones at 31 kHz, 71 kHz and 151 kHz that fold onto 9 kHz, and a garbled bitstream and coefficient file, which must fail. ``benches/decimator_bench.sv`` runs the RTL in Icarus from a file of reset, cal_done and bit for each clock and lists every word that differs from the reference's. ``decimation/bench.py`` feeds it the model's bitstreams at -60 dBFS, at -4 dBFS with two seeds and without noise, and at +0.85 and -0.85 of full scale, the patterns above, and a record in which cal_done falls in the middle of a word, reset is released while cal_done is high and reset comes in the middle of a word. From the same words it gives the SNDR over DC to 9 kHz beside the bitstream's own, read by ``measure/sndr.py`` on records of 2^21 bits and 2^14 words. Any unknown output after reset counts as a failure. The filter goes through the stock OpenROAD flow on sky130_fd_sc_hd with the controller as one digital top, at the slow and fast corners with a 5 % derate.

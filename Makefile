@@ -69,7 +69,11 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 LEAF_GDS := $(foreach cell,$(LAYOUT_CELLS),build/layout/$(cell).gds)
 
-layout: $(foreach cell,$(LAYOUT_CELLS) pucdsm,build/layout/$(cell)_extracted.spice)
+layout: $(foreach cell,$(LAYOUT_CELLS) pucdsm,build/layout/$(cell)_extracted.spice) build/layout/pucdsm_schematic.spice
+
+build/layout/pucdsm_schematic.spice: circuits/integ1.spice circuits/integ2.spice circuits/pucdsm.spice
+	mkdir -p build/layout
+	cat $^ > $@
 
 $(LEAF_GDS): build/layout/%.gds: build/layout/%_extracted.spice
 

@@ -209,7 +209,7 @@ The plan was reviewed before design work by reading it against the specification
      - Once the macro is a listed cell, signoff builds the ``mod`` run's cells from what its deck reaches and drops the deck's copies, and the macro's flat extraction holds no ota1, ota2, bias, caps1 or caps2. The AC decks of the model's agreement, which run after the transient on the same cells, would find none of them, and every ``mod`` row would go unmeasured.
      - serious
      - ``mod`` is a command, ``measure/mod_command.py``, whose cell list names the leaves of the agreement beside those of the modulator. It drops the deck's own copies of the listed cells as signoff does, and writes out the controller's co-simulation path.
-     - The CI run of c38b39f, whose ``mod`` figures equal those of the deck's run of 87d1976 at every corner and in the band mode. The macro is not yet in the cell list.
+     - The CI run of 9c668d6, in which the ``mod`` command lists the macro beside those leaves and every ``mod`` row is met on the macro's extraction at every corner and in the band mode.
      - present
    * - M3
      - The ``cal`` deck plants and reads the offset through OTA1's calibration inputs, which ``circuits/pucdsm.spice`` ties to vcm inside the modulator, so no ``cal`` run on the macro could plant or read an offset.
@@ -221,8 +221,8 @@ The plan was reviewed before design work by reading it against the specification
      - The macro adds to CI a conversion run on its full extraction, two extractions of about 700 transistors and 260 capacitor units, and a slower ``mod`` at every corner, on top of the five ``mod`` runs that took about 2,500 CPU seconds in the CI run.
      - moderate
      - Time one extraction and one ``mod`` run on the macro before its floorplan is fixed. The conversion row starts from a code loaded through the override, and the extraction that ``signoff/pucdsm.toml`` simulates leaves out the couplings under a stated size, as the leaves' do.
-     - One Magic extraction of the placed macro before its wiring took 5.7 s, and the ``mod`` command at tt on the first cut took 19.1 CPU minutes for both modes against 16.7 minutes on the leaves (:doc:`failures/macro_first_cut`). The budget with the macro in CI is open.
-     - open
+     - The CI run of 9c668d6 took 21.9 minutes and 127.2 CPU minutes with the macro's configuration started at once beside the others, its conversion run taking 669.6 s of CPU. The run before it, with that configuration in the loop of leaf configurations at the lower priority, took 26.0 minutes.
+     - present
 
 Recorded runs
 -------------

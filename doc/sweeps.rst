@@ -952,7 +952,7 @@ OTA1's summing nodes see p2eib alike to 0.001 fF, and 0.533 fF of it lies inside
 Calibration on the macro
 ------------------------
 
-``make cal-macro`` runs the ``cal`` deck's sequence on the macro (``benches/cal_macro.sp`` in ``sweeps/macro.toml``) at tt with 6 mV planted in series with one calibration input in each sign, on the project's extraction of the macro, so that the calibrated offset includes the wiring between the blocks, OTA2's sampling switches on x1 and the quantizer. It was run once on the second drawing (``signoff sim sweeps/macro.toml cal_macro --corner tt --samples 0 --at planted_mv=-6,6 -j 2``), and took 5.5 minutes of CPU for each run. The leaves' figures are those of ``signoff/calibration.toml`` in the CI run of c38b39f, whose leaves the macro places unchanged.
+``make cal-macro`` runs the ``cal`` deck's sequence on the macro (``benches/cal_macro.sp`` in ``sweeps/macro.toml``) at tt with 6 mV planted in series with one calibration input in each sign, on the project's extraction of the macro, so that the calibrated offset includes the wiring between the blocks, OTA2's sampling switches on x1 and the quantizer. It was run once on the second drawing (``signoff sim sweeps/macro.toml cal_macro --corner tt --samples 0 --at planted_mv=-6,6 -j 2``), and took 5.5 minutes of CPU for each run. The leaves' figures are those of ``signoff/calibration.toml`` in the CI run of 9c668d6, the same as in the CI run of c38b39f, since the macro places the leaves unchanged.
 
 .. list-table::
    :header-rows: 1

@@ -26,7 +26,7 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit c38b39f with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `ota1`, `ota2` and `pucdsm`, with only the project's own row `ci:budget` in `signoff/pending`, which the run met and which is now removed (see [Run time](#run-time)). The run took 22.2 minutes and 115.7 CPU minutes. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)), and every bench of `signoff/pucdsm.toml` simulates each leaf from the project's extraction of its layout at every corner: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 9c668d6 with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `macro`, `ota1`, `ota2` and `pucdsm`, with `signoff/pending` empty. The run took 21.9 minutes and 127.2 CPU minutes (see [Run time](#run-time)). Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)) and placed in the drawn macro (see [Macro](#macro)). The `mod` bench of `signoff/pucdsm.toml` simulates the project's extraction of the whole macro at every corner, wiring between the blocks included, and every other bench simulates each leaf that it holds from the project's extraction of that leaf: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
 | row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|
@@ -34,15 +34,15 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit c3
 | sndr_peak_stretch | model.sndr_peak_band_db, band mode, the same records | at least 84 dB, stretch | 86.72 dB | 86.44 dB (ss_hot), met at every corner | model |
 | sndr_peak_band (own) | model.sndr_peak_band_db, band mode | at least 78 dB | 86.72 dB | 86.44 dB (ss_hot) | model |
 | snr_noise_stretch | noise.snr_estimate_db, an estimate from .noise and kT/C, thermal noise alone | at least 86 dB at tt, stretch | 91.32 dB | | every leaf extracted |
-| ones_typ, ones_corners | mod.ones_error, DC mode | 0.015 at tt, 0.025 at every corner | 0.0104 | 0.0104 (tt, ss_cold and ff_cold) | every leaf extracted |
-| ones_band (own) | mod.ones_error, band mode at tt | at most 0.015 | 0 | | every leaf extracted |
-| model_agreement | mod.ones_agreement, DC mode | at most 0.02 | 0.0104 | 0.0104 (tt, ss_cold and ff_cold) | model and transistors, every leaf extracted |
-| model_agreement_band (own) | mod.ones_agreement, band mode at tt | at most 0.02 | 0 | | model and transistors, every leaf extracted |
-| supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.5 uA | 278.2 uA at ff_cold, where no limit applies | every leaf extracted |
-| swing | mod.swing_margin_mv, DC mode | at least 0 mV | 232.6 mV | 159.0 mV (ss_hot) | every leaf extracted |
-| x1_transient_margin (own) | mod.x1_transient_margin_mv, DC mode | at least 0 mV | 170.8 mV | 90.8 mV (ss_cold) | every leaf extracted |
-| code_hold | mod.code_moves | 0 | 0 | 0 (all four) | every leaf extracted |
-| phase-2 kick (no row) | mod.kick_mv, DC mode | plan's budget 400 mV | 272.7 mV | 295.3 mV (ss_cold) | every leaf extracted |
+| ones_typ, ones_corners | mod.ones_error, DC mode | 0.015 at tt, 0.025 at every corner | 0 | 0 (all four) | macro extracted |
+| ones_band (own) | mod.ones_error, band mode at tt | at most 0.015 | 0.0104 | | macro extracted |
+| model_agreement | mod.ones_agreement, DC mode | at most 0.02 | 0 | 0 (all four) | model and transistors, macro extracted |
+| model_agreement_band (own) | mod.ones_agreement, band mode at tt | at most 0.02 | 0.0104 | | model and transistors, macro extracted |
+| supply_current | mod.iavdd_ua | at most 550 uA at tt | 250.6 uA | 278.3 uA at ff_cold, where no limit applies | macro extracted |
+| swing | mod.swing_margin_mv, DC mode | at least 0 mV | 230.7 mV | 113.9 mV (ss_hot) | macro extracted |
+| x1_transient_margin (own) | mod.x1_transient_margin_mv, DC mode | at least 0 mV | 185.2 mV | 60.7 mV (ss_cold) | macro extracted |
+| code_hold | mod.code_moves | 0 | 0 | 0 (all four) | macro extracted |
+| phase-2 kick (no row) | mod.kick_mv, DC mode | plan's budget 400 mV | 255.1 mV | 279.6 mV (ss_cold) | macro extracted |
 | offset_after | cal.offset_after_mv | at most 1.0 mV | 0.000 mV | 0.000 mV (all four, code 0) | every leaf extracted |
 | offset_after_planted (own, `signoff/calibration.toml`) | cal.offset_after_mv with 6 mV planted, each sign | at most 1.0 mV | 0.165 mV | 0.165 mV (tt, 6 mV) | every leaf extracted |
 | offset_after_samples (own) | cal.offset_after_mv, 10 mismatch samples at tt | at most 1.0 mV | largest 0.166 mV | | every leaf extracted |
@@ -74,7 +74,7 @@ The model bench's tone now takes its phase from the count of clocks. Before, the
 
 The CI run caught all five planted faults. `tests/faults/bias_startup_dead.patch` failed bias_startup, `tests/faults/caps1_cs1_wrong_unit.patch` (Cs1 built from caps2's 50 fF unit) failed sndr_peak, the DC mode, with 74.99 dB at tt (74.83 dB to 75.13 dB over the corners, while the band mode kept 79.20 dB to 80.33 dB), `tests/faults/caps1_cg_wrong_unit.patch` (Cg built from the same 50 fF unit) failed sndr_peak_band with 70.02 dB at tt (69.82 dB to 70.02 dB, while the DC mode kept 83.24 dB to 83.42 dB), `tests/faults/ctrl_sign_every_decision.patch` (the calibration sign rewritten by every decision) failed logic_bench with 1771 failures, and `tests/faults/ota1_dac_switch_fold.patch` in the layout failed LVS in `signoff/ota1.toml`.
 
-At typical the whole modulator, with every analog leaf extracted and the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 20 clocks to code 0 and gives 71 ones in the 96 counted clocks at +0.5 of full scale in the DC mode and 72 in the band mode, where the model without noise gives 72 in both from the same int_reset release.
+At typical the whole modulator, drawn as the macro and simulated from the project's extraction of it with the controller co-simulated in Icarus, powers up from zero, calibrates OTA1 in 20 clocks to code 0 and gives 72 ones in the 96 counted clocks at +0.5 of full scale in the DC mode and 73 in the band mode, where the model without noise gives 72 in both from the same int_reset release. On the leaves with the estimated wire loads, in the CI run of c38b39f, the same runs gave 71 and 72.
 
 ## Drawn leaves
 
@@ -122,7 +122,7 @@ The layout fault `tests/faults/ota1_dac_switch_fold.patch` failed LVS in `signof
 
 The other leaves are drawn in [doc/ota2_layout.png](doc/ota2_layout.png), [doc/bias_layout.png](doc/bias_layout.png), [doc/comp_layout.png](doc/comp_layout.png), [doc/clkgen_layout.png](doc/clkgen_layout.png), [doc/caps1_layout.png](doc/caps1_layout.png) and [doc/caps2_layout.png](doc/caps2_layout.png).
 
-Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each leaf rather than Magic's full one, for run time. Magic makes it from the flattened layout without the coupling capacitances under 0.2 fF, and `layout/netlist.py` drops the shorted dummies and writes the capacitances in a fixed order, so that runs repeat. For OTA1 it holds 97.7 % of the full capacitance, and in the CI run signoff matched every project extraction against its schematic with netgen before the benches ran. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) compares the two for OTA1.
+Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each leaf, and `mod` that of the macro, rather than Magic's full one, for run time. Magic makes it from the flattened layout without the coupling capacitances under 0.2 fF, and `layout/netlist.py` drops the shorted dummies and writes the capacitances in a fixed order, so that runs repeat. For OTA1 it holds 97.7 % of the full capacitance, and in the CI run signoff matched every project extraction against its schematic with netgen before the benches ran. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) compares the two for OTA1.
 
 ## Macro
 
@@ -130,18 +130,18 @@ Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each 
 
 ![Macro layout](doc/pucdsm_layout.png)
 
-`signoff/macro.toml` signs off the macro on Magic's full extraction. `signoff run -j 3 signoff/macro.toml` on the branch that brought the second drawing ended SIGNOFF PASS with the figures below, and `signoff/pucdsm.toml` simulates the project's extraction of the macro in every `mod` run, at every corner and in the band mode, in place of the leaves and the estimated wire loads that the top level carried before.
+`signoff/macro.toml` signs off the macro on Magic's full extraction. In the CI run it ended SIGNOFF PASS with the figures below, and `signoff/pucdsm.toml` simulates the project's extraction of the macro in every `mod` run, at every corner and in the band mode, in place of the leaves and the estimated wire loads that the top level carried before.
 
 | check or row | figure | limit |
 |---|---|---|
 | DRC, Magic and the kit's KLayout deck | no violation | zero |
 | LVS against `circuits/pucdsm.spice` | 833 devices and 30 ports match | matched |
 | LEF, `build/layout/pucdsm.lef` | 30 pins, 400 by 496 um, no metal outside a PIN or OBS | passes |
-| wiring capacitance | 10,400 fF | |
+| wiring capacitance | 10,385 fF | |
 | ones_macro (own), conversion.ones_error at +0.5 of full scale, tt | 0 | at most 0.015 |
-| x1_transient_margin_macro (own), conversion.x1_transient_margin_mv, tt | 229.3 mV | at least 0 mV |
+| x1_transient_margin_macro (own), conversion.x1_transient_margin_mv, tt | 227.3 mV | at least 0 mV |
 
-The conversion run loads code 0 through the override at reset, skips the search, and counts 96 clocks after 16 settling clocks as the `mod` bench does. On Magic's full extraction it gave 72 ones, 250.6 uA from avdd, a swing margin of 273.8 mV and a phase-2 kick of 251.4 mV, and took 11.2 minutes of CPU. `make cal-macro` calibrates the macro at tt with 6 mV planted in each sign, and [doc/sweeps.rst](doc/sweeps.rst) gives its figures beside the leaves' and the coupling from every phase into the summing nodes and the integrator outputs. The first drawing and why it was taken out are in [doc/failures/macro_first_cut.rst](doc/failures/macro_first_cut.rst).
+The conversion run loads code 0 through the override at reset, skips the search, and counts 96 clocks after 16 settling clocks as the `mod` bench does. On Magic's full extraction it gave 72 ones, 250.6 uA from avdd, a swing margin of 271.0 mV and a phase-2 kick of 252.6 mV, and took 11.2 minutes of CPU. On the project's extraction the `mod` rows hold at every corner with less margin than on the leaves with the estimated wire loads in the CI run of c38b39f: the swing margin at ss_hot is 113.9 mV against 159.0 mV and OTA1's transient margin at ss_cold 60.7 mV against 90.8 mV. Which part of the wiring takes the margin was not isolated. `make cal-macro` calibrates the macro at tt with 6 mV planted in each sign, and [doc/sweeps.rst](doc/sweeps.rst) gives its figures beside the leaves' and the coupling from every phase into the summing nodes and the integrator outputs. The first drawing and why it was taken out are in [doc/failures/macro_first_cut.rst](doc/failures/macro_first_cut.rst).
 
 | pin | side | layer | position (um) | width (um) |
 |---|---|---|---|---|
@@ -162,34 +162,35 @@ The conversion run loads code 0 through the override at reset, skips the search,
 
 ## Run time
 
-The CI run took 22.2 minutes on eight cores and 115.7 CPU minutes (113.5 user and 2.1 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep and the 25 minutes and 120 CPU minutes that leave room for the macro. Two clean runs before it on the same design and the same machine took more. The run of 3aabd2d, with the planted-offset configuration on three cores, took 26.2 minutes and 134.0 CPU minutes, and the run of 87d1976, with that configuration on a quarter of the cores as now, took 23.5 minutes and 127.0 CPU minutes. The CI run differs from the run of 87d1976 only in running the `mod` deck through `measure/mod_command.py`, which gave the same figures, so the spread of 11 CPU minutes between the two is the machine's. ngspice's CPU time for the same run moves that much on this machine, as the `cal` runs with 6 mV planted show (226 s, 196 s and 175 s each at tt in the three runs). The compaction did not slow the simulations. One `cal` run at tt with 6 mV planted (`signoff sim signoff/calibration.toml cal --corner tt --samples 0 --at planted_mv=6 -j 1`, three such runs side by side) took 217.6 s of CPU on the leaves of 4dc8392, 224.1 s with those leaves and the compacted capacitor arrays, and 206.3 s on the final leaves. On a machine with two cores the same work would take about 58 minutes, an estimate from the CPU time that was not run.
+The CI run took 21.9 minutes on eight cores and 127.2 CPU minutes (125.1 user and 2.1 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep. The macro added its own configuration, whose conversion run on Magic's full extraction took 669.6 s of CPU, and the `mod` runs on the macro took 48 s more of CPU than on the leaves at tt, 25 s more at ss_cold and 41 s more at ss_hot, and 51 s less at ff_cold, within the machine's spread. The run before it, of 56a3af7 with the macro's configuration first in the loop of leaf configurations at the lower priority, took 26.0 minutes and 124.2 CPU minutes, and ended with a failed row, which the fix recorded in `signoff/pucdsm.toml` removed. Starting the macro's configuration at once at full priority took the wall time to 21.9 minutes. The CI run of c38b39f, before the macro, took 22.2 minutes and 115.7 CPU minutes, and two clean runs of the leaves before it took 127.0 and 134.0 CPU minutes on the same machine, so the figures move by about 10 CPU minutes from run to run. On a machine with two cores the same work would take about 64 minutes, an estimate from the CPU time that was not run.
 
-`.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on a quarter of the cores and `signoff/pucdsm.toml` on the rest, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first. In the CI run the leaves ended after 13 minutes and the planted-offset configuration after 16, and the last minutes were the `mod` run at ff_cold, the longest single run, and the planted faults of `signoff/pucdsm.toml`.
+`.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on a quarter of the cores, `signoff/pucdsm.toml` on the rest and `signoff/macro.toml` on one core beside them, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first.
 
 The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement (and the `capacitors` deck in the band mode), and the `model` runs its characterisation decks. The model's Verilator builds and runs, the logic bench and the flow are not in the table.
 
 | configuration | bench | tt | ss_cold | ss_hot | ff_cold | runs at each corner |
 |---|---|---|---|---|---|---|
-| tests | `cal` with `read_only=1` | 52.8 |  |  |  | 2 (planted 0 mV and 3 mV) |
-| tests | `offset` | 3.1 |  |  |  | 3 (planted -6, 0 and 6 mV) |
-| bias | `startup` | 6.1 | 7.9 | 9.7 | 11.1 | 1 |
-| capacitors | `capacitors` | not read | 0.2 | not read | 0.2 | 1 |
-| clkgen | `clkgen` | 7.0 | 8.3 | 8.4 | 7.8 | 1 |
-| comp | `comp` | 4.3 | 3.5 | 3.7 | 3.2 | 1 |
-| ota1 | `ota1_ac` | 10.9 | 16.0 | 9.1 | 7.5 | 1 |
-| ota2 | `ota2_ac` | 6.6 | 6.2 | 7.0 | 5.4 | 1 |
-| calibration | `cal` | 350.0 | 394.3 | 321.7 | 503.9 | 2 (planted -6 mV and 6 mV) |
-| pucdsm | `startup` | 4.9 | 4.3 | 3.6 | 8.2 | 1 |
-| pucdsm | `ota1_ac` | 22.0 | 24.7 | 27.0 | 18.8 | 3 (-20 C, 85 C and the corner's own) |
-| pucdsm | `ota2_ac` | 6.5 | 6.5 | 5.1 | 4.5 | 1 |
-| pucdsm | `noise` | 1.5 |  |  |  | 1 |
-| pucdsm | `cal` | 1041.1 | 73.2 | 78.2 | 122.4 | 1, and 10 mismatch samples at tt |
-| pucdsm | `mod` | 903.5 | 479.3 | 422.4 | 658.8 | 1, and 2 AC decks; at tt also the band mode |
-| pucdsm | `model` | 27.5 | 31.0 | 26.0 | 26.4 | its decks |
-| pucdsm | `model` under the two caps1 patches | 59.8 | 56.6 | 48.3 | 49.1 | its decks, twice |
-| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 13.0 | 12.6 | 11.9 | 11.9 | 2, one in each configuration |
+| tests | `cal` with `read_only=1` | 37.9 |  |  |  | 2 (planted 0 mV and 3 mV) |
+| tests | `offset` | 3.7 |  |  |  | 3 (planted -6, 0 and 6 mV) |
+| bias | `startup` | 6.7 | 11.5 | 10.4 | 10.7 | 1 |
+| capacitors | `capacitors` | 0.2 | 0.2 | 0.2 | 0.3 | 1 |
+| clkgen | `clkgen` | 10.4 | 10.3 | 9.3 | 7.5 | 1 |
+| comp | `comp` | 3.4 | 3.7 | 3.3 | 4.4 | 1 |
+| ota1 | `ota1_ac` | 9.1 | 14.7 | 8.9 | 7.5 | 1 |
+| ota2 | `ota2_ac` | 5.2 | 5.7 | 5.2 | 4.0 | 1 |
+| macro | `conversion` | 669.6 |  |  |  | 1, on Magic's full extraction of the macro |
+| calibration | `cal` | 379.4 | 319.1 | 344.0 | 479.4 | 2 (planted -6 mV and 6 mV) |
+| pucdsm | `startup` | 4.0 | 4.6 | 4.4 | 4.4 | 1 |
+| pucdsm | `ota1_ac` | 22.3 | 23.2 | 24.4 | 18.1 | 3 (-20 C, 85 C and the corner's own) |
+| pucdsm | `ota2_ac` | 4.6 | 5.0 | 5.4 | 4.5 | 1 |
+| pucdsm | `noise` | 1.7 |  |  |  | 1 |
+| pucdsm | `cal` | 1071.2 | 62.5 | 86.8 | 111.7 | 1, and 10 mismatch samples at tt |
+| pucdsm | `mod` | 951.8 | 504.0 | 463.1 | 608.1 | 1 on the macro's extraction, and 2 AC decks; at tt also the band mode |
+| pucdsm | `model` | 30.1 | 29.1 | 26.9 | 27.9 | its decks |
+| pucdsm | `model` under the two caps1 patches | 49.7 | 51.6 | 62.0 | 50.9 | its decks, twice |
+| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 10.4 | 10.6 | 12.1 | 12.1 | 2, one in each configuration |
 
-The ngspice runs took 6067 s of CPU in all, against 6767 s in the run of 87d1976 and 6065 s in the CI run of 4dc8392, and the rest of the 115.7 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. The two `capacitors` runs marked not read ended within the sampler's second. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
+The ngspice runs took 6745 s of CPU in all, against 6067 s in the CI run of c38b39f, and the rest of the 127.2 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
 
 ## Ports
 

@@ -79,7 +79,7 @@ A stored code held the offset within 0.34 mV over the temperature range in both 
 
 ## Electrical characteristics
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit c38b39f with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low). Every row of the specification and every row of the project's own was met there, and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 9c668d6 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low). Every row of the specification and every row of the project's own was met there, and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and the `mod` bench simulates the project's extraction of the whole macro, which it calls macro extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
 
 | parameter | condition | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
@@ -92,17 +92,17 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit c3
 | noise density near DC, 117 Hz to 1 kHz | band mode, -60 dBFS | 251.7 (ff_cold) | 283.7 | 314.4 (ss_cold) | nV/rtHz | | model, `model` bench |
 | band capacitor Cg | extracted caps1, p side | | 7.43 | | fF | | extracted, `capacitors` bench of `signoff/capacitors.toml` |
 | in-band SNR estimate, thermal noise alone | -3 dBFS, tt | | 91.3 | | dB | stretch, at least 86 | `.noise` of extracted OTA1 and kT/C, `noise` bench |
-| figure of merit SNDR + 10 log10(10 kHz / P) | band mode | 159.3 (ff_cold) | 159.9 | 161.9 (ss_cold) | dB | | model SNDR and extracted power |
-| ones density error | +0.5 of full scale, 96 clocks, DC mode | 0 (ss_hot) | 0.0104 | 0.0104 | | at most 0.015 at tt, 0.025 | extracted, `mod` bench |
-| ones density error | the same, band mode, tt | | 0 | | | at most 0.015 (own) | extracted, `mod` bench |
-| model against transistors | same window, DC mode | 0 (ss_hot) | 0.0104 | 0.0104 | | at most 0.02 | `mod` bench |
-| model against transistors | same window, band mode, tt | | 0 | | | at most 0.02 (own) | `mod` bench |
-| avdd current | converting | 174.5 (ss_cold) | 250.5 | 278.2 (ff_cold) | uA | at most 550 at tt | extracted, `mod` bench |
-| dvdd current | converting, controller logic not included | 12.5 (ss_cold) | 13.9 | 14.9 (ff_cold) | uA | | extracted, `mod` bench |
-| power | avdd and dvdd | 317.9 (ss_cold) | 475.9 | 556.9 (ff_cold) | uW | | extracted, `mod` bench |
-| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V, DC mode | 159.0 (ss_hot) | 232.6 | 232.6 | mV | at least 0 | extracted, `mod` bench |
-| OTA1 transient margin | OTA1's outputs against the same limits at every time point, DC mode | 90.8 (ss_cold) | 170.8 | 170.8 | mV | at least 0 (own) | extracted, `mod` bench |
-| OTA1 phase-2 kick | largest excursion in phase 2, DC mode | 261.4 (ss_hot) | 272.7 | 295.3 (ss_cold) | mV | plan's budget 400 | extracted, `mod` bench |
+| figure of merit SNDR + 10 log10(10 kHz / P) | band mode | 159.2 (ff_cold) | 159.9 | 161.8 (ss_cold) | dB | | model SNDR and the macro's extracted power |
+| ones density error | +0.5 of full scale, 96 clocks, DC mode | 0 | 0 | 0 | | at most 0.015 at tt, 0.025 | macro extracted, `mod` bench |
+| ones density error | the same, band mode, tt | | 0.0104 | | | at most 0.015 (own) | macro extracted, `mod` bench |
+| model against transistors | same window, DC mode | 0 | 0 | 0 | | at most 0.02 | macro extracted, `mod` bench |
+| model against transistors | same window, band mode, tt | | 0.0104 | | | at most 0.02 (own) | macro extracted, `mod` bench |
+| avdd current | converting | 174.6 (ss_cold) | 250.6 | 278.3 (ff_cold) | uA | at most 550 at tt | macro extracted, `mod` bench |
+| dvdd current | converting, controller logic not included | 14.6 (ss_cold) | 16.2 | 17.3 (ff_cold) | uA | | macro extracted, `mod` bench |
+| power | avdd and dvdd | 321.6 (ss_cold) | 480.2 | 561.5 (ff_cold) | uW | | macro extracted, `mod` bench |
+| integrator swing margin | settled outputs against 0.4 V and avdd - 0.4 V, DC mode | 113.9 (ss_hot) | 230.7 | 230.7 | mV | at least 0 | macro extracted, `mod` bench |
+| OTA1 transient margin | OTA1's outputs against the same limits at every time point, DC mode | 60.7 (ss_cold) | 185.2 | 185.2 | mV | at least 0 (own) | macro extracted, `mod` bench |
+| OTA1 phase-2 kick | largest excursion in phase 2, DC mode | 255.1 | 255.1 | 279.6 (ss_cold) | mV | plan's budget 400 | macro extracted, `mod` bench |
 | offset after calibration | no mismatch | 0.000 | 0.000 | 0.000 | mV | at most 1.0 | extracted, `cal` bench |
 | offset after calibration | 6 mV planted, each sign | 0.001 (ss_hot) | 0.161 and 0.165 | 0.165 (tt, 6 mV) | mV | at most 1.0 | extracted, `cal` bench of `signoff/calibration.toml` |
 | offset after calibration | 10 mismatch samples, tt | 0.014 | | 0.166 | mV | at most 1.0 | extracted, `cal` bench |
@@ -201,7 +201,7 @@ The analog part is one macro, pucdsm, 400 um by 496 um (198,400 um2), which `lay
 | vss | top | metal5 | 8 um, 4 um to the comparators | every leaf |
 | dvdd | left | metal5 | 3 um, 0.8 um and 0.6 um branches to the OTAs | clock generator, and the switch drivers in OTA1 and OTA2 |
 
-The widths come from the currents of the `mod` bench, 278 uA from avdd at most and 15 uA on average from dvdd with switching peaks of a few mA. By hand from metal5's sheet resistance, not from a run, avdd and vss drop under 0.4 mV from their pins to the farthest OTA, and dvdd under 2 mV at its peaks. avdd and dvdd share no metal up to their pins, and vss is common.
+The widths come from the currents of the `mod` bench, 278 uA from avdd at most and 17 uA on average from dvdd with switching peaks of a few mA. By hand from metal5's sheet resistance, not from a run, avdd and vss drop under 0.4 mV from their pins to the farthest OTA, and dvdd under 2 mV at its peaks. avdd and dvdd share no metal up to their pins, and vss is common.
 
 The controller is a separate routed macro from `flow/run.py`, 56.34 um square on sky130_fd_sc_hd, with its supplies on metal5 straps and its pins on metal2 and metal3 on all four sides, placed by the flow. It sits above the analog macro's top edge, left of avdd, where most of its outputs land, and takes dvdd as its VDD and vss as its VSS. The chip's router joins its outputs, each driven by a sky130_fd_sc_hd__buf_2, to the DAC lines, halves, band, cal_short and int_reset on the top edge and to cal_mode and cal_strobe on the left edge, joins comp_cal from the top edge back to its input, and feeds clk to both macros. The flow places the controller's pins without regard to the analog macro, so the wires between the two are the chip's, and no run of this project includes them.
 

@@ -63,6 +63,11 @@ ci:
 flow:
 	python3 flow/run.py
 
+# The digital top with the decimation filter, a recorded run outside CI, since its routing takes
+# about an hour of CPU.
+flow-digital:
+	python3 flow/run.py digital
+
 # the decimation filter's RTL against its reference on the model's bitstreams and fixed patterns
 decimator:
 	python3 -m decimation.bench build/decimator
@@ -203,6 +208,11 @@ RUN ?= build/signoff/pucdsm
 CALIBRATION_RUN ?= build/signoff/calibration
 plots:
 	python3 tools/plots.py $(RUN) doc/plots --calibration-run $(CALIBRATION_RUN)
+
+# the decimation filter's response and its words' spectrum at -4 dBFS from a decimator bench run
+DECIMATOR_RUN ?= build/decimator
+decimator-plots:
+	python3 tools/decimator_plots.py $(DECIMATOR_RUN) doc/plots
 
 sweep-runs: $(SWEEP_LOGS)
 	@grep -h "^row \|: " $^ | grep -v "^Not a sign-off"

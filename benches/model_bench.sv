@@ -23,7 +23,7 @@ module model_bench;
     // 64 bits, since the tone's phase count passes 2^31 in a record of two million clocks
     longint clock_count = 0;
     string  path;
-    bit     override, sine;
+    bit     override, sine, write_bits;
 
     pucdsm_model analog (
         .clk, .vin, .cal_mode, .cal_strobe, .cal_short, .int_reset, .band, .dac_p, .dac_n, .dac_p_half, .dac_n_half,
@@ -45,7 +45,7 @@ module model_bench;
     // phase comes from the count of clocks, not from the time, because each half period is rounded
     // to the picosecond and a tone on the time would drift off its bin.
     always @(posedge clk) begin
-        if (sine) vin = amplitude * $sin(2.0 * PI * real'((longint'(tone_bin) * clock_count) % points) / points);
+        if (sine) vin = amplitude * $sin(2.0 * PI * real'((longint'(tone_bin) * clock_count) % longint'(points)) / points);
         else vin = dc_input;
         clock_count = clock_count + 1;
     end
@@ -56,7 +56,7 @@ module model_bench;
         if (!$value$plusargs("tone_bin=%d", tone_bin)) tone_bin = 61;
         if (!$value$plusargs("points=%d", points)) points = 65536;
         if (!$value$plusargs("settling=%d", settling)) settling = 1024;
-        if (!$value$plusargs("bitstream=%s", path)) path = "bitstream.txt";
+        write_bits = $value$plusargs("bitstream=%s", path);
         override = $value$plusargs("override_code=%d", code);
         if (!$value$plusargs("counted_from=%d", counted_from)) counted_from = 16;
         if (!$value$plusargs("counted=%d", counted)) counted = 96;
@@ -88,7 +88,8 @@ module model_bench;
         @(posedge clk);
         // The override loads on this edge, so the code is shown once the edge has passed.
         #1 $display("cal_code = %0d", cal_code[5] ? -int'(cal_code[4:0]) : int'(cal_code[4:0]));
-        if (!sine) begin
+        // a DC input counts ones in the window, unless a bitstream file is asked for
+        if (!sine && !write_bits) begin
             repeat (counted_from) @(posedge clk);
             ones = 0;
             repeat (counted) begin

@@ -240,8 +240,8 @@ The plan was reviewed before design work by reading it against the specification
      - A bitstream captured on the rising edge races the quantizer's output, which changes within 10 ns of that edge. A slip of one bit in 1e5 clocks lowered the SNDR from 83.8 dB to 61.4 dB in the reviewer's runs.
      - moderate
      - The filter captures the bitstream on the falling edge, half a period from either change.
-     - Rows flow_setup_slow to flow_hold_fast, which time the digital top with the filter at the slow and fast corners.
-     - present
+     - The recorded run of ``make flow-digital``, which timed the digital top with the filter at the slow and fast corners with positive setup and hold slack. It is outside CI, and ``signoff/pending`` lists it.
+     - recorded run
    * - D4
      - The RTL and the reference read the same coefficients, so a wrong coefficient passes the bit-for-bit check. One FIR3 pair off by 256 steps lowered the rejection from 96.9 dB to 66.6 dB and left the ripple and the SNDR as they were.
      - moderate

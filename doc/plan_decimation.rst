@@ -149,4 +149,4 @@ Each half-band's word i takes its input samples up to sample 2i, and FIR3's word
 Reference and checks
 --------------------
 
-``decimation/reference.py`` computes the same integers stage by stage from the same coefficients, and ``decimation/design.py`` designs the coefficients and gives the whole filter's ripple and rejection from the committed ones. The reference's tests run a known tone, a step, full-scale ones and zeros, an unequal pair of levels in both orders, the bitstreams that drive a word to the filter's L1 norm in both polarities, tones at 31 kHz, 71 kHz and 151 kHz that fold onto 9 kHz, and a garbled bitstream and coefficient file, which must fail. ``benches/decimator_bench.sv`` runs the RTL in Icarus from a file of reset, cal_done and bit for each clock and lists every word that differs from the reference's. ``decimation/bench.py`` feeds it the model's bitstreams at -60 dBFS, at -4 dBFS with two seeds and without noise, and at +0.85 and -0.85 of full scale, the patterns above, and a record in which cal_done falls in the middle of a word, reset is released while cal_done is high and reset comes in the middle of a word. From the same words it gives the SNDR over DC to 9 kHz beside the bitstream's own, read by ``measure/sndr.py`` on records of 2^21 bits and 2^14 words. Any unknown output after reset counts as a failure. The filter goes through the stock OpenROAD flow on sky130_fd_sc_hd with the controller as one digital top, at the slow and fast corners with a 5 % derate.
+``decimation/reference.py`` computes the same integers stage by stage from the same coefficients, and ``decimation/design.py`` designs the coefficients and gives the whole filter's ripple and rejection from the committed ones. The reference's tests run a known tone, a step, full-scale ones and zeros, an unequal pair of levels in both orders, the bitstreams that drive a word to the filter's L1 norm in both polarities, tones at 31 kHz, 71 kHz and 151 kHz that fold onto 9 kHz, and a garbled bitstream and coefficient file, which must fail. ``benches/decimator_bench.sv`` runs the RTL in Icarus from a file of reset, cal_done and bit for each clock and lists every word that differs from the reference's. ``decimation/bench.py`` feeds it the model's bitstreams at -60 dBFS, at -4 dBFS with two seeds and without noise, and at +0.85 and -0.85 of full scale, the patterns above, and a record in which cal_done falls in the middle of a word, reset is released while cal_done is high and reset comes in the middle of a word. From the same words it gives the SNDR over DC to 9 kHz beside the bitstream's own, read by ``measure/sndr.py`` on records of 2^21 bits and 2^14 words. Any unknown output after reset counts as a failure. The filter goes through the stock OpenROAD flow on sky130_fd_sc_hd with the controller as one digital top (``make flow-digital``), at the slow and fast corners with a 5 % derate, as a recorded run outside CI, since its routing takes more CPU time than CI has left.

@@ -1,12 +1,10 @@
-export DESIGN_NAME = pucdsm_digital
+export DESIGN_NAME = pucdsm_ctrl
 export PLATFORM = sky130hd
 
 FLOW_FOLDER := $(abspath $(dir $(DESIGN_CONFIG)))
 PROJECT_FOLDER := $(abspath $(FLOW_FOLDER)/..)
 
-export VERILOG_FILES = $(PROJECT_FOLDER)/rtl/pucdsm_digital.sv $(PROJECT_FOLDER)/rtl/pucdsm_ctrl.sv \
-	$(PROJECT_FOLDER)/rtl/pucdsm_decimator.sv
-export VERILOG_INCLUDE_DIRS = $(PROJECT_FOLDER)/rtl
+export VERILOG_FILES = $(PROJECT_FOLDER)/rtl/pucdsm_ctrl.sv
 export SDC_FILE = $(FLOW_FOLDER)/constraint.sdc
 
 # Give synthesis the period in picoseconds, since the flow's own guess reads the SDC's text.

@@ -9,9 +9,11 @@ import sys
 from pathlib import Path
 
 FLOW = Path(__file__).resolve().parent
-WORK = FLOW.parent / "build" / "flow"
-CONFIG = FLOW / "config.mk"
 SDC = FLOW / "constraint.sdc"
+# the controller alone, which CI runs, or the digital top with the decimation filter
+DESIGNS = {"controller": (FLOW / "config.mk", FLOW.parent / "build" / "flow"),
+           "digital": (FLOW / "digital.mk", FLOW.parent / "build" / "flow-digital")}
+CONFIG, WORK = DESIGNS["controller"]
 FIGURE = re.compile(r"^(setup|hold)_slack_ns = (\S+)$", re.MULTILINE)
 
 
@@ -122,6 +124,11 @@ def corner_slacks(corner, liberty, results, reports):
 
 
 def main():
+    global CONFIG, WORK
+    design = sys.argv[1] if len(sys.argv) > 1 else "controller"
+    if design not in DESIGNS or len(sys.argv) > 2:
+        raise FlowError(f"usage: flow/run.py [{' | '.join(DESIGNS)}]")
+    CONFIG, WORK = DESIGNS[design]
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")

@@ -20,7 +20,7 @@ module pucdsm_digital (
     output logic               band,
     output logic               dac_p_half,
     output logic               dac_n_half,
-    output logic signed [23:0] word,
+    output logic [23:0]        word,
     output logic               word_valid
 );
 

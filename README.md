@@ -65,6 +65,13 @@ Every figure below comes from the run of `.ci/run` on a fresh clone of commit 9c
 | flow_drc | flow.drc_violations | 0 | 0 | | OpenROAD flow |
 | flow_setup_slow, flow_hold_slow | flow.setup_slack_slow_ns, flow.hold_slack_slow_ns | at least 0 ns | 309.32 ns, 0.396 ns | | OpenROAD flow |
 | flow_setup_fast, flow_hold_fast | flow.setup_slack_fast_ns, flow.hold_slack_fast_ns | at least 0 ns | 311.30 ns, 0.141 ns | | OpenROAD flow |
+| decimator_match (own) | decimator.mismatches, RTL in Icarus against the numpy reference | 0 | 0 | | RTL, model bitstreams and patterns |
+| decimator_reset (own) | decimator.unknown_outputs, Icarus | 0 | 0 | | RTL |
+| decimator_sndr_loss (own) | decimator.sndr_loss_db, bitstream less words, DC to 9 kHz | -0.5 dB to 0.5 dB | 0.022 dB (model without noise, -4 dBFS) | | RTL and model |
+| decimator_ripple (own) | decimator_response.ripple_db, DC to 9 kHz | at most 0.05 dB | 0.022 dB | | coefficients |
+| decimator_rejection (own) | decimator_response.rejection_db, 11 kHz to 2.549 MHz | at least 90 dB | 95.83 dB (at 17.19 kHz) | | coefficients |
+| decimator_latency (own) | decimator.first_valid_clock | 8354 clocks | 8354 clocks | | RTL |
+| decimator_word_period (own) | decimator.word_period_clocks | 128 clocks | 128 clocks | | RTL |
 
 The `cal` deck reads OTA1's offset statically, before and after calibration in the same run. The bench sequencer stops the device clock and closes the calibration inputs around OTA1's outputs, so the outputs settle to the offset, and the read costs no clocks of ramps. [doc/sweeps.rst](doc/sweeps.rst) compares it with the ramp read of earlier runs, which `make ramp-read` keeps. The two find a planted offset alike, and in those runs the ramp read lay up to 0.2 mV higher at ss_hot, an offset of the open-loop configuration with the clock running that the extracted layout added. The clock generator now holds every phase off in calibration, so that no switch moves while OTA1 runs open loop and the comparator decides on the offset that the static read sees ([doc/failures/calibration_clocked_offset.rst](doc/failures/calibration_clocked_offset.rst)). That also cut the CPU time of a `cal` run by about four fifths ([doc/failures/transient_time.rst](doc/failures/transient_time.rst)). After the reads at the held code, the deck loads the code next to it on the residual's side through the override and reads again, which gives the local step and the residual in steps.
 
@@ -207,6 +214,8 @@ The ngspice runs took 6745 s of CPU in all, against 6067 s in the CI run of c38b
 | bitstream | out | modulator output v |
 | cal_done | out | high while a valid code is held |
 | cal_code[5:0] | out | the held code, to be stored and loaded back through the override |
+| word[23:0] | out | decimated word at 20 kS/s, signed, full scale 2^21 |
+| word_valid | out | high for one clock with each new word |
 
 ## Set-up
 
@@ -226,7 +235,11 @@ Pass the tests (the logic bench in Icarus, the measurement, model and netlist te
 | `make layout-plot` | draws `doc/CELL_layout.png` of every leaf and of the macro from its GDS with KLayout |
 | `make BENCH CORNER=ss_cold` | runs one bench (`startup`, `ota1_ac`, `ota2_ac`, `noise`, `cal`, `mod`, `model`) at one corner |
 | `make logic` | runs the logic bench around the model and prints its failures and unknown outputs |
-| `make flow` | runs the controller through the stock OpenROAD flow and prints its violations and slacks |
+| `make flow` | runs the controller through the stock OpenROAD flow and prints its violations, slacks, area and power |
+| `make flow-digital` | runs the digital top, the controller with the decimation filter, through the same flow, a recorded run outside CI |
+| `make decimator` | runs the decimation filter's RTL in Icarus against its reference on the model's bitstreams and fixed patterns |
+| `make decimator-response` | prints the filter's ripple and rejection from its committed coefficients |
+| `make decimator-plots` | draws the filter's response and its words' spectrum into `doc/plots/` from a `make decimator` run |
 | `make signoff` | runs `signoff run` on every configuration in `signoff/` |
 | `make ci` | runs what CI runs |
 | `make crossings` | runs each block's shortest bench at the three crossings of the ranges, and `mod` at four corners with split supplies |
@@ -247,7 +260,8 @@ The eight targets before the last are sweeps outside CI, and [doc/sweeps.rst](do
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: `bias`, `ota1`, `ota2`, `comp`, `clkgen`, `caps1`, `caps2` (the leaf cells), and `integ1`, `integ2`, `pucdsm` (the levels above) |
 | `layout/` | the row placer and router `rows.tcl`, the capacitor array drawer `arrays.tcl`, one Magic script a leaf that draws it with them, the macro's script `pucdsm.tcl`, the extraction script, the netlist step after the extraction, the plot script, and `coupling.py`, which lists the coupling from the clock nets into chosen pairs of nets of a flat extraction |
-| `rtl/` | the controller `pucdsm_ctrl.sv` |
+| `rtl/` | the controller `pucdsm_ctrl.sv`, the decimation filter `pucdsm_decimator.sv` with its coefficients `pucdsm_decimator_coefficients.svh` (generated by `python3 -m decimation.design --write`), and the digital top `pucdsm_digital.sv` that holds both |
+| `decimation/` | the filter's coefficient design and response, its fixed-point reference in numpy, the ideal modulator and patterns of its tests, and the driver of its Icarus bench |
 | `model/` | the real-number model of the analog part, `pucdsm_model.sv` |
 | `flow/` | the OpenROAD flow configuration, constraints and script of the controller |
 | `benches/` | the ngspice decks (among them `comp`, `clkgen` and `capacitors` for the leaves' own rows), the calibration deck on the macro `cal_macro.sp`, the controller's transistor-level output buffers, the bench sequencer that runs with the controller under d_cosim, and the model's conversion bench |
@@ -255,5 +269,5 @@ The eight targets before the last are sweeps outside CI, and [doc/sweeps.rst](do
 | `signoff/` | the sign-off configurations (`pucdsm.toml` for the specification's rows, `calibration.toml` for the planted-offset row, one of kind analog for each drawn leaf, and `macro.toml` for the macro), the cells and the `cal` bench that both of the first two include (`parts/leaves.toml`), the locked limits and the pending list |
 | `sweeps/` | the configurations of the sweeps outside CI |
 | `tests/` | the logic bench, the measurement, model and netlist tests, the test cases and the planted faults |
-| `tools/` | the sampler of ngspice CPU time per run and the datasheet's plot script |
+| `tools/` | the sampler of ngspice CPU time per run and the datasheet's plot scripts |
 | `doc/` | the datasheet ([datasheet.md](doc/datasheet.md)) with its plots, the review findings ([design_review.rst](doc/design_review.rst)), the sweeps ([sweeps.rst](doc/sweeps.rst)), the notes on design failures with their index ([failures/index.rst](doc/failures/index.rst)), and a layout plot of each leaf |

@@ -38,6 +38,8 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 | bitstream | out | dvdd | 0 V | | dvdd | modulator output, changes within 10 ns of the rising clk edge |
 | cal_done | out | dvdd | 0 V | | dvdd | high while a valid code is held |
 | cal_code[5:0] | out | dvdd | 0 V | | dvdd | the held code, to be stored |
+| word[23:0] | out | dvdd | 0 V | | dvdd | decimated word at 20 kS/s, signed, full scale 2^21 |
+| word_valid | out | dvdd | 0 V | | dvdd | high for one clock with each new word |
 
 ## Operation
 
@@ -189,7 +191,59 @@ The slew is the steepest slope that the largest step inside the swing reached, w
 | setup slack, fast | 311.30 ns | at least 0 |
 | hold slack, fast | 0.141 ns | at least 0 |
 
+`make flow-digital` runs the same flow and timing on the digital top `rtl/pucdsm_digital.sv`, the controller with the decimation filter. It was run once, outside CI, on the filter as committed, and its routing alone took most of the 79.5 CPU minutes of the run, which with the rest of CI would pass the 150 CPU minutes that CI may take, so CI runs the controller alone and `signoff/pending` lists the digital top's flow. The power is OpenROAD's estimate with its default switching activity at the slow corner, not a simulated workload.
+
+| figure | recorded run of the digital top | limit |
+|---|---|---|
+| routing DRC and antenna violations | 0 | 0 |
+| setup slack, slow | 116.04 ns | at least 0 |
+| hold slack, slow | 0.341 ns | at least 0 |
+| setup slack, fast | 116.69 ns | at least 0 |
+| hold slack, fast | 0.121 ns | at least 0 |
+| standard-cell area | 172,799 um2 | |
+| die | 626.12 um by 626.12 um at 40 % utilisation | |
+| power, default activity | 2.93 mW | |
+
+The setup slack is half a period less than the controller's, since the filter captures the bitstream on the falling edge. The FIR3 line, two rings of 57 words of 21 bits in flip-flops, holds about two thirds of the filter's 3313 flip-flops and most of its area. The die is larger than the analog macro, and a line in latches or an SRAM would shrink it, which was not tried.
+
 Two behaviours are not specified and not checked. A cal_start held high across the release of reset starts a calibration, because the edge detector starts from low. A cal_start pulse of one clock within two clocks of the release is lost in the synchroniser.
+
+## Decimation filter
+
+`rtl/pucdsm_decimator.sv` turns the bitstream into signed words at 20 kS/s, a decimation by 128, with a CIC of order 4 by 16, two half-band FIRs of 11 and 23 taps each decimating by 2, and a symmetric FIR of 115 taps that decimates by 2, sets the band edge and corrects the droop of the stages before it. It runs on clk with enables, shares one multiplier between the three FIR stages and captures the bitstream on the falling edge. [plan_decimation.rst](plan_decimation.rst) gives the design, the word widths and the schedule, and the review cases D1 to D10 in [design_review.rst](design_review.rst) what was changed after its review. `rtl/pucdsm_digital.sv` holds it with the controller as one digital top, which takes cal_done from the controller and bitstream from the analog macro.
+
+| output | format |
+|---|---|
+| word[23:0] | two's complement, full scale of the modulator (ones density 0 and 1) at -2^21 and +2^21, two guard bits, rounded half up |
+| word_valid | high for one clock with each new word, every 128 clocks |
+
+The filter runs while cal_done is high and reset is low. It starts from a cleared state, takes the first bit at the first clock that sees it running, and marks its first word valid 8354 clocks (3.263 ms) later, when every tap of the word lies after that bit. A word shows its input 4193 clocks (1.638 ms) after the middle of the bits that it weighs, and its strobe comes 83 clocks after its newest bit. cal_done falling, or reset, clears the filter at once and drops the word in progress. With the override, cal_done rises at the release of reset and the filter starts there.
+
+The figures come from `make decimator` and `make decimator-response`, the `decimator` and `decimator_response` benches of `signoff/pucdsm.toml`, in the CI run. The RTL runs in Icarus on the model's bitstreams, with its default parameters, at -60 dBFS, at -4 dBFS with seeds 1 and 2 and without noise, and at +0.85 and -0.85 of full scale, on full-scale ones and zeros, a tone, a step, an unequal pair of levels in both orders, the bitstreams that drive a word to the filter's L1 norm in both polarities, and a record in which cal_done falls and reset comes in the middle of words. The SNDR is read by `measure/sndr.py` over DC to 9 kHz, the words' band, on the last 2^21 bits and the last 2^14 words of each record, with the tone in bin 1920 of both.
+
+| figure | condition | value | limit |
+|---|---|---|---|
+| words that differ from the reference | every record, 16 records in all | 0 | 0 |
+| unknown outputs after reset | every record | 0 | 0 |
+| SNDR of the bitstream and of the words | -60 dBFS, seed 1 | 31.12 and 31.11 dB | |
+| SNDR of the bitstream and of the words | -4 dBFS, seed 1 | 84.91 and 84.92 dB | |
+| SNDR of the bitstream and of the words | -4 dBFS, seed 2 | 85.01 and 85.01 dB | |
+| SNDR of the bitstream and of the words | -4 dBFS, model without noise | 85.00 and 84.98 dB | |
+| largest SNDR loss, bitstream less words | the four records above | 0.022 dB | within 0.5 dB (own) |
+| passband ripple | DC to 9 kHz, from the coefficients | 0.022 dB | at most 0.05 dB (own) |
+| rejection | 11 kHz to 2.549 MHz, from the coefficients | 95.83 dB, least at 17.19 kHz | at least 90 dB (own) |
+| first valid word after the first bit | every record | 8354 clocks | 8354 (own) |
+| clocks between words | every record | 128 | 128 (own) |
+
+The two seeds' losses differ by 0.010 dB, so records of 2^21 bits hold the figure to well within 0.1 dB. The planted fault `tests/faults/decimator_coefficient_sign.patch` flips the sign of FIR3's tap 40 from the centre. The RTL and the reference then still agree word for word, and the rejection falls to 48.79 dB, below the decimator_rejection row, and the ripple rises to 0.084 dB.
+
+![Decimation filter response](plots/decimator_response.png)
+
+The whole filter's gain against the input frequency, from the committed coefficients (`make decimator-plots`). The dashed line is the 90 dB of the rejection row and the dotted lines the stopband and passband edges.
+
+![Decimated spectrum](plots/decimator_spectrum.png)
+
+The words' spectrum at -4 dBFS with seed 1 from the `decimator` bench's run (`build/decimator/peak_seed1_words.txt`), 2^14 words with a Hann window, the modulator being the model. The tone lies at 2.34 kHz. Its third harmonic at 7.03 kHz, at -94.0 dBFS, lies in the bitstream at the same level, so it is the model's and not the filter's.
 
 ## Layout
 

@@ -69,8 +69,9 @@ flow-digital:
 	python3 flow/run.py digital
 
 # the decimation filter's RTL against its reference on the model's bitstreams and fixed patterns
+# A signoff run gives each run its own folder.
 decimator:
-	python3 -m decimation.bench build/decimator
+	python3 -m decimation.bench $${SIGNOFF_DIR:-build/decimator}
 
 # the whole filter's ripple and rejection from its committed coefficients
 decimator-response:

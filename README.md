@@ -26,7 +26,7 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 9c668d6 with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `macro`, `ota1`, `ota2` and `pucdsm`, with `signoff/pending` empty. The run took 21.9 minutes and 127.2 CPU minutes (see [Run time](#run-time)). Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)) and placed in the drawn macro (see [Macro](#macro)). The `mod` bench of `signoff/pucdsm.toml` simulates the project's extraction of the whole macro at every corner, wiring between the blocks included, and every other bench simulates each leaf that it holds from the project's extraction of that leaf: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 8b87f66 with an empty HOME, named the CI run. It exited with status 0. `signoff run` ended SIGNOFF PASS on `bias`, `calibration`, `capacitors`, `clkgen`, `comp`, `macro`, `ota1`, `ota2` and `pucdsm`, with one row of the project's own in `signoff/pending`, `decimator:flow`, since the digital top with the decimation filter is routed in a recorded run outside CI (see [Run time](#run-time)). The run took 22.4 minutes and 133.7 CPU minutes. Every analog leaf is drawn (see [Drawn leaves](#drawn-leaves)) and placed in the drawn macro (see [Macro](#macro)). The `mod` bench of `signoff/pucdsm.toml` simulates the project's extraction of the whole macro at every corner, wiring between the blocks included, and every other bench simulates each leaf that it holds from the project's extraction of that leaf: OTA1, OTA2, both comparators, the bias generator, the clock generator and the capacitor arrays caps1 and caps2. Only the kit's standard cells that buffer the controller's outputs (sky130_fd_sc_hd__buf_2 and sky130_fd_sc_hd__or2_1) are simulated from their SPICE netlists, which is why signoff's table writes "met on the schematic" in the rows of the `cal` and `mod` benches. The model rows come from the model with its OTA parameters simulated on the same extracted netlists at the same corner. The worst corner is the worst of tt, ss_cold, ss_hot and ff_cold, and [doc/datasheet.md](doc/datasheet.md) gives the same figures with minimum, typical and maximum.
 
 | row | figure | limit | tt | worst corner | source |
 |---|---|---|---|---|---|
@@ -148,7 +148,7 @@ Every bench of `signoff/pucdsm.toml` simulates the project's extraction of each 
 | ones_macro (own), conversion.ones_error at +0.5 of full scale, tt | 0 | at most 0.015 |
 | x1_transient_margin_macro (own), conversion.x1_transient_margin_mv, tt | 227.3 mV | at least 0 mV |
 
-The conversion run loads code 0 through the override at reset, skips the search, and counts 96 clocks after 16 settling clocks as the `mod` bench does. On Magic's full extraction it gave 72 ones, 250.6 uA from avdd, a swing margin of 271.0 mV and a phase-2 kick of 252.6 mV, and took 11.2 minutes of CPU. On the project's extraction the `mod` rows hold at every corner with less margin than on the leaves with the estimated wire loads in the CI run of c38b39f: the swing margin at ss_hot is 113.9 mV against 159.0 mV and OTA1's transient margin at ss_cold 60.7 mV against 90.8 mV. Which part of the wiring takes the margin was not isolated. `make cal-macro` calibrates the macro at tt with 6 mV planted in each sign, and [doc/sweeps.rst](doc/sweeps.rst) gives its figures beside the leaves' and the coupling from every phase into the summing nodes and the integrator outputs. The first drawing and why it was taken out are in [doc/failures/macro_first_cut.rst](doc/failures/macro_first_cut.rst).
+The conversion run loads code 0 through the override at reset, skips the search, and counts 96 clocks after 16 settling clocks as the `mod` bench does. On Magic's full extraction it gave 72 ones, 250.6 uA from avdd, a swing margin of 271.0 mV and a phase-2 kick of 252.6 mV, and took 11.5 minutes of CPU. On the project's extraction the `mod` rows hold at every corner with less margin than on the leaves with the estimated wire loads in the CI run of c38b39f: the swing margin at ss_hot is 113.9 mV against 159.0 mV and OTA1's transient margin at ss_cold 60.7 mV against 90.8 mV. Which part of the wiring takes the margin was not isolated. `make cal-macro` calibrates the macro at tt with 6 mV planted in each sign, and [doc/sweeps.rst](doc/sweeps.rst) gives its figures beside the leaves' and the coupling from every phase into the summing nodes and the integrator outputs. The first drawing and why it was taken out are in [doc/failures/macro_first_cut.rst](doc/failures/macro_first_cut.rst).
 
 | pin | side | layer | position (um) | width (um) |
 |---|---|---|---|---|
@@ -169,35 +169,35 @@ The conversion run loads code 0 through the override at reset, skips the search,
 
 ## Run time
 
-The CI run took 21.9 minutes on eight cores and 127.2 CPU minutes (125.1 user and 2.1 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep. The macro added its own configuration, whose conversion run on Magic's full extraction took 669.6 s of CPU, and the `mod` runs on the macro took 48 s more of CPU than on the leaves at tt, 25 s more at ss_cold and 41 s more at ss_hot, and 51 s less at ff_cold, within the machine's spread. The run before it, of 56a3af7 with the macro's configuration first in the loop of leaf configurations at the lower priority, took 26.0 minutes and 124.2 CPU minutes, and ended with a failed row, which the fix recorded in `signoff/pucdsm.toml` removed. Starting the macro's configuration at once at full priority took the wall time to 21.9 minutes. The CI run of c38b39f, before the macro, took 22.2 minutes and 115.7 CPU minutes, and two clean runs of the leaves before it took 127.0 and 134.0 CPU minutes on the same machine, so the figures move by about 10 CPU minutes from run to run. On a machine with two cores the same work would take about 64 minutes, an estimate from the CPU time that was not run.
+The CI run took 22.4 minutes on eight cores and 133.7 CPU minutes (131.5 user and 2.2 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep. The CI run of 9c668d6, with the macro and before the decimation filter, took 21.9 minutes and 127.2 CPU minutes. The filter adds its `decimator` bench, which took about 6.3 minutes of CPU in Icarus and Verilator in a run outside CI, and its `decimator_response` bench of a few seconds. The digital top with the filter takes 79.5 CPU minutes in the stock flow (`make flow-digital`), so CI's flow rows time the controller alone and `signoff/pending` lists the digital top's flow. The macro's configuration took 691.7 s of CPU in its conversion run. The run of 56a3af7, with the macro's configuration first in the loop of leaf configurations at the lower priority, took 26.0 minutes, and starting it at once at full priority took the wall time below 23 minutes. Clean runs on this machine have moved by about 10 CPU minutes from run to run for the same work. On a machine with two cores the same work would take about 67 minutes, an estimate from the CPU time that was not run.
 
 `.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on a quarter of the cores, `signoff/pucdsm.toml` on the rest and `signoff/macro.toml` on one core beside them, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first.
 
-The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement (and the `capacitors` deck in the band mode), and the `model` runs its characterisation decks. The model's Verilator builds and runs, the logic bench and the flow are not in the table.
+The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement (and the `capacitors` deck in the band mode), and the `model` runs its characterisation decks. The model's Verilator builds and runs, the logic bench, the decimator bench and the flow are not in the table.
 
 | configuration | bench | tt | ss_cold | ss_hot | ff_cold | runs at each corner |
 |---|---|---|---|---|---|---|
-| tests | `cal` with `read_only=1` | 37.9 |  |  |  | 2 (planted 0 mV and 3 mV) |
-| tests | `offset` | 3.7 |  |  |  | 3 (planted -6, 0 and 6 mV) |
-| bias | `startup` | 6.7 | 11.5 | 10.4 | 10.7 | 1 |
-| capacitors | `capacitors` | 0.2 | 0.2 | 0.2 | 0.3 | 1 |
-| clkgen | `clkgen` | 10.4 | 10.3 | 9.3 | 7.5 | 1 |
-| comp | `comp` | 3.4 | 3.7 | 3.3 | 4.4 | 1 |
-| ota1 | `ota1_ac` | 9.1 | 14.7 | 8.9 | 7.5 | 1 |
-| ota2 | `ota2_ac` | 5.2 | 5.7 | 5.2 | 4.0 | 1 |
-| macro | `conversion` | 669.6 |  |  |  | 1, on Magic's full extraction of the macro |
-| calibration | `cal` | 379.4 | 319.1 | 344.0 | 479.4 | 2 (planted -6 mV and 6 mV) |
-| pucdsm | `startup` | 4.0 | 4.6 | 4.4 | 4.4 | 1 |
-| pucdsm | `ota1_ac` | 22.3 | 23.2 | 24.4 | 18.1 | 3 (-20 C, 85 C and the corner's own) |
-| pucdsm | `ota2_ac` | 4.6 | 5.0 | 5.4 | 4.5 | 1 |
-| pucdsm | `noise` | 1.7 |  |  |  | 1 |
-| pucdsm | `cal` | 1071.2 | 62.5 | 86.8 | 111.7 | 1, and 10 mismatch samples at tt |
-| pucdsm | `mod` | 951.8 | 504.0 | 463.1 | 608.1 | 1 on the macro's extraction, and 2 AC decks; at tt also the band mode |
-| pucdsm | `model` | 30.1 | 29.1 | 26.9 | 27.9 | its decks |
-| pucdsm | `model` under the two caps1 patches | 49.7 | 51.6 | 62.0 | 50.9 | its decks, twice |
-| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 10.4 | 10.6 | 12.1 | 12.1 | 2, one in each configuration |
+| tests | `cal` with `read_only=1` | 32.2 |  |  |  | 2 (planted 0 mV and 3 mV) |
+| tests | `offset` | 3.8 |  |  |  | 3 (planted -6, 0 and 6 mV) |
+| bias | `startup` | 9.4 | 11.5 | 12.3 | 9.8 | 1 |
+| capacitors | `capacitors` | 0.2 | 0.2 | 0.2 | 0.2 | 1 |
+| clkgen | `clkgen` | 9.2 | 10.4 | 7.7 | 7.0 | 1 |
+| comp | `comp` | 3.1 | 3.0 | 2.4 | 2.6 | 1 |
+| ota1 | `ota1_ac` | 8.7 | 12.7 | 7.2 | 7.4 | 1 |
+| ota2 | `ota2_ac` | 4.5 | 3.9 | 5.0 | 4.4 | 1 |
+| macro | `conversion` | 691.7 |  |  |  | 1, on Magic's full extraction of the macro |
+| calibration | `cal` | 358.6 | 331.0 | 340.6 | 501.9 | 2 (planted -6 mV and 6 mV) |
+| pucdsm | `startup` | 4.3 | 3.8 | 4.1 | 4.3 | 1 |
+| pucdsm | `ota1_ac` | 22.3 | 23.2 | 25.4 | 17.0 | 3 (-20 C, 85 C and the corner's own) |
+| pucdsm | `ota2_ac` | 3.5 | 4.0 | 4.6 | 3.7 | 1 |
+| pucdsm | `noise` | 1.4 |  |  |  | 1 |
+| pucdsm | `cal` | 1096.3 | 66.2 | 80.0 | 129.7 | 1, and 10 mismatch samples at tt |
+| pucdsm | `mod` | 972.4 | 509.1 | 440.3 | 612.0 | 1 on the macro's extraction, and 2 AC decks; at tt also the band mode |
+| pucdsm | `model` | 26.4 | 27.7 | 24.9 | 24.7 | its decks |
+| pucdsm | `model` under the two caps1 patches | 51.8 | 55.6 | 51.6 | 55.3 | its decks, twice |
+| bias and pucdsm | `startup` under `bias_startup_dead.patch` | 11.0 | 12.7 | 14.2 | 14.9 | 2, one in each configuration |
 
-The ngspice runs took 6745 s of CPU in all, against 6067 s in the CI run of c38b39f, and the rest of the 127.2 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
+The ngspice runs took 6801 s of CPU in all, against 6745 s in the CI run of 9c668d6 and 6067 s in the CI run of c38b39f, before the macro, and the rest of the 133.7 CPU minutes went to Verilator, Magic, Netgen, KLayout, Icarus, Yosys, OpenROAD and Python. [doc/failures/transient_time.rst](doc/failures/transient_time.rst) records what was tried to bring the run time down.
 
 ## Ports
 

@@ -81,7 +81,7 @@ A stored code held the offset within 0.34 mV over the temperature range in both 
 
 ## Electrical characteristics
 
-Every figure below comes from the run of `.ci/run` on a fresh clone of commit 9c668d6 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low). Every row of the specification and every row of the project's own was met there, and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and the `mod` bench simulates the project's extraction of the whole macro, which it calls macro extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
+Every figure below comes from the run of `.ci/run` on a fresh clone of commit 8b87f66 with an empty HOME, named the CI run. It ran `signoff run` on `signoff/pucdsm.toml` and `signoff/calibration.toml` at tt (1.8 V, 27 C), ss_cold (1.7 V, -20 C, high resistors and capacitors), ss_hot (1.7 V, 85 C, high) and ff_cold (1.9 V, -20 C, low). Every row of the specification and every row of the project's own was met there, and every configuration ended SIGNOFF PASS. Minimum and maximum are over these four corners, and typical is tt. Every analog leaf is simulated from the project's extraction of its layout, which the source column calls extracted, and the `mod` bench simulates the project's extraction of the whole macro, which it calls macro extracted, and only the kit's standard cells that buffer the controller's outputs are simulated from their netlists. The model takes its OTA parameters from runs of the same extracted netlists at the same corner.
 
 | parameter | condition | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|

@@ -190,6 +190,9 @@ The slew is the steepest slope that the largest step inside the swing reached, w
 | hold slack, slow | 0.396 ns | at least 0 |
 | setup slack, fast | 311.30 ns | at least 0 |
 | hold slack, fast | 0.141 ns | at least 0 |
+| standard-cell area | 1620.3 um2 | |
+| die | 56.34 um by 56.34 um | |
+| power, default activity | 6.73 uW | |
 
 `make flow-digital` runs the same flow and timing on the digital top `rtl/pucdsm_digital.sv`, the controller with the decimation filter. It was run once, outside CI, on the filter as committed, and its routing alone took most of the 79.5 CPU minutes of the run, which with the rest of CI would pass the 150 CPU minutes that CI may take, so CI runs the controller alone and `signoff/pending` lists the digital top's flow. The power is OpenROAD's estimate with its default switching activity at the slow corner, not a simulated workload.
 

@@ -12,11 +12,7 @@ def window_edges(columns, edges, threshold):
     releases = crossings(columns["time"], columns["int_reset"], threshold, rising=False)
     if len(releases) == 0:
         raise MeasureError("int_reset is never released")
-    after = edges[edges > releases[-1]]
-    needed = mod.SETTLING_CLOCKS + mod.COUNTED_CLOCKS + 1
-    if len(after) < needed:
-        raise MeasureError(f"{len(after)} clocks after the int_reset release, {needed} needed")
-    return after[mod.SETTLING_CLOCKS:needed]
+    return mod.counted_after(edges, releases[-1])
 
 
 def figures(columns):

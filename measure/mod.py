@@ -19,17 +19,22 @@ COLUMNS = ["time", "clk", "avdd", "dvdd", "iavdd", "idvdd", "bitstream", "cal_st
     + [f"dac_p{bit}" for bit in range(DAC_BITS)] + [f"dac_n{bit}" for bit in range(DAC_BITS)] + ["input_fraction", "band"]
 
 
+# the clock edges of the counted window, after the settling clocks that follow a release
+def counted_after(edges, release):
+    after = edges[edges > release]
+    needed = SETTLING_CLOCKS + COUNTED_CLOCKS + 1
+    if len(after) < needed:
+        raise MeasureError(f"{len(after)} clocks after the int_reset release, {needed} needed")
+    return after[SETTLING_CLOCKS:needed]
+
+
 def window_edges(columns, edges, threshold):
     done = first_rise(columns, "cal_done", threshold)
     releases = crossings(columns["time"], columns["int_reset"], threshold, rising=False)
     releases = releases[releases > done]
     if len(releases) == 0:
         raise MeasureError("int_reset is never released after cal_done")
-    after = edges[edges > releases[0]]
-    if len(after) < SETTLING_CLOCKS + COUNTED_CLOCKS + 1:
-        raise MeasureError(f"{len(after)} clocks after the int_reset release, "
-                           f"{SETTLING_CLOCKS + COUNTED_CLOCKS + 1} needed")
-    return done, after[SETTLING_CLOCKS:SETTLING_CLOCKS + COUNTED_CLOCKS + 1]
+    return done, counted_after(edges, releases[0])
 
 
 def ones_density(columns, counted, period, threshold):

@@ -13,7 +13,6 @@ SDC = FLOW / "constraint.sdc"
 # the controller alone, which CI runs, or the digital top with the decimation filter
 DESIGNS = {"controller": (FLOW / "config.mk", FLOW.parent / "build" / "flow"),
            "digital": (FLOW / "digital.mk", FLOW.parent / "build" / "flow-digital")}
-CONFIG, WORK = DESIGNS["controller"]
 FIGURE = re.compile(r"^(setup|hold)_slack_ns = (\S+)$", re.MULTILINE)
 
 
@@ -21,8 +20,8 @@ class FlowError(Exception):
     pass
 
 
-def make_command(flow_home, *arguments):
-    return ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}", *arguments]
+def make_command(flow_home, config, work, *arguments):
+    return ["make", "-C", flow_home, f"DESIGN_CONFIG={config}", f"WORK_HOME={work}", *arguments]
 
 
 def run_logged(command, log, environment=None):
@@ -34,8 +33,8 @@ def run_logged(command, log, environment=None):
     return log.read_text(errors="replace")
 
 
-def flow_variables(flow_home, names):
-    command = make_command(flow_home, "-s", *(f"print-{name}" for name in names))
+def flow_variables(flow_home, config, work, names):
+    command = make_command(flow_home, config, work, "-s", *(f"print-{name}" for name in names))
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise FlowError(f"the flow could not print its variables:\n{result.stderr}")
@@ -97,7 +96,7 @@ def finish_figures(logs):
     return figures
 
 
-def corner_slacks(corner, liberty, results, reports):
+def corner_slacks(corner, liberty, results, reports, work):
     odb = results / "6_final.odb"
     spef = results / "6_final.spef"
     for path in (odb, spef):
@@ -112,34 +111,33 @@ def corner_slacks(corner, liberty, results, reports):
         TIMING_REPORT=str(reports / f"timing_{corner}.rpt"),
     )
     command = ["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1", str(FLOW / "corner_timing.tcl")]
-    output = run_logged(command, WORK / f"timing_{corner}.log", environment)
+    output = run_logged(command, work / f"timing_{corner}.log", environment)
     slacks = {}
     for check, text in FIGURE.findall(output):
         if check in slacks:
             raise FlowError(f"timing at {corner} printed {check} slack twice")
         slacks[check] = number(text, f"{check} slack at {corner}")
     if set(slacks) != {"setup", "hold"}:
-        raise FlowError(f"timing at {corner} printed no setup or hold slack, see {WORK}/timing_{corner}.log")
+        raise FlowError(f"timing at {corner} printed no setup or hold slack, see {work}/timing_{corner}.log")
     return slacks
 
 
 def main():
-    global CONFIG, WORK
     design = sys.argv[1] if len(sys.argv) > 1 else "controller"
     if design not in DESIGNS or len(sys.argv) > 2:
         raise FlowError(f"usage: flow/run.py [{' | '.join(DESIGNS)}]")
-    CONFIG, WORK = DESIGNS[design]
+    config, work = DESIGNS[design]
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
 
     # flow from an empty build folder
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    run_logged(make_command(flow_home), WORK / "flow.log")
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    run_logged(make_command(flow_home, config, work), work / "flow.log")
 
     variables = flow_variables(
-        flow_home, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
+        flow_home, config, work, ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR", "CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES"]
     )
     corners = variables["CORNERS"].split()
     if corners != ["slow", "fast"]:
@@ -153,6 +151,7 @@ def main():
             variables[f"{corner.upper()}_LIB_FILES"],
             Path(variables["RESULTS_DIR"]),
             Path(variables["REPORTS_DIR"]),
+            work,
         )
         figures[f"setup_slack_{corner}_ns"] = slacks["setup"]
         figures[f"hold_slack_{corner}_ns"] = slacks["hold"]

@@ -84,19 +84,21 @@ def design():
     hb1 = quantised(half_band(HB1_TAPS, CLOCK_HZ / CIC_RATIO, HALF_BAND_FLAT_HZ))
     hb2 = quantised(half_band(HB2_TAPS, CLOCK_HZ / CIC_RATIO / 2, HALF_BAND_FLAT_HZ))
 
-    def before(frequency):
-        return (cic_response(frequency) * fir_response(hb1 / 2 ** COEFFICIENT_BITS, frequency, CLOCK_HZ / CIC_RATIO)
-                * fir_response(hb2 / 2 ** COEFFICIENT_BITS, frequency, CLOCK_HZ / CIC_RATIO / 2))
-
-    fir3 = quantised(droop_corrected(FIR3_TAPS, CLOCK_HZ / CIC_RATIO / 4, before))
+    fir3 = quantised(droop_corrected(FIR3_TAPS, CLOCK_HZ / CIC_RATIO / 4,
+                                     lambda frequency: front_response(hb1, hb2, frequency)))
     return hb1, hb2, fir3
+
+
+# the CIC and both half-bands, whose droop FIR3 corrects
+def front_response(hb1, hb2, frequency):
+    scale = 2.0 ** COEFFICIENT_BITS
+    return (cic_response(frequency) * fir_response(hb1 / scale, frequency, CLOCK_HZ / CIC_RATIO)
+            * fir_response(hb2 / scale, frequency, CLOCK_HZ / CIC_RATIO / 2))
 
 
 def chain_response(hb1, hb2, fir3, frequency):
     scale = 2.0 ** COEFFICIENT_BITS
-    return (cic_response(frequency) * fir_response(hb1 / scale, frequency, CLOCK_HZ / CIC_RATIO)
-            * fir_response(hb2 / scale, frequency, CLOCK_HZ / CIC_RATIO / 2)
-            * fir_response(fir3 / scale, frequency, CLOCK_HZ / CIC_RATIO / 4))
+    return front_response(hb1, hb2, frequency) * fir_response(fir3 / scale, frequency, CLOCK_HZ / CIC_RATIO / 4)
 
 
 # Inputs within the stopband edge of the clock frequency alias to DC in the modulator's own

@@ -8,8 +8,6 @@ from decimation.design import CIC_ORDER, CIC_RATIO, COEFFICIENT_BITS, ROOT, TARG
 CIC_BITS = 18
 DATA_BITS = 21
 WORD_BITS = 24
-# full scale of the CIC's output, of the data between the FIR stages and of the words
-CIC_SCALE = CIC_RATIO ** CIC_ORDER
 DATA_SHIFT = 2
 WORD_SHIFT = COEFFICIENT_BITS - 3
 CLOCKS_PER_WORD = CIC_RATIO * 8
@@ -17,6 +15,7 @@ CLOCKS_PER_WORD = CIC_RATIO * 8
 # phase that the RTL's schedule keeps.
 HALF_BAND_NEWEST = 0
 FIR3_NEWEST = 1
+STAGE_NEWEST = (HALF_BAND_NEWEST, HALF_BAND_NEWEST, FIR3_NEWEST)
 
 
 class ReferenceError(Exception):
@@ -85,8 +84,8 @@ def cic(levels):
 def decimate_by_two(samples, taps, shift, bits, newest):
     padded = np.concatenate([np.zeros(len(taps) - 1, dtype=np.int64), samples])
     outputs = []
-    for newest in range(newest, len(samples), 2):
-        window = padded[newest:newest + len(taps)][::-1]
+    for last in range(newest, len(samples), 2):
+        window = padded[last:last + len(taps)][::-1]
         total = int(np.dot(window, taps))
         outputs.append((total + (1 << (shift - 1))) >> shift)
     outputs = np.array(outputs, dtype=np.int64)
@@ -110,16 +109,16 @@ def words(bits, tables=None):
 def first_valid_word(tables=None):
     tables = tables or coefficients()
     first = -(-(CIC_ORDER * (CIC_RATIO - 1) - (CIC_RATIO - 1)) // CIC_RATIO)
-    for taps, newest in zip(full_taps(tables), (HALF_BAND_NEWEST, HALF_BAND_NEWEST, FIR3_NEWEST)):
+    for taps, newest in zip(full_taps(tables), STAGE_NEWEST):
         first = -(-(first + len(taps) - 1 - newest) // 2)
     return first
 
 
 # the newest bit that word i takes, 128 i + 79
 def newest_bit(word):
-    sample = 2 * word + FIR3_NEWEST
-    for _ in range(2):
-        sample = 2 * sample + HALF_BAND_NEWEST
+    sample = word
+    for newest in reversed(STAGE_NEWEST):
+        sample = 2 * sample + newest
     return CIC_RATIO * sample + CIC_RATIO - 1
 
 

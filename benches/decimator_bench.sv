@@ -208,7 +208,7 @@ module decimator_bench;
         {reset, cal_done, bitstream} = fields;
         tail = 0;
         // The clocks after the last line hold it and only let the run end, so their outputs are not sampled.
-        // Each line comes 10 ns after a rising edge, where the quantizer's bitstream changes.
+        // Each line is applied 10 ns after a rising edge, so that it changes after that edge as the quantizer's bitstream does.
         forever begin
             @(posedge clk);
             #10;

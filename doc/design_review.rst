@@ -237,7 +237,7 @@ The plan was reviewed before design work by reading it against the specification
      - Row decimator_match, bit for bit against the reference on every record.
      - present
    * - D3
-     - A bitstream captured on the rising edge races the quantizer's output, which changes within 10 ns of that edge. A slip of one bit in 1e5 clocks lowered the SNDR from 83.8 dB to 61.4 dB in the reviewer's runs.
+     - A bitstream captured on the rising edge races the quantizer's output, which changes shortly after that edge. A slip of one bit in 1e5 clocks lowered the SNDR from 83.8 dB to 61.4 dB in the reviewer's runs.
      - moderate
      - The filter captures the bitstream on the falling edge, half a period from either change.
      - The recorded run of ``make flow-digital``, which timed the digital top with the filter at the slow and fast corners with positive setup and hold slack. It is outside CI, and ``signoff/pending`` lists it.

@@ -104,7 +104,7 @@ Ports
    * - bitstream
      - in
      - 1
-     - the modulator's output, which changes within 10 ns of clk's rising edge and is captured on the falling edge, half a period from either change
+     - the modulator's output, which changes after clk's rising edge by a delay that is not characterized and is longest at ss_cold and ss_hot, and is captured on the falling edge
    * - word
      - out
      - 24

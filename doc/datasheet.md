@@ -35,7 +35,7 @@ The loop is the Boser-Wooley cascade of two delaying integrators with a1 = b1 = 
 | ovr_en | in | dvdd | 0 V | | dvdd | loads ovr_code at the release of reset |
 | ovr_code[5:0] | in | dvdd | 0 V | | dvdd | code to load, bit 5 selects the DAC that raises outn |
 | band_mode | in | dvdd | 0 V | | dvdd | high for the band mode, taken at the release of reset, steady from two clocks before it |
-| bitstream | out | dvdd | 0 V | | dvdd | modulator output, changes within 10 ns of the rising clk edge |
+| bitstream | out | dvdd | 0 V | | dvdd | modulator output, changes after the rising clk edge by a delay that is not characterized and is longest at ss_cold and ss_hot, and is captured by the filter on the falling edge |
 | cal_done | out | dvdd | 0 V | | dvdd | high while a valid code is held |
 | cal_code[5:0] | out | dvdd | 0 V | | dvdd | the held code, to be stored |
 | word[23:0] | out | dvdd | 0 V | | dvdd | decimated word at 20 kS/s, signed, full scale 2^21 |

@@ -171,6 +171,8 @@ The conversion run loads code 0 through the override at reset, skips the search,
 
 The CI run took 22.4 minutes on eight cores and 133.7 CPU minutes (131.5 user and 2.2 system, as `time bash .ci/run` printed), within the 30 minutes and 150 CPU minutes that CI must keep. The CI run of 9c668d6, with the macro and before the decimation filter, took 21.9 minutes and 127.2 CPU minutes. The filter adds its `decimator` bench, which took about 6.3 minutes of CPU in Icarus and Verilator in a run outside CI, and its `decimator_response` bench of a few seconds. The digital top with the filter takes 79.5 CPU minutes in the stock flow (`make flow-digital`), so CI's flow rows time the controller alone and `signoff/pending` lists the digital top's flow. The macro's configuration took 691.7 s of CPU in its conversion run. The run of 56a3af7, with the macro's configuration first in the loop of leaf configurations at the lower priority, took 26.0 minutes, and starting it at once at full priority took the wall time below 23 minutes. Clean runs on this machine have moved by about 10 CPU minutes from run to run for the same work. On a machine with two cores the same work would take about 67 minutes, an estimate from the CPU time that was not run.
 
+The same work is over both limits on a machine that is slower per core. `.ci/run` on a fresh clone of a1399b6, with an empty HOME, took 32.0 minutes and 192.2 CPU minutes there (189.4 user and 2.8 system) and ended with the same verdicts. On that machine `signoff sim signoff/pucdsm.toml ota1_ac --corner tt -j 1` took 30.9 s of user time, signoff's own Python included, where the CI run's ngspice took 22.3 s for that bench at tt. CI's cost has to come down by about a quarter to keep the limits on such a machine, and that has not been done.
+
 `.ci/run` builds the layouts and runs the tests with `make -j`, then starts `signoff/calibration.toml` on a quarter of the cores, `signoff/pucdsm.toml` on the rest and `signoff/macro.toml` on one core beside them, and runs the leaf configurations one after the other on two more cores at a lower priority. signoff starts a configuration's runs in the order of its rows, the locked rows first.
 
 The table gives the CPU seconds of the ngspice runs, which `python3 tools/run_cpu.py sample` read from `/proc` once a second while CI ran, so each figure may be up to a second short. The tests are `make test`, and a fault is a bench run again under its patch. The `mod` runs include the two AC decks of the model's agreement (and the `capacitors` deck in the band mode), and the `model` runs its characterisation decks. The model's Verilator builds and runs, the logic bench, the decimator bench and the flow are not in the table.
